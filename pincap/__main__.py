@@ -1,0 +1,95 @@
+"""Command line: one subcommand a flow step."""
+
+import argparse
+import sys
+
+from . import kit
+
+
+def _tables(args) -> int:
+    from . import caps, cells, tables
+
+    wanted = {}
+    for name in args.cells:
+        for g in caps.geometries(cells.load_cell(name)):
+            wanted[g.tag] = g
+    # the plan's extra device, so every model of the twins has a table
+    extra = tables.Geometry("pfet_01v8", 1.0, 0.15)
+    wanted.setdefault(extra.tag, extra)
+    for name in args.corners:
+        corner = kit.corner(name)
+        paths = tables.build(list(wanted.values()), corner.process, corner.temp)
+        for tag, path in paths.items():
+            print(f"table {name} {tag}: {path.parent.name[:16]}")
+    return 0
+
+
+def _cells(args) -> int:
+    from .cells import main_cells
+
+    return main_cells() or 0
+
+
+def _timing(args) -> int:
+    from .timing import main_timing
+
+    return main_timing(args.corners, args.cells) or 0
+
+
+def _caps(args) -> int:
+    from .caps import main_caps
+
+    return main_caps(args.corners, args.cells) or 0
+
+
+def _reference(args) -> int:
+    from .reference import main_reference
+
+    return main_reference(args.corners, args.cells) or 0
+
+
+def _lib(args) -> int:
+    from .liberty import main_lib
+
+    return main_lib(args.corners, args.cells) or 0
+
+
+def _merge(args) -> int:
+    from .liberty import merge
+
+    for name in args.corners:
+        print(merge(name))
+    return 0
+
+
+def _gates(args) -> int:
+    from .gates import main_gates
+
+    return main_gates(args.corners, args.cells)
+
+
+def _paths(args) -> int:
+    from .paths import main_paths
+
+    return main_paths(args.corners)
+
+
+STEPS = {
+    "tables": _tables, "cells": _cells, "timing": _timing, "caps": _caps, "reference": _reference,
+    "lib": _lib, "merge": _merge, "gates": _gates, "paths": _paths,
+}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="pincap")
+    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("--corners", nargs="+", default=kit.DEFAULT_CORNERS)
+    parser.add_argument("--cells", nargs="+", default=["uf_clkinv_4"])
+    args = parser.parse_args(argv)
+    for name in args.corners:
+        kit.corner(name)
+    return STEPS[args.step](args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

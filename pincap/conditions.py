@@ -1,0 +1,105 @@
+"""Index points, nominal and unseen conditions, and sensitizing side states."""
+
+import itertools
+import re
+
+import numpy as np
+
+SLEW_RANGE_NS = (0.01, 1.5)
+LOAD_MIN_FF = 0.5
+INDEX_POINTS = 8
+NOMINAL_POSITION = 3
+
+# the slew thresholds of the kit's header; the ramp runs 0 to 100 percent in slew / SLEW_SPAN
+SLEW_SPAN = 0.6
+
+UNSEEN_VDD = (1.62, 1.71)
+
+
+def log_axis(low: float, high: float, points: int = INDEX_POINTS) -> list[float]:
+    if not (0 < low < high) or points < 2:
+        raise ValueError(f"bad axis {low}..{high} in {points} points")
+    return [float(x) for x in np.geomspace(low, high, points)]
+
+
+def base_slews() -> list[float]:
+    return log_axis(*SLEW_RANGE_NS)
+
+
+def base_loads(max_capacitance_ff: float) -> list[float]:
+    return log_axis(LOAD_MIN_FF, max_capacitance_ff)
+
+
+def nominal(slews: list[float], loads: list[float]) -> tuple[float, float]:
+    return slews[NOMINAL_POSITION], loads[NOMINAL_POSITION]
+
+
+def unseen(slews: list[float], loads: list[float]) -> list[dict]:
+    """Points that no table or index held: off-grid rails, and a slew and load between index points."""
+    points = []
+    for vdd, position in zip(UNSEEN_VDD, (2, 4)):
+        points.append({
+            "vdd": vdd,
+            "slew_ns": 0.5 * (slews[position] + slews[position + 1]),
+            "load_ff": 0.5 * (loads[position] + loads[position + 1]),
+        })
+    return points
+
+
+def ramp_time(slew_ns: float) -> float:
+    return slew_ns / SLEW_SPAN
+
+
+# Liberty function strings
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|(.))")
+
+
+def to_python(function: str) -> str:
+    out = []
+    for name, symbol in _TOKEN.findall(function):
+        if name:
+            out.append(f"v[{name!r}]")
+        elif symbol in "!'":
+            out.append(" not ")
+        elif symbol in "&*":
+            out.append(" and ")
+        elif symbol in "|+":
+            out.append(" or ")
+        elif symbol == "^":
+            out.append(" != ")
+        elif symbol in "()":
+            out.append(symbol)
+        elif symbol.strip():
+            raise ValueError(f"unknown symbol {symbol!r} in function {function!r}")
+    return "".join(out)
+
+
+def evaluate(function: str, values: dict[str, bool]) -> bool:
+    try:
+        return bool(eval(to_python(function), {"__builtins__": {}}, {"v": values}))
+    except KeyError as missing:
+        raise ValueError(f"function {function!r} needs input {missing}") from None
+
+
+def sensitizing_states(function: str, inputs: list[str], pin: str) -> list[dict[str, int]]:
+    """Side-input states under which the output follows pin (the Boolean difference is true)."""
+    if pin not in inputs:
+        raise ValueError(f"{pin} is not an input of {inputs}")
+    sides = [name for name in inputs if name != pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(sides)):
+        state = dict(zip(sides, bits))
+        low = evaluate(function, {**state, pin: False})
+        high = evaluate(function, {**state, pin: True})
+        if low != high:
+            states.append(state)
+    return states
+
+
+def sense(function: str, inputs: list[str], pin: str, state: dict[str, int]) -> str:
+    low = evaluate(function, {**state, pin: False})
+    high = evaluate(function, {**state, pin: True})
+    if low == high:
+        raise ValueError(f"{pin} does not sensitize {function!r} in state {state}")
+    return "positive_unate" if high else "negative_unate"

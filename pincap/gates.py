@@ -1,0 +1,381 @@
+"""Accuracy gates on what the flow has written. Each one fails the build when missed."""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+RELATIVE = 0.05
+ABSOLUTE_FF = 0.2
+THRESHOLD_V = 0.005
+KIT_MEDIAN_PCT = 25.0
+OMEGA = 2 * math.pi * 1e6
+MATCH = 1e-6
+
+ACCURACY_GATES = ("written_values", "three_state_output", "kit_capacitance", "kit_timing", "unseen_points",
+                  "miller_share", "small_signal", "dc_threshold", "timed_paths")
+
+
+class GateError(RuntimeError):
+    pass
+
+
+@dataclass
+class Gate:
+    name: str
+    corner: str
+    rows: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+    figure: str = ""
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems and bool(self.rows)
+
+    def as_dict(self):
+        return {"name": self.name, "corner": self.corner, "passed": self.passed, "figure": self.figure,
+                "problems": self.problems, "rows": self.rows}
+
+
+def allowed_ff(reference: float) -> float:
+    return max(RELATIVE * abs(reference), ABSOLUTE_FF)
+
+
+def compare_ff(model: float, reference: float) -> dict:
+    for value in (model, reference):
+        if value is None or not math.isfinite(value):
+            raise GateError(f"not a number: {value!r}")
+    error = model - reference
+    return {"model_ff": model, "reference_ff": reference, "error_ff": error,
+            "error_pct": 100 * error / reference if reference else math.inf,
+            "allowed_ff": allowed_ff(reference), "ok": abs(error) <= allowed_ff(reference)}
+
+
+def worst(rows: list[dict], key: str = "error_ff") -> dict | None:
+    """The row with the largest error by magnitude, whatever the sign."""
+    return max(rows, key=lambda row: abs(row[key])) if rows else None
+
+
+def median_abs(values) -> float:
+    values = [abs(v) for v in values]
+    if not values:
+        raise GateError("no values for a median")
+    return float(np.median(values))
+
+
+def histogram(errors_pct, edges=(-50, -40, -30, -25, -20, -10, -5, 0, 5, 10, 20, 25, 30, 40, 50)) -> str:
+    counts = np.histogram(np.clip(errors_pct, edges[0], edges[-1]), bins=edges)[0]
+    lines = []
+    for low, high, count in zip(edges[:-1], edges[1:], counts):
+        lines.append(f"{low:+4d} to {high:+4d} % | {'#' * int(count)} {count}")
+    return "\n".join(lines)
+
+
+# reference look-ups
+
+def _same(a: dict, b: dict) -> bool:
+    return all(abs(float(a[k]) - float(b[k])) <= MATCH * max(1.0, abs(float(b[k]))) for k in ("vdd", "slew_ns", "load_ff"))
+
+
+def find_transient(reference: dict, pin: str, edge: str, side: dict, point: dict) -> dict:
+    for entry in reference.get("transient", []):
+        if entry["pin"] == pin and entry["edge"] == edge and entry["side"] == side and _same(entry, point):
+            return entry
+    raise GateError(f"no transient for {pin} {edge} {side} at {point}")
+
+
+def load_json(path: Path) -> dict:
+    if not path.is_file():
+        raise GateError(f"missing {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise GateError(f"{path}: {error}") from None
+
+
+# the gates
+
+def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
+    gate = Gate("written_values", corner.name)
+    cell = caps["cell"]
+    pins = written.get(cell)
+    if pins is None:
+        gate.problems.append(f"{cell} is not in the written library")
+        return gate
+    for pin, model in caps["pins"].items():
+        if pin not in pins:
+            gate.problems.append(f"{cell}/{pin} is not in the written library")
+            continue
+        values = pins[pin]
+        measured = {}
+        for edge in ("rise", "fall"):
+            nominal = model[edge]
+            point = {"vdd": corner.vdd, "slew_ns": nominal["slew_ns"], "load_ff": nominal["load_ff"]}
+            measured[edge] = find_transient(reference, pin, edge, nominal["side"], point)["total_ff"]
+            low_at, high_at = nominal["min_at"], nominal["max_at"]
+            low = find_transient(reference, pin, edge, low_at["side"], {"vdd": corner.vdd} | low_at)["total_ff"]
+            high = find_transient(reference, pin, edge, high_at["side"], {"vdd": corner.vdd} | high_at)["total_ff"]
+            written_range = values[f"{edge}_capacitance_range"]
+            checks = [(f"{edge}_capacitance", values[f"{edge}_capacitance"], measured[edge]),
+                      (f"{edge}_capacitance_range min", written_range[0], low),
+                      (f"{edge}_capacitance_range max", written_range[1], high)]
+            for name, value, truth in checks:
+                gate.rows.append({"cell": cell, "pin": pin, "value": name} | compare_ff(value, truth))
+        mean = 0.5 * (measured["rise"] + measured["fall"])
+        gate.rows.append({"cell": cell, "pin": pin, "value": "capacitance"} | compare_ff(values["capacitance"], mean))
+    return _finish(gate)
+
+
+def unseen_points(corner, caps: dict, reference: dict) -> Gate:
+    gate = Gate("unseen_points", corner.name)
+    for point in caps.get("unseen", []):
+        truth = find_transient(reference, point["pin"], point["edge"], point["side"], point)
+        gate.rows.append({"cell": caps["cell"], "pin": point["pin"], "edge": point["edge"], "vdd": point["vdd"],
+                          "slew_ns": point["slew_ns"], "load_ff": point["load_ff"]}
+                         | compare_ff(point["total_ff"], truth["total_ff"]))
+    return _finish(gate)
+
+
+def miller_share(corner, caps: dict, reference: dict) -> Gate:
+    gate = Gate("miller_share", corner.name)
+    for point in caps.get("unseen", []):
+        truth = find_transient(reference, point["pin"], point["edge"], point["side"], point)
+        if truth.get("miller_ff") is None:
+            gate.problems.append(f"no held AC at {point['pin']} {point['edge']} {point['vdd']} V")
+            continue
+        gate.rows.append({"cell": caps["cell"], "pin": point["pin"], "edge": point["edge"], "vdd": point["vdd"]}
+                         | compare_ff(point["miller_ff"], truth["miller_ff"]))
+    return _finish(gate)
+
+
+def small_signal(corner, model, cell, reference: dict) -> Gate:
+    """Im(1/Z1)/omega with the IAM built at ngspice's own operating point, against the AC run."""
+    gate = Gate("small_signal", corner.name)
+    from .caps import output_of
+
+    for entry in reference.get("small_signal", []):
+        volts = np.zeros(len(model.nodes))
+        for name, value in entry["nodes"].items():
+            if name in model.index:
+                volts[model.index[name]] = value
+        missing = [n for n in model.nodes if n not in entry["nodes"]]
+        if missing:
+            gate.problems.append(f"no ngspice voltage for {missing}")
+            continue
+        pin = entry["pin"]
+        driven = list(model.driven_levels(entry["vdd"], {s: 0 for s in entry["side"]} | {pin: 0}))
+        y_in, gain = model.input_admittance(volts, pin, driven, OMEGA, entry["load_ff"], output_of(cell, pin))
+        gate.rows.append({"cell": cell.name, "pin": pin, "vin": entry["vin"], "vdd": entry["vdd"], "gain": abs(gain)}
+                         | compare_ff(y_in.imag / OMEGA * 1e15, entry["ac_ff"]))
+    return _finish(gate)
+
+
+def dc_threshold(corner, caps: dict, reference: dict) -> Gate:
+    gate = Gate("dc_threshold", corner.name)
+    measured = reference.get("dc_threshold", [])
+    for entry in caps.get("dc_threshold", []):
+        match = [m for m in measured if m["pin"] == entry["pin"] and m["side"] == entry["side"]
+                 and abs(m["vdd"] - entry["vdd"]) < MATCH]
+        if not match:
+            gate.problems.append(f"no ngspice threshold for {entry['pin']} {entry['side']}")
+            continue
+        error = entry["vm"] - match[0]["vm"]
+        gate.rows.append({"cell": caps["cell"], "pin": entry["pin"], "model_v": entry["vm"], "ngspice_v": match[0]["vm"],
+                          "error_mv": 1e3 * error, "ok": abs(error) <= THRESHOLD_V})
+    return _finish(gate, key="error_mv", unit="mV")
+
+
+def kit_capacitance(corner, written: dict, kit_pins: dict) -> Gate:
+    """Median error of every written rise and fall capacitance against the kit's table of the same cell."""
+    gate = Gate("kit_capacitance", corner.name)
+    for cell, pins in written.items():
+        theirs = kit_pins.get(cell)
+        if theirs is None:
+            gate.problems.append(f"the kit has no {cell}")
+            continue
+        for pin, values in pins.items():
+            if pin not in theirs:
+                continue
+            for name in ("rise_capacitance", "fall_capacitance"):
+                ours, kits = values[name], theirs[pin][name]
+                gate.rows.append({"cell": cell, "pin": pin, "value": name, "ours_ff": ours, "kit_ff": kits,
+                                  "error_pct": 100 * (ours - kits) / kits})
+    if gate.rows:
+        median = median_abs(r["error_pct"] for r in gate.rows)
+        gate.figure = f"median {median:.1f} % of {len(gate.rows)} values (bound {KIT_MEDIAN_PCT:g} %)"
+        if median > KIT_MEDIAN_PCT:
+            gate.problems.append(gate.figure)
+    return gate
+
+
+def kit_timing(corner, rows: list) -> Gate:
+    gate = Gate("kit_timing", corner.name)
+    gate.rows = [{"table": r[0], "slew_ns": r[1], "load_ff": r[2], "ours": r[3], "kit": r[4], "error_pct": r[5]} for r in rows]
+    if gate.rows:
+        median = median_abs(r["error_pct"] for r in gate.rows)
+        gate.figure = f"median {median:.1f} % of {len(gate.rows)} entries (bound {KIT_MEDIAN_PCT:g} %)"
+        if median > KIT_MEDIAN_PCT:
+            gate.problems.append(gate.figure)
+    return gate
+
+
+def _finish(gate: Gate, key: str = "error_ff", unit: str = "fF") -> Gate:
+    bad = [r for r in gate.rows if not r["ok"]]
+    top = worst(gate.rows, key)
+    if top is not None:
+        extra = f" ({top['error_pct']:+.2f} %)" if "error_pct" in top else ""
+        gate.figure = f"worst {top[key]:+.3f} {unit}{extra} of {len(gate.rows)} values"
+    for row in bad:
+        gate.problems.append("missed: " + ", ".join(f"{k}={v}" for k, v in row.items() if k != "ok"))
+    return gate
+
+
+# kit values that the gates compare against
+
+def kit_pin_capacitance(path: Path, kit_cells: dict[str, str]) -> dict:
+    """Rise and fall capacitance of the kit's cells, in fF, for comparison only."""
+    from liberty.parser import parse_liberty
+
+    library = parse_liberty(path.read_text())
+    unit = library["capacitive_load_unit"]
+    scale = float(unit[0]) * {"pf": 1e3, "ff": 1.0}[str(unit[1]).strip('"').lower()]
+    out = {}
+    for group in library.get_groups("cell"):
+        name = str(group.args[0]).strip('"')
+        if name not in kit_cells.values():
+            continue
+        ours = next(k for k, v in kit_cells.items() if v == name)
+        pins = {}
+        for pin in group.get_groups("pin"):
+            if str(pin["direction"]).strip('"') not in ("input", "inout"):
+                continue
+            if pin["rise_capacitance"] is None or pin["fall_capacitance"] is None:
+                continue
+            pins[str(pin.args[0]).strip('"')] = {
+                "rise_capacitance": float(pin["rise_capacitance"]) * scale,
+                "fall_capacitance": float(pin["fall_capacitance"]) * scale,
+            }
+        out[ours] = pins
+    return out
+
+
+def pending_rows(path: Path = kit.ROOT / "signoff" / "pending") -> list[tuple[str, str]]:
+    rows = []
+    if not path.is_file():
+        return rows
+    for line in path.read_text().splitlines():
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key, _, reason = text.partition(" ")
+        rows.append((key, reason.strip()))
+    return rows
+
+
+def gates_on_pending_list(rows) -> list[str]:
+    return [key for key, _ in rows if any(key.split(":")[-1].startswith(g) or f":{g}" in key for g in ACCURACY_GATES)]
+
+
+def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
+    from . import caps as capsmod
+    from . import cells as cellmod
+    from . import liberty, timing
+
+    corner = kit.corner(corner_name)
+    lib_path = kit.BUILD / "lib" / f"pincap_{corner_name}.lib"
+    if not lib_path.is_file():
+        raise GateError(f"missing {lib_path}")
+    written = liberty.read_back(lib_path)
+    gates = []
+    kit_rows = []
+    for cell_name in cells:
+        if cell_name not in written:
+            continue
+        caps = load_json(capsmod.caps_path(cell_name, corner_name))
+        reference = load_json(kit.BUILD / "reference" / corner_name / f"{cell_name}.json")
+        cell = cellmod.load_cell(cell_name)
+        model = capsmod.model_for(cell, corner)
+        gates += [
+            written_values(corner, caps, reference, written),
+            unseen_points(corner, caps, reference),
+            miller_share(corner, caps, reference),
+            small_signal(corner, model, cell, reference),
+            dc_threshold(corner, caps, reference),
+        ]
+        kit_lib = kit.kit_liberty(corner_name)
+        if kit_lib is not None:
+            kit_rows += timing.kit_comparison(load_json(timing.timing_path(cell_name, corner_name)), kit_lib,
+                                              kit.kit_name(cell_name.removeprefix("uf_")))
+    kit_lib = kit.kit_liberty(corner_name)
+    if kit_lib is not None:
+        names = {c: kit.kit_name(c.removeprefix("uf_")) for c in written}
+        gates.append(kit_capacitance(corner, written, kit_pin_capacitance(kit_lib, names)))
+        gates.append(kit_timing(corner, kit_rows))
+    return _merge_by_name(gates)
+
+
+def _merge_by_name(gates: list[Gate]) -> list[Gate]:
+    merged = {}
+    for gate in gates:
+        if gate.name not in merged:
+            merged[gate.name] = gate
+            continue
+        into = merged[gate.name]
+        into.rows += gate.rows
+        into.problems += gate.problems
+    for gate in merged.values():
+        if gate.name in ("kit_capacitance", "kit_timing"):
+            continue
+        gate.problems = [p for p in gate.problems if not p.startswith("missed:")]
+        key, unit = ("error_mv", "mV") if gate.name == "dc_threshold" else ("error_ff", "fF")
+        _finish(gate, key, unit)
+    return list(merged.values())
+
+
+def report_markdown(corner_name: str, gates: list[Gate], kit_histogram: str) -> str:
+    corner = kit.corner(corner_name)
+    lines = [f"# Accuracy gates at {corner_name}", ""]
+    if corner.extrapolated:
+        lines += [f"This corner's {corner.temp:g} C lies outside the models' -40 to 125 C, "
+                  "so every figure here is an extrapolation of the models.", ""]
+    lines += ["| gate | result | figure |", "|---|---|---|"]
+    for gate in gates:
+        lines.append(f"| {gate.name} | {'pass' if gate.passed else 'FAIL'} | {gate.figure} |")
+    if kit_histogram:
+        lines += ["", "Kit capacitance error (ours against the kit's table):", "", "```", kit_histogram, "```"]
+    return "\n".join(lines) + "\n"
+
+
+def main_gates(corners: list[str], cells: list[str]) -> int:
+    failed = False
+    on_list = gates_on_pending_list(pending_rows())
+    if on_list:
+        print(f"gates: accuracy gates stand on the pending list, which is not allowed: {on_list}")
+        failed = True
+    reports = kit.BUILD / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    everything = {}
+    for corner_name in corners:
+        try:
+            gates = run_corner(corner_name, cells)
+        except Exception as error:  # a gate that can't run fails
+            print(f"gates {corner_name}: cannot run: {error}")
+            failed = True
+            continue
+        kit_gate = next((g for g in gates if g.name == "kit_capacitance"), None)
+        text = histogram([r["error_pct"] for r in kit_gate.rows]) if kit_gate and kit_gate.rows else ""
+        (reports / f"{corner_name}.md").write_text(report_markdown(corner_name, gates, text))
+        print(report_markdown(corner_name, gates, text))
+        for gate in gates:
+            if not gate.passed:
+                failed = True
+                print(f"gate {gate.name} at {corner_name} FAILED:")
+                for problem in gate.problems[:20] or ["nothing to judge"]:
+                    print(f"  {problem}")
+        everything[corner_name] = [g.as_dict() for g in gates]
+    (reports / "gates.json").write_text(json.dumps(everything, indent=1))
+    return 1 if failed else 0

@@ -1,0 +1,94 @@
+"""Where the sky130 kit keeps what we read, and the corners we characterise."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("PINCAP_BUILD", ROOT / "build"))
+
+KIT_LIBRARY = "sky130_fd_sc_hd"
+TWINS = ["clkinv_4", "nor3_1", "a21oi_1", "mux2i_1", "ebufn_2", "buf_8"]
+
+# the models' own temperature range; anything outside is an extrapolation
+MODEL_TEMP_RANGE = (-40.0, 125.0)
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root() -> Path:
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(value) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise KitError(f"no kit at {path}")
+    return path
+
+
+def models_lib() -> Path:
+    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def models_dir() -> Path:
+    return models_lib().parent
+
+
+def cell_spice() -> Path:
+    return pdk_root() / "libs.ref" / KIT_LIBRARY / "spice" / f"{KIT_LIBRARY}.spice"
+
+
+def cell_lef() -> Path:
+    return pdk_root() / "libs.ref" / KIT_LIBRARY / "lef" / f"{KIT_LIBRARY}.lef"
+
+
+def kit_liberty(corner_name: str) -> Path | None:
+    path = pdk_root() / "libs.ref" / KIT_LIBRARY / "lib" / f"{KIT_LIBRARY}__{corner_name}.lib"
+    return path if path.is_file() else None
+
+
+def header_liberty() -> Path:
+    """The kit Liberty whose header (units, thresholds, derate) every file we write follows."""
+    path = kit_liberty("tt_025C_1v80")
+    if path is None:
+        raise KitError("the kit's tt_025C_1v80 Liberty is missing")
+    return path
+
+
+def kit_name(cell: str) -> str:
+    return f"{KIT_LIBRARY}__{cell}"
+
+
+def twin_name(cell: str) -> str:
+    return f"uf_{cell}"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def extrapolated(self) -> bool:
+        low, high = MODEL_TEMP_RANGE
+        return not (low <= self.temp <= high)
+
+
+def _corner(process: str, temp: int) -> Corner:
+    tag = f"n{-temp}" if temp < 0 else f"{temp:03d}"
+    return Corner(f"{process}_{tag}C_1v80", process, 1.8, float(temp))
+
+
+CORNERS = {c.name: c for c in (_corner(p, t) for t in (25, -55, 125) for p in ("tt", "ss", "ff"))}
+DEFAULT_CORNERS = ["tt_025C_1v80"]
+
+
+def corner(name: str) -> Corner:
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner {name!r}") from None

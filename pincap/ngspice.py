@@ -1,0 +1,118 @@
+"""Running ngspice in batch mode: one run folder a job, one thread a run."""
+
+import functools
+import hashlib
+import os
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import kit
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# lines that void a run; ngspice often exits 0 after them
+_FATAL = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+    r"singular matrix|gmin stepping failed|source stepping failed|no such vector|"
+    r"unknown (parameter|model|subckt)|could not find",
+    re.IGNORECASE,
+)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+@functools.cache
+def version() -> str:
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise NgspiceError("ngspice is not on the PATH") from None
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise NgspiceError(f"cannot read the ngspice version from {done.stdout!r}")
+
+
+def model_files_digest() -> str:
+    """SHA-256 over every file under the combined models, so a changed kit never reuses a result."""
+    digest = hashlib.sha256()
+    root = kit.models_dir()
+    for path in sorted(root.rglob("*")):
+        if path.is_file():
+            digest.update(str(path.relative_to(root)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+@functools.cache
+def _models_digest_cached() -> str:
+    return model_files_digest()
+
+
+def deck_key(deck: str) -> str:
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    digest.update(_models_digest_cached().encode())
+    digest.update(version().encode())
+    return digest.hexdigest()
+
+
+def fatal_lines(output: str) -> list[str]:
+    return [line for line in output.splitlines() if _FATAL.search(line)]
+
+
+def run(deck: str, folder: Path, *, allow: tuple[str, ...] = ()) -> str:
+    """Run one deck in its own folder and return stdout. Any fatal line raises, unless it matches allow."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env, check=False
+        )
+    except FileNotFoundError:
+        raise NgspiceError("ngspice is not on the PATH") from None
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    bad = [line for line in fatal_lines(output) if not any(re.search(a, line, re.I) for a in allow)]
+    if done.returncode != 0 or bad:
+        shown = "\n".join(bad[:8]) or output[-2000:]
+        raise NgspiceError(f"ngspice failed in {folder} (exit {done.returncode}):\n{shown}")
+    return output
+
+
+def workers() -> int:
+    value = os.environ.get("PINCAP_JOBS")
+    return max(1, int(value)) if value else max(1, os.cpu_count() or 1)
+
+
+def run_all(function, jobs: list, count: int | None = None) -> list:
+    """Map function over jobs in a process pool, in order. One ngspice process a worker."""
+    count = min(count or workers(), max(1, len(jobs)))
+    if count == 1:
+        return [function(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(function, jobs))
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix (1e+06u, 0.42, 5f, 1meg)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Z]*)\s*", text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value, suffix = float(match.group(1)), match.group(2).lower()
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    for name in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if suffix.startswith(name):
+            return value * scales[name]
+    return value

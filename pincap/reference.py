@@ -1,0 +1,616 @@
+"""Reference runs of every input pin in ngspice: transient charge, held AC, small-signal AC, DC threshold."""
+
+import itertools
+import json
+import math
+import re
+import resource
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import conditions, kit, ngspice
+
+DECK = kit.ROOT / "decks" / "pin_charge.sp"
+CELLS = kit.ROOT / "cells"
+
+POWER = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+EDGES = ("rise", "fall")
+
+HELD_POINTS = 16
+LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
+FREQUENCY = 1e6
+DC_STEP = 1e-3
+
+# the ramp starts after this delay, from the op's settled state
+DELAY_NS = 0.02
+# largest time step, as a fraction of the ramp
+RAMP_STEPS = 200
+
+_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "e": 4, "g": 4}
+_IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z_0-9]*")
+_RESULT = re.compile(r"^result (\S+) ?(.*)$")
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# netlist
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list[str]
+    elements: list[tuple[str, list[str], list[str]]]
+    text: str
+
+    def nets(self) -> list[str]:
+        names = list(self.ports)
+        for _, nodes, _ in self.elements:
+            names += [net for net in nodes if net not in names]
+        return names
+
+    def internal_nets(self) -> list[str]:
+        return [net for net in self.nets() if net not in self.ports]
+
+
+def _logical_lines(text: str) -> list[str]:
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError(f"continuation with no line before it: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _element(line: str) -> tuple[str, list[str], list[str]]:
+    tokens = line.split()
+    letter = tokens[0][0].lower()
+    if letter == "x":
+        positional = [t for t in tokens if "=" not in t]
+        if len(positional) < 3 or tokens[: len(positional)] != positional:
+            raise MeasurementError(f"cannot read subckt instance {line!r}")
+        return tokens[0], positional[1:-1], tokens[len(positional) - 1:]
+    count = _NODE_COUNT.get(letter)
+    if count is None or len(tokens) < count + 2:
+        raise MeasurementError(f"cannot read element {line!r}")
+    return tokens[0], tokens[1: count + 1], tokens[count + 1:]
+
+
+def read_subckt(text: str) -> Netlist:
+    """The one subckt of a cell netlist, with its elements split into name, nodes and the rest."""
+    found = []
+    current = None
+    for line in _logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            tokens = line.split()
+            if current is not None or len(tokens) < 3:
+                raise MeasurementError(f"bad .subckt line {line!r}")
+            current = (tokens[1], tokens[2:], [])
+        elif word == ".ends":
+            if current is None:
+                raise MeasurementError(".ends outside a subckt")
+            found.append(current)
+            current = None
+        elif word == ".end":
+            continue
+        elif current is None:
+            raise MeasurementError(f"line outside the subckt: {line!r}")
+        else:
+            current[2].append(_element(line))
+    if current is not None:
+        raise MeasurementError(f"subckt {current[0]} has no .ends")
+    if len(found) != 1:
+        raise MeasurementError(f"a cell netlist must hold exactly one subckt, found {len(found)}")
+    name, ports, elements = found[0]
+    if not elements:
+        raise MeasurementError(f"subckt {name} is empty")
+    return Netlist(name, ports, elements, text)
+
+
+# pin states
+
+@dataclass
+class PinState:
+    pin: str
+    side: dict
+    output: str
+    sense: str
+
+    @property
+    def arc(self) -> bool:
+        return self.sense in ("negative_unate", "positive_unate")
+
+
+def _enabled(enable: str, values: dict) -> bool:
+    return not enable or not conditions.evaluate(enable, {k: bool(v) for k, v in values.items()})
+
+
+def pin_states(cell) -> list[PinState]:
+    """Every (pin, side state) that moves an output: through its function, or by switching its driver."""
+    states = []
+    for pin in cell.inputs:
+        found = []
+        for output in cell.outputs:
+            function, enable = cell.function[output], cell.three_state.get(output, "")
+            if pin in _IDENTIFIER.findall(function):
+                for side in conditions.sensitizing_states(function, cell.inputs, pin):
+                    if _enabled(enable, side | {pin: 0}) and _enabled(enable, side | {pin: 1}):
+                        found.append(PinState(pin, side, output, conditions.sense(function, cell.inputs, pin, side)))
+            if enable and pin in _IDENTIFIER.findall(enable):
+                sides = [name for name in cell.inputs if name != pin]
+                for bits in itertools.product((0, 1), repeat=len(sides)):
+                    side = dict(zip(sides, bits))
+                    if _enabled(enable, side | {pin: 0}) != _enabled(enable, side | {pin: 1}):
+                        found.append(PinState(pin, side, output, "enable"))
+        if not found:
+            raise MeasurementError(f"{cell.name}: no side state lets {pin} move an output")
+        seen = set()
+        for state in found:
+            key = (state.pin, tuple(sorted(state.side.items())))
+            if key not in seen:
+                seen.add(key)
+                states.append(state)
+    return states
+
+
+def driver_off_states(cell) -> list[tuple[str, dict]]:
+    """(output, every input) with the output's driver disabled, one a combination of the inputs."""
+    states = []
+    for output in cell.outputs:
+        enable = cell.three_state.get(output, "")
+        if not enable:
+            continue
+        for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+            values = dict(zip(cell.inputs, bits))
+            if not _enabled(enable, values):
+                states.append((output, values))
+    return states
+
+
+# conditions
+
+@dataclass(frozen=True)
+class Condition:
+    vdd: float
+    slew_ns: float
+    load_ff: float
+    held: bool = False
+
+
+@dataclass
+class Plan:
+    transient: list[Condition]
+    small_signal: list[Condition]
+    thresholds: list[float]
+    three_state: list[Condition] = field(default_factory=list)
+
+
+def _axes(index) -> tuple[list[float], list[float]]:
+    try:
+        slews, loads = [float(x) for x in index["slew_ns"]], [float(x) for x in index["load_ff"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"an index needs slew_ns and load_ff lists: {error}") from None
+    if not slews or not loads or min(slews) <= 0 or min(loads) <= 0:
+        raise MeasurementError(f"bad index {slews} ns by {loads} fF")
+    return slews, loads
+
+
+def plan(index, base=None, vdd: float = 1.8) -> Plan:
+    """Every slew and load of the index, and the nominal and unseen points of the base index."""
+    slews, loads = _axes(index)
+    base_slews, base_loads = _axes(base if base is not None else index)
+    if min(len(base_slews), len(base_loads)) < 6:
+        raise MeasurementError("the base index needs at least 6 slews and 6 loads for its unseen points")
+
+    nominal = Condition(vdd, *conditions.nominal(base_slews, base_loads), held=True)
+    transient = []
+    for slew in slews:
+        for load in loads:
+            on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(load, nominal.load_ff, rel_tol=1e-9)
+            transient.append(nominal if on_nominal else Condition(vdd, slew, load))
+    if nominal not in transient:
+        transient.append(nominal)
+
+    unseen = [Condition(p["vdd"], p["slew_ns"], p["load_ff"], held=True) for p in conditions.unseen(base_slews, base_loads)]
+    return Plan(
+        transient=transient + unseen,
+        small_signal=[nominal] + unseen,
+        thresholds=[vdd] + [point.vdd for point in unseen],
+        three_state=[nominal],
+    )
+
+
+# deck
+
+def _held_name(net: str) -> str:
+    return "h_" + re.sub(r"[^a-z0-9_]", "_", net.lower())
+
+
+class Bench:
+    """Names of the cell's nets and sources in the deck, for the test copy, the driver-off copy and the held copy."""
+
+    def __init__(self, cell, netlist: Netlist):
+        if netlist.ports != list(cell.ports):
+            raise MeasurementError(f"{cell.name}: netlist ports {netlist.ports} against the cell's {cell.ports}")
+        known = set(cell.inputs) | set(cell.outputs) | set(POWER) | set(GROUND)
+        stray = [port for port in netlist.ports if port not in known]
+        if stray:
+            raise MeasurementError(f"{cell.name}: ports {stray} are neither inputs, outputs nor rails")
+        self.cell = cell
+        self.netlist = netlist
+        self.nets = netlist.nets()
+        self.held = {net: _held_name(net) for net in self.nets}
+        if len(set(self.held.values())) != len(self.nets):
+            raise MeasurementError(f"{cell.name}: two nets share one held name")
+        self.three_state = bool(driver_off_states(cell))
+
+    def node(self, copy: str, net: str) -> str:
+        if net in self.netlist.ports:
+            return f"{copy}_{net.lower()}"
+        return f"x{copy}.{net.lower()}"
+
+    def source(self, copy: str, net: str) -> str:
+        return f"v{copy}_{net.lower()}"
+
+    def copy_lines(self, copy: str, vdd: float, driven: tuple[str, ...] = ()) -> list[str]:
+        lines = []
+        for port in self.netlist.ports:
+            node, source = self.node(copy, port), self.source(copy, port)
+            if port in POWER:
+                lines.append(f"{source} {node} 0 dc {_number(vdd)}")
+            elif port in GROUND:
+                lines.append(f"{source} {node} 0 dc 0")
+            elif port in self.cell.inputs or port in driven:
+                lines.append(f"{source} {node} 0 dc 0 ac 0 pulse(0 0 0 1p 1p 1 2)")
+            else:
+                lines.append(f"c{copy}_{port.lower()} {node} 0 1f")
+        nodes = " ".join(self.node(copy, port) for port in self.netlist.ports)
+        lines.append(f"x{copy} {nodes} {self.netlist.name}")
+        return lines
+
+    def held_lines(self) -> list[str]:
+        lines = [f"v{self.held[net]} {self.held[net]} 0 dc 0 ac 0" for net in self.nets]
+        for name, nodes, rest in self.netlist.elements:
+            mapped = " ".join(self.held[net] for net in nodes)
+            lines.append(f"{name[0]}h_{name[1:]} {mapped} {' '.join(rest)}")
+        return lines
+
+    def deck(self, corner, control: list[str]) -> str:
+        test = self.copy_lines("d", corner.vdd)
+        if self.three_state:
+            test += ["", "* driver-off copy, its outputs driven"] + self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
+        return Template(DECK.read_text()).substitute(
+            cell=self.netlist.name, corner=corner.name, models=kit.models_lib(), process=corner.process,
+            temp=f"{corner.temp:g}", netlist=self.netlist.text.strip(), test_circuit="\n".join(test),
+            held_circuit="\n".join(self.held_lines()), control="\n".join(control),
+        )
+
+
+def _number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def _pulse(low: float, high: float, delay: float, ramp: float) -> str:
+    return f"[ {_number(low)} {_number(high)} {_number(delay)} {_number(ramp)} {_number(ramp)} 1 2 ]"
+
+
+@dataclass
+class Ramp:
+    edge: str
+    vdd: float
+    slew_ns: float
+
+    @property
+    def ramp(self) -> float:
+        return conditions.ramp_time(self.slew_ns) * 1e-9
+
+    @property
+    def delay(self) -> float:
+        return DELAY_NS * 1e-9
+
+    @property
+    def levels(self) -> tuple[float, float]:
+        return (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
+
+    @property
+    def window(self) -> tuple[float, float]:
+        return self.delay + 0.2 * self.ramp, self.delay + 0.8 * self.ramp
+
+    @property
+    def swing(self) -> float:
+        return (1 if self.edge == "rise" else -1) * (1 - 2 * 0.2) * self.vdd
+
+    def held_times(self) -> list[float]:
+        start, stop = self.window
+        return [start + (k + 0.5) / HELD_POINTS * (stop - start) for k in range(HELD_POINTS)]
+
+    def tran(self) -> str:
+        step = self.ramp / RAMP_STEPS
+        return f"tran {_number(step)} {_number(self.delay + self.ramp)} 0 {_number(step)}"
+
+
+class Script:
+    """The control block of one session, and the keys of the results it echoes."""
+
+    def __init__(self, bench: Bench):
+        self.bench = bench
+        self.lines = []
+        self.runs = 0
+        self.keys = []
+        self.serial = 0
+
+    def key(self, prefix: str) -> str:
+        self.serial += 1
+        return f"{prefix}{self.serial}"
+
+    def analysis(self, line: str) -> None:
+        self.lines.append(line)
+        self.runs += 1
+
+    def echo(self, key: str, vector: str) -> None:
+        self.lines.append(f'echo "result {key} $&{vector}"')
+        self.keys.append(key)
+
+    def drive(self, copy: str, vdd: float, levels: dict, ac: str | None = None) -> None:
+        """Rails, fixed inputs (flat pulses as well, for the next tran) and the one AC source of a copy."""
+        bench = self.bench
+        for port in bench.netlist.ports:
+            source = bench.source(copy, port)
+            if port in POWER:
+                self.lines.append(f"alter {source} dc = {_number(vdd)}")
+            elif port in levels:
+                level = levels[port] * vdd
+                self.lines.append(f"alter {source} dc = {_number(level)}")
+                self.lines.append(f"alter @{source}[pulse] = {_pulse(level, level, 0, 1e-12)}")
+        for port in list(bench.cell.inputs) + (list(bench.cell.outputs) if copy == "o" else []):
+            self.lines.append(f"alter @{bench.source(copy, port)}[acmag] = {1 if port == ac else 0}")
+
+    def ramp(self, copy: str, port: str, ramp: Ramp) -> None:
+        source = self.bench.source(copy, port)
+        low, high = ramp.levels
+        self.lines.append(f"alter {source} dc = {_number(low)}")
+        self.lines.append(f"alter @{source}[pulse] = {_pulse(low, high, ramp.delay, ramp.ramp)}")
+
+    def loads(self, load_ff: float) -> None:
+        for output in self.bench.cell.outputs:
+            self.lines.append(f"alter cd_{output.lower()} = {_number(load_ff * 1e-15)}")
+
+    def charge(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
+        start, stop = ramp.window
+        self.lines.append(f"meas tran q integ i({self.bench.source(copy, port)}) from={_number(start)} to={_number(stop)}")
+        self.echo(f"{key}.q", "q")
+
+    def held(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
+        """Force the held copy to the transient's node voltages at each point and take its AC current at port.
+
+        Runs with the transient's plot current and destroys it, so it goes last for that transient.
+        """
+        bench = self.bench
+        times = ramp.held_times()
+        for k, moment in enumerate(times):
+            for j, net in enumerate(bench.nets):
+                name = f"p{k}n{j}"
+                self.lines.append(f"meas tran {name} find v({bench.node(copy, net)}) at={_number(moment)}")
+                self.lines.append(f"set {name} = $&{name}")
+            self.echo(f"{key}.h{k}.v", f"p{k}n{bench.nets.index(port)}")
+        self.lines.append("destroy all")
+        for net in bench.nets:
+            self.lines.append(f"alter @v{bench.held[net]}[acmag] = {1 if net == port else 0}")
+        for k in range(len(times)):
+            for j, net in enumerate(bench.nets):
+                self.lines.append(f"alter v{bench.held[net]} dc = $p{k}n{j}")
+            self.analysis(f"ac lin 1 {_number(FREQUENCY)} {_number(FREQUENCY)}")
+            self.lines.append(f"let y = imag(i(v{bench.held[port]}))")
+            self.echo(f"{key}.h{k}.y", "y")
+            self.lines.append("destroy all")
+
+    def transient(self, state: PinState, edge: str, condition: Condition) -> dict:
+        key = self.key("t")
+        ramp = Ramp(edge, condition.vdd, condition.slew_ns)
+        self.drive("d", condition.vdd, state.side, ac=state.pin)
+        self.ramp("d", state.pin, ramp)
+        self.loads(condition.load_ff)
+        self.analysis(ramp.tran())
+        self.charge(key, "d", state.pin, ramp)
+        if condition.held:
+            self.held(key, "d", state.pin, ramp)
+        else:
+            self.lines.append("destroy all")
+        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing,
+                "entry": {"pin": state.pin, "edge": edge, "side": state.side, "vdd": condition.vdd,
+                          "slew_ns": condition.slew_ns, "load_ff": condition.load_ff}}
+
+    def small_signal(self, state: PinState, condition: Condition, fraction: float) -> dict:
+        key = self.key("s")
+        level = fraction * condition.vdd
+        self.drive("d", condition.vdd, state.side, ac=state.pin)
+        self.lines.append(f"alter {self.bench.source('d', state.pin)} dc = {_number(level)}")
+        self.loads(condition.load_ff)
+        self.analysis("op")
+        for j, net in enumerate(self.bench.nets):
+            self.lines.append(f"let n{j} = v({self.bench.node('d', net)})")
+            self.echo(f"{key}.n{j}", f"n{j}")
+        self.lines.append("destroy all")
+        self.analysis(f"ac lin 1 {_number(FREQUENCY)} {_number(FREQUENCY)}")
+        self.lines.append(f"let y = imag(i({self.bench.source('d', state.pin)}))")
+        self.echo(f"{key}.y", "y")
+        self.lines.append("destroy all")
+        return {"kind": "small_signal", "key": key,
+                "entry": {"pin": state.pin, "side": state.side, "vdd": condition.vdd,
+                          "load_ff": condition.load_ff, "vin": level}}
+
+    def threshold(self, state: PinState, vdd: float) -> dict:
+        key = self.key("d")
+        bench = self.bench
+        pin, output = bench.node("d", state.pin), bench.node("d", state.output)
+        self.drive("d", vdd, state.side)
+        self.analysis(f"dc {bench.source('d', state.pin)} 0 {_number(vdd)} {_number(DC_STEP)}")
+        # an inverting stage switches where its output meets its input
+        target = f"v({pin})" if state.sense == "negative_unate" else _number(vdd / 2)
+        self.lines.append(f"meas dc vm when v({output})={target}")
+        self.echo(f"{key}.vm", "vm")
+        self.lines.append("destroy all")
+        return {"kind": "dc_threshold", "key": key,
+                "entry": {"pin": state.pin, "side": state.side, "vdd": vdd, "output": state.output}}
+
+    def driver_off(self, output: str, values: dict, edge: str, condition: Condition) -> dict:
+        key = self.key("z")
+        ramp = Ramp(edge, condition.vdd, condition.slew_ns)
+        self.drive("o", condition.vdd, values, ac=output)
+        self.ramp("o", output, ramp)
+        self.analysis(ramp.tran())
+        self.charge(key, "o", output, ramp)
+        self.held(key, "o", output, ramp)
+        return {"kind": "three_state", "key": key, "held": True, "swing": ramp.swing,
+                "entry": {"pin": output, "edge": edge, "side": values, "vdd": condition.vdd,
+                          "slew_ns": condition.slew_ns}}
+
+
+# results
+
+def parse_results(output: str, keys: list[str]) -> dict[str, float]:
+    """The echoed results of a session by key. A failed meas, a garbled value or a missing key raises."""
+    failed = [line.strip() for line in output.splitlines() if re.search(r"\bmeas\b.*\bfailed\b", line, re.I)]
+    if failed:
+        raise MeasurementError("measurement failed: " + "; ".join(failed[:4]))
+    values = {}
+    for line in output.splitlines():
+        match = _RESULT.match(line.strip())
+        if not match:
+            continue
+        key, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"cannot read {key}: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{key} is not finite: {line.strip()!r}")
+        if key in values:
+            raise MeasurementError(f"{key} echoed twice")
+        values[key] = value
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise MeasurementError(f"{len(missing)} results missing, first {missing[0]}")
+    return values
+
+
+def _ff(value: float) -> float:
+    return round(value * 1e15, 5)
+
+
+def _assemble(record: dict, values: dict, bench: Bench) -> dict:
+    key, entry = record["key"], dict(record["entry"])
+    omega = 2 * math.pi * FREQUENCY
+    if record["kind"] in ("transient", "three_state"):
+        total = -values[f"{key}.q"] / record["swing"]
+        entry["total_ff"] = _ff(total)
+        if record["held"]:
+            held = [[round(values[f"{key}.h{k}.v"], 6), _ff(-values[f"{key}.h{k}.y"] / omega)] for k in range(HELD_POINTS)]
+            average = sum(-values[f"{key}.h{k}.y"] / omega for k in range(HELD_POINTS)) / HELD_POINTS
+            entry |= {"held_ac_ff": _ff(average), "miller_ff": _ff(total - average), "held": held}
+        else:
+            entry |= {"held_ac_ff": None, "miller_ff": None, "held": []}
+        if record["kind"] == "three_state":
+            entry.pop("miller_ff")
+    elif record["kind"] == "small_signal":
+        entry["ac_ff"] = _ff(-values[f"{key}.y"] / omega)
+        entry["nodes"] = {net: round(values[f"{key}.n{j}"], 6) for j, net in enumerate(bench.nets)}
+    else:
+        entry["vm"] = round(values[f"{key}.vm"], 6)
+    return entry
+
+
+def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> dict:
+    """One ngspice session over every pin state, edge and condition of the plan."""
+    bench = Bench(cell, read_subckt(netlist_text))
+    script = Script(bench)
+    records = []
+    states = pin_states(cell)
+    for state in states:
+        for edge in EDGES:
+            records += [script.transient(state, edge, condition) for condition in test_plan.transient]
+    for state in states:
+        for condition in test_plan.small_signal:
+            records += [script.small_signal(state, condition, fraction) for fraction in LEVELS]
+    for state in states:
+        if state.arc:
+            records += [script.threshold(state, vdd) for vdd in test_plan.thresholds]
+    for output, values in driver_off_states(cell):
+        for edge in EDGES:
+            records += [script.driver_off(output, values, edge, condition) for condition in test_plan.three_state]
+
+    deck = bench.deck(corner, script.lines)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.perf_counter()
+    output = ngspice.run(deck, folder)
+    wall = time.perf_counter() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = parse_results(output, script.keys)
+
+    result = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "transient": [], "small_signal": [], "dc_threshold": [], "three_state": []}
+    for record in records:
+        result[record["kind"]].append(_assemble(record, values, bench))
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    result |= {"runs": script.runs, "cpu_seconds": round(cpu, 2), "wall_seconds": round(wall, 2)}
+    return result
+
+
+# entry points
+
+def netlist_path(cell_name: str) -> Path:
+    return CELLS / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.spice"
+
+
+def reference_path(cell_name: str, corner_name: str) -> Path:
+    return kit.BUILD / "reference" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
+
+
+def reference(cell_name: str, corner_name: str, index, base=None) -> dict:
+    from .cells import load_cell
+
+    path = netlist_path(cell_name)
+    if not path.is_file():
+        raise MeasurementError(f"no netlist for cell {cell_name} at {path}")
+    corner = kit.corner(corner_name)
+    cell = load_cell(cell_name)
+    folder = kit.BUILD / "run" / "reference" / corner_name / cell.name
+    return measure(cell, path.read_text(), corner, plan(index, base, corner.vdd), folder)
+
+
+def _job(job: tuple) -> dict:
+    return reference(*job)
+
+
+def main_reference(corners: list[str], cells: list[str], count: int | None = None) -> int:
+    from .timing import load_index
+
+    try:
+        from .timing import load_base_index
+    except ImportError:
+        load_base_index = None
+    jobs = []
+    for corner_name in corners:
+        for cell_name in cells:
+            index = load_index(cell_name, corner_name)
+            base = load_base_index(cell_name, corner_name) if load_base_index else None
+            jobs.append((cell_name, corner_name, index, base))
+    for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count)):
+        path = reference_path(cell_name, corner_name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1))
+        nominal = [t for t in result["transient"] if t["held"] and t["vdd"] == result["vdd"]]
+        print(f"reference {corner_name} {result['cell']}: {result['runs']} runs, {result['cpu_seconds']} s CPU; "
+              + ", ".join(f"{t['pin']} {t['edge']} {t['total_ff']:.3f} fF" for t in nominal))
+    return 0
