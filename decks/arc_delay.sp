@@ -1,44 +1,58 @@
-* arc delay sweep: ${cell} ${related_pin} to ${output} at ${corner}, side inputs ${side_text}
+* arc delay sweep: ${cell} at ${corner}, ${point_count} points
 
 .lib "${models}" ${process}
 .temp ${temp}
 .include "${netlist}"
 
 vsupply vdd 0 ${vdd}
-${side_sources}
-vin ${related_node} 0 pulse(0 ${vdd} 1p 10p 10p 1n 1)
+${pin_sources}
+vreference reference 0 pulse(0 ${vdd} 1p 10p 10p 1n 1)
 xcell ${cell_nodes} ${cell}
-cload ${output_node} 0 1f
+${output_loads}
 
 .control
-compose load values ${loads}
+* every vector repeats its last value once, because ngspice cannot index a one-value vector
 compose ramp values ${ramps}
 compose width values ${widths}
 compose stop values ${stops}
 compose step values ${steps}
-let points = length(load)
+compose falls values ${falls}
+${vectors}
+let points = length(ramp) - 1
 let k = 0
 while k < points
-  let c = load[k]
   let r = ramp[k]
   let w = width[k]
   let s = stop[k]
   let m = step[k]
+  let f = falls[k]
   let lead = 1p
   let second = lead + r + w
-  alter cload = $$&c
-  alter @vin[pulse] = [ 0 ${vdd} $$&lead $$&r $$&r $$&w 1 ]
+  let last = s - m
+${alters}
+  alter @vreference[pulse] = [ 0 ${vdd} $$&lead $$&r $$&r $$&w 1 ]
+  if f > 0.5
+    set edge_a = fall
+    set edge_b = rise
+    set start_a = ${high}
+    set end_a = ${low}
+  else
+    set edge_a = rise
+    set edge_b = fall
+    set start_a = ${low}
+    set end_a = ${high}
+  end
   tran $$&m $$&s 0 $$&m
 
-  * input rising
-  meas tran delay_a trig v(${related_node}) val=${half} rise=1 targ v(${output_node}) val=${half} ${edge_a}=1
-  meas tran slew_a trig v(${output_node}) val=${start_a} ${edge_a}=1 targ v(${output_node}) val=${end_a} ${edge_a}=1
-  meas tran settled_a find v(${output_node}) at=$$&second
+  * the related pin follows the reference ramp exactly, so the trigger is taken from it
+  meas tran delay_a trig v(reference) val=${half} rise=1 targ v($$node) val=${half} $$edge_a=1
+  meas tran slew_a trig v($$node) val=$$start_a $$edge_a=1 targ v($$node) val=$$end_a $$edge_a=1
+  meas tran settled_a find v($$node) at=$$&second
 
   * input falling, searched from the start of its ramp
-  meas tran delay_b trig v(${related_node}) val=${half} fall=1 td=$$&second targ v(${output_node}) val=${half} ${edge_b}=1 td=$$&second
-  meas tran slew_b trig v(${output_node}) val=${start_b} ${edge_b}=1 td=$$&second targ v(${output_node}) val=${end_b} ${edge_b}=1 td=$$&second
-  meas tran settled_b find v(${output_node}) at=$$&s
+  meas tran delay_b trig v(reference) val=${half} fall=1 td=$$&second targ v($$node) val=${half} $$edge_b=1 td=$$&second
+  meas tran slew_b trig v($$node) val=$$end_a $$edge_b=1 td=$$&second targ v($$node) val=$$start_a $$edge_b=1 td=$$&second
+  meas tran settled_b find v($$node) at=$$&last
 
   echo "arc_point $$&k $$&delay_a $$&slew_a $$&settled_a $$&delay_b $$&slew_b $$&settled_b"
   destroy all

@@ -27,7 +27,7 @@ def _tables(args) -> int:
 def _cells(args) -> int:
     from .cells import main_cells
 
-    return main_cells() or 0
+    return main_cells(args.into) or 0
 
 
 def _timing(args) -> int:
@@ -85,6 +85,7 @@ def main(argv=None) -> int:
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--corners", nargs="+", default=kit.DEFAULT_CORNERS)
     parser.add_argument("--cells", nargs="+", default=["uf_clkinv_4"])
+    parser.add_argument("--into", help="folder for the cells step (default build/cells)")
     args = parser.parse_args(argv)
     for name in args.corners:
         kit.corner(name)

@@ -84,6 +84,9 @@ class Cell:
     def internal_nets(self) -> list[str]:
         return [net for net in self.nodes() if net not in self.ports]
 
+    def three_state_outputs(self) -> list[str]:
+        return [output for output, enable in self.three_state.items() if enable]
+
     def device(self, name: str) -> Device:
         for device in self.devices:
             if device.name == name:
@@ -574,8 +577,11 @@ def check_all(cells_dir=CELLS, kit_spice=None) -> None:
         raise CellError("twin check failed:\n" + "\n".join(differences))
 
 
-def main_cells() -> int:
-    written = write_all()
+def main_cells(out_dir=None) -> int:
+    """Write the twins into build/cells (signoff compares them with the committed cells/), then check both."""
+    out_dir = Path(out_dir) if out_dir else kit.BUILD / "cells"
+    written = write_all(out_dir)
+    check_all(out_dir)
     check_all()
-    print(f"wrote {len(written)} files to {CELLS}, twin check passed for {len(kit.TWINS)} cells")
+    print(f"wrote {len(written)} files to {out_dir}, twin check passed for {len(kit.TWINS)} cells")
     return 0

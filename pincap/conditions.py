@@ -34,14 +34,18 @@ def nominal(slews: list[float], loads: list[float]) -> tuple[float, float]:
     return slews[NOMINAL_POSITION], loads[NOMINAL_POSITION]
 
 
+# a fraction of the interval, not its middle, because midpoint runs may join the index
+UNSEEN_FRACTION = 0.35
+
+
 def unseen(slews: list[float], loads: list[float]) -> list[dict]:
     """Points that no table or index held: off-grid rails, and a slew and load between index points."""
     points = []
     for vdd, position in zip(UNSEEN_VDD, (2, 4)):
         points.append({
             "vdd": vdd,
-            "slew_ns": 0.5 * (slews[position] + slews[position + 1]),
-            "load_ff": 0.5 * (loads[position] + loads[position + 1]),
+            "slew_ns": slews[position] + UNSEEN_FRACTION * (slews[position + 1] - slews[position]),
+            "load_ff": loads[position] + UNSEEN_FRACTION * (loads[position + 1] - loads[position]),
         })
     return points
 

@@ -130,6 +130,28 @@ def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
     return _finish(gate)
 
 
+def three_state_output(corner, caps: dict, reference: dict) -> Gate:
+    """The driver-off model of each three-state output against the driver-off ramp and held AC."""
+    gate = Gate("three_state_output", corner.name)
+    for output, model in caps.get("outputs", {}).items():
+        measured = [m for m in reference.get("three_state", []) if m["pin"] == output]
+        if not measured:
+            gate.problems.append(f"no driver-off measurement of {output}")
+            continue
+        for entry in measured:
+            edge = model.get(entry["edge"])
+            if edge is None:
+                gate.problems.append(f"no {entry['edge']} model of {output}")
+                continue
+            for kind in ("total_ff", "held_ac_ff"):
+                if entry.get(kind) is None:
+                    gate.problems.append(f"no {kind} for {output} {entry['edge']} {entry['side']}")
+                    continue
+                gate.rows.append({"cell": caps["cell"], "pin": output, "edge": entry["edge"], "side": entry["side"],
+                                  "against": kind} | compare_ff(edge["total_ff"], entry[kind]))
+    return _finish(gate)
+
+
 def unseen_points(corner, caps: dict, reference: dict) -> Gate:
     gate = Gate("unseen_points", corner.name)
     for point in caps.get("unseen", []):
@@ -301,6 +323,7 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
         model = capsmod.model_for(cell, corner)
         gates += [
             written_values(corner, caps, reference, written),
+            *([three_state_output(corner, caps, reference)] if caps.get("outputs") or cell.three_state_outputs() else []),
             unseen_points(corner, caps, reference),
             miller_share(corner, caps, reference),
             small_signal(corner, model, cell, reference),

@@ -172,8 +172,7 @@ class CellModel:
             rhs = -s.current[:, free] - coupling * dv_pin
             dv_free = np.linalg.solve(a, rhs[..., None])[..., 0]
             if WINDOW[0] <= step < WINDOW[1]:
-                row = s.capacitance[:, p, :].copy()
-                row[:, out] -= 0.0
+                row = s.capacitance[:, p, :]
                 to_free = row[:, free_mask]
                 to_driven = row[:, ~free_mask]
                 driven_index = np.flatnonzero(~free_mask)

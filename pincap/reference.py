@@ -1,4 +1,4 @@
-"""Reference runs of every input pin in ngspice: transient charge, held AC, small-signal AC, DC threshold."""
+"""Reference pin capacitance from our own ngspice runs of each twin."""
 
 import itertools
 import json
@@ -26,10 +26,12 @@ DC_STEP = 1e-3
 
 # the ramp starts after this delay, from the op's settled state
 DELAY_NS = 0.02
-# largest time step, as a fraction of the ramp
+# The time step is held to the ramp over this. 100 moved the charge by up to 0.1 percent
+# against 1000, and 200 by 0.03 percent.
 RAMP_STEPS = 200
 
-_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "e": 4, "g": 4}
+# elements that can be flattened into the held copy; a voltage source would fight the forcing sources
+_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "d": 2, "i": 2, "m": 4, "e": 4, "g": 4}
 _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z_0-9]*")
 _RESULT = re.compile(r"^result (\S+) ?(.*)$")
 
@@ -52,9 +54,6 @@ class Netlist:
         for _, nodes, _ in self.elements:
             names += [net for net in nodes if net not in names]
         return names
-
-    def internal_nets(self) -> list[str]:
-        return [net for net in self.nets() if net not in self.ports]
 
 
 def _logical_lines(text: str) -> list[str]:
@@ -82,7 +81,7 @@ def _element(line: str) -> tuple[str, list[str], list[str]]:
         return tokens[0], positional[1:-1], tokens[len(positional) - 1:]
     count = _NODE_COUNT.get(letter)
     if count is None or len(tokens) < count + 2:
-        raise MeasurementError(f"cannot read element {line!r}")
+        raise MeasurementError(f"cannot read or flatten element {line!r}")
     return tokens[0], tokens[1: count + 1], tokens[count + 1:]
 
 
@@ -132,8 +131,8 @@ class PinState:
         return self.sense in ("negative_unate", "positive_unate")
 
 
-def _enabled(enable: str, values: dict) -> bool:
-    return not enable or not conditions.evaluate(enable, {k: bool(v) for k, v in values.items()})
+def _driven(three_state: str, values: dict) -> bool:
+    return not three_state or not conditions.evaluate(three_state, {k: bool(v) for k, v in values.items()})
 
 
 def pin_states(cell) -> list[PinState]:
@@ -142,16 +141,17 @@ def pin_states(cell) -> list[PinState]:
     for pin in cell.inputs:
         found = []
         for output in cell.outputs:
-            function, enable = cell.function[output], cell.three_state.get(output, "")
+            function, three_state = cell.function[output], cell.three_state.get(output, "")
             if pin in _IDENTIFIER.findall(function):
                 for side in conditions.sensitizing_states(function, cell.inputs, pin):
-                    if _enabled(enable, side | {pin: 0}) and _enabled(enable, side | {pin: 1}):
-                        found.append(PinState(pin, side, output, conditions.sense(function, cell.inputs, pin, side)))
-            if enable and pin in _IDENTIFIER.findall(enable):
+                    if _driven(three_state, side | {pin: 0}) and _driven(three_state, side | {pin: 1}):
+                        sense = conditions.sense(function, cell.inputs, pin, side)
+                        found.append(PinState(pin, side, output, sense))
+            if three_state and pin in _IDENTIFIER.findall(three_state):
                 sides = [name for name in cell.inputs if name != pin]
                 for bits in itertools.product((0, 1), repeat=len(sides)):
                     side = dict(zip(sides, bits))
-                    if _enabled(enable, side | {pin: 0}) != _enabled(enable, side | {pin: 1}):
+                    if _driven(three_state, side | {pin: 0}) != _driven(three_state, side | {pin: 1}):
                         found.append(PinState(pin, side, output, "enable"))
         if not found:
             raise MeasurementError(f"{cell.name}: no side state lets {pin} move an output")
@@ -168,12 +168,12 @@ def driver_off_states(cell) -> list[tuple[str, dict]]:
     """(output, every input) with the output's driver disabled, one a combination of the inputs."""
     states = []
     for output in cell.outputs:
-        enable = cell.three_state.get(output, "")
-        if not enable:
+        three_state = cell.three_state.get(output, "")
+        if not three_state:
             continue
         for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
             values = dict(zip(cell.inputs, bits))
-            if not _enabled(enable, values):
+            if not _driven(three_state, values):
                 states.append((output, values))
     return states
 
@@ -217,12 +217,14 @@ def plan(index, base=None, vdd: float = 1.8) -> Plan:
     transient = []
     for slew in slews:
         for load in loads:
-            on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(load, nominal.load_ff, rel_tol=1e-9)
+            on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(
+                load, nominal.load_ff, rel_tol=1e-9)
             transient.append(nominal if on_nominal else Condition(vdd, slew, load))
     if nominal not in transient:
         transient.append(nominal)
 
-    unseen = [Condition(p["vdd"], p["slew_ns"], p["load_ff"], held=True) for p in conditions.unseen(base_slews, base_loads)]
+    unseen = [Condition(point["vdd"], point["slew_ns"], point["load_ff"], held=True)
+              for point in conditions.unseen(base_slews, base_loads)]
     return Plan(
         transient=transient + unseen,
         small_signal=[nominal] + unseen,
@@ -289,7 +291,8 @@ class Bench:
     def deck(self, corner, control: list[str]) -> str:
         test = self.copy_lines("d", corner.vdd)
         if self.three_state:
-            test += ["", "* driver-off copy, its outputs driven"] + self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
+            test += ["", "* driver-off copy, its outputs driven"]
+            test += self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
         return Template(DECK.read_text()).substitute(
             cell=self.netlist.name, corner=corner.name, models=kit.models_lib(), process=corner.process,
             temp=f"{corner.temp:g}", netlist=self.netlist.text.strip(), test_circuit="\n".join(test),
@@ -388,7 +391,8 @@ class Script:
 
     def charge(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
         start, stop = ramp.window
-        self.lines.append(f"meas tran q integ i({self.bench.source(copy, port)}) from={_number(start)} to={_number(stop)}")
+        source = self.bench.source(copy, port)
+        self.lines.append(f"meas tran q integ i({source}) from={_number(start)} to={_number(stop)}")
         self.echo(f"{key}.q", "q")
 
     def held(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
@@ -510,24 +514,26 @@ def _ff(value: float) -> float:
 
 
 def _assemble(record: dict, values: dict, bench: Bench) -> dict:
-    key, entry = record["key"], dict(record["entry"])
+    key, kind, entry = record["key"], record["kind"], dict(record["entry"])
     omega = 2 * math.pi * FREQUENCY
-    if record["kind"] in ("transient", "three_state"):
-        total = -values[f"{key}.q"] / record["swing"]
-        entry["total_ff"] = _ff(total)
-        if record["held"]:
-            held = [[round(values[f"{key}.h{k}.v"], 6), _ff(-values[f"{key}.h{k}.y"] / omega)] for k in range(HELD_POINTS)]
-            average = sum(-values[f"{key}.h{k}.y"] / omega for k in range(HELD_POINTS)) / HELD_POINTS
-            entry |= {"held_ac_ff": _ff(average), "miller_ff": _ff(total - average), "held": held}
-        else:
-            entry |= {"held_ac_ff": None, "miller_ff": None, "held": []}
-        if record["kind"] == "three_state":
-            entry.pop("miller_ff")
-    elif record["kind"] == "small_signal":
+    if kind == "small_signal":
         entry["ac_ff"] = _ff(-values[f"{key}.y"] / omega)
         entry["nodes"] = {net: round(values[f"{key}.n{j}"], 6) for j, net in enumerate(bench.nets)}
-    else:
+        return entry
+    if kind == "dc_threshold":
         entry["vm"] = round(values[f"{key}.vm"], 6)
+        return entry
+
+    total = -values[f"{key}.q"] / record["swing"]
+    entry["total_ff"] = _ff(total)
+    if not record["held"]:
+        return entry | {"held_ac_ff": None, "miller_ff": None, "held": []}
+    held = [(values[f"{key}.h{k}.v"], -values[f"{key}.h{k}.y"] / omega) for k in range(HELD_POINTS)]
+    average = sum(c for _, c in held) / HELD_POINTS
+    entry["held_ac_ff"] = _ff(average)
+    if kind == "transient":
+        entry["miller_ff"] = _ff(total - average)
+    entry["held"] = [[round(v, 6), _ff(c)] for v, c in held]
     return entry
 
 
@@ -594,23 +600,19 @@ def _job(job: tuple) -> dict:
 
 
 def main_reference(corners: list[str], cells: list[str], count: int | None = None) -> int:
-    from .timing import load_index
+    from .timing import load_base_index, load_index
 
-    try:
-        from .timing import load_base_index
-    except ImportError:
-        load_base_index = None
     jobs = []
     for corner_name in corners:
         for cell_name in cells:
-            index = load_index(cell_name, corner_name)
-            base = load_base_index(cell_name, corner_name) if load_base_index else None
+            index, base = load_index(cell_name, corner_name), load_base_index(cell_name, corner_name)
             jobs.append((cell_name, corner_name, index, base))
     for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count)):
         path = reference_path(cell_name, corner_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1))
-        nominal = [t for t in result["transient"] if t["held"] and t["vdd"] == result["vdd"]]
-        print(f"reference {corner_name} {result['cell']}: {result['runs']} runs, {result['cpu_seconds']} s CPU; "
-              + ", ".join(f"{t['pin']} {t['edge']} {t['total_ff']:.3f} fF" for t in nominal))
+        nominal = [t for t in result["transient"] if t["held_ac_ff"] is not None and t["vdd"] == result["vdd"]]
+        shown = ", ".join(f"{t['pin']} {t['edge']} {t['total_ff']:.3f} fF" for t in nominal)
+        print(f"reference {corner_name} {result['cell']}: {result['runs']} runs, "
+              f"{result['cpu_seconds']} s CPU; {shown}")
     return 0

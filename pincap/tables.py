@@ -195,6 +195,9 @@ def run_job(job: TableJob) -> tuple[np.ndarray, list[dict], float]:
             (folder / name).unlink(missing_ok=True)
     ngspice.run(deck, folder)
     data, failures = parse_job(job, folder)
+    # the parsed table is all we keep; the raw read-out is bulk
+    for name in ("dc.txt", "ac.txt"):
+        (folder / name).unlink()
     return data, failures, time.process_time() - start
 
 

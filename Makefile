@@ -1,0 +1,78 @@
+# ufet-pincap flow: each target is one step of `python -m pincap`
+
+PYTHON ?= build/venv/bin/python
+CORNERS ?= tt_025C_1v80
+CELLS ?= uf_clkinv_4
+PINCAP = $(PYTHON) -m pincap
+
+each = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/$(1)/$(corner)/$(cell).json))
+corner_of = $(word 3,$(subst /, ,$(1)))
+cell_of = $(basename $(notdir $(1)))
+
+TIMING = $(call each,timing)
+CAPS = $(call each,caps)
+REFERENCE = $(call each,reference)
+LIBS = $(foreach corner,$(CORNERS),build/lib/pincap_$(corner).lib)
+COMMON = pincap/kit.py pincap/ngspice.py pincap/conditions.py pincap/cells.py cells/cells.toml $(wildcard cells/*.spice)
+
+.PHONY: all venv cells tables timing caps reference lib gates paths signoff pending test clean
+
+all: lib
+
+venv: build/venv/.installed
+
+# the package itself is not installed: python -m pincap runs it from the root, so a patched copy runs its own code
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# the committed cells/ is compared with this fresh copy by signoff's rebuilt check
+cells: venv
+	$(PINCAP) cells
+
+tables: venv
+	$(PINCAP) tables --corners $(CORNERS) --cells $(CELLS)
+
+timing: $(TIMING)
+caps: $(CAPS)
+reference: $(REFERENCE)
+
+$(TIMING): build/timing/%.json: $(COMMON) pincap/timing.py decks/arc_delay.sp | venv
+	$(PINCAP) timing --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+
+$(CAPS): build/caps/%.json: build/timing/%.json $(COMMON) pincap/caps.py pincap/iam.py pincap/interp.py pincap/tables.py decks/device_table.sp | venv
+	$(PINCAP) tables --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+	$(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+
+$(REFERENCE): build/reference/%.json: build/timing/%.json $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
+	$(PINCAP) reference --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+
+lib: $(LIBS)
+
+$(LIBS): $(CAPS) $(TIMING) pincap/liberty.py signoff/pending
+	$(PINCAP) lib --corners $(CORNERS) --cells $(CELLS)
+	$(PINCAP) merge --corners $(CORNERS)
+
+gates: lib reference
+	$(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
+
+paths: lib
+	$(PINCAP) paths --corners $(CORNERS)
+
+signoff: lib cells
+	signoff run signoff/pincap.toml
+
+pending:
+	@echo "signoff/pending, the list of unmet figures and open items:"
+	@cat signoff/pending
+
+test: cells lib reference
+	$(PYTHON) -m pytest -q
+	$(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
+	$(PINCAP) paths --corners $(CORNERS)
+	signoff run signoff/pincap.toml
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build/lib build/caps build/timing build/reference build/reports build/paths build/run build/cells

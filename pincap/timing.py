@@ -1,0 +1,862 @@
+"""Delay and slew tables of every arc, from direct ngspice transients."""
+
+import bisect
+import json
+import math
+import re
+import resource
+import shutil
+import statistics
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from . import cells as cellmod
+from . import conditions, kit, ngspice
+
+DECK = kit.ROOT / "decks" / "arc_delay.sp"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+POWER = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+
+# midpoint bound: the larger of the two
+BOUND_PCT = 5.0
+BOUND_NS = 0.002
+ROUNDS = 4
+
+SECANT_LIMIT = 6
+SECANT_TOLERANCE = 0.01
+PROBE_LOADS_FF = (0.5, 100.0, 400.0)
+
+# time step and settling
+STEPS_PER_EDGE = 20
+STEPS_ACCEPTED = 10
+MIN_STEP_NS = 5e-5
+SETTLE_FRACTION = 0.01
+RETRIES = 2
+
+# A session spends about 4.5 s loading the models, so a batch is split between workers
+# only where each share still holds 40 or more transients.
+MIN_SESSION_POINTS = 40
+MAX_SESSION_POINTS = 400
+
+_CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{', re.MULTILINE)
+_BRACE = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
+_TIME_UNIT = re.compile(r"\s*([0-9.]+)\s*(ps|ns|us)\s*")
+_POINT_FIELDS = ("delay_a", "slew_a", "settled_a", "delay_b", "slew_b", "settled_b")
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+# interpolation
+
+def _interval(axis, value: float, label: str) -> int:
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ValueError(f"{label} axis must rise strictly and hold two points: {list(axis)}")
+    tolerance = 1e-9 * (axis[-1] - axis[0])
+    if not (axis[0] - tolerance <= value <= axis[-1] + tolerance):
+        raise ValueError(f"{label} {value:g} is outside {axis[0]:g}..{axis[-1]:g}")
+    return min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+
+
+def bilinear(slews, loads, values, slew: float, load: float) -> float:
+    """values[i][j] at slews[i] and loads[j], interpolated inside the grid only."""
+    i = _interval(slews, slew, "slew")
+    j = _interval(loads, load, "load")
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def bound_ns(value: float) -> float:
+    return max(BOUND_PCT / 100 * abs(value), BOUND_NS)
+
+
+# midpoint refinement
+
+def _middle(a: float, b: float) -> float:
+    return 0.5 * (a + b)
+
+
+def _grid(slews, loads) -> list[tuple[float, float]]:
+    return [(s, c) for s in slews for c in loads]
+
+
+def _midpoints(slews, loads) -> list[tuple[float, float]]:
+    return [(_middle(slews[i], slews[i + 1]), _middle(loads[j], loads[j + 1]))
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def _table(values, slews, loads, name) -> list[list[float]]:
+    return [[values[(s, c)][name] for c in loads] for s in slews]
+
+
+def _error(measured: float, predicted: float, at) -> dict:
+    error = abs(measured - predicted)
+    return {
+        "ratio": error / bound_ns(measured),
+        "error_pct": 100 * error / abs(measured) if measured else None,
+        "error_ps": 1000 * error,
+        "bound_ps": 1000 * bound_ns(measured),
+        "at": list(at),
+    }
+
+
+def midpoint_errors(slews, loads, values) -> list[dict]:
+    """One entry a grid cell: its midpoint error in every table."""
+    tables = {name: _table(values, slews, loads, name) for name in TABLES}
+    found = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            point = (_middle(slews[i], slews[i + 1]), _middle(loads[j], loads[j + 1]))
+            errors = {name: _error(values[point][name], bilinear(slews, loads, tables[name], *point), point)
+                      for name in TABLES}
+            found.append({"cell": (i, j), "errors": errors})
+    return found
+
+
+def _failing(errors) -> list[tuple[int, int]]:
+    return [entry["cell"] for entry in errors if max(e["ratio"] for e in entry["errors"].values()) > 1]
+
+
+def _edge_probes(slews, loads, i, j) -> dict[str, list]:
+    slew = _middle(slews[i], slews[i + 1])
+    load = _middle(loads[j], loads[j + 1])
+    return {
+        "slew": [((slew, loads[j]), (slews[i], loads[j]), (slews[i + 1], loads[j])),
+                 ((slew, loads[j + 1]), (slews[i], loads[j + 1]), (slews[i + 1], loads[j + 1]))],
+        "load": [((slews[i], load), (slews[i], loads[j]), (slews[i], loads[j + 1])),
+                 ((slews[i + 1], load), (slews[i + 1], loads[j]), (slews[i + 1], loads[j + 1]))],
+    }
+
+
+def _edge_ratio(probes, values) -> float:
+    worst = 0.0
+    for point, first, second in probes:
+        for name in TABLES:
+            measured = values[point][name]
+            predicted = _middle(values[first][name], values[second][name])
+            worst = max(worst, abs(measured - predicted) / bound_ns(measured))
+    return worst
+
+
+@dataclass
+class Outcome:
+    slews: list[float]
+    loads: list[float]
+    tables: dict[str, list[list[float]]]
+    worst: dict[str, dict]
+    missed: bool
+    rounds: int
+    history: list[dict]
+
+
+def refinement(slews, loads, rounds: int = ROUNDS):
+    """Generator: yields the points it needs, takes {point: {table: value}}, returns an Outcome.
+
+    A grid cell whose midpoint misses the bound is probed along its edges. The edges that miss
+    say which axis gains the midpoint; where neither does, the axis with the larger error gains it.
+    """
+    slews, loads = sorted(slews), sorted(loads)
+    values = {}
+    values.update((yield _grid(slews, loads) + _midpoints(slews, loads)))
+
+    used = 0
+    history = []
+    while used < rounds:
+        errors = midpoint_errors(slews, loads, values)
+        failing = _failing(errors)
+        history.append({"cells": len(errors), "missed": len(failing)})
+        if not failing:
+            break
+        used += 1
+
+        # edge probes
+        probes = {cell: _edge_probes(slews, loads, *cell) for cell in failing}
+        wanted = {p[0] for found in probes.values() for edge in found.values() for p in edge}
+        wanted = sorted(wanted - set(values))
+        if wanted:
+            values.update((yield wanted))
+
+        # insertion
+        new_slews, new_loads = set(), set()
+        for (i, j), found in probes.items():
+            slew_ratio = _edge_ratio(found["slew"], values)
+            load_ratio = _edge_ratio(found["load"], values)
+            if slew_ratio > 1 or (load_ratio <= 1 and slew_ratio >= load_ratio):
+                new_slews.add(_middle(slews[i], slews[i + 1]))
+            if load_ratio > 1 or (slew_ratio <= 1 and load_ratio > slew_ratio):
+                new_loads.add(_middle(loads[j], loads[j + 1]))
+        slews = sorted(set(slews) | new_slews)
+        loads = sorted(set(loads) | new_loads)
+
+        wanted = sorted(set(_grid(slews, loads) + _midpoints(slews, loads)) - set(values))
+        if wanted:
+            values.update((yield wanted))
+
+    errors = midpoint_errors(slews, loads, values)
+    failing = _failing(errors)
+    if len(history) == used:
+        history.append({"cells": len(errors), "missed": len(failing)})
+    worst = {}
+    for name in TABLES:
+        entry = max((e["errors"][name] for e in errors), key=lambda e: e["ratio"])
+        worst[name] = {key: entry[key] for key in ("error_pct", "error_ps", "bound_ps", "at")}
+    tables = {name: _table(values, slews, loads, name) for name in TABLES}
+    return Outcome(slews, loads, tables, worst, bool(failing), used, history)
+
+
+def drive(generators: dict, measure) -> dict:
+    """Run several point generators in lockstep, one measure call for all their requests."""
+    wanted, results = {}, {}
+    for key, generator in generators.items():
+        try:
+            wanted[key] = next(generator)
+        except StopIteration as stop:
+            results[key] = stop.value
+    while wanted:
+        measured = measure(dict(wanted))
+        for key in list(wanted):
+            try:
+                wanted[key] = generators[key].send(measured[key])
+            except StopIteration as stop:
+                results[key] = stop.value
+                del wanted[key]
+    return results
+
+
+def refine(evaluate, slews, loads, rounds: int = ROUNDS) -> Outcome:
+    """One table set, with evaluate(points) -> {point: {table: value}}."""
+    return drive({0: refinement(slews, loads, rounds)}, lambda wanted: {0: evaluate(wanted[0])})[0]
+
+
+# kit Liberty
+
+def _group_end(text: str, start: int) -> int:
+    depth = 0
+    for match in _BRACE.finditer(text, start):
+        token = match.group()
+        if token == "{":
+            depth += 1
+        elif token == "}":
+            depth -= 1
+            if depth == 0:
+                return match.end()
+    raise TimingError("unbalanced braces")
+
+
+def liberty_group(path, cell: str | None = None):
+    """The library group of a Liberty file, holding only its header and the one cell asked for."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"no Liberty file at {path}")
+    text = path.read_text()
+    first = _CELL_GROUP.search(text)
+    head = text[:first.start()] if first else text[:text.rindex("}")]
+    body = ""
+    if cell is not None:
+        found = [m for m in _CELL_GROUP.finditer(text) if m.group(1) == cell]
+        if len(found) != 1:
+            raise TimingError(f"{path}: {len(found)} cell groups named {cell}")
+        try:
+            body = text[found[0].start():_group_end(text, found[0].start())]
+        except TimingError as error:
+            raise TimingError(f"{path}: cell {cell}: {error}") from None
+    try:
+        return parse_liberty(head + "\n" + body + "\n}\n")
+    except Exception as error:
+        raise TimingError(f"{path}: does not parse: {error}") from None
+
+
+def _text(value) -> str:
+    return str(getattr(value, "value", value))
+
+
+def _number(group, name: str, where) -> float:
+    value = group.get(name)
+    if value is None:
+        raise TimingError(f"{where}: no {name}")
+    return float(_text(value))
+
+
+def time_scale_ns(library, where) -> float:
+    match = _TIME_UNIT.fullmatch(_text(library.get("time_unit")))
+    if not match:
+        raise TimingError(f"{where}: cannot read time_unit {library.get('time_unit')!r}")
+    return float(match.group(1)) * {"ps": 1e-3, "ns": 1.0, "us": 1e3}[match.group(2)]
+
+
+def load_scale_ff(library, where) -> float:
+    value = library.get("capacitive_load_unit")
+    units = {"ff": 1.0, "pf": 1e3}
+    if not isinstance(value, list) or len(value) != 2 or _text(value[1]).lower() not in units:
+        raise TimingError(f"{where}: cannot read capacitive_load_unit {value!r}")
+    return float(value[0]) * units[_text(value[1]).lower()]
+
+
+@dataclass(frozen=True)
+class Header:
+    max_transition_ns: float
+    slew_derate: float
+    slew_low: float
+    slew_high: float
+    threshold: float
+
+
+def read_header(path=None) -> Header:
+    path = path or kit.header_liberty()
+    library = liberty_group(path)
+    scale = time_scale_ns(library, path)
+
+    def pair(name):
+        rise = _number(library, f"{name}_rise", path)
+        fall = _number(library, f"{name}_fall", path)
+        if rise != fall:
+            raise TimingError(f"{path}: {name}_rise {rise} differs from {name}_fall {fall}")
+        return rise / 100
+
+    low, high = pair("slew_lower_threshold_pct"), pair("slew_upper_threshold_pct")
+    threshold = pair("input_threshold_pct")
+    if pair("output_threshold_pct") != threshold:
+        raise TimingError(f"{path}: input and output thresholds differ")
+    if abs((high - low) - conditions.SLEW_SPAN) > 1e-9:
+        raise TimingError(f"{path}: slew thresholds {low}..{high} do not span {conditions.SLEW_SPAN}")
+    return Header(
+        max_transition_ns=_number(library, "default_max_transition", path) * scale,
+        slew_derate=_number(library, "slew_derate_from_library", path),
+        slew_low=low, slew_high=high, threshold=threshold,
+    )
+
+
+# arcs
+
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    related_pin: str
+    side: tuple[tuple[str, int], ...]
+    timing_sense: str
+    when: str
+    timing_type: str = "combinational"
+
+    @property
+    def name(self) -> str:
+        text = f"{self.related_pin}->{self.output}"
+        if self.timing_type != "combinational":
+            text += f" {self.timing_type}"
+        return text + (f" when {self.when}" if self.when else "")
+
+
+def when_text(state: dict[str, int], inputs: list[str]) -> str:
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in inputs if pin in state)
+
+
+def cell_arcs(cell) -> tuple[list[Arc], list[Arc]]:
+    """Combinational arcs that we measure, and three-state arcs that we list but do not measure."""
+    measured, listed = [], []
+    for output in cell.outputs:
+        function = cell.function[output]
+        disable = cell.three_state.get(output, "")
+        for pin in cell.inputs:
+            states = conditions.sensitizing_states(function, cell.inputs, pin)
+            if disable:
+                states = [s for s in states
+                          if not any(conditions.evaluate(disable, {**s, pin: level}) for level in (False, True))]
+            for state in states:
+                measured.append(Arc(
+                    output, pin, tuple(state.items()), conditions.sense(function, cell.inputs, pin, state),
+                    when_text(state, cell.inputs) if len(states) > 1 else ""))
+        if disable:
+            for pin in cell.inputs:
+                if pin not in re.findall(r"[A-Za-z_][A-Za-z_0-9]*", disable):
+                    continue
+                others = {name: 0 for name in cell.inputs if name != pin}
+                high_disables = conditions.evaluate(disable, {**others, pin: True})
+                enable_sense = "negative_unate" if high_disables else "positive_unate"
+                disable_sense = "positive_unate" if high_disables else "negative_unate"
+                listed.append(Arc(output, pin, (), enable_sense, "", "three_state_enable"))
+                listed.append(Arc(output, pin, (), disable_sense, "", "three_state_disable"))
+    return measured, listed
+
+
+# deck
+
+@dataclass
+class Estimate:
+    """Output transition and delay at the fastest slew, used only to size the time step and window."""
+    intrinsic_ns: float
+    per_ff_ns: float
+    delay_ns: float
+    spread: float
+
+    def plan(self, slew_ns: float, load_ff: float, header: Header) -> dict:
+        nominal = self.intrinsic_ns + self.per_ff_ns * load_ff
+        low = max(nominal / self.spread, 0.03 * slew_ns)
+        high = self.spread * (nominal + 0.1 * slew_ns)
+        return {
+            "ramp": slew_ns * header.slew_derate / conditions.SLEW_SPAN,
+            "width": self.spread * abs(self.delay_ns) + 6 * high,
+            "step": max(low / STEPS_PER_EDGE, MIN_STEP_NS),
+        }
+
+
+# wide enough for any twin at any corner until the probes have run
+PRIOR = Estimate(intrinsic_ns=0.02, per_ff_ns=0.006, delay_ns=0.05, spread=6.0)
+
+
+def _vector(values, scale: float) -> str:
+    values = list(values)
+    return " ".join(f"{v * scale:.7g}" for v in values + values[-1:])
+
+
+def deck_text(cell, corner, requests: list[tuple["Arc", tuple[float, float], dict]], netlist: Path,
+              header: Header) -> str:
+    """One session over (arc, point, plan) requests, any arcs of one cell."""
+    vdd = corner.vdd
+    nodes = []
+    for port in cell.ports:
+        if port in POWER:
+            nodes.append("vdd")
+        elif port in GROUND:
+            nodes.append("0")
+        elif port in cell.inputs or port in cell.outputs:
+            nodes.append(port.lower())
+        else:
+            raise TimingError(f"{cell.name}: port {port} is neither a pin nor a known supply")
+    arcs = [arc for arc, _, _ in requests]
+    plans = [plan for _, _, plan in requests]
+
+    # pin sources and their levels per point
+    sources, vectors, alters = [], [], []
+    for pin in cell.inputs:
+        name = pin.lower()
+        lows, highs = [], []
+        for arc in arcs:
+            level = vdd * dict(arc.side).get(pin, 0)
+            lows.append(0.0 if pin == arc.related_pin else level)
+            highs.append(vdd if pin == arc.related_pin else level)
+        sources.append(f"vpin_{name} {name} 0 pulse(0 0 1p 10p 10p 1n 1)")
+        vectors += [f"compose low_{name} values {_vector(lows, 1.0)}",
+                    f"compose high_{name} values {_vector(highs, 1.0)}"]
+        alters += [f"  let low = low_{name}[k]", f"  let high = high_{name}[k]",
+                   f"  alter @vpin_{name}[pulse] = [ $&low $&high $&lead $&r $&r $&w 1 ]"]
+
+    # output loads and the measured node
+    loads = []
+    for output in cell.outputs:
+        loads.append(f"cload_{output.lower()} {output.lower()} 0 1f")
+        alters.append(f"  alter cload_{output.lower()} = $&c")
+    vectors.append(f"compose load values {_vector((point[1] for _, point, _ in requests), 1e-15)}")
+    vectors.append("compose output values " + _vector((cell.outputs.index(arc.output) for arc in arcs), 1.0))
+    alters.insert(0, "  let c = load[k]")
+    alters.append("  let o = output[k]")
+    for position, output in enumerate(cell.outputs):
+        alters += [f"  if o = {position}", f"    set node = {output.lower()}", "  end"]
+
+    stops = [p["ramp"] * 2 + p["width"] * 2 + 1e-3 for p in plans]
+    falls = [1.0 if arc.timing_sense == "negative_unate" else 0.0 for arc in arcs]
+    return Template(DECK.read_text()).substitute(
+        cell=cell.name, corner=corner.name, point_count=len(requests),
+        models=kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
+        pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_loads="\n".join(loads),
+        ramps=_vector((p["ramp"] for p in plans), 1e-9), widths=_vector((p["width"] for p in plans), 1e-9),
+        stops=_vector(stops, 1e-9), steps=_vector((p["step"] for p in plans), 1e-9),
+        falls=_vector(falls, 1.0), vectors="\n".join(vectors), alters="\n".join(alters),
+        half=f"{header.threshold * vdd:.6g}", low=f"{header.slew_low * vdd:.6g}",
+        high=f"{header.slew_high * vdd:.6g}",
+    )
+
+
+def parse_points(output: str, count: int) -> list[dict]:
+    """The arc_point lines of one session, in order; anything missing or garbled raises."""
+    lines = [line.split() for line in output.splitlines() if line.startswith("arc_point")]
+    if len(lines) != count:
+        raise TimingError(f"expected {count} arc_point lines, found {len(lines)}")
+    points = []
+    for k, fields in enumerate(lines):
+        if len(fields) != 2 + len(_POINT_FIELDS):
+            raise TimingError(f"arc_point {k}: expected {len(_POINT_FIELDS)} values in {' '.join(fields)!r}")
+        try:
+            position = int(float(fields[1]))
+            values = [float(text) for text in fields[2:]]
+        except ValueError:
+            raise TimingError(f"arc_point {k}: garbled line {' '.join(fields)!r}") from None
+        if position != k or not all(math.isfinite(v) for v in values):
+            raise TimingError(f"arc_point {k}: garbled line {' '.join(fields)!r}")
+        points.append(dict(zip(_POINT_FIELDS, values)))
+    return points
+
+
+def tables_of(point: dict, arc: Arc, header: Header) -> dict[str, float]:
+    """Liberty table entries in ns from one point's measurements in seconds."""
+    delay_a, slew_a = point["delay_a"] * 1e9, point["slew_a"] * 1e9 / header.slew_derate
+    delay_b, slew_b = point["delay_b"] * 1e9, point["slew_b"] * 1e9 / header.slew_derate
+    if arc.timing_sense == "negative_unate":
+        return {"cell_fall": delay_a, "fall_transition": slew_a, "cell_rise": delay_b, "rise_transition": slew_b}
+    return {"cell_rise": delay_a, "rise_transition": slew_a, "cell_fall": delay_b, "fall_transition": slew_b}
+
+
+def point_problem(point: dict, arc: Arc, plan: dict, vdd: float) -> str | None:
+    """Why a point's waveform cannot be trusted, or None."""
+    falls_first = arc.timing_sense == "negative_unate"
+    targets = {"settled_a": 0.0 if falls_first else vdd, "settled_b": vdd if falls_first else 0.0}
+    for name, target in targets.items():
+        if abs(point[name] - target) > SETTLE_FRACTION * vdd:
+            return f"output at {point[name]:.4f} V, not settled to {target} V ({name})"
+    shortest = min(point["slew_a"], point["slew_b"]) * 1e9
+    if shortest <= 0:
+        return f"output transition {shortest} ns"
+    if shortest < STEPS_ACCEPTED * plan["step"]:
+        return f"output transition {shortest * 1e3:.3f} ps under {STEPS_ACCEPTED} steps of {plan['step'] * 1e3:.3f} ps"
+    return None
+
+
+def _session(job: dict) -> tuple[str, float]:
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = ngspice.run(job["deck"], Path(job["folder"]))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return output, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+class Sessions:
+    """ngspice sessions of one cell and corner, with their run and CPU counts."""
+
+    def __init__(self, cell, corner, header: Header, netlist: Path, folder: Path, count: int | None):
+        self.cell, self.corner, self.header = cell, corner, header
+        self.netlist, self.folder, self.count = Path(netlist).resolve(), Path(folder), count
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.estimates: dict = {}
+        self.runs = 0
+        self.sessions = 0
+        self.cpu_seconds = 0.0
+
+    def _chunks(self, requests: list) -> list[list]:
+        workers = self.count or ngspice.workers()
+        size = min(MAX_SESSION_POINTS, max(MIN_SESSION_POINTS, math.ceil(len(requests) / workers)))
+        pieces = math.ceil(len(requests) / size)
+        share = math.ceil(len(requests) / pieces) if pieces else 0
+        return [requests[start:start + share] for start in range(0, len(requests), share or 1)]
+
+    def _run(self, arcs: dict, requests: list) -> dict:
+        """requests: (key, point, plan); returns {key: {point: measured values}}."""
+        chunks = self._chunks(requests)
+        jobs = []
+        for chunk in chunks:
+            self.sessions += 1
+            deck = deck_text(self.cell, self.corner, [(arcs[key], point, plan) for key, point, plan in chunk],
+                             self.netlist, self.header)
+            jobs.append({"deck": deck, "folder": str(self.folder / f"session{self.sessions:04d}")})
+        done = ngspice.run_all(_session, jobs, self.count)
+        measured = {}
+        for chunk, (output, cpu) in zip(chunks, done):
+            self.cpu_seconds += cpu
+            self.runs += len(chunk)
+            for (key, point, _), values in zip(chunk, parse_points(output, len(chunk))):
+                measured.setdefault(key, {})[point] = values
+        return measured
+
+    def measure(self, arcs: dict, wanted: dict) -> dict:
+        """{key: [(slew, load)]} -> {key: {(slew, load): {table: value}}}, retrying unsettled or coarse points."""
+        plans = {key: {p: self.estimates.get(arcs[key], PRIOR).plan(*p, self.header) for p in points}
+                 for key, points in wanted.items()}
+        pending = {key: list(points) for key, points in wanted.items() if points}
+        results = {key: {} for key in wanted}
+        for attempt in range(RETRIES + 1):
+            measured = self._run(arcs, [(key, point, plans[key][point])
+                                        for key, points in pending.items() for point in points])
+            retry = {}
+            for key, found in measured.items():
+                for point, values in found.items():
+                    plan = plans[key][point]
+                    problem = point_problem(values, arcs[key], plan, self.corner.vdd)
+                    if problem is None:
+                        results[key][point] = tables_of(values, arcs[key], self.header)
+                        continue
+                    if attempt == RETRIES:
+                        raise TimingError(f"{self.cell.name} {self.corner.name} {arcs[key].name} at slew "
+                                          f"{point[0]:.4g} ns, load {point[1]:.4g} fF: {problem}")
+                    shortest = min(values["slew_a"], values["slew_b"]) * 1e9
+                    if shortest > 0:
+                        plan["step"] = min(plan["step"], max(shortest / STEPS_PER_EDGE, MIN_STEP_NS))
+                    plan["width"] *= 3
+                    retry.setdefault(key, []).append(point)
+            if not retry:
+                break
+            pending = retry
+        return results
+
+
+# maximum capacitance
+
+def _secant(slew: float, target: float):
+    """Generator over loads at one slew: the load where the slower output transition reaches target."""
+    measured = yield [(slew, load) for load in PROBE_LOADS_FF]
+    history = [(load, max(measured[(slew, load)]["rise_transition"], measured[(slew, load)]["fall_transition"]),
+                measured[(slew, load)]) for load in PROBE_LOADS_FF]
+    for _ in range(SECANT_LIMIT):
+        (x0, f0, _), (x1, f1, _) = sorted(history[-2:], key=lambda h: h[0])
+        if f1 == f0:
+            raise TimingError(f"output transition {f1} ns does not move with load")
+        slope = (f1 - f0) / (x1 - x0)
+        latest = history[-1]
+        if abs(target - latest[1]) / slope <= SECANT_TOLERANCE * latest[0]:
+            return latest[0], latest[1], history
+        load = latest[0] + (target - latest[1]) / slope
+        if not load > 0:
+            raise TimingError(f"secant on load went to {load:.4g} fF")
+        found = (yield [(slew, load)])[(slew, load)]
+        history.append((load, max(found["rise_transition"], found["fall_transition"]), found))
+    raise TimingError(f"maximum capacitance not within {SECANT_TOLERANCE:.0%} after {SECANT_LIMIT} secant steps")
+
+
+def _fit_estimate(history) -> Estimate:
+    light = min(history, key=lambda h: h[0])
+    heavy = sorted(history, key=lambda h: h[0])[-2:]
+    values = light[2]
+    per_ff = (heavy[1][1] - heavy[0][1]) / (heavy[1][0] - heavy[0][0])
+    intrinsic = min(values["rise_transition"], values["fall_transition"])
+    delay = max(abs(values["cell_rise"]), abs(values["cell_fall"]))
+    return Estimate(intrinsic_ns=intrinsic, per_ff_ns=per_ff, delay_ns=delay, spread=2.0)
+
+
+def _max_capacitance(sessions: Sessions, arcs: list[Arc]) -> tuple[float, float]:
+    keys = dict(enumerate(arcs))
+    slew = conditions.SLEW_RANGE_NS[0]
+    target = sessions.header.max_transition_ns
+    found = drive({key: _secant(slew, target) for key in keys},
+                  lambda wanted: sessions.measure(keys, wanted))
+    for key, (_, _, history) in found.items():
+        sessions.estimates[keys[key]] = _fit_estimate(history)
+    load, transition, _ = min(found.values(), key=lambda f: f[0])
+    return load, transition
+
+
+def _netlist(cell) -> Path:
+    return cellmod.CELLS / f"{cell.name}.spice"
+
+
+def _run_folder(cell, corner) -> Path:
+    return kit.BUILD / "timing" / corner.name / "runs" / cell.name
+
+
+def max_capacitance(cell, corner, count: int | None = None, netlist: Path | None = None) -> float:
+    """Load in fF at which the slower output transition at the fastest index slew reaches default_max_transition."""
+    cell = cellmod.load_cell(cell) if isinstance(cell, str) else cell
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    arcs, _ = cell_arcs(cell)
+    sessions = Sessions(cell, corner, read_header(), netlist or _netlist(cell), _run_folder(cell, corner), count)
+    return _max_capacitance(sessions, arcs)[0]
+
+
+# characterisation
+
+def mark_slowest(entries: list[dict], slew: float, load: float) -> None:
+    """Flag the slowest side state of each output, pin, type and sense, by its larger delay at (slew, load)."""
+    groups: dict[tuple, list[dict]] = {}
+    for entry in entries:
+        key = (entry["output"], entry["related_pin"], entry["timing_type"], entry["timing_sense"])
+        groups.setdefault(key, []).append(entry)
+    for members in groups.values():
+        def delay(entry):
+            return max(bilinear(entry["slew_ns"], entry["load_ff"], entry[name], slew, load)
+                       for name in ("cell_rise", "cell_fall"))
+        slowest = max(members, key=delay)
+        for entry in members:
+            entry["slowest"] = entry is slowest
+
+
+def timing_path(cell_name: str, corner_name: str) -> Path:
+    return kit.BUILD / "timing" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
+
+
+def characterise(cell_name: str, corner_name: str, count: int | None = None, cell=None,
+                 netlist: Path | None = None, write: bool = True) -> dict:
+    started, cpu_started = time.perf_counter(), time.process_time()
+    corner = kit.corner(corner_name)
+    cell = cell or cellmod.load_cell(cell_name)
+    header = read_header()
+    arcs, listed = cell_arcs(cell)
+    if not arcs:
+        raise TimingError(f"{cell.name} has no combinational arc")
+    sessions = Sessions(cell, corner, header, netlist or _netlist(cell), _run_folder(cell, corner), count)
+
+    max_load, max_load_transition = _max_capacitance(sessions, arcs)
+    base_slews = conditions.base_slews()
+    base_loads = conditions.base_loads(max_load)
+    keys = dict(enumerate(arcs))
+    outcomes = drive({key: refinement(base_slews, base_loads) for key in keys},
+                     lambda wanted: sessions.measure(keys, wanted))
+
+    entries = []
+    for key, arc in keys.items():
+        outcome = outcomes[key]
+        entries.append({
+            "output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense, "when": arc.when, "side": dict(arc.side), "slowest": False,
+            "slew_ns": outcome.slews, "load_ff": outcome.loads, **outcome.tables,
+            "midpoint_worst": outcome.worst, "midpoint_rounds": outcome.history, "rounds": outcome.rounds,
+            "missed": outcome.missed,
+        })
+    mark_slowest(entries, *conditions.nominal(base_slews, base_loads))
+    for arc in listed:
+        entries.append({
+            "output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense, "when": "", "side": {}, "slowest": True, "missed": True,
+            "reason": "three-state arcs are not measured",
+        })
+
+    measured = [e for e in entries if "slew_ns" in e]
+    result = {
+        "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "extrapolated": corner.extrapolated,
+        "max_capacitance_ff": max_load, "max_capacitance_transition_ns": max_load_transition,
+        "max_transition_ns": header.max_transition_ns,
+        "index": {"slew_ns": sorted({s for e in measured for s in e["slew_ns"]}),
+                  "load_ff": sorted({c for e in measured for c in e["load_ff"]})},
+        "base_index": {"slew_ns": base_slews, "load_ff": base_loads},
+        "arcs": entries,
+        "runs": sessions.runs, "sessions": sessions.sessions,
+        "cpu_seconds": round(sessions.cpu_seconds + time.process_time() - cpu_started, 2),
+        "wall_seconds": round(time.perf_counter() - started, 2),
+    }
+    if write:
+        path = timing_path(cell.name, corner.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1))
+    return result
+
+
+def _read(cell_name: str, corner_name: str) -> dict:
+    path = timing_path(cell_name, corner_name)
+    if not path.is_file():
+        raise TimingError(f"no timing tables at {path}; run `python -m pincap timing` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TimingError(f"{path}: {error}") from None
+
+
+def _index(found: dict, key: str, where) -> dict:
+    try:
+        index = {"slew_ns": [float(s) for s in found[key]["slew_ns"]],
+                 "load_ff": [float(c) for c in found[key]["load_ff"]]}
+    except (KeyError, TypeError, ValueError):
+        raise TimingError(f"{where}: no readable {key}") from None
+    for axis in index.values():
+        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+            raise TimingError(f"{where}: {key} axis {axis} must be positive and rise strictly")
+    return index
+
+
+def load_index(cell_name: str, corner_name: str) -> dict:
+    """Every slew and load that any arc of the cell was run at."""
+    return _index(_read(cell_name, corner_name), "index", timing_path(cell_name, corner_name))
+
+
+def load_base_index(cell_name: str, corner_name: str) -> dict:
+    """The 8 by 8 index that every arc starts from; its fourth slew and load are the nominal condition."""
+    return _index(_read(cell_name, corner_name), "base_index", timing_path(cell_name, corner_name))
+
+
+# kit comparison
+
+def _normal_when(text) -> str:
+    return re.sub(r"[\s()]", "", _text(text or ""))
+
+
+def _kit_groups(cell_group, arc: dict, where) -> list:
+    pins = cell_group.get_groups("pin", arc["output"])
+    if len(pins) != 1:
+        raise TimingError(f"{where}: kit cell has {len(pins)} pins named {arc['output']}")
+    candidates = [g for g in pins[0].get_groups("timing")
+                  if _text(g.get("related_pin")) == arc["related_pin"]
+                  and _text(g.get("timing_type") or "combinational") == arc["timing_type"]
+                  and _text(g.get("timing_sense") or arc["timing_sense"]) == arc["timing_sense"]]
+    same = [g for g in candidates if _normal_when(g.get("when")) == _normal_when(arc["when"])]
+    if same:
+        return same
+    if arc["slowest"]:
+        return [g for g in candidates if not g.get("when")]
+    return []
+
+
+def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
+    """(table, slew ns, load fF, ours, kit, error %) at our index points inside the kit's index range."""
+    timing = timing_json if isinstance(timing_json, dict) else json.loads(Path(timing_json).read_text())
+    library = liberty_group(kit_liberty_path, kit_cell)
+    time_scale = time_scale_ns(library, kit_liberty_path)
+    load_scale = load_scale_ff(library, kit_liberty_path)
+    cell_group = library.get_groups("cell")[0]
+
+    rows = []
+    for arc in timing["arcs"]:
+        if arc["missed"]:
+            continue
+        where = f"{kit_liberty_path}: {kit_cell} {arc['related_pin']}->{arc['output']}"
+        groups = _kit_groups(cell_group, arc, where)
+        if not groups:
+            continue
+        if len(groups) > 1:
+            raise TimingError(f"{where}: {len(groups)} kit timing groups match")
+        for name in TABLES:
+            tables = groups[0].get_groups(name)
+            if len(tables) != 1:
+                raise TimingError(f"{where}: kit has {len(tables)} {name} tables")
+            try:
+                kit_slews = [float(s) * time_scale for s in tables[0].get_array("index_1")[0]]
+                kit_loads = [float(c) * load_scale for c in tables[0].get_array("index_2")[0]]
+                kit_values = [[float(v) * time_scale for v in row] for row in tables[0].get_array("values")]
+            except (KeyError, ValueError, IndexError) as error:
+                raise TimingError(f"{where}: {name} does not read: {error}") from None
+            if len(kit_values) != len(kit_slews) or any(len(row) != len(kit_loads) for row in kit_values):
+                raise TimingError(f"{where}: {name} values do not fit the index")
+            for i, slew in enumerate(arc["slew_ns"]):
+                for j, load in enumerate(arc["load_ff"]):
+                    if not (kit_slews[0] <= slew <= kit_slews[-1] and kit_loads[0] <= load <= kit_loads[-1]):
+                        continue
+                    theirs = bilinear(kit_slews, kit_loads, kit_values, slew, load)
+                    ours = arc[name][i][j]
+                    if theirs == 0:
+                        raise TimingError(f"{where}: kit {name} is 0 at {slew:g} ns, {load:g} fF")
+                    rows.append((name, slew, load, ours, theirs, 100 * (ours - theirs) / abs(theirs)))
+    if not rows:
+        raise TimingError(f"{kit_liberty_path}: no {kit_cell} table point to compare")
+    return rows
+
+
+def median_error(rows: list[tuple]) -> float:
+    if not rows:
+        raise TimingError("no comparison rows")
+    return statistics.median(abs(row[5]) for row in rows)
+
+
+# command line
+
+def main_timing(corners: list[str], cells: list[str], count: int | None = None) -> int:
+    missed = []
+    for corner_name in corners:
+        for cell_name in cells:
+            result = characterise(cell_name, corner_name, count)
+            arcs = [a for a in result["arcs"] if "slew_ns" in a]
+            sizes = ", ".join(f"{a['related_pin']}{' ' + a['when'] if a['when'] else ''} "
+                              f"{len(a['slew_ns'])}x{len(a['load_ff'])}" for a in arcs)
+            print(f"timing {corner_name} {result['cell']}: max load {result['max_capacitance_ff']:.1f} fF, "
+                  f"{sizes}; {result['runs']} transients, {result['cpu_seconds']} s CPU, "
+                  f"{result['wall_seconds']} s wall")
+            for arc in result["arcs"]:
+                if arc["missed"]:
+                    name = Arc(arc["output"], arc["related_pin"], (), arc["timing_sense"], arc["when"],
+                               arc["timing_type"]).name
+                    why = arc.get("reason") or json.dumps(arc["midpoint_worst"])
+                    missed.append(f"{result['cell']}/{corner_name}/{name}: {why}")
+    for line in missed:
+        print(f"missed arc: {line}", file=sys.stderr)
+    return 0

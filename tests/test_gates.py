@@ -1,0 +1,161 @@
+import json
+
+import pytest
+
+from pincap import gates, kit
+
+TT = kit.corner("tt_025C_1v80")
+
+
+def test_bound_is_five_percent_or_point_two_ff():
+    assert gates.compare_ff(10.49, 10.0)["ok"]
+    assert not gates.compare_ff(10.51, 10.0)["ok"]
+    assert not gates.compare_ff(9.49, 10.0)["ok"]
+    # below 4 fF the 0.2 fF floor is the larger
+    assert gates.compare_ff(2.19, 2.0)["ok"]
+    assert not gates.compare_ff(2.21, 2.0)["ok"]
+    assert not gates.compare_ff(1.79, 2.0)["ok"]
+
+
+def test_not_a_number_fails():
+    with pytest.raises(gates.GateError):
+        gates.compare_ff(float("nan"), 1.0)
+    with pytest.raises(gates.GateError):
+        gates.compare_ff(1.0, None)
+
+
+def test_worst_is_the_largest_magnitude_in_both_orders():
+    rows = [{"error_ff": 0.1}, {"error_ff": -0.3}]
+    assert gates.worst(rows)["error_ff"] == -0.3
+    assert gates.worst(rows[::-1])["error_ff"] == -0.3
+    rows = [{"error_ff": -0.1}, {"error_ff": 0.3}]
+    assert gates.worst(rows)["error_ff"] == 0.3
+    assert gates.worst(rows[::-1])["error_ff"] == 0.3
+    assert gates.worst([]) is None
+
+
+def test_median_of_magnitudes():
+    assert gates.median_abs([-30, 10, 20]) == 20
+    with pytest.raises(gates.GateError):
+        gates.median_abs([])
+
+
+def caps_sample(rise=8.0, fall=7.0):
+    def edge(total, low, high):
+        return {"total_ff": total, "side": {}, "slew_ns": 0.1, "load_ff": 5.0, "range_ff": [low, high],
+                "min_at": {"slew_ns": 0.01, "load_ff": 0.5, "side": {}},
+                "max_at": {"slew_ns": 1.5, "load_ff": 800.0, "side": {}}}
+    return {"cell": "uf_inv", "pins": {"A": {"rise": edge(rise, rise - 1, rise + 1), "fall": edge(fall, fall - 1, fall + 1)}},
+            "unseen": [{"pin": "A", "edge": "rise", "side": {}, "vdd": 1.62, "slew_ns": 0.07, "load_ff": 3.0,
+                        "total_ff": rise, "miller_ff": 0.6}],
+            "dc_threshold": [{"pin": "A", "side": {}, "vdd": 1.8, "vm": 0.840}]}
+
+
+def reference_sample(rise=8.0, fall=7.0):
+    rows = []
+    for edge, total in (("rise", rise), ("fall", fall)):
+        for slew, load, value in ((0.1, 5.0, total), (0.01, 0.5, total - 1), (1.5, 800.0, total + 1)):
+            rows.append({"pin": "A", "edge": edge, "side": {}, "vdd": 1.8, "slew_ns": slew, "load_ff": load, "total_ff": value})
+    rows.append({"pin": "A", "edge": "rise", "side": {}, "vdd": 1.62, "slew_ns": 0.07, "load_ff": 3.0, "total_ff": rise,
+                 "held_ac_ff": rise - 0.6, "miller_ff": 0.6})
+    return {"transient": rows, "dc_threshold": [{"pin": "A", "side": {}, "vdd": 1.8, "vm": 0.836}]}
+
+
+def written_sample(rise=8.0, fall=7.0, scale=1.0):
+    return {"uf_inv": {"A": {"capacitance": scale * (rise + fall) / 2, "rise_capacitance": scale * rise,
+                              "fall_capacitance": scale * fall,
+                              "rise_capacitance_range": [scale * (rise - 1), scale * (rise + 1)],
+                              "fall_capacitance_range": [scale * (fall - 1), scale * (fall + 1)]}}}
+
+
+def test_written_values_pass_when_they_match():
+    gate = gates.written_values(TT, caps_sample(), reference_sample(), written_sample())
+    assert gate.passed and len(gate.rows) == 7
+
+
+def test_written_values_catch_swapped_rise_and_fall():
+    written = written_sample(rise=7.0, fall=8.0)
+    gate = gates.written_values(TT, caps_sample(), reference_sample(), written)
+    assert not gate.passed
+
+
+def test_written_values_catch_pf_written_as_ff():
+    gate = gates.written_values(TT, caps_sample(), reference_sample(), written_sample(scale=1000.0))
+    assert not gate.passed
+
+
+def test_written_values_fail_on_a_missing_cell_or_transient():
+    gate = gates.written_values(TT, caps_sample(), reference_sample(), {})
+    assert not gate.passed
+    reference = reference_sample()
+    reference["transient"] = reference["transient"][1:]
+    with pytest.raises(gates.GateError, match="no transient"):
+        gates.written_values(TT, caps_sample(), reference, written_sample())
+
+
+def test_unseen_and_miller():
+    assert gates.unseen_points(TT, caps_sample(), reference_sample()).passed
+    caps = caps_sample()
+    caps["unseen"][0]["miller_ff"] = 0.0
+    assert not gates.miller_share(TT, caps, reference_sample()).passed
+    caps["unseen"][0]["total_ff"] = 8.0 * 1.051
+    assert not gates.unseen_points(TT, caps, reference_sample()).passed
+
+
+def test_dc_threshold_five_millivolts():
+    caps = caps_sample()
+    assert gates.dc_threshold(TT, caps, reference_sample()).passed
+    caps["dc_threshold"][0]["vm"] = 0.836 + 0.0051
+    assert not gates.dc_threshold(TT, caps, reference_sample()).passed
+    caps["dc_threshold"][0]["vm"] = 0.836 - 0.0051
+    assert not gates.dc_threshold(TT, caps, reference_sample()).passed
+    caps["dc_threshold"][0]["vm"] = 0.836 + 0.0049
+    assert gates.dc_threshold(TT, caps, reference_sample()).passed
+
+
+def test_kit_capacitance_median_by_hand():
+    written = {"uf_inv": {"A": {"rise_capacitance": 8.0, "fall_capacitance": 12.4}}}
+    kit_pins = {"uf_inv": {"A": {"rise_capacitance": 10.0, "fall_capacitance": 10.0}}}
+    gate = gates.kit_capacitance(TT, written, kit_pins)
+    assert [round(r["error_pct"], 6) for r in gate.rows] == [-20.0, 24.0]
+    assert gate.passed
+    written["uf_inv"]["A"]["rise_capacitance"] = 7.4
+    written["uf_inv"]["A"]["fall_capacitance"] = 12.6
+    assert not gates.kit_capacitance(TT, written, kit_pins).passed
+
+
+def test_nothing_to_judge_is_no_pass():
+    assert not gates.Gate("unseen_points", TT.name).passed
+
+
+def test_three_state_output():
+    caps = {"cell": "uf_buf", "outputs": {"Z": {"rise": {"total_ff": 2.6}, "fall": {"total_ff": 2.5}}}}
+    reference = {"three_state": [{"pin": "Z", "edge": "rise", "side": {"A": 0}, "total_ff": 2.7, "held_ac_ff": 2.55},
+                                 {"pin": "Z", "edge": "fall", "side": {"A": 1}, "total_ff": 2.4, "held_ac_ff": 2.45}]}
+    assert gates.three_state_output(TT, caps, reference).passed
+    # the driver left on reads ten times the capacitance
+    reference["three_state"][0]["total_ff"] = 27.0
+    assert not gates.three_state_output(TT, caps, reference).passed
+    assert not gates.three_state_output(TT, caps, {"three_state": []}).passed
+
+
+def test_accuracy_gate_on_the_pending_list_is_found():
+    rows = [("pincap:liberty:uf_nor3_1/tt_025C_1v80/present", "not built"),
+            ("pincap-gates:unseen_points", "missed")]
+    assert gates.gates_on_pending_list(rows) == ["pincap-gates:unseen_points"]
+    assert gates.gates_on_pending_list(rows[:1]) == []
+
+
+def test_missing_or_garbled_json_fails(tmp_path):
+    with pytest.raises(gates.GateError):
+        gates.load_json(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{ not json")
+    with pytest.raises(gates.GateError):
+        gates.load_json(tmp_path / "bad.json")
+    (tmp_path / "good.json").write_text(json.dumps({"a": 1}))
+    assert gates.load_json(tmp_path / "good.json") == {"a": 1}
+
+
+def test_histogram_counts_every_value():
+    text = gates.histogram([-33.0, -21.7, 4.0, 60.0])
+    assert sum(int(line.split()[-1]) for line in text.splitlines()) == 4

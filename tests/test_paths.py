@@ -1,0 +1,231 @@
+import shutil
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from conftest import require_tool
+from pincap import kit, ngspice, paths
+from pincap.paths import PathError
+
+CASES = Path(__file__).parent / "cases"
+LIBRARY = CASES / "paths_inverter.lib"
+CELLS = kit.ROOT / "cells"
+
+
+def row(error_pct, output="y"):
+    return {"design": "d", "input": "a", "input_edge": "rise", "output": output, "output_edge": "fall",
+            "error_pct": error_pct}
+
+
+# mapped netlist to SPICE
+
+def test_mapped_pair_becomes_instances_by_hand():
+    netlist = paths.read_mapped((CASES / "paths_mapped_pair.v").read_text())
+    assert netlist.top == "paths_mapped_pair"
+    assert (netlist.inputs, netlist.outputs) == (["a"], ["y", "z"])
+    assert netlist.node("_0_") == netlist.node("mid") == "z"
+
+    twins = paths.twins_of(netlist, CELLS)
+    lines = paths.instance_lines(netlist, twins, paths.spice_nodes(netlist))
+    assert lines == ["xfirst net_a 0 0 vpwr vpwr net_z uf_clkinv_4",
+                     "xsecond net_z 0 0 vpwr vpwr net_y uf_clkinv_4"]
+
+    found = paths.stimuli(netlist, twins)
+    assert [(s.input, s.side, s.moves) for s in found] == [("a", {}, {"y": "rise", "z": "fall"})]
+    assert paths.logic_paths(found) == {("a", "rise", "y", "rise"), ("a", "fall", "y", "fall"),
+                                        ("a", "rise", "z", "fall"), ("a", "fall", "z", "rise")}
+
+
+def test_bench_drives_ramp_and_loads(tt):
+    netlist = paths.read_mapped((CASES / "paths_mapped_pair.v").read_text())
+    twins = paths.twins_of(netlist, CELLS)
+    thresholds = paths.read_library(LIBRARY).thresholds
+    bench = paths.path_bench(netlist, twins, paths.stimuli(netlist, twins)[0], tt, thresholds)
+    lines = bench.deck.splitlines()
+    assert lines[0].startswith("* ")
+    # 0.1 ns from 20 to 80 percent is a 0 to 100 percent ramp of 0.1 / 0.6 ns
+    assert "vin net_a 0 pwl(0 0 1e-10 0 2.66666667e-10 1.8 " in bench.deck
+    assert "cload0 net_y 0 5f" in lines and "cload1 net_z 0 5f" in lines
+    assert any("targ v(net_z) val=0.9 fall=1" in line and "rise=1" in line for line in lines)
+
+
+def test_garbled_mapped_netlists_fail():
+    text = (CASES / "paths_mapped_pair.v").read_text()
+    for broken in (text.replace("    .Y(y)\n", "    .Y(y), .B(\n"),
+                   text.replace("endmodule", ""),
+                   text.replace("assign z = mid;", "assign z = {mid, a};"),
+                   text.replace("wire mid;", "")):
+        with pytest.raises(PathError):
+            paths.read_mapped(broken)
+
+
+def test_cell_outside_the_library_fails():
+    netlist = paths.read_mapped((CASES / "paths_mapped_pair.v").read_text().replace(
+        "uf_clkinv_4 second", "uf_buf_8 second"))
+    with pytest.raises(PathError, match="does not hold"):
+        paths.check_mapped(netlist, paths.read_library(LIBRARY))
+
+
+# OpenSTA report
+
+def test_captured_report_parses():
+    found = paths.parse_sta_report((CASES / "paths_sta_report.txt").read_text())
+    assert len(found) == 12
+    assert found[("a", "rise", "y", "fall")] == pytest.approx(0.13211, abs=1e-9)
+    assert found[("a", "fall", "z", "rise")] == pytest.approx(0.09381, abs=1e-9)
+    assert found[("a", "fall", "w", "fall")] == pytest.approx(0.11186, abs=1e-9)
+    assert found[("a", "rise", "y", "rise")] is None
+    assert sum(value is not None for value in found.values()) == 6
+
+
+def test_garbled_reports_fail():
+    text = (CASES / "paths_sta_report.txt").read_text()
+    with pytest.raises(PathError):
+        paths.parse_sta_report((CASES / "paths_sta_garbled.txt").read_text())
+    for broken in (text.replace("0.13211   data arrival time", "0.13212   data arrival time"),
+                   text.replace("0.13211 v y (out)", "0.13211 ^ y (out)"),
+                   text.replace("capacitance 1fF", "capacitance 1pF"),
+                   text.replace("pincap_end", ""),
+                   text.replace("No paths found.", "Warning 101: sta.tcl line 1, object 'q' not found.", 1)):
+        with pytest.raises(PathError):
+            paths.parse_sta_report(broken)
+
+
+def test_tool_warning_fails(tmp_path):
+    with pytest.raises(PathError, match="Warning"):
+        paths.run_tool(["sh", "-c", "echo 'Warning: wire n1 is used but has no driver.'"], {}, tmp_path, "tool.log")
+    with pytest.raises(PathError, match="not on the PATH"):
+        paths.run_tool(["nokit-tool"], {}, tmp_path, "tool.log")
+
+
+def test_sta_delay_is_the_table_value(tmp_path):
+    require_tool("yosys")
+    require_tool("sta")
+    library = paths.read_library(LIBRARY)
+    mapped = tmp_path / "mapped.v"
+    netlist = paths.map_design(CASES / "paths_one_inverter.v", library, mapped, tmp_path)
+    assert [(i.name, i.cell, i.pins) for i in netlist.instances] == [("only", "uf_clkinv_4", {"A": "a", "Y": "y"})]
+
+    # 0.1 ns and 5 fF are index points, so the path is one table entry (in pF there it would be off the table)
+    found = paths.run_sta(library, mapped, netlist, tmp_path, slew_ns=0.1, load_ff=5.0)
+    assert found[("a", "rise", "y", "fall")] == pytest.approx(0.0284, abs=1e-9)
+    assert found[("a", "fall", "y", "rise")] == pytest.approx(0.0345, abs=1e-9)
+    assert found[("a", "rise", "y", "rise")] is None and found[("a", "fall", "y", "fall")] is None
+
+
+# the gate
+
+def test_bound_just_inside_and_just_past():
+    assert paths.judge([row(9.99), row(-3.0, "z")])[0]
+    assert paths.judge([row(-9.99), row(3.0, "z")])[0]
+    assert not paths.judge([row(10.01), row(-3.0, "z")])[0]
+    assert not paths.judge([row(-10.01), row(3.0, "z")])[0]
+    assert not paths.judge([])[0]
+
+
+def test_worst_path_either_order_and_sign():
+    for rows in ([row(4.0), row(-7.0, "z")], [row(-7.0, "z"), row(4.0)]):
+        assert paths.worst_path(rows)["error_pct"] == -7.0
+    for rows in ([row(7.0), row(-4.0, "z")], [row(-4.0, "z"), row(7.0)]):
+        assert paths.worst_path(rows)["error_pct"] == 7.0
+
+
+def test_error_sign_and_bad_numbers():
+    assert paths.path_error_pct(0.11, 0.10) == pytest.approx(10.0)
+    assert paths.path_error_pct(0.09, 0.10) == pytest.approx(-10.0)
+    for sta_ns, ngspice_ns in ((None, 0.1), (float("nan"), 0.1), (0.1, 0.0), (0.1, float("inf"))):
+        with pytest.raises(PathError):
+            paths.path_error_pct(sta_ns, ngspice_ns)
+
+
+def test_paths_must_agree_between_sta_and_logic():
+    sta = {("a", "rise", "y", "fall"): 0.1, ("a", "fall", "y", "rise"): 0.1, ("a", "rise", "y", "rise"): None}
+    measured = {("a", "rise", "y", "fall"): (0.1, {}), ("a", "fall", "y", "rise"): (0.1, {})}
+    assert len(paths.path_rows("d", sta, measured)) == 2
+    with pytest.raises(PathError):
+        paths.path_rows("d", sta | {("a", "rise", "y", "rise"): 0.1}, measured)
+    with pytest.raises(PathError):
+        paths.path_rows("d", sta | {("a", "rise", "y", "fall"): None}, measured)
+
+
+def test_missing_library_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    gate = paths.timed_paths_gate("tt_025C_1v80")
+    assert gate["name"] == "timed_paths" and not gate["passed"]
+    assert "no library" in gate["problems"][0]
+    assert paths.main_paths(["tt_025C_1v80"]) == 1
+
+
+def test_garbled_library_fails(tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text(LIBRARY.read_text().replace("slew_upper_threshold_pct_rise : 80;", ""))
+    with pytest.raises(PathError, match="slew_upper_threshold_pct_rise"):
+        paths.read_library(broken)
+    broken.write_text(LIBRARY.read_text()[:2000])
+    with pytest.raises(PathError):
+        paths.read_library(broken)
+
+
+def test_design_the_library_cannot_hold_is_skipped(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    (tmp_path / "build" / "lib").mkdir(parents=True)
+    shutil.copy(LIBRARY, paths.library_path("tt_025C_1v80"))
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    shutil.copy(CASES / "paths_needs_nor3.v", designs)
+    gate = paths.timed_paths_gate("tt_025C_1v80", designs)
+    assert gate["skipped"] == ["paths_needs_nor3: the library holds no uf_nor3_1"]
+    assert not gate["passed"] and gate["figure"] == "no timed paths"
+
+
+# ngspice against a plain deck
+
+def test_one_inverter_against_plain_deck(tmp_path, tt):
+    netlist = paths.read_mapped((CASES / "paths_one_inverter.v").read_text())
+    twins = paths.twins_of(netlist, CELLS)
+    (stimulus,) = paths.stimuli(netlist, twins)
+    bench = paths.path_bench(netlist, twins, stimulus, tt, paths.read_library(LIBRARY).thresholds)
+
+    plain = Template((CASES / "paths_one_inverter_by_hand.sp").read_text()).substitute(
+        models=kit.models_lib(), netlist=CELLS / "uf_clkinv_4.spice")
+    jobs = [(bench.deck, tmp_path / "bench"), (plain, tmp_path / "plain")]
+    bench_output, plain_output = ngspice.run_all(paths._simulate, jobs, 2)
+
+    delays = paths.read_bench(bench, bench_output)["y"]
+    hand = {}
+    for line in plain_output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "hand":
+            hand[words[1]] = float(words[2]) * 1e9
+    assert set(hand) == {"out_fall", "out_rise"}
+    assert abs(hand["out_fall"] - hand["out_rise"]) > 0.05 * hand["out_fall"]
+    assert delays["rise"] == pytest.approx(hand["out_fall"], rel=0.01)
+    assert delays["fall"] == pytest.approx(hand["out_rise"], rel=0.01)
+
+
+def test_unsettled_output_fails(tt):
+    netlist = paths.read_mapped((CASES / "paths_one_inverter.v").read_text())
+    twins = paths.twins_of(netlist, CELLS)
+    bench = paths.path_bench(netlist, twins, paths.stimuli(netlist, twins)[0], tt,
+                             paths.read_library(LIBRARY).thresholds)
+    values = {"rise0": 4.0e-11, "fall0": 5.0e-11, "start0": 1.8, "middle0": 0.0, "end0": 1.8}
+    assert paths.read_bench(bench, "".join(f"result {k} {v}\n" for k, v in values.items()))["y"]["fall"] == 0.05
+    values["middle0"] = 0.9
+    with pytest.raises(PathError, match="never settled"):
+        paths.read_bench(bench, "".join(f"result {k} {v}\n" for k, v in values.items()))
+
+
+def test_design_that_cannot_map_fails(tmp_path, monkeypatch):
+    require_tool("yosys")
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    (tmp_path / "build" / "lib").mkdir(parents=True)
+    shutil.copy(LIBRARY, paths.library_path("tt_025C_1v80"))
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    text = (CASES / "paths_one_inverter.v").read_text()
+    (designs / "paths_one_inverter.v").write_text(text.replace(".A(a)", ".B(a)"))
+    gate = paths.timed_paths_gate("tt_025C_1v80", designs)
+    assert not gate["passed"] and "yosys failed" in gate["problems"][0]
+    report = tmp_path / "build" / "paths" / "tt_025C_1v80" / "paths_one_inverter.json"
+    assert "yosys failed" in report.read_text()

@@ -1,0 +1,255 @@
+import json
+import math
+import sys
+from pathlib import Path
+from string import Template
+from types import SimpleNamespace
+
+import pytest
+
+from pincap import conditions, kit, ngspice
+from pincap.reference import (
+    MeasurementError, Plan, driver_off_states, main_reference, measure, parse_results, pin_states, plan,
+    read_subckt, reference,
+)
+
+CASES = Path(__file__).parent / "cases"
+TT = kit.corner("tt_025C_1v80")
+
+
+def toy(path: Path, inputs, outputs, function, three_state=None):
+    netlist = read_subckt(path.read_text())
+    return SimpleNamespace(name=netlist.name, ports=netlist.ports, inputs=inputs, outputs=outputs,
+                           function=function, three_state=three_state or {o: "" for o in outputs})
+
+
+def base_index() -> dict:
+    return {"slew_ns": conditions.base_slews(), "load_ff": conditions.base_loads(500.0)}
+
+
+def nominal_plan(thresholds=()) -> Plan:
+    nominal = [c for c in plan(base_index()).transient if c.held and c.vdd == TT.vdd]
+    return Plan(nominal, nominal, list(thresholds), nominal)
+
+
+def near(value, expected, relative):
+    return abs(value - expected) <= relative * abs(expected)
+
+
+# conditions
+
+def test_plan_covers_index_and_holds_nominal():
+    index = base_index()
+    test_plan = plan(index)
+    at_vdd = [c for c in test_plan.transient if c.vdd == TT.vdd]
+    assert len(at_vdd) == 64
+    held = [c for c in at_vdd if c.held]
+    assert [(c.slew_ns, c.load_ff) for c in held] == [conditions.nominal(index["slew_ns"], index["load_ff"])]
+
+
+def test_unseen_points_are_off_the_index():
+    index = base_index()
+    unseen = [c for c in plan(index).transient if c.vdd != TT.vdd]
+    assert sorted(c.vdd for c in unseen) == [1.62, 1.71]
+    for point in unseen:
+        assert point.held
+        assert all(not math.isclose(point.slew_ns, s, rel_tol=1e-6) for s in index["slew_ns"])
+        assert all(not math.isclose(point.load_ff, l, rel_tol=1e-6) for l in index["load_ff"])
+        assert index["slew_ns"][0] < point.slew_ns < index["slew_ns"][-1]
+
+
+def test_nominal_off_a_finer_index_is_added():
+    base = base_index()
+    index = {"slew_ns": [s * 1.01 for s in base["slew_ns"]], "load_ff": base["load_ff"]}
+    held = [c for c in plan(index, base).transient if c.held and c.vdd == TT.vdd]
+    assert [(c.slew_ns, c.load_ff) for c in held] == [conditions.nominal(base["slew_ns"], base["load_ff"])]
+
+
+def test_short_base_index_fails():
+    index = {"slew_ns": conditions.base_slews()[:5], "load_ff": conditions.base_loads(500.0)}
+    with pytest.raises(MeasurementError):
+        plan(index)
+    plan({"slew_ns": conditions.base_slews()[:6], "load_ff": conditions.base_loads(500.0)})
+
+
+def test_index_without_loads_fails():
+    with pytest.raises(MeasurementError):
+        plan({"slew_ns": conditions.base_slews()})
+
+
+# pin states
+
+def test_states_of_a_two_level_function():
+    cell = SimpleNamespace(name="a21oi", inputs=["A1", "A2", "B1"], outputs=["Y"],
+                           function={"Y": "!((A1&A2)|B1)"}, three_state={"Y": ""})
+    by_pin = {}
+    for state in pin_states(cell):
+        by_pin.setdefault(state.pin, []).append(state.side)
+    assert by_pin["A1"] == [{"A2": 1, "B1": 0}]
+    assert by_pin["B1"] == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+
+
+def test_states_of_a_three_state_buffer():
+    cell = SimpleNamespace(name="ebufn", inputs=["A", "TE_B"], outputs=["Z"], function={"Z": "A"},
+                           three_state={"Z": "TE_B"})
+    states = pin_states(cell)
+    assert [(s.pin, s.side, s.sense) for s in states] == [
+        ("A", {"TE_B": 0}, "positive_unate"), ("TE_B", {"A": 0}, "enable"), ("TE_B", {"A": 1}, "enable"),
+    ]
+    assert driver_off_states(cell) == [("Z", {"A": 0, "TE_B": 1}), ("Z", {"A": 1, "TE_B": 1})]
+
+
+def test_pin_that_moves_nothing_fails():
+    cell = SimpleNamespace(name="stuck", inputs=["A", "B"], outputs=["Y"], function={"Y": "!A"},
+                           three_state={"Y": ""})
+    with pytest.raises(MeasurementError, match="B"):
+        pin_states(cell)
+
+
+# result lines
+
+def test_results_are_read_by_key():
+    output = "Note: something\nresult t1.q -9.97904E-15\nresult t1.h0.v 0.28\n"
+    assert parse_results(output, ["t1.q", "t1.h0.v"]) == {"t1.q": -9.97904e-15, "t1.h0.v": 0.28}
+
+
+@pytest.mark.parametrize("output", [
+    "result t1.q \n",
+    "result t1.q nan\n",
+    "result t1.q -9.9E-15x\n",
+    "result t1.q 1e-15\n meas tran q integ i(vd_a) from=1e-11 to=2e-11 failed!\n",
+    "result t2.q 1e-15\n",
+    "result t1.q 1e-15\nresult t1.q 2e-15\n",
+])
+def test_failed_or_garbled_results_raise(output):
+    with pytest.raises(MeasurementError):
+        parse_results(output, ["t1.q"])
+
+
+# netlists
+
+def test_missing_cell_fails():
+    with pytest.raises(MeasurementError, match="nosuch_1"):
+        reference("nosuch_1", TT.name, base_index())
+
+
+def test_garbled_netlists_fail():
+    with pytest.raises(MeasurementError):
+        read_subckt(".subckt broken A Y\nC1 A Y 1f\n")
+    with pytest.raises(MeasurementError):
+        read_subckt(".subckt empty A Y\n.ends\n")
+    with pytest.raises(MeasurementError):
+        read_subckt(".subckt odd A Y\nQ1 A Y 0 npn\n.ends\n")
+    # a source inside the cell would fight the held copy's forcing sources
+    with pytest.raises(MeasurementError):
+        read_subckt(".subckt sourced A Y\nV1 A Y 0.1\n.ends\n")
+
+
+def test_continuation_lines_are_joined():
+    text = ".subckt joined A VGND Y\nX1 Y A VGND VGND\n+ sky130_fd_pr__nfet_01v8 w=0.42\n+ l=0.15\n.ends\n"
+    netlist = read_subckt(text)
+    assert netlist.elements == [("X1", ["Y", "A", "VGND", "VGND"], ["sky130_fd_pr__nfet_01v8", "w=0.42", "l=0.15"])]
+
+
+# hand cases in ngspice
+
+def test_plain_capacitor_reads_back(tmp_path):
+    cell = toy(CASES / "linear_pin.spice", ["A"], ["Y"], {"Y": "!A"})
+    result = measure(cell, (CASES / "linear_pin.spice").read_text(), TT, nominal_plan(), tmp_path)
+    assert [t["edge"] for t in result["transient"]] == ["rise", "fall"]
+    for entry in result["transient"]:
+        assert near(entry["total_ff"], 5.0, 0.005)
+        assert near(entry["held_ac_ff"], 5.0, 0.005)
+        assert len(entry["held"]) == 16
+        assert all(near(c, 5.0, 0.005) for _, c in entry["held"])
+        assert abs(entry["miller_ff"]) < 0.025
+    # held points sit at the midpoints of 16 slices of the 20 to 80 percent swing
+    rising = [v for v, _ in result["transient"][0]["held"]]
+    assert rising[0] == pytest.approx(1.8 * (0.2 + 0.6 / 32), abs=2e-4)
+    assert rising[-1] == pytest.approx(1.8 * (0.8 - 0.6 / 32), abs=2e-4)
+    assert [s["vin"] for s in result["small_signal"]] == pytest.approx([0.18, 0.54, 0.9, 1.26, 1.62])
+    assert all(near(s["ac_ff"], 5.0, 0.005) for s in result["small_signal"])
+
+
+def test_miller_share_of_an_ideal_inverter(tmp_path):
+    # total 4 + 2 * 1 fF, held 4 + 1 fF with the output forced, so the Miller share is the 1 fF
+    cell = toy(CASES / "miller_pin.spice", ["A"], ["Y"], {"Y": "!A"})
+    result = measure(cell, (CASES / "miller_pin.spice").read_text(), TT, nominal_plan(), tmp_path)
+    for entry in result["transient"]:
+        assert near(entry["total_ff"], 6.0, 0.005)
+        assert near(entry["held_ac_ff"], 5.0, 0.005)
+        assert entry["miller_ff"] == pytest.approx(1.0, abs=0.03)
+    assert all(near(s["ac_ff"], 6.0, 0.005) for s in result["small_signal"])
+
+
+def test_driver_off_output_of_a_linear_three_state_cell(tmp_path):
+    path = CASES / "linear_tristate.spice"
+    cell = toy(path, ["A", "TE_B"], ["Z"], {"Z": "A"}, {"Z": "TE_B"})
+    result = measure(cell, path.read_text(), TT, nominal_plan(), tmp_path)
+    totals = {(t["pin"], t["edge"], tuple(t["side"].items())): t["total_ff"] for t in result["transient"]}
+    assert len(totals) == 6
+    for (pin, _, _), total in totals.items():
+        assert near(total, {"A": 3.0, "TE_B": 1.0}[pin], 0.005)
+    order = [(z["side"]["A"], z["edge"]) for z in result["three_state"]]
+    assert order == [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")]
+    for entry in result["three_state"]:
+        assert entry["pin"] == "Z" and entry["side"]["TE_B"] == 1
+        assert near(entry["total_ff"], 2.0, 0.005)
+        assert near(entry["held_ac_ff"], 2.0, 0.005)
+
+
+# clkinv_4 at tt
+
+@pytest.fixture(scope="module")
+def clkinv_4(tmp_path_factory):
+    path = CASES / "uf_clkinv_4_reference.spice"
+    cell = toy(path, ["A"], ["Y"], {"Y": "!A"})
+    return measure(cell, path.read_text(), TT, nominal_plan(thresholds=[TT.vdd]), tmp_path_factory.mktemp("clkinv_4"))
+
+
+def test_clkinv_4_nominal_shares(clkinv_4):
+    rise, fall = clkinv_4["transient"]
+    assert (rise["edge"], fall["edge"]) == ("rise", "fall")
+    for entry in (rise, fall):
+        assert 5.0 < entry["held_ac_ff"] < entry["total_ff"] < 12.0
+        assert entry["miller_ff"] == pytest.approx(entry["total_ff"] - entry["held_ac_ff"], abs=2e-5)
+    # far apart, so the hand check below would see a swapped edge
+    assert rise["total_ff"] - fall["total_ff"] > 0.5
+    (threshold,) = clkinv_4["dc_threshold"]
+    assert threshold["output"] == "Y" and 0.7 < threshold["vm"] < 1.0
+    assert clkinv_4["runs"] == 2 + 2 * 16 + 5 * 2 + 1
+
+
+def test_clkinv_4_against_a_deck_by_hand(clkinv_4, tmp_path):
+    rise = clkinv_4["transient"][0]
+    ramp = conditions.ramp_time(rise["slew_ns"]) * 1e-9
+    start = 20e-12
+    deck = Template((CASES / "clkinv_4_by_hand.sp").read_text()).substitute(
+        models=kit.models_lib(), netlist=CASES / "uf_clkinv_4_reference.spice",
+        start=start, stop=start + ramp, step=ramp / 400, t20=start + 0.2 * ramp, t80=start + 0.8 * ramp,
+        load=f"{rise['load_ff']}f", vm=clkinv_4["dc_threshold"][0]["vm"],
+    )
+    output = ngspice.run(deck, tmp_path)
+    hand = {line.split()[1]: float(line.split()[2]) for line in output.splitlines() if line.startswith("hand ")}
+    assert near(rise["total_ff"], -hand["q"] / (0.6 * 1.8) * 1e15, 0.003)
+    (middle,) = [s for s in clkinv_4["small_signal"] if s["vin"] == pytest.approx(0.9)]
+    assert near(middle["ac_ff"], hand["c"] * 1e15, 0.003)
+    # at the switching threshold the output sits on the input, within the gain times 1 mV
+    assert hand["ys"] == pytest.approx(clkinv_4["dc_threshold"][0]["vm"], abs=0.03)
+
+
+# command line step
+
+def test_main_reference_writes_json(monkeypatch, tmp_path):
+    index = base_index()
+    timing = SimpleNamespace(load_index=lambda cell, corner: index, load_base_index=lambda cell, corner: index)
+    monkeypatch.setitem(sys.modules, "pincap.timing", timing)
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    assert main_reference([TT.name], ["uf_clkinv_4"], count=1) == 0
+    written = json.loads((tmp_path / "reference" / TT.name / "uf_clkinv_4.json").read_text())
+    assert written["cell"] == "uf_clkinv_4" and written["corner"] == TT.name
+    assert len(written["transient"]) == 2 * (64 + 2)
+    assert len(written["small_signal"]) == 3 * 5
+    assert [t["vdd"] for t in written["dc_threshold"]] == [1.8, 1.62, 1.71]
+    assert written["runs"] == 2 * 66 + 2 * 3 * 16 + 2 * 15 + 3
+    assert written["cpu_seconds"] > 0

@@ -1,0 +1,444 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from pincap import kit, ngspice, timing
+from pincap.timing import TABLES, TimingError, bilinear, refine
+
+CASES = Path(__file__).parent / "cases"
+NETLIST = CASES / "uf_clkinv_4_timing.spice"
+KIT_SAMPLE = CASES / "kit_timing_sample.lib"
+
+CLKINV_4 = SimpleNamespace(
+    name="uf_clkinv_4", ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"], inputs=["A"], outputs=["Y"],
+    function={"Y": "!A"}, three_state={"Y": ""},
+)
+
+
+# interpolation
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [1.0, 10.0, 100.0]
+TABLE = [[1.0, 2.0, 4.0],
+         [3.0, 5.0, 9.0],
+         [6.0, 11.0, 20.0]]
+
+
+def by_hand(i, j, u, v):
+    return ((1 - u) * (1 - v) * TABLE[i][j] + u * (1 - v) * TABLE[i + 1][j]
+            + (1 - u) * v * TABLE[i][j + 1] + u * v * TABLE[i + 1][j + 1])
+
+
+def test_bilinear_off_grid_in_both_axes():
+    # a quarter into the first slew interval, three quarters into the first load interval
+    value = bilinear(SLEWS, LOADS, TABLE, 0.0325, 7.75)
+    assert value == pytest.approx(by_hand(0, 0, 0.25, 0.75))
+    assert value == pytest.approx(0.75 * 0.25 * 1 + 0.25 * 0.25 * 3 + 0.75 * 0.75 * 2 + 0.25 * 0.75 * 5)
+
+
+def test_bilinear_in_last_interval_and_on_last_corner():
+    assert bilinear(SLEWS, LOADS, TABLE, 0.55, 55.0) == pytest.approx(by_hand(1, 1, 0.5, 0.5))
+    assert bilinear(SLEWS, LOADS, TABLE, 0.55, 55.0) == pytest.approx((5 + 9 + 11 + 20) / 4)
+    assert bilinear(SLEWS, LOADS, TABLE, 1.0, 100.0) == pytest.approx(20.0)
+    assert bilinear(SLEWS, LOADS, TABLE, 1.0, 10.0) == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("slew, load", [(0.009, 5.0), (1.01, 5.0), (0.5, 0.99), (0.5, 101.0)])
+def test_bilinear_outside_raises(slew, load):
+    with pytest.raises(ValueError, match="outside"):
+        bilinear(SLEWS, LOADS, TABLE, slew, load)
+
+
+def test_bilinear_rejects_a_falling_axis():
+    with pytest.raises(ValueError, match="rise strictly"):
+        bilinear([0.1, 0.01], LOADS[:2], [[1, 2], [3, 4]], 0.05, 5.0)
+
+
+# refinement
+
+def evaluator(function):
+    calls = []
+
+    def evaluate(points):
+        calls.append(list(points))
+        return {p: {name: function(*p) for name in TABLES} for p in points}
+    evaluate.calls = calls
+    return evaluate
+
+
+def curved_in_load(offset, curvature):
+    # loads 1 and 3: the midpoint at 2 misses the chord by exactly curvature
+    return lambda slew, load: offset + curvature * (load - 1.0) ** 2
+
+
+def curvature_for(ratio, offset):
+    # curvature whose midpoint error is ratio times the 5 percent bound of offset + curvature
+    share = ratio * timing.BOUND_PCT / 100
+    return share * offset / (1 - share)
+
+
+def test_refine_just_past_the_percent_bound_inserts_the_load():
+    evaluate = evaluator(curved_in_load(1.0, curvature_for(1.02, 1.0)))
+    outcome = refine(evaluate, [0.1, 0.2], [1.0, 3.0])
+    assert outcome.loads == [1.0, 2.0, 3.0]
+    assert outcome.slews == [0.1, 0.2]
+    assert not outcome.missed and outcome.rounds == 1
+    assert outcome.history == [{"cells": 1, "missed": 1}, {"cells": 2, "missed": 0}]
+    assert outcome.worst["cell_rise"]["error_pct"] < timing.BOUND_PCT
+
+
+def test_refine_just_inside_the_percent_bound_keeps_the_grid():
+    evaluate = evaluator(curved_in_load(1.0, curvature_for(0.98, 1.0)))
+    outcome = refine(evaluate, [0.1, 0.2], [1.0, 3.0])
+    assert (outcome.slews, outcome.loads) == ([0.1, 0.2], [1.0, 3.0])
+    assert not outcome.missed and outcome.rounds == 0
+    assert len(evaluate.calls) == 1
+    worst = outcome.worst["fall_transition"]
+    assert worst["at"] == [0.15000000000000002, 2.0]
+    assert worst["error_pct"] == pytest.approx(0.98 * timing.BOUND_PCT, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio, refined", [(1.02, True), (0.98, False)])
+def test_refine_against_the_two_picosecond_floor(ratio, refined):
+    curvature = ratio * timing.BOUND_NS
+    outcome = refine(evaluator(curved_in_load(0.0, curvature)), [0.1, 0.2], [1.0, 3.0])
+    assert (len(outcome.loads) == 3) is refined
+    assert not outcome.missed
+
+
+def test_refine_curved_in_slew_inserts_the_slew():
+    evaluate = evaluator(lambda slew, load: 1.0 + 20.0 * (slew - 0.1) ** 2 + 0.01 * load)
+    outcome = refine(evaluate, [0.1, 0.3], [1.0, 3.0])
+    assert outcome.slews == [0.1, 0.2, 0.3]
+    assert outcome.loads == [1.0, 3.0]
+    assert not outcome.missed
+
+
+def test_refine_a_step_ends_missed_after_the_round_limit():
+    evaluate = evaluator(lambda slew, load: 1.0 if load > 1.7 else 0.0)
+    outcome = refine(evaluate, [0.1, 0.2], [1.0, 3.0], rounds=4)
+    assert outcome.missed
+    assert outcome.rounds == 4
+    assert [h["missed"] for h in outcome.history] == [1, 1, 1, 1, 1]
+    assert len(outcome.loads) == 2 + 4
+    assert outcome.worst["cell_fall"]["error_ps"] == pytest.approx(500.0)
+
+
+def test_drive_keeps_generators_apart():
+    smooth = timing.refinement([0.1, 0.2], [1.0, 3.0])
+    step = timing.refinement([0.1, 0.2], [1.0, 3.0], rounds=2)
+    functions = {"smooth": lambda s, c: 0.1 * s + 0.01 * c, "step": lambda s, c: 1.0 if c > 1.7 else 0.0}
+    seen = []
+
+    def measure(wanted):
+        seen.append(sorted(wanted))
+        return {key: {p: {n: functions[key](*p) for n in TABLES} for p in points} for key, points in wanted.items()}
+    found = timing.drive({"smooth": smooth, "step": step}, measure)
+    assert not found["smooth"].missed and found["step"].missed
+    assert seen[0] == ["smooth", "step"] and all(keys == ["step"] for keys in seen[1:])
+
+
+# maximum capacitance secant
+
+def run_secant(transition, target=1.5):
+    generator = timing._secant(0.01, target)
+    wanted = next(generator)
+    try:
+        while True:
+            found = {p: {"rise_transition": transition(p[1]), "fall_transition": 0.9 * transition(p[1])}
+                     for p in wanted}
+            wanted = generator.send(found)
+    except StopIteration as stop:
+        return stop.value
+
+
+def test_secant_finds_the_load_of_the_slower_edge():
+    load, reached, history = run_secant(lambda c: 0.004 + 0.0018 * c + 2e-7 * c * c)
+    exact = (-0.0018 + math.sqrt(0.0018 ** 2 + 4 * 2e-7 * (1.5 - 0.004))) / (2 * 2e-7)
+    assert load == pytest.approx(exact, rel=timing.SECANT_TOLERANCE)
+    assert reached == pytest.approx(1.5, rel=timing.SECANT_TOLERANCE)
+
+
+def kinked(miss):
+    # linear to 400 fF, then a second line through (1500 fF, 1.5 ns - miss), where the first secant step lands
+    def transition(c):
+        return 0.001 * c if c <= 400 else 0.4 + (1.1 - miss) * (c - 400) / 1100
+    return transition
+
+
+def test_secant_stops_just_inside_its_tolerance():
+    # 1 percent of 1500 fF is 15 fF, which the second slope (1.1 - miss) / 1100 turns into miss = 0.0148 ns
+    load, reached, history = run_secant(kinked(0.0146))
+    assert load == pytest.approx(1500.0)
+    assert len(history) == 4
+
+
+def test_secant_steps_on_just_past_its_tolerance():
+    load, reached, history = run_secant(kinked(0.0150))
+    assert len(history) == 5
+    assert reached == pytest.approx(1.5, rel=1e-9)
+    assert load == pytest.approx(1500.0 + 0.0150 * 1100 / (1.1 - 0.0150))
+
+
+def test_secant_gives_up_after_its_step_limit():
+    # the transition jumps over the target at 700 fF, so no load reaches it
+    with pytest.raises(TimingError, match="secant steps"):
+        run_secant(lambda c: 0.001 * c + (1.0 if c > 700 else 0.0))
+
+
+# measure lines
+
+GOOD = ("arc_point 0 1.2E-11 4.7E-12 1E-08 1.1E-11 5.4E-12 1.8\n"
+        "note\n"
+        "arc_point 1 1.4E-10 1.7E-10 2E-06 1.3E-10 1.8E-10 1.79999\n")
+
+
+def test_parse_points_reads_every_field():
+    points = timing.parse_points(GOOD, 2)
+    assert points[1]["slew_a"] == pytest.approx(1.7e-10)
+    assert points[0]["settled_b"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("arc_point 1 1.4E-10 1.7E-10", "arc_point 1 1.4E-10 "),
+    GOOD.replace("1.3E-10", "1.3E-1O"),
+    GOOD.replace("arc_point 1", "arc_point 2"),
+    GOOD.replace("5.4E-12", "nan"),
+    GOOD.splitlines()[0],
+])
+def test_parse_points_rejects_missing_or_garbled_lines(text):
+    with pytest.raises(TimingError):
+        timing.parse_points(text, 2)
+
+
+ARC = timing.Arc("Y", "A", (), "negative_unate", "")
+PLAN = {"step": 1e-4}
+
+
+def test_point_problem_flags_an_unsettled_output():
+    point = {"delay_a": 1e-11, "slew_a": 5e-12, "settled_a": 0.0, "delay_b": 1e-11, "slew_b": 5e-12, "settled_b": 1.8}
+    assert timing.point_problem(point, ARC, PLAN, 1.8) is None
+    assert "settled_b" in timing.point_problem({**point, "settled_b": 1.78}, ARC, PLAN, 1.8)
+    assert timing.point_problem({**point, "settled_a": 0.017}, ARC, PLAN, 1.8) is None
+    assert "settled_a" in timing.point_problem({**point, "settled_a": 0.019}, ARC, PLAN, 1.8)
+    rising_first = timing.Arc("X", "A", (), "positive_unate", "")
+    assert "settled_a" in timing.point_problem(point, rising_first, PLAN, 1.8)
+    assert "steps" in timing.point_problem(point, ARC, {"step": 6e-4}, 1.8)
+
+
+def scripted_sessions(tt, replies):
+    """Sessions whose ngspice is replaced by a list of settled_b values, one a run."""
+    sessions = timing.Sessions(CLKINV_4, tt, timing.Header(1.5, 1.0, 0.2, 0.8, 0.5), NETLIST, Path("unused"), 1)
+    widths = []
+
+    def run(arcs, requests):
+        settled = replies.pop(0)
+        widths.append(requests[0][2]["width"])
+        sessions.runs += len(requests)
+        return {key: {point: {"delay_a": 1e-11, "slew_a": 5e-12, "settled_a": 0.0, "delay_b": 1e-11,
+                              "slew_b": 5e-12, "settled_b": settled}} for key, point, _ in requests}
+    sessions._run = run
+    return sessions, widths
+
+
+def test_measure_retries_an_unsettled_point_with_a_wider_window(tt):
+    sessions, widths = scripted_sessions(tt, [1.7, 1.8])
+    found = sessions.measure({0: ARC}, {0: [(0.01, 1.0)]})
+    assert found[0][(0.01, 1.0)]["cell_rise"] == pytest.approx(0.01)
+    assert sessions.runs == 2 and widths[1] == pytest.approx(3 * widths[0])
+
+
+def test_measure_raises_after_its_retry_limit(tt):
+    sessions, _ = scripted_sessions(tt, [1.7] * (timing.RETRIES + 1))
+    with pytest.raises(TimingError, match="not settled"):
+        sessions.measure({0: ARC}, {0: [(0.01, 1.0)]})
+    assert sessions.runs == timing.RETRIES + 1
+
+
+def test_tables_follow_the_sense():
+    point = {"delay_a": 1e-11, "slew_a": 2e-11, "delay_b": 3e-11, "slew_b": 4e-11}
+    header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
+    inverting = timing.tables_of(point, ARC, header)
+    assert (inverting["cell_fall"], inverting["fall_transition"]) == pytest.approx((0.01, 0.02))
+    assert (inverting["cell_rise"], inverting["rise_transition"]) == pytest.approx((0.03, 0.04))
+    following = timing.tables_of(point, timing.Arc("X", "A", (), "positive_unate", ""), header)
+    assert (following["cell_rise"], following["cell_fall"]) == pytest.approx((0.01, 0.03))
+
+
+# arcs and slowest state
+
+def test_arcs_of_a_three_state_cell():
+    ebufn = SimpleNamespace(inputs=["A", "TE_B"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "TE_B"})
+    measured, listed = timing.cell_arcs(ebufn)
+    assert measured == [timing.Arc("Z", "A", (("TE_B", 0),), "positive_unate", "")]
+    assert [(a.timing_type, a.timing_sense) for a in listed] == [
+        ("three_state_enable", "negative_unate"), ("three_state_disable", "positive_unate")]
+
+
+def test_arcs_split_by_side_state():
+    a21oi = SimpleNamespace(inputs=["A1", "A2", "B1"], outputs=["Y"], function={"Y": "!((A1&A2)|B1)"},
+                            three_state={"Y": ""})
+    measured, listed = timing.cell_arcs(a21oi)
+    assert not listed
+    assert [a.when for a in measured if a.related_pin == "B1"] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert [a.when for a in measured if a.related_pin == "A1"] == [""]
+
+
+def entry(when, delay):
+    return {"output": "Y", "related_pin": "B1", "timing_type": "combinational", "timing_sense": "negative_unate",
+            "when": when, "slew_ns": [0.01, 0.1], "load_ff": [1.0, 10.0],
+            "cell_rise": [[delay, delay], [delay, delay]], "cell_fall": [[0.01, 0.01], [0.01, 0.01]]}
+
+
+@pytest.mark.parametrize("delays, slowest", [((0.02, 0.03), "second"), ((0.03, 0.02), "first")])
+def test_mark_slowest_in_both_orders(delays, slowest):
+    entries = [entry("first", delays[0]), entry("second", delays[1])]
+    timing.mark_slowest(entries, 0.05, 5.0)
+    assert [e["when"] for e in entries if e["slowest"]] == [slowest]
+
+
+# index read-back
+
+def test_load_index_reads_back_both_indexes(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    path = timing.timing_path("clkinv_4", "tt_025C_1v80")
+    path.parent.mkdir(parents=True)
+    path.write_text('{"index": {"slew_ns": [0.01, 0.05, 1.5], "load_ff": [0.5, 2, 800]},'
+                    ' "base_index": {"slew_ns": [0.01, 1.5], "load_ff": [0.5, 800]}}')
+    assert timing.load_index("uf_clkinv_4", "tt_025C_1v80")["load_ff"] == [0.5, 2.0, 800.0]
+    assert timing.load_base_index("clkinv_4", "tt_025C_1v80")["slew_ns"] == [0.01, 1.5]
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"index": {"slew_ns": [0.01, 0.05]}}',
+                                  '{"index": {"slew_ns": [0.05, 0.01], "load_ff": [0.5, 2]}}'])
+def test_load_index_rejects_a_missing_or_garbled_file(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    path = timing.timing_path("clkinv_4", "tt_025C_1v80")
+    if text is not None:
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    with pytest.raises(TimingError):
+        timing.load_index("clkinv_4", "tt_025C_1v80")
+
+
+# kit comparison
+
+def ours(cell_rise):
+    slews, loads = [0.01, 0.06, 0.2], [1.0, 6.0, 20.0]
+    flat = [[0.05] * 3 for _ in slews]
+    return {"arcs": [{
+        "output": "Y", "related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+        "when": "", "slowest": True, "missed": False, "slew_ns": slews, "load_ff": loads,
+        "cell_rise": cell_rise, "cell_fall": flat, "rise_transition": flat, "fall_transition": flat,
+    }]}
+
+
+def test_kit_comparison_inside_the_kit_range_in_both_orders():
+    cell_rise = [[0.015, 0.1, 9.0], [0.05, 0.1, 9.0], [9.0, 9.0, 9.0]]
+    rows = timing.kit_comparison(ours(cell_rise), KIT_SAMPLE, "sample_inv")
+    assert len(rows) == 4 * 4
+    found = {(r[0], r[1], r[2]): r for r in rows}
+    assert set(s for _, s, _ in found) == {0.01, 0.06} and set(c for _, _, c in found) == {1.0, 6.0}
+
+    # ours under the kit: 0.015 against 0.02
+    _, _, _, mine, kit_value, error = found[("cell_rise", 0.01, 1.0)]
+    assert (mine, kit_value, error) == pytest.approx((0.015, 0.02, -25.0))
+    # ours over the kit: 0.1 against (0.02 + 0.12 + 0.04 + 0.16) / 4
+    _, _, _, mine, kit_value, error = found[("cell_rise", 0.06, 6.0)]
+    assert (mine, kit_value) == pytest.approx((0.1, 0.085))
+    assert error == pytest.approx(100 * 0.015 / 0.085)
+    # the other tables, on the load edge of the kit's first slew
+    assert found[("fall_transition", 0.01, 6.0)][4] == pytest.approx(0.055)
+
+
+def test_kit_comparison_pairs_each_sense_with_its_own_kit_group():
+    arcs = []
+    for when, sense in (("!A0&A1", "negative_unate"), ("A0&!A1", "positive_unate")):
+        table = [[0.15, 0.15], [0.15, 0.15]]
+        arcs.append({"output": "Y", "related_pin": "S", "timing_type": "combinational", "timing_sense": sense,
+                     "when": when, "slowest": True, "missed": False, "slew_ns": [0.01, 0.11],
+                     "load_ff": [1.0, 11.0], **{name: table for name in TABLES}})
+    rows = timing.kit_comparison({"arcs": arcs}, KIT_SAMPLE, "sample_select")
+    assert sorted({round(r[5], 6) for r in rows}) == [-25.0, 50.0]
+    assert len(rows) == 2 * 4 * 4
+
+
+def test_kit_comparison_median():
+    rows = [("cell_rise", 0.01, 1.0, 0, 0, e) for e in (-30.0, 10.0, 20.0)]
+    assert timing.median_error(rows) == pytest.approx(20.0)
+    with pytest.raises(TimingError):
+        timing.median_error([])
+
+
+@pytest.mark.parametrize("cell", ["sample_missing", "sample_other"])
+def test_kit_comparison_without_the_kit_cell_or_arc_raises(cell):
+    with pytest.raises(TimingError):
+        timing.kit_comparison(ours([[0.05] * 3] * 3), KIT_SAMPLE, cell)
+
+
+def test_header_of_the_sample():
+    header = timing.read_header(KIT_SAMPLE)
+    assert (header.max_transition_ns, header.slew_low, header.slew_high, header.threshold) == (1.5, 0.2, 0.8, 0.5)
+
+
+# clkinv_4 in ngspice
+
+CHECK_DECK = """\
+* clkinv_4 single edge check
+.lib "{models}" tt
+.temp 25
+.include "{netlist}"
+vsupply vdd 0 1.8
+vin a 0 pwl(0 {start} 20p {start} {end_ramp} {end})
+xcell a 0 0 vdd vdd y uf_clkinv_4
+cload y 0 {load}f
+.control
+tran {step} {stop}
+meas tran delay trig v(a) val=0.9 {edge_in}=1 targ v(y) val=0.9 {edge_out}=1
+meas tran slew trig v(y) val={first} {edge_out}=1 targ v(y) val={second} {edge_out}=1
+echo "check $&delay $&slew"
+.endc
+.end
+"""
+
+
+def single_edge(folder, rising_input, slew_ns, load_ff, step="0.2p", stop="3n"):
+    ramp_ps = slew_ns / 0.6 * 1000
+    deck = CHECK_DECK.format(
+        models=kit.models_lib(), netlist=NETLIST.resolve(), load=load_ff, step=step, stop=stop,
+        start=0 if rising_input else 1.8, end=1.8 if rising_input else 0, end_ramp=f"{20 + ramp_ps}p",
+        edge_in="rise" if rising_input else "fall", edge_out="fall" if rising_input else "rise",
+        first=1.44 if rising_input else 0.36, second=0.36 if rising_input else 1.44)
+    output = ngspice.run(deck, folder)
+    line = [text.split() for text in output.splitlines() if text.startswith("check ")]
+    assert len(line) == 1 and len(line[0]) == 3, output[-2000:]
+    return float(line[0][1]) * 1e9, float(line[0][2]) * 1e9
+
+
+def test_clkinv_4_max_capacitance_against_a_plain_deck(tmp_path, tt, monkeypatch):
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    load = timing.max_capacitance(CLKINV_4, tt, count=1, netlist=NETLIST)
+    assert 400 < load < 2000
+    _, fall_slew = single_edge(tmp_path / "fall", True, 0.01, load, "2p", "12n")
+    _, rise_slew = single_edge(tmp_path / "rise", False, 0.01, load, "2p", "12n")
+    assert max(fall_slew, rise_slew) == pytest.approx(1.5, rel=timing.SECANT_TOLERANCE)
+
+
+def test_clkinv_4_point_against_a_plain_deck(tmp_path, tt):
+    slew, load = 0.3, 20.0
+    sessions = timing.Sessions(CLKINV_4, tt, timing.read_header(), NETLIST, tmp_path / "sweep", 1)
+    arc = timing.cell_arcs(CLKINV_4)[0][0]
+    sessions.estimates[arc] = timing.Estimate(0.005, 0.0018, 0.01, 2.0)
+    found = sessions.measure({0: arc}, {0: [(slew, load)]})[0][(slew, load)]
+
+    fall_delay, fall_slew = single_edge(tmp_path / "fall", True, slew, load)
+    rise_delay, rise_slew = single_edge(tmp_path / "rise", False, slew, load)
+    # the two edges differ by far more than the tolerance, so a swap cannot pass
+    assert abs(rise_delay - fall_delay) > 0.1 * abs(fall_delay)
+    assert found["cell_fall"] == pytest.approx(fall_delay, rel=0.005, abs=2e-4)
+    assert found["cell_rise"] == pytest.approx(rise_delay, rel=0.005, abs=2e-4)
+    assert found["fall_transition"] == pytest.approx(fall_slew, rel=0.005)
+    assert found["rise_transition"] == pytest.approx(rise_slew, rel=0.005)
+    assert sessions.runs == 1 and sessions.sessions == 1

@@ -1,0 +1,42 @@
+# ufet-pincap
+
+ufet-pincap characterises our own sky130 twins of six sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. We sweep the sky130_fd_pr transistors in ngspice into small-signal tables and predict each input pin's rise and fall capacitance from the indefinite admittance matrix (IAM) of the cell, split into gate, overlap and Miller parts. Our own ngspice transients and AC runs of the same netlists are the reference that the prediction must meet, and the kit's shipped tables are a second, looser one. doc/method.rst explains the method and doc/results.rst gives the measured figures.
+
+## Use
+
+On a fresh machine, from the project's root:
+
+    make lib     # sets up build/venv and builds the default corner's library (tt_025C_1v80)
+    make test    # builds what the tests need, runs pytest, the accuracy gates and signoff run
+
+`make lib` leaves the merged library in build/lib/pincap_tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80`.
+
+## Tools
+
+The flow needs these on the PATH, and CI stops with a message when one is missing:
+
+| tool | used for |
+|---|---|
+| ngspice 45 | device tables, timing tables, reference runs |
+| OpenSTA (`sta`) | reading every Liberty written, timed paths |
+| Yosys | reading the Liberty and mapping a small design |
+| `signoff` | the project's sign-off (`signoff run signoff/pincap.toml`) |
+
+The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmfit, liberty-parser, pytest) are installed into build/venv from PyPI, and all of them are served there.
+
+## Sign-off
+
+`signoff run signoff/pincap.toml` re-simulates what we wrote and judges it. Only a run whose last line is SIGNOFF PASS is signed off. While anything is open the run ends in SIGNOFF OPEN, and every open item stands in signoff/pending with its reason, which `make test` prints at the end. The locked signoff/pincap.limits.toml holds the specification's corners and bounds and is never edited.
+
+## Layout
+
+| path | holds |
+|---|---|
+| pincap/ | the Python package, one module a step |
+| decks/ | SPICE deck templates |
+| cells/ | the generated uf_ netlists, CDL and cells.toml (written by `python -m pincap cells --into cells`) |
+| lib/ | a small committed Liberty sample |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| designs/ | the small design that Yosys maps for the timed-path gate |
+| tests/ | pytest files, tests/cases/ (our inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted bugs) |
+| doc/ | the method, the results and the design review |
