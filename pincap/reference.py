@@ -19,6 +19,7 @@ POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 EDGES = ("rise", "fall")
 
+STOP_SHARE = 0.9
 HELD_POINTS = 16
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
 FREQUENCY = 1e6
@@ -339,8 +340,10 @@ class Ramp:
         return [start + (k + 0.5) / HELD_POINTS * (stop - start) for k in range(HELD_POINTS)]
 
     def tran(self) -> str:
+        # stop short of the ramp's end, past the 80 percent crossing: a pulse corner that falls
+        # exactly on the stop time can end the run with "timestep too small"
         step = self.ramp / RAMP_STEPS
-        return f"tran {_number(step)} {_number(self.delay + self.ramp)} 0 {_number(step)}"
+        return f"tran {_number(step)} {_number(self.delay + STOP_SHARE * self.ramp)} 0 {_number(step)}"
 
 
 class Script:

@@ -1,0 +1,109 @@
+Method
+======
+
+We predict the rise and fall capacitance of each input pin of our twin cells from the indefinite
+admittance matrix (IAM) of the cell, built from small-signal tables of the sky130_fd_pr devices and
+evaluated all along the input transition. The method follows "Indefinite Admittance Matrix Based
+Modelling of PSIJ in Nano-Scale CMOS I/O Drivers" (Section II.A and Section III.A) and "An Inspection
+Based Method to Analyse Deterministic Noise in N-port Circuits" (Section II.A). For an inverter the
+prediction comes down to the familiar
+
+.. math::
+
+   C_{pin} = C_{gs} + C_{gb} + C_{gd}\,(1 + |A_v|)
+
+but we never form it from one gain. The march adds up the charge that really flows into the pin
+while the output follows, lags or overshoots the input.
+
+Device tables
+-------------
+
+One ngspice deck covers one device geometry, process, temperature and a chunk of about twenty gate
+values. It loads ``libs.tech/combined/sky130.lib.spice`` once and loops over the drain and bulk
+sources with ``alter``. Each gate value has three copies of the device, one for each excited
+terminal (drain, gate, bulk), so a single ``ac`` run at 1 MHz gives three columns of the terminal
+admittance matrix Y, and the source column follows because every row sums to zero. The ``op``
+before it gives the terminal currents. We keep
+
+* the drain, gate and bulk currents,
+* G = Re(Y), the 4 by 4 conductance matrix (gm, gds, gmbs and the junction conductances),
+* C = Im(Y)/omega, the 4 by 4 capacitance matrix (intrinsic, overlap and junction parts together).
+
+We take the capacitances from AC rather than from the op's ``cgg``, ``cgso`` and friends because
+the two differ by more than 0.5 percent. At Vgs = Vds = 0.9 V a 0.42/0.15 nfet reads 1.1 percent
+more from the op than from AC. The difference is the series source and drain resistance of the
+model, which moves the inner source node when the gate moves. Our transients see it, so the tables
+must too.
+
+Tables are stored in the nfet sense. The source is the terminal at the lower potential (the higher
+one for a pfet), so Vds is never negative, and a pfet's voltages and currents are negated. The grid
+is
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - Vgs
+     - -2.4 to -0.2 V in 0.2 V steps, -0.1 V, 0 to 2.0 V in 0.05 V steps, 2.1 to 2.4 V
+   * - Vds
+     - 0 to 2.0 V in 0.05 V steps, 2.1 to 2.4 V
+   * - Vbs
+     - +0.6 to -0.6 V in 0.15 V steps, then -0.9 to -2.4 V in 0.3 V steps
+
+so that an output overshooting a rail by 0.6 V stays on the grid. A point whose op fails, or whose
+node voltages differ from their sources by more than 1 uV, is stored as NaN and written to
+failures.csv. The interpolator is bilinear in Vgs and Vds and linear in Vbs between the two nearest
+planes. It refuses any query outside the grid and any cell that touches a failed point, naming the
+point.
+
+Each table is cached under build/cache/ by the SHA-256 of its deck text, every file of the
+combined models and the ngspice version, so a changed kit or simulator never reuses an old table.
+
+The march
+---------
+
+For one pin, edge and side state, every slew and load of the cell's timing index march together as
+one batch. We start from a Newton DC solve with the table currents (and 1e-12 S from every node to
+ground), then cut the input ramp into 400 steps. At each step
+
+1. every device is oriented by its node voltages, looked up, and stamped into the cell's G and C,
+2. the free nodes (output and internal nets) take one linearised backward-Euler step,
+   (G_ff + C_ff/dt) dv_f = -i_f - (G_fd + C_fd/dt) dv_d,
+3. the charge into the pin is the pin's row of C times the node changes. The pin's own change
+   times its coupling to driven nodes (rails, side inputs) is the gate part, its own change times
+   its coupling to free nodes is the overlap part, and the free nodes' changes give the Miller part.
+
+The charge between the input's 20 and 80 percent crossings, over 0.6 VDD, is the capacitance. The
+effective gain is the Miller part over the overlap part. The nominal value is at the fourth slew
+and fourth load of the base 8 by 8 index, and rise_capacitance_range and fall_capacitance_range
+span every slew, load and sensitizing state of the final index. Where several side states sensitize
+a pin, the written value is the largest.
+
+The same stamps give the small-signal two-port of Eq. (1) and (2) of the IAM paper. The input
+admittance is 1/Z1 with the free nodes reduced, and A_v1 is the output's response per volt on the
+pin. A test holds both to the paper's inverter formulas at one bias. Note that BSIM4's
+transcapacitances are not reciprocal, so the paper's single Cgd is the drain row's cdg in A_v1 and
+the gate row's cgd in Z1.
+
+References and timing
+---------------------
+
+The reference runs are our own ngspice sessions on the same netlists: the transient charge into
+the pin between the slew thresholds, held AC along that transient (every node forced to its
+transient voltage, 1 V AC at 1 MHz on the pin) for the Miller split, small-signal AC at five DC
+input levels with the output free, and the DC transfer for the switching threshold.
+
+Delay and slew tables come from direct transients of each arc on our own index (8 slews from 0.01
+to 1.5 ns and 8 loads from 0.5 fF to the cell's maximum capacitance, both log-spaced). The maximum
+capacitance is ours too, the load at which the slower output transition at the fastest slew reaches
+the header's 1.5 ns. Every grid cell is checked at its midpoint against a transient, and where the
+table misses 5 percent or 2 ps a slew or load is added, up to four rounds.
+
+Liberty
+-------
+
+One file is written per cell and corner, and ``python -m pincap merge`` makes one library of a
+corner. Units, thresholds and slew derate are read from the kit's tt_025C_1v80 header with
+liberty-parser. capacitance is the mean of rise and fall, as in the kit's own files. A cell or
+corner listed in signoff/pending as not present is not written.
