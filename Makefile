@@ -5,6 +5,11 @@ CORNERS ?= tt_025C_1v80
 CELLS ?= uf_clkinv_4
 PINCAP = $(PYTHON) -m pincap
 
+# every recipe line reports its wall and CPU time, ngspice children included
+SHELL := bash
+export TIMEFORMAT = time: %0R s wall, %0U+%0S s CPU
+TIMED = time
+
 each = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/$(1)/$(corner)/$(cell).json))
 corner_of = $(word 3,$(subst /, ,$(1)))
 cell_of = $(basename $(notdir $(1)))
@@ -32,21 +37,21 @@ cells: venv
 	$(PINCAP) cells
 
 tables: venv
-	$(PINCAP) tables --corners $(CORNERS) --cells $(CELLS)
+	$(TIMED) $(PINCAP) tables --corners $(CORNERS) --cells $(CELLS)
 
 timing: $(TIMING)
 caps: $(CAPS)
 reference: $(REFERENCE)
 
 $(TIMING): build/timing/%.json: $(COMMON) pincap/timing.py decks/arc_delay.sp | venv
-	$(PINCAP) timing --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+	$(TIMED) $(PINCAP) timing --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
 $(CAPS): build/caps/%.json: build/timing/%.json $(COMMON) pincap/caps.py pincap/iam.py pincap/interp.py pincap/tables.py decks/device_table.sp | venv
-	$(PINCAP) tables --corners $(call corner_of,$@) --cells $(call cell_of,$@)
-	$(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+	$(TIMED) $(PINCAP) tables --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+	$(TIMED) $(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
 $(REFERENCE): build/reference/%.json: build/timing/%.json $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
-	$(PINCAP) reference --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+	$(TIMED) $(PINCAP) reference --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
 lib: $(LIBS)
 
@@ -68,10 +73,10 @@ pending:
 	@cat signoff/pending
 
 test: cells lib reference
-	$(PYTHON) -m pytest -q
-	$(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
-	$(PINCAP) paths --corners $(CORNERS)
-	signoff run signoff/pincap.toml
+	$(TIMED) $(PYTHON) -m pytest -q
+	$(TIMED) $(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
+	$(TIMED) $(PINCAP) paths --corners $(CORNERS)
+	$(TIMED) signoff run signoff/pincap.toml
 	@$(MAKE) --no-print-directory pending
 
 clean:
