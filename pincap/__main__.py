@@ -1,6 +1,7 @@
 """Command line: one subcommand a flow step."""
 
 import argparse
+import json
 import sys
 
 from . import kit
@@ -20,7 +21,9 @@ def _tables(args) -> int:
         corner = kit.corner(name)
         paths = tables.build(list(wanted.values()), corner.process, corner.temp)
         for tag, path in paths.items():
-            print(f"table {name} {tag}: {path.parent.name[:16]}")
+            meta = json.loads((path.parent / "table.json").read_text())
+            cost = f", {meta['cpu_ms_a_point']:.2f} ms CPU a point" if "cpu_ms_a_point" in meta else ""
+            print(f"table {name} {tag}: {meta['points']} points, {meta['failed']} failed{cost} ({path.parent.name[:16]})")
     return 0
 
 

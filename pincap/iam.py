@@ -10,6 +10,7 @@ slice of the input ramp and sums the charge that flows into the pin.
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from . import tables
 from .interp import Table
@@ -21,7 +22,8 @@ STEPS = 400
 WINDOW = (80, 320)  # steps of the 20 and 80 percent crossings of the ramp
 DC_ITERATIONS = 200
 DC_LIMIT_V = 0.2
-THRESHOLD_ITERATIONS = 40
+THRESHOLD_ITERATIONS = 60
+THRESHOLD_TOLERANCE_V = 1e-6
 
 
 class ModelError(RuntimeError):
@@ -224,18 +226,12 @@ class CellModel:
             volts = self.dc_solve(levels | {pin: vin}, vdd, 1)
             return volts[0, self.index[output]] - vin
 
-        low, high = 0.0, vdd
-        f_low = difference(low)
-        if f_low * difference(high) >= 0:
+        if difference(0.0) * difference(vdd) >= 0:
             raise ModelError(f"{self.cell.name}: {output} never equals {pin} between the rails")
-        for _ in range(THRESHOLD_ITERATIONS):
-            middle = 0.5 * (low + high)
-            f_middle = difference(middle)
-            if f_middle * f_low > 0:
-                low, f_low = middle, f_middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        try:
+            return float(brentq(difference, 0.0, vdd, xtol=THRESHOLD_TOLERANCE_V, maxiter=THRESHOLD_ITERATIONS))
+        except RuntimeError as error:
+            raise ModelError(f"{self.cell.name}: switching threshold of {pin}: {error}") from None
 
 
 def inverter_formulas(gm1, gm2, gds1, gds2, gbd, cgd, cdb, cgs, cgb, load, omega):

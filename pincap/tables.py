@@ -2,6 +2,7 @@
 
 import csv
 import json
+import resource
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -189,7 +190,7 @@ def run_job(job: TableJob) -> tuple[np.ndarray, list[dict], float]:
     deck = deck_text(job)
     key = ngspice.deck_key(deck)
     folder = kit.BUILD / "run" / "tables" / key[:16]
-    start = time.process_time()
+    start = _cpu_seconds()
     if folder.exists():
         for name in ("dc.txt", "ac.txt"):
             (folder / name).unlink(missing_ok=True)
@@ -198,7 +199,13 @@ def run_job(job: TableJob) -> tuple[np.ndarray, list[dict], float]:
     # the parsed table is all we keep; the raw read-out is bulk
     for name in ("dc.txt", "ac.txt"):
         (folder / name).unlink()
-    return data, failures, time.process_time() - start
+    return data, failures, _cpu_seconds() - start
+
+
+def _cpu_seconds() -> float:
+    # our own time plus that of the ngspice runs this worker has waited for
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def chunks(values, size=GATES_PER_DECK):
@@ -242,7 +249,8 @@ def build(geometries: list[Geometry], process: str, temp: float, count: int | No
         )
         meta = {"device": g.device, "w": g.w, "l": g.l, "process": process, "temp": temp,
                 "points": int(data[..., 0].size), "failed": len(failures),
-                "ngspice": ngspice.version(), "wall_seconds_all_jobs": wall, "cpu_seconds": cpu}
+                "ngspice": ngspice.version(), "wall_seconds_all_jobs": wall, "cpu_seconds": cpu,
+                "cpu_ms_a_point": 1e3 * cpu / data[..., 0].size}
         (path.parent / "table.json").write_text(json.dumps(meta, indent=1))
         with open(path.parent / "failures.csv", "w", newline="") as handle:
             writer = csv.DictWriter(handle, ["device", "w", "l", "process", "temp", "vgs", "vds", "vbs", "reason"])

@@ -13,6 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+import numpy as np
+from lmfit.models import LinearModel
+
 from . import cells as cellmod
 from . import conditions, kit, ngspice
 
@@ -617,11 +620,24 @@ def _secant(slew: float, target: float):
     raise TimingError(f"maximum capacitance not within {SECANT_TOLERANCE:.0%} after {SECANT_LIMIT} secant steps")
 
 
+def drive_fit(loads_ff, transitions_ns) -> tuple[float, float]:
+    """Intercept (ns) and slope (ns/fF) of output transition against load, by least squares."""
+    if len(loads_ff) < 2:
+        raise TimingError("a drive fit needs two loads at least")
+    model = LinearModel()
+    fit = model.fit(np.asarray(transitions_ns, float), model.make_params(slope=0.0, intercept=0.0),
+                    x=np.asarray(loads_ff, float))
+    if not fit.success:
+        raise TimingError(f"drive fit failed: {fit.message}")
+    return float(fit.params["intercept"].value), float(fit.params["slope"].value)
+
+
 def _fit_estimate(history) -> Estimate:
     light = min(history, key=lambda h: h[0])
-    heavy = sorted(history, key=lambda h: h[0])[-2:]
+    # the transition is linear in load once the load dwarfs the cell's own output capacitance
+    heavy = [h for h in history if h is not light]
     values = light[2]
-    per_ff = (heavy[1][1] - heavy[0][1]) / (heavy[1][0] - heavy[0][0])
+    per_ff = drive_fit([h[0] for h in heavy], [h[1] for h in heavy])[1]
     intrinsic = min(values["rise_transition"], values["fall_transition"])
     delay = max(abs(values["cell_rise"]), abs(values["cell_fall"]))
     return Estimate(intrinsic_ns=intrinsic, per_ff_ns=per_ff, delay_ns=delay, spread=2.0)

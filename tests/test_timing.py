@@ -442,3 +442,11 @@ def test_clkinv_4_point_against_a_plain_deck(tmp_path, tt):
     assert found["fall_transition"] == pytest.approx(fall_slew, rel=0.005)
     assert found["rise_transition"] == pytest.approx(rise_slew, rel=0.005)
     assert sessions.runs == 1 and sessions.sessions == 1
+
+
+def test_drive_fit_by_hand():
+    intercept, slope = timing.drive_fit([100.0, 400.0, 855.0], [0.2, 0.71, 1.4835])
+    assert slope == pytest.approx(0.0017, rel=1e-6)
+    assert intercept == pytest.approx(0.03, rel=1e-6)
+    with pytest.raises(timing.TimingError):
+        timing.drive_fit([100.0], [0.2])

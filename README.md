@@ -22,7 +22,7 @@ The flow needs these on the PATH, and CI stops with a message when one is missin
 | Yosys | reading the Liberty and mapping a small design |
 | `signoff` | the project's sign-off (`signoff run signoff/pincap.toml`) |
 
-The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmfit, liberty-parser, pytest) are installed into build/venv from PyPI, and all of them are served there.
+The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmfit, liberty-parser, pytest) are installed into build/venv from PyPI (requirements.txt), and all of them are served there. scipy finds the model's switching threshold and lmfit fits the drive line that sizes the timing runs.
 
 ## Sign-off
 
