@@ -101,3 +101,58 @@ A second reading of the plan, without simulation, raised the cases below.
        differs from the slowest by more than the arc bound gets its own ``when`` group, and the
        direct comparison runs in every state.
      - Not built yet: a21oi_1 stands in signoff/pending, with this rule in its row.
+
+Review of the changes to the plan
+---------------------------------
+
+The first slice changed the plan in the places that doc/plan_changes.rst lists. One fresh reviewer
+read only the specification, the plan and that list, and ran short decks at tt and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At about 20 gate values a deck, every table set loads the models three or four times. The
+       reviewer projected 37 to 48 CPU-minutes for all twin geometries at nine corners (plus the W
+       by L loop), against 15 budgeted. At tt our CI run spent 287 CPU-s on three geometries.
+     - medium
+     - Not changed yet, since only tt is built. Before the other corners land, a table set loads
+       once and reaches new gate values by ``alter`` on the gate sources, and the budget row is
+       restated from a measurement.
+     - The per-step times that the Makefile prints in every CI run (doc/results.rst).
+   * - C2
+     - The reference step cannot know which conditions the model's range ends fall on, so it runs
+       every condition of the index. At nine corners and 19 pin states that is over 20,000
+       transients, more than the reference budget. A model whose extreme lies at another condition
+       than the transient's would also pass a gate that only checks the model's own extremes.
+     - medium
+     - The written-values gate now also holds each range end to the least and greatest transient
+       of that pin and edge. The full sweep stays, and its budget is restated when the corners land.
+     - ``test_written_range_must_reach_the_transients_extremes`` (the extreme first and last).
+   * - C3
+     - The nominal load moved from 4.9 fF to 12.15 fF for clkinv_4, which lowers its transient
+       capacitance by 5.2 percent (rise) and 3.7 percent (fall). The plan's 21.7 percent kit margin
+       was taken at the old point.
+     - low
+     - The kit figures are re-measured at each cell's own nominal by the kit capacitance gate and
+       given in doc/results.rst.
+     - The kit capacitance gate at tt.
+   * - C4
+     - BSIM4 is not drain and source symmetric at Vds = 0 (Cgd 0.311 fF against Cgs 0.270 fF at Vgs
+       1.8 V for a 0.42/0.15 nfet), so a tie broken differently from ngspice would disagree with it.
+     - low
+     - Already handled: a device is swapped only when its drain is strictly on the wrong side, so a
+       tie keeps the netlist's labels, as ngspice does. The mirror-pair test runs at Vds away from 0.
+     - ``test_mirror_pair_gives_equal_stamps``.
+
+The reviewer found sound: 1 MHz is quasi-static at every bias tried (C at 1 kHz, 1 MHz and 100 MHz
+agree), three excited copies fix the fourth column, the 0.3 V Vbs planes miss capacitance entries by
+at most 0.002 fF, the Miller-factor and mux2i_1 S faults stay catchable at the new nominal, and the
+35 percent points never fall on a refinement point. Corners other than tt, an op that converges
+while its ac fails, and the ebufn_2 Z trajectory on the coarse planes were not checked.

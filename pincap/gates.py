@@ -123,6 +123,11 @@ def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
             checks = [(f"{edge}_capacitance", values[f"{edge}_capacitance"], measured[edge]),
                       (f"{edge}_capacitance_range min", written_range[0], low),
                       (f"{edge}_capacitance_range max", written_range[1], high)]
+            # the range must also reach the transients' own extremes, wherever those lie
+            runs = [t["total_ff"] for t in reference.get("transient", [])
+                    if t["pin"] == pin and t["edge"] == edge and abs(t["vdd"] - corner.vdd) <= MATCH]
+            checks += [(f"{edge}_capacitance_range min, against the least transient", written_range[0], min(runs)),
+                       (f"{edge}_capacitance_range max, against the greatest transient", written_range[1], max(runs))]
             for name, value, truth in checks:
                 gate.rows.append({"cell": cell, "pin": pin, "value": name} | compare_ff(value, truth))
         mean = 0.5 * (measured["rise"] + measured["fall"])

@@ -70,7 +70,21 @@ def written_sample(rise=8.0, fall=7.0, scale=1.0):
 
 def test_written_values_pass_when_they_match():
     gate = gates.written_values(TT, caps_sample(), reference_sample(), written_sample())
-    assert gate.passed and len(gate.rows) == 7
+    assert gate.passed and len(gate.rows) == 11
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_written_range_must_reach_the_transients_extremes(first):
+    # the model's extreme sits at another condition than the transients' own, in either order
+    reference = reference_sample()
+    extra = {"pin": "A", "edge": "rise", "side": {}, "vdd": 1.8, "slew_ns": 0.7, "load_ff": 1.0, "total_ff": 10.0}
+    reference["transient"] = [extra] + reference["transient"] if first else reference["transient"] + [extra]
+    gate = gates.written_values(TT, caps_sample(), reference, written_sample())
+    assert not gate.passed
+    assert any("greatest transient" in p for p in gate.problems)
+    extra["total_ff"] = 6.0
+    gate = gates.written_values(TT, caps_sample(), reference, written_sample())
+    assert any("least transient" in p for p in gate.problems)
 
 
 def test_written_values_catch_swapped_rise_and_fall():
