@@ -163,8 +163,7 @@ class CellModel:
         gate = np.zeros(batch)
         overlap = np.zeros(batch)
         miller = np.zeros(batch)
-        free_mask = np.zeros(len(self.nodes), bool)
-        free_mask[free] = True
+        other_driven = fixed[fixed != p]
         for step in range(STEPS):
             s = self.stamps(volts)
             cap = s.capacitance
@@ -175,11 +174,8 @@ class CellModel:
             dv_free = np.linalg.solve(a, rhs[..., None])[..., 0]
             if WINDOW[0] <= step < WINDOW[1]:
                 row = s.capacitance[:, p, :]
-                to_free = row[:, free_mask]
-                to_driven = row[:, ~free_mask]
-                driven_index = np.flatnonzero(~free_mask)
-                others = driven_index != p
-                gate += -to_driven[:, others].sum(axis=1) * dv_pin
+                to_free = row[:, free]
+                gate += -row[:, other_driven].sum(axis=1) * dv_pin
                 overlap += -to_free.sum(axis=1) * dv_pin
                 miller += (to_free * dv_free).sum(axis=1)
             volts[:, free] += dv_free
