@@ -22,6 +22,7 @@ STEPS = 400
 WINDOW = (80, 320)  # steps of the 20 and 80 percent crossings of the ramp
 DC_ITERATIONS = 200
 DC_LIMIT_V = 0.2
+DC_TOLERANCE_V = 1e-9
 THRESHOLD_ITERATIONS = 60
 THRESHOLD_TOLERANCE_V = 1e-6
 
@@ -57,12 +58,8 @@ class CellModel:
 
     # stamping
 
-    def stamps(self, volts: np.ndarray) -> Stamps:
-        batch, count = volts.shape
-        current = np.zeros((batch, count))
-        conductance = np.zeros((batch, count, count))
-        capacitance = np.zeros((batch, count, count))
-        rows = np.arange(batch)[:, None, None, None]
+    def _oriented(self, volts: np.ndarray):
+        """Per device group: the table, the terminal nodes with the source picked by potential, and the biases."""
         for table, terminals, polarity, names in self.groups:
             v = volts[:, terminals]  # (B, D, 4) in d g s b order
             swap = polarity * (v[..., 0] - v[..., 2]) < 0
@@ -71,21 +68,55 @@ class CellModel:
             nodes[..., 2] = np.where(swap, terminals[:, 0], terminals[:, 2])
             vd = np.where(swap, v[..., 2], v[..., 0])
             vs = np.where(swap, v[..., 0], v[..., 2])
-            vgs = polarity * (v[..., 1] - vs)
-            vds = polarity * (vd - vs)
-            vbs = polarity * (v[..., 3] - vs)
-            try:
-                values = table(vgs, vds, vbs)  # (B, D, F)
-            except ValueError as error:
-                raise ModelError(f"{self.cell.name}: {error} (devices {', '.join(names)})") from None
-            id_, ig, ib = (polarity * values[..., k] for k in range(3))
-            terminal_current = np.stack([id_, ig, -(id_ + ig + ib), ib], axis=-1)
+            bias = (polarity * (v[..., 1] - vs), polarity * (vd - vs), polarity * (v[..., 3] - vs))
+            yield table, nodes, polarity, names, bias
+
+    def _look_up(self, table, names, bias, slopes: bool = False):
+        try:
+            return table.slopes(*bias, fields=slice(0, 3)) if slopes else table(*bias)  # (B, D, F)
+        except ValueError as error:
+            raise ModelError(f"{self.cell.name}: {error} (devices {', '.join(names)})") from None
+
+    @staticmethod
+    def _terminal_currents(values, polarity):
+        id_, ig, ib = (polarity * values[..., k] for k in range(3))
+        return np.stack([id_, ig, -(id_ + ig + ib), ib], axis=-1)
+
+    def stamps(self, volts: np.ndarray) -> Stamps:
+        batch, count = volts.shape
+        current = np.zeros((batch, count))
+        conductance = np.zeros((batch, count, count))
+        capacitance = np.zeros((batch, count, count))
+        rows = np.arange(batch)[:, None, None, None]
+        for table, nodes, polarity, names, bias in self._oriented(volts):
+            values = self._look_up(table, names, bias)
             g = values[..., tables.G_SLICE].reshape(values.shape[:2] + (4, 4))
             c = values[..., tables.C_SLICE].reshape(values.shape[:2] + (4, 4))
-            np.add.at(current, (np.arange(batch)[:, None, None], nodes), terminal_current)
+            np.add.at(current, (np.arange(batch)[:, None, None], nodes), self._terminal_currents(values, polarity))
             np.add.at(conductance, (rows, nodes[..., :, None], nodes[..., None, :]), g)
             np.add.at(capacitance, (rows, nodes[..., :, None], nodes[..., None, :]), c)
         return Stamps(current, conductance, capacitance)
+
+    def current_slopes(self, volts: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """Table currents into the devices and their exact derivatives in the node voltages.
+
+        The DC solve needs these rather than the tables' own gm and gds. Those are ngspice's slopes at
+        the grid points, and they differ from the slope of the interpolated current across a grid
+        line, which made Newton cycle on a stack node held only by leakage.
+        """
+        batch, count = volts.shape
+        current = np.zeros((batch, count))
+        jacobian = np.zeros((batch, count, count))
+        rows = np.arange(batch)[:, None, None, None]
+        for table, nodes, polarity, names, bias in self._oriented(volts):
+            values, by_vgs, by_vds, by_vbs = self._look_up(table, names, bias, slopes=True)
+            # rows d, g and b from the id, ig and ib fields; the polarity cancels, since each bias is
+            # polarity times a node difference; the source column and row close the indefinite matrix
+            three = np.stack([by_vds, by_vgs, -(by_vds + by_vgs + by_vbs), by_vbs], axis=-1)
+            matrix = np.stack([three[..., 0, :], three[..., 1, :], -three.sum(axis=-2), three[..., 2, :]], axis=-2)
+            np.add.at(current, (np.arange(batch)[:, None, None], nodes), self._terminal_currents(values, polarity))
+            np.add.at(jacobian, (rows, nodes[..., :, None], nodes[..., None, :]), matrix)
+        return current, jacobian
 
     # driven and free nodes
 
@@ -118,7 +149,7 @@ class CellModel:
 
     def dc_solve(self, fixed_values: dict[str, np.ndarray | float], vdd: float, batch: int,
                  guess: np.ndarray | None = None) -> np.ndarray:
-        """Newton on the free nodes with the table currents and GMIN from every node to ground."""
+        """Newton on the free nodes with the table currents, their exact slopes and GMIN from every node to ground."""
         names = list(fixed_values)
         fixed, free = self.partition(names)
         volts = guess.copy() if guess is not None else self.initial_guess(
@@ -127,14 +158,21 @@ class CellModel:
             volts[:, self.index[name]] = fixed_values[name]
         if len(free) == 0:
             return volts
+
+        # Every channel and junction carries current from the higher node to the lower one, so no
+        # free node of a DC solution lies outside the driven levels. Iterates are held inside them,
+        # because a poor first guess otherwise walks a node off the table grid.
+        lowest = volts[:, fixed].min(axis=1, keepdims=True)
+        highest = volts[:, fixed].max(axis=1, keepdims=True)
         for _ in range(DC_ITERATIONS):
-            s = self.stamps(volts)
-            residual = s.current[:, free] + GMIN * volts[:, free]
-            jacobian = s.conductance[:, free][:, :, free] + GMIN * np.eye(len(free))
+            current, slopes = self.current_slopes(volts)
+            residual = current[:, free] + GMIN * volts[:, free]
+            jacobian = slopes[:, free][:, :, free] + GMIN * np.eye(len(free))
             step = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
             step = np.clip(step, -DC_LIMIT_V, DC_LIMIT_V)
-            volts[:, free] += step
-            if np.max(np.abs(step)) < 1e-9:
+            moved = np.clip(volts[:, free] + step, lowest, highest) - volts[:, free]
+            volts[:, free] += moved
+            if np.max(np.abs(moved)) < DC_TOLERANCE_V:
                 return volts
         raise ModelError(f"{self.cell.name}: DC solve did not converge in {DC_ITERATIONS} iterations")
 

@@ -123,3 +123,63 @@ def test_missing_table_is_an_error(clkinv):
 def test_unknown_edge_is_an_error(model):
     with pytest.raises(iam.ModelError):
         model.march("A", "up", {}, 1.8, [0.1], [1.0], "Y")
+
+
+# DC solve
+
+# Cases from a random draw of pins, edges and rails; each once stopped the DC solve, at any slew
+# and load. The first three cycled on a stack node held by leakage, and the mux2i_1 select case
+# walked a node off the grid from its first guess.
+DRAWN = [
+    ("uf_nor3_1", "B", "fall", {"A": 0, "C": 0}, 1.64),
+    ("uf_a21oi_1", "A2", "rise", {"A1": 1, "B1": 0}, 1.82),
+    ("uf_mux2i_1", "A1", "fall", {"A0": 0, "S": 1}, 1.652),
+    ("uf_mux2i_1", "S", "rise", {"A0": 1, "A1": 0}, 1.816),
+    ("uf_mux2i_1", "S", "fall", {"A0": 1, "A1": 0}, 1.816),
+]
+
+
+@pytest.mark.parametrize("name, pin, edge, side, vdd", DRAWN, ids=lambda v: str(v))
+def test_drawn_case_marches(name, pin, edge, side, vdd, tt):
+    cell = cells.load_cell(name)
+    model = caps.model_for(cell, tt)
+    result = model.march(pin, edge, side, vdd, [0.1, 0.02], [5.0, 1.0], caps.output_of(cell, pin))
+    assert np.isfinite(result["total_ff"]).all() and (result["total_ff"] > 0).all()
+
+
+def test_solve_jacobian_is_the_slope_of_the_table_currents(tt):
+    cell = cells.load_cell("uf_nor3_1")
+    model = caps.model_for(cell, tt)
+    volts = np.zeros((1, len(model.nodes)))
+    for name, value in {"VPWR": 1.64, "VPB": 1.64, "A": 0.31, "B": 1.23, "C": 0.72, "Y": 0.41,
+                        "n109_297": 0.463, "n193_297": 1.27}.items():
+        volts[0, model.index[name]] = value
+    current, jacobian = model.current_slopes(volts)
+    assert current == pytest.approx(model.stamps(volts).current, rel=1e-12, abs=1e-30)
+    # no bias lies within the step of a grid line, and the tolerance sits above the round-off of
+    # a difference of currents near 100 uA
+    step = 1e-4
+    floor = 1e-9 * np.abs(jacobian).max()
+    for node in ("Y", "n109_297", "B"):
+        k = model.index[node]
+        up, down = volts.copy(), volts.copy()
+        up[0, k] += step
+        down[0, k] -= step
+        difference = (model.current_slopes(up)[0] - model.current_slopes(down)[0]) / (2 * step)
+        assert jacobian[0, :, k] == pytest.approx(difference[0], rel=1e-6, abs=floor)
+
+
+def test_dc_solve_converges_at_every_rail_for_every_pin_state(tt):
+    from pincap import reference
+
+    rails = np.round(np.arange(1.6, 2.0 + 1e-9, 0.005), 4)
+    for short in kit.TWINS:
+        cell = cells.load_cell(short)
+        model = caps.model_for(cell, tt)
+        for state in reference.pin_states(cell):
+            for start in (0, 1):
+                levels = {n: rails for n in iam.RAIL_HIGH} | {n: 0 * rails for n in iam.RAIL_LOW}
+                levels |= {n: bit * rails for n, bit in state.side.items()} | {state.pin: start * rails}
+                volts = model.dc_solve(levels, 1.8, len(rails))
+                free = [model.index[n] for n in model.nodes if n not in levels]
+                assert (volts[:, free] >= -1e-12).all() and (volts[:, free] <= rails[:, None] + 1e-12).all()

@@ -73,3 +73,52 @@ def test_nan_input_raises():
 def test_axes_must_rise():
     with pytest.raises(GridError):
         Table([0.0, 0.0], [0.0, 1.0], [0.0, 1.0], np.zeros((2, 2, 2, 1)))
+
+
+def test_slopes_by_hand_off_grid_in_both_axes():
+    table = corners_table()
+    values, by_vgs, by_vds, by_vbs = table.slopes(0.1, 0.15, -0.1)
+    # on the vbs = -0.3 plane (corners 1, 2, 3.5, 7) and the vbs = 0 plane (11, 13, 17.5, 19)
+    low_vgs = (0.25 * (3.5 - 1.0) + 0.75 * (7.0 - 2.0)) / 0.5
+    high_vgs = (0.25 * (17.5 - 11.0) + 0.75 * (19.0 - 13.0)) / 0.5
+    assert by_vgs[0] == pytest.approx(low_vgs + (high_vgs - low_vgs) * (0.2 / 0.3), rel=1e-12)
+    low_vds = (0.8 * (2.0 - 1.0) + 0.2 * (7.0 - 3.5)) / 0.2
+    high_vds = (0.8 * (13.0 - 11.0) + 0.2 * (19.0 - 17.5)) / 0.2
+    assert by_vds[0] == pytest.approx(low_vds + (high_vds - low_vds) * (0.2 / 0.3), rel=1e-12)
+    assert by_vbs[0] == pytest.approx((table(0.1, 0.15, 0.0)[0] - table(0.1, 0.15, -0.3)[0]) / 0.3, rel=1e-12)
+    assert values[0] == pytest.approx(table(0.1, 0.15, -0.1)[0], rel=1e-12)
+
+
+def test_slopes_in_last_interval_are_the_interpolants_own():
+    vgs = np.array([0.0, 0.1, 0.3, 0.6])
+    vds = np.array([0.0, 0.2, 0.5])
+    vbs = np.array([-1.0, -0.5, 0.0])
+    g, d, b = np.meshgrid(vgs, vds, vbs, indexing="ij")
+    values = (3 + 2 * g + 5 * d + 7 * g * d + 11 * b).transpose(2, 0, 1)[..., None]
+    table = Table(vgs, vds, vbs, values, ["x"])
+    for gq, dq, bq in [(0.45, 0.35, -0.25), (0.59, 0.49, -0.01), (0.05, 0.1, -0.75)]:
+        _, by_vgs, by_vds, by_vbs = table.slopes(gq, dq, bq)
+        assert by_vgs[0] == pytest.approx(2 + 7 * dq, rel=1e-12)
+        assert by_vds[0] == pytest.approx(5 + 7 * gq, rel=1e-12)
+        assert by_vbs[0] == pytest.approx(11, rel=1e-12)
+
+
+def test_slopes_match_a_finite_difference_of_the_values():
+    table = corners_table()
+    step = 1e-7
+    point = np.array([0.37, 0.04, -0.22])
+    slopes = [s[0] for s in table.slopes(*point)[1:]]
+    for axis in range(3):
+        shift = np.zeros(3)
+        shift[axis] = step
+        difference = (table(*(point + shift))[0] - table(*(point - shift))[0]) / (2 * step)
+        assert slopes[axis] == pytest.approx(difference, rel=1e-6)
+
+
+def test_slopes_refuse_what_values_refuse():
+    table = corners_table()
+    with pytest.raises(GridError, match="outside"):
+        table.slopes(0.51, 0.1, -0.1)
+    table.data[1, 1, 0, 0] = np.nan
+    with pytest.raises(GridError, match="failed table point"):
+        table.slopes(0.4, 0.05, -0.05)
