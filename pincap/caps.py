@@ -96,13 +96,11 @@ def thresholds(model, cell, vdd: float) -> list[dict]:
 
 
 def characterise(cell_name: str, corner_name: str) -> dict:
-    from .timing import load_base_index, load_index
-
     corner = kit.corner(corner_name)
     cell = cellmod.load_cell(cell_name)
     model = model_for(cell, corner)
-    index = load_index(cell_name, corner_name)
-    base = load_base_index(cell_name, corner_name)
+    index = conditions.load_index(cell_name, corner_name)
+    base = conditions.load_base_index(cell_name, corner_name)
     started = time.process_time()
     pins = {pin: pin_capacitance(model, cell, pin, corner.vdd, index, base) for pin in cell.inputs}
     unseen = [p for pin in cell.inputs for p in unseen_points(model, cell, pin, base)]

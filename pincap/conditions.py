@@ -1,9 +1,13 @@
 """Index points, nominal and unseen conditions, and sensitizing side states."""
 
 import itertools
+import json
 import re
+from pathlib import Path
 
 import numpy as np
+
+from . import kit
 
 SLEW_RANGE_NS = (0.01, 1.5)
 LOAD_MIN_FF = 0.5
@@ -52,6 +56,49 @@ def unseen(slews: list[float], loads: list[float]) -> list[dict]:
 
 def ramp_time(slew_ns: float) -> float:
     return slew_ns / SLEW_SPAN
+
+
+# the index that the timing step settled on, which caps and reference read too
+
+class IndexFileError(RuntimeError):
+    pass
+
+
+def index_path(cell_name: str, corner_name: str) -> Path:
+    """The timing step's result of one cell and corner, which holds both indexes."""
+    return kit.BUILD / "timing" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
+
+
+def _read_index_file(cell_name: str, corner_name: str) -> dict:
+    path = index_path(cell_name, corner_name)
+    if not path.is_file():
+        raise IndexFileError(f"no timing tables at {path}; run `python -m pincap timing` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise IndexFileError(f"{path}: {error}") from None
+
+
+def _index(found: dict, key: str, where) -> dict:
+    try:
+        index = {"slew_ns": [float(s) for s in found[key]["slew_ns"]],
+                 "load_ff": [float(c) for c in found[key]["load_ff"]]}
+    except (KeyError, TypeError, ValueError):
+        raise IndexFileError(f"{where}: no readable {key}") from None
+    for axis in index.values():
+        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+            raise IndexFileError(f"{where}: {key} axis {axis} must be positive and rise strictly")
+    return index
+
+
+def load_index(cell_name: str, corner_name: str) -> dict:
+    """Every slew and load that any arc of the cell was run at."""
+    return _index(_read_index_file(cell_name, corner_name), "index", index_path(cell_name, corner_name))
+
+
+def load_base_index(cell_name: str, corner_name: str) -> dict:
+    """The 8 by 8 index that every arc starts from; its fourth slew and load are the nominal condition."""
+    return _index(_read_index_file(cell_name, corner_name), "base_index", index_path(cell_name, corner_name))
 
 
 # Liberty function strings

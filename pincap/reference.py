@@ -603,12 +603,11 @@ def _job(job: tuple) -> dict:
 
 
 def main_reference(corners: list[str], cells: list[str], count: int | None = None) -> int:
-    from .timing import load_base_index, load_index
-
     jobs = []
     for corner_name in corners:
         for cell_name in cells:
-            index, base = load_index(cell_name, corner_name), load_base_index(cell_name, corner_name)
+            index = conditions.load_index(cell_name, corner_name)
+            base = conditions.load_base_index(cell_name, corner_name)
             jobs.append((cell_name, corner_name, index, base))
     for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count)):
         path = reference_path(cell_name, corner_name)

@@ -690,7 +690,7 @@ def mark_slowest(entries: list[dict], slew: float, load: float) -> None:
 
 
 def timing_path(cell_name: str, corner_name: str) -> Path:
-    return kit.BUILD / "timing" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
+    return conditions.index_path(cell_name, corner_name)
 
 
 def characterise(cell_name: str, corner_name: str, count: int | None = None, cell=None,
@@ -748,38 +748,6 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1))
     return result
-
-
-def _read(cell_name: str, corner_name: str) -> dict:
-    path = timing_path(cell_name, corner_name)
-    if not path.is_file():
-        raise TimingError(f"no timing tables at {path}; run `python -m pincap timing` first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise TimingError(f"{path}: {error}") from None
-
-
-def _index(found: dict, key: str, where) -> dict:
-    try:
-        index = {"slew_ns": [float(s) for s in found[key]["slew_ns"]],
-                 "load_ff": [float(c) for c in found[key]["load_ff"]]}
-    except (KeyError, TypeError, ValueError):
-        raise TimingError(f"{where}: no readable {key}") from None
-    for axis in index.values():
-        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
-            raise TimingError(f"{where}: {key} axis {axis} must be positive and rise strictly")
-    return index
-
-
-def load_index(cell_name: str, corner_name: str) -> dict:
-    """Every slew and load that any arc of the cell was run at."""
-    return _index(_read(cell_name, corner_name), "index", timing_path(cell_name, corner_name))
-
-
-def load_base_index(cell_name: str, corner_name: str) -> dict:
-    """The 8 by 8 index that every arc starts from; its fourth slew and load are the nominal condition."""
-    return _index(_read(cell_name, corner_name), "base_index", timing_path(cell_name, corner_name))
 
 
 # kit comparison

@@ -1,6 +1,5 @@
 import json
 import math
-import sys
 from pathlib import Path
 from string import Template
 from types import SimpleNamespace
@@ -242,8 +241,8 @@ def test_clkinv_4_against_a_deck_by_hand(clkinv_4, tmp_path):
 
 def test_main_reference_writes_json(monkeypatch, tmp_path):
     index = base_index()
-    timing = SimpleNamespace(load_index=lambda cell, corner: index, load_base_index=lambda cell, corner: index)
-    monkeypatch.setitem(sys.modules, "pincap.timing", timing)
+    monkeypatch.setattr(conditions, "load_index", lambda cell, corner: index)
+    monkeypatch.setattr(conditions, "load_base_index", lambda cell, corner: index)
     monkeypatch.setattr(kit, "BUILD", tmp_path)
     assert main_reference([TT.name], ["uf_clkinv_4"], count=1) == 0
     written = json.loads((tmp_path / "reference" / TT.name / "uf_clkinv_4.json").read_text())

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pincap import iam, kit, ngspice, tables
+from pincap import kit, ngspice, tables
 from pincap.interp import Table
 
 NFET = tables.Geometry("nfet_01v8", 0.42, 0.15)
