@@ -2,7 +2,9 @@
 
 PYTHON ?= build/venv/bin/python
 CORNERS ?= tt_025C_1v80
-CELLS ?= uf_clkinv_4
+CELLS ?= uf_clkinv_4 uf_nor3_1 uf_a21oi_1 uf_buf_8
+# every twin's devices get tables, so a test can solve any twin at a built corner
+TWINS = uf_clkinv_4 uf_nor3_1 uf_a21oi_1 uf_mux2i_1 uf_ebufn_2 uf_buf_8
 PINCAP = $(PYTHON) -m pincap
 
 # every recipe line reports its wall and CPU time, ngspice children included
@@ -14,6 +16,7 @@ each = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/$(1)/$(corner)/
 corner_of = $(word 3,$(subst /, ,$(1)))
 cell_of = $(basename $(notdir $(1)))
 
+TABLES = $(foreach corner,$(CORNERS),build/tables/$(corner).built)
 TIMING = $(call each,timing)
 CAPS = $(call each,caps)
 REFERENCE = $(call each,reference)
@@ -36,8 +39,12 @@ build/venv/.installed: requirements.txt
 cells: venv
 	$(PINCAP) cells
 
-tables: venv
-	$(TIMED) $(PINCAP) tables --corners $(CORNERS) --cells $(CELLS)
+tables: $(TABLES)
+
+# the tables themselves are cached under build/cache by the hash of their decks and models
+$(TABLES): build/tables/%.built: pincap/tables.py decks/device_table.sp cells/cells.toml $(wildcard cells/*.spice) | venv
+	$(TIMED) $(PINCAP) tables --corners $* --cells $(TWINS)
+	@mkdir -p $(@D) && touch $@
 
 timing: $(TIMING)
 caps: $(CAPS)
@@ -46,8 +53,7 @@ reference: $(REFERENCE)
 $(TIMING): build/timing/%.json: $(COMMON) pincap/timing.py decks/arc_delay.sp | venv
 	$(TIMED) $(PINCAP) timing --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
-$(CAPS): build/caps/%.json: build/timing/%.json $(COMMON) pincap/caps.py pincap/iam.py pincap/interp.py pincap/tables.py decks/device_table.sp | venv
-	$(TIMED) $(PINCAP) tables --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+$(CAPS): build/caps/%.json: build/timing/%.json $(TABLES) $(COMMON) pincap/caps.py pincap/iam.py pincap/interp.py | venv
 	$(TIMED) $(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
 $(REFERENCE): build/reference/%.json: build/timing/%.json $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
@@ -72,7 +78,7 @@ pending:
 	@echo "signoff/pending, the list of unmet figures and open items:"
 	@cat signoff/pending
 
-test: cells lib reference
+test: cells tables lib reference
 	$(TIMED) $(PYTHON) -m pytest -q
 	$(TIMED) $(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
 	$(TIMED) $(PINCAP) paths --corners $(CORNERS)
@@ -80,4 +86,4 @@ test: cells lib reference
 	@$(MAKE) --no-print-directory pending
 
 clean:
-	rm -rf build/lib build/caps build/timing build/reference build/reports build/paths build/run build/cells
+	rm -rf build/lib build/caps build/timing build/reference build/reports build/paths build/run build/cells build/tables

@@ -341,8 +341,9 @@ def arc_name(twin: str, corner_name: str, arc: dict) -> str:
 def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: str) -> tuple[list[dict], list[str]]:
     """Arcs to write and names of the missed ones.
 
-    Several side states of one arc share a key when no `when` splits them, and
-    only the one flagged slowest is written.
+    Side states of one pin, type and sense share a group. The slowest fills the group without
+    `when`, and each other state that the timing step gave its own group keeps its `when`. A lone
+    state is written as it is, with the `when` of a pin whose states differ in sense.
     """
     arcs = _field(timing, "arcs", where)
     if not isinstance(arcs, list) or not arcs:
@@ -362,19 +363,30 @@ def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: s
             raise LibertyError(f"{at}: unknown timing_type {timing_type!r}")
         if _field(arc, "timing_sense", at) not in TIMING_SENSES:
             raise LibertyError(f"{at}: unknown timing_sense {arc['timing_sense']!r}")
-        if not isinstance(_field(arc, "missed", at), bool):
-            raise LibertyError(f"{at}: missed is not true or false")
-        key = (output, related, timing_type, arc.get("when") or "")
+        for flag in ("missed", "slowest", "own_group"):
+            if not isinstance(_field(arc, flag, at), bool):
+                raise LibertyError(f"{at}: {flag} is not true or false")
+        key = (output, related, timing_type, arc["timing_sense"])
         groups.setdefault(key, []).append(arc)
 
     chosen = []
-    for key, members in groups.items():
-        if len(members) > 1:
-            members = [arc for arc in members if arc.get("slowest") is True]
-            if len(members) != 1:
-                raise LibertyError(
-                    f"{where}: {len(members)} arcs flagged slowest for {arc_name(twin, corner_name, groups[key][0])}")
-        chosen.append(members[0])
+    for members in groups.values():
+        if len(members) == 1:
+            chosen.append(members[0])
+            continue
+        slowest = [arc for arc in members if arc["slowest"]]
+        if len(slowest) != 1:
+            raise LibertyError(
+                f"{where}: {len(slowest)} arcs flagged slowest for {arc_name(twin, corner_name, members[0])}")
+        chosen.append(slowest[0] | {"when": ""})
+        chosen += [arc for arc in members if arc["own_group"] and arc is not slowest[0]]
+
+    written = set()
+    for arc in chosen:
+        key = (arc["output"], arc["related_pin"], arc["timing_type"], arc["timing_sense"], arc.get("when") or "")
+        if key in written:
+            raise LibertyError(f"{where}: two groups for {arc_name(twin, corner_name, arc)}")
+        written.add(key)
 
     missed = [arc_name(twin, corner_name, arc) for arc in arcs if arc["missed"]]
     return [arc for arc in chosen if not arc["missed"]], missed

@@ -674,21 +674,49 @@ def judge(rows: list, bound_pct: float = BOUND_PCT) -> tuple[bool, str]:
     return abs(worst["error_pct"]) <= bound_pct, figure
 
 
-def path_rows(design: str, sta: dict, measured: dict) -> list[dict]:
-    """One row a path that both OpenSTA and the logic of the netlist find."""
+def path_rows(design: str, sta: dict, measured: dict, without_ranges: dict | None = None) -> list[dict]:
+    """One row a path that both OpenSTA and the logic of the netlist find.
+
+    With without_ranges, the OpenSTA delays on the library stripped of its capacitance ranges, each
+    row also gives that error and the share of the error that the ranges make.
+    """
     timed = {key for key, value in sta.items() if value is not None}
     if timed != set(measured):
         raise PathError(f"{design}: OpenSTA times {sorted(timed - set(measured))} that no input state moves, "
                         f"and misses {sorted(set(measured) - timed)}")
+    if without_ranges is not None and {key for key, value in without_ranges.items() if value is not None} != timed:
+        raise PathError(f"{design}: OpenSTA times other paths once the capacitance ranges are taken out")
     rows = []
     for key in sorted(timed):
         source, from_edge, sink, to_edge = key
         ngspice_ns, side = measured[key]
         error = path_error_pct(sta[key], ngspice_ns)
-        rows.append({"design": design, "input": source, "input_edge": from_edge, "output": sink,
-                     "output_edge": to_edge, "side": side, "sta_ns": round(sta[key], 6),
-                     "ngspice_ns": round(ngspice_ns, 6), "error_pct": round(error, 4), "ok": abs(error) <= BOUND_PCT})
+        row = {"design": design, "input": source, "input_edge": from_edge, "output": sink,
+               "output_edge": to_edge, "side": side, "sta_ns": round(sta[key], 6),
+               "ngspice_ns": round(ngspice_ns, 6), "error_pct": round(error, 4), "ok": abs(error) <= BOUND_PCT}
+        if without_ranges is not None:
+            bare = path_error_pct(without_ranges[key], ngspice_ns)
+            row |= {"sta_without_ranges_ns": round(without_ranges[key], 6), "error_without_ranges_pct": round(bare, 4),
+                    "range_share_pct": round(error - bare, 4)}
+        rows.append(row)
     return rows
+
+
+_RANGE_LINE = re.compile(r"^[ \t]*(?:rise|fall)_capacitance_range\s*\([^)]*\)\s*;[ \t]*\n", re.MULTILINE)
+
+
+def without_ranges(library: Library, folder: Path) -> tuple[Library, int]:
+    """A scratch copy of the library with no capacitance range, and how many range lines it lost.
+
+    OpenSTA loads a net with the upper end of each range in a max-delay analysis, and with
+    rise_capacitance and fall_capacitance where there is none, so timing both copies shows what
+    the ranges add to a path.
+    """
+    text, count = _RANGE_LINE.subn("", library.path.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{library.path.stem}_without_ranges.lib"
+    path.write_text(text)
+    return read_library(path), count
 
 
 def simulate_paths(netlist: Netlist, twins: dict, corner, thresholds: Thresholds, folder: Path,
@@ -729,13 +757,17 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
         if sorted(pins) != sorted(twin.inputs + twin.outputs):
             raise PathError(f"{name}: library pins {sorted(pins)} against the twin's {twin.inputs + twin.outputs}")
     sta = run_sta(library, mapped, netlist, folder, slew_ns, load_ff)
+    bare, ranges = without_ranges(library, folder / "without_ranges")
+    sta_bare = run_sta(bare, mapped, netlist, folder / "without_ranges", slew_ns, load_ff)
     measured = simulate_paths(netlist, twins, corner, library.thresholds, folder, slew_ns, load_ff, cells_dir)
-    rows = path_rows(top, sta, measured)
+    rows = path_rows(top, sta, measured, sta_bare)
     passed, figure = judge(rows)
     worst = worst_path(rows)
     result = {"design": top, "corner": corner.name, "library": str(library.path), "input_slew_ns": slew_ns,
               "output_load_ff": load_ff, "cells": netlist.cells(), "instances": len(netlist.instances),
               "bound_pct": BOUND_PCT, "worst_error_pct": worst["error_pct"], "passed": passed, "figure": figure,
+              "range_lines_taken_out": ranges, "worst_error_without_ranges_pct": worst_path(
+                  [{"error_pct": row["error_without_ranges_pct"]} for row in rows])["error_pct"],
               "paths": rows}
     report.write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -792,7 +824,7 @@ def main_paths(corners: list[str]) -> int:
         for row in gate["rows"]:
             print(f"paths {corner_name} {row['design']} {row['input']} {row['input_edge']} -> {row['output']} "
                   f"{row['output_edge']}: OpenSTA {row['sta_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_ns'] * 1e3:.2f} ps, "
-                  f"{row['error_pct']:+.2f} %")
+                  f"{row['error_pct']:+.2f} % ({row['error_without_ranges_pct']:+.2f} % without the capacitance ranges)")
         for note in gate["skipped"]:
             print(f"paths {corner_name} skipped {note}")
         print(f"paths {corner_name}: {'pass' if gate['passed'] else 'FAIL'}, {gate['figure']}")

@@ -689,6 +689,72 @@ def mark_slowest(entries: list[dict], slew: float, load: float) -> None:
             entry["slowest"] = entry is slowest
 
 
+def _state_groups(entries: list[dict]) -> list[list[dict]]:
+    groups: dict[tuple, list[dict]] = {}
+    for entry in entries:
+        key = (entry["output"], entry["related_pin"], entry["timing_type"], entry["timing_sense"])
+        groups.setdefault(key, []).append(entry)
+    return list(groups.values())
+
+
+def _shared_points(first: dict, second: dict) -> list[tuple[int, int, int, int]]:
+    """Index positions (i, j) in first and (k, l) in second of every point that both were run at."""
+    slews = [(i, second["slew_ns"].index(s)) for i, s in enumerate(first["slew_ns"]) if s in second["slew_ns"]]
+    loads = [(j, second["load_ff"].index(c)) for j, c in enumerate(first["load_ff"]) if c in second["load_ff"]]
+    return [(i, j, k, l) for i, k in slews for j, l in loads]
+
+
+def state_difference(entry: dict, slowest: dict) -> dict:
+    """Largest difference of one side state from the slowest, against the arc bound of the slowest's value.
+
+    Only points that both states were run at are compared, so no interpolation enters. A positive
+    slower_ps means that this state's delay exceeds the slowest state's there.
+    """
+    points = _shared_points(entry, slowest)
+    if not points:
+        raise TimingError(f"{entry['related_pin']} when {entry['when']}: no index point shared with the slowest state")
+    worst = {"ratio": -1.0}
+    slower = {"ratio": -1.0}
+    for name in TABLES:
+        for i, j, k, l in points:
+            ours, theirs = entry[name][i][j], slowest[name][k][l]
+            ratio = abs(ours - theirs) / bound_ns(theirs)
+            found = {"ratio": ratio, "table": name, "slew_ns": entry["slew_ns"][i], "load_ff": entry["load_ff"][j],
+                     "state_ns": ours, "slowest_ns": theirs}
+            if ratio > worst["ratio"]:
+                worst = found
+            if name.startswith("cell_") and ours > theirs and ratio > slower["ratio"]:
+                slower = found
+    return {"worst": worst, "slower": slower if slower["ratio"] >= 0 else None, "points": len(points)}
+
+
+def split_states(entries: list[dict]) -> None:
+    """Review case S1: a side state that differs from the slowest by more than the arc bound gets its own group.
+
+    The slowest state fills the group without `when`, so no other state may be slower than it by
+    more than the bound anywhere; where one is, the arc is marked missed with that figure.
+    """
+    for members in _state_groups(entries):
+        if len(members) == 1:
+            members[0]["own_group"] = bool(members[0]["when"])
+            continue
+        flagged = [entry for entry in members if entry["slowest"]]
+        if len(flagged) != 1:
+            raise TimingError(f"{members[0]['related_pin']}: {len(flagged)} side states flagged slowest")
+        slowest = flagged[0]
+        slowest["own_group"] = False
+        for entry in members:
+            if entry is slowest:
+                continue
+            found = state_difference(entry, slowest)
+            entry["against_slowest"] = found["worst"] | {"points": found["points"]}
+            entry["own_group"] = found["worst"]["ratio"] > 1
+            if found["slower"] is not None and found["slower"]["ratio"] > 1:
+                slowest["missed"] = True
+                slowest["reason"] = (f"side state {entry['when']} is slower than the slowest state by "
+                                     f"{found['slower']['ratio']:.2f} times the bound ({found['slower']})")
+
+
 def timing_path(cell_name: str, corner_name: str) -> Path:
     return conditions.index_path(cell_name, corner_name)
 
@@ -722,11 +788,12 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
             "missed": outcome.missed,
         })
     mark_slowest(entries, *conditions.nominal(base_slews, base_loads))
+    split_states(entries)
     for arc in listed:
         entries.append({
             "output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-            "timing_sense": arc.timing_sense, "when": "", "side": {}, "slowest": True, "missed": True,
-            "reason": "three-state arcs are not measured",
+            "timing_sense": arc.timing_sense, "when": "", "side": {}, "slowest": True, "own_group": False,
+            "missed": True, "reason": "three-state arcs are not measured",
         })
 
     measured = [e for e in entries if "slew_ns" in e]

@@ -211,7 +211,8 @@ def test_missed_arc_not_written(build):
     with pytest.raises(liberty.MissedArcs) as caught:
         liberty.write_cell("a21oi_1", CORNER)
     assert caught.value.arcs == ["uf_a21oi_1/tt_025C_1v80/A2->Y"]
-    assert sorted(related(group) for group in timing_groups(caught.value.path, "uf_a21oi_1", "Y")) == ["A1", "B1"]
+    assert sorted(related(group) for group in timing_groups(caught.value.path, "uf_a21oi_1", "Y")) == [
+        "A1", "B1", "B1"]
 
 
 def test_main_lib_reports_missed_arcs_and_merges(build, capsys):
@@ -224,15 +225,44 @@ def test_main_lib_reports_missed_arcs_and_merges(build, capsys):
     assert set(liberty.read_back(liberty.merged_path(CORNER))) == {"uf_clkinv_4", "uf_ebufn_2"}
 
 
-def test_slowest_side_state_is_written(build):
-    path = liberty.write_cell("a21oi_1", CORNER)
+def b1_groups(path):
     groups = [group for group in timing_groups(path, "uf_a21oi_1", "Y") if related(group) == "B1"]
-    assert len(groups) == 1
-    written = groups[0].get_group("cell_rise").get_array("values")
+    return {plain(group["when"]) if group["when"] is not None else "": group for group in groups}
 
+
+def b1_states(build):
     arcs = json.loads((build / "timing" / CORNER / "a21oi_1.json").read_text())["arcs"]
-    slowest = [arc for arc in arcs if arc["related_pin"] == "B1" and arc["slowest"]]
-    assert written.ravel().tolist() == pytest.approx(sum(slowest[0]["cell_rise"], []))
+    return {arc["when"]: arc for arc in arcs if arc["related_pin"] == "B1"}
+
+
+def test_slowest_state_fills_the_group_without_when(build):
+    # !A1&A2 is the slowest, !A1&!A2 has its own group and A1&!A2 lies within the bound and has none
+    path = liberty.write_cell("a21oi_1", CORNER)
+    groups, states = b1_groups(path), b1_states(build)
+    assert sorted(groups) == ["", "!A1&!A2"]
+    for when, state in (("", "!A1&A2"), ("!A1&!A2", "!A1&!A2")):
+        written = groups[when].get_group("cell_rise").get_array("values")
+        assert written.ravel().tolist() == pytest.approx(sum(states[state]["cell_rise"], []))
+    assert plain(groups["!A1&!A2"]["sdf_cond"]) == "A1 == 1'b0 && A2 == 1'b0"
+
+
+def test_own_groups_follow_the_timing_step_in_both_orders(build):
+    def swap(data):
+        for arc in data["arcs"]:
+            if arc["related_pin"] == "B1" and not arc["slowest"]:
+                arc["own_group"] = not arc["own_group"]
+
+    edit(build, "timing", "a21oi_1", swap)
+    assert sorted(b1_groups(liberty.write_cell("a21oi_1", CORNER))) == ["", "A1&!A2"]
+
+
+def test_own_group_flag_must_be_there(build):
+    def drop(data):
+        del data["arcs"][2]["own_group"]
+
+    edit(build, "timing", "a21oi_1", drop)
+    with pytest.raises(liberty.LibertyError, match="own_group"):
+        liberty.write_cell("a21oi_1", CORNER)
 
 
 @pytest.mark.parametrize("flags", [(True, True, False), (False, False, False)])
@@ -262,8 +292,9 @@ def test_when_carries_sdf_condition(build):
     path = liberty.write_cell("ebufn_2", CORNER)
     enables = [group for group in timing_groups(path, "uf_ebufn_2", "Z")
                if plain(group["timing_type"]) == "three_state_enable"]
-    conditions = {plain(group["when"]): plain(group["sdf_cond"]) for group in enables}
-    assert conditions == {"A": "A == 1'b1", "!A": "A == 1'b0"}
+    conditions = {plain(group["when"]): plain(group["sdf_cond"]) for group in enables if group["when"] is not None}
+    assert conditions == {"!A": "A == 1'b0"}
+    assert len(enables) == 2
 
 
 def test_sdf_condition():

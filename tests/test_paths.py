@@ -114,6 +114,69 @@ def test_sta_delay_is_the_table_value(tmp_path):
     assert found[("a", "rise", "y", "rise")] is None and found[("a", "fall", "y", "fall")] is None
 
 
+# what the capacitance ranges add
+
+RANGES = ("      rise_capacitance_range (0.0047, 0.0095);\n"
+          "      fall_capacitance_range (0.0045, 0.009);\n")
+
+
+def ranged_library(tmp_path):
+    text = LIBRARY.read_text().replace("      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n"
+                                       "      max_transition : 1.5;\n    }\n    pin (\"Y\")",
+                                       RANGES + "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n"
+                                       "      max_transition : 1.5;\n    }\n    pin (\"Y\")")
+    assert text.count("capacitance_range") == 2
+    path = tmp_path / "ranged.lib"
+    path.write_text(text)
+    return paths.read_library(path)
+
+
+def test_ranges_taken_out_of_a_copy(tmp_path):
+    library = ranged_library(tmp_path)
+    bare, count = paths.without_ranges(library, tmp_path / "bare")
+    assert count == 2 and "capacitance_range" not in bare.path.read_text()
+    assert bare.path.read_text() == LIBRARY.read_text()
+    assert library.path.read_text().count("capacitance_range") == 2
+
+
+def test_range_share_by_hand(tmp_path):
+    require_tool("yosys")
+    require_tool("sta")
+    library = ranged_library(tmp_path)
+    bare, _ = paths.without_ranges(library, tmp_path / "bare")
+    mapped = tmp_path / "mapped.v"
+    netlist = paths.map_design(CASES / "paths_mapped_pair.v", library, mapped, tmp_path)
+    ranged = paths.run_sta(library, mapped, netlist, tmp_path / "ranged")
+    plain = paths.run_sta(bare, mapped, netlist, tmp_path / "plain")
+
+    # mid carries the 5 fF of port z and the second inverter's A: the fall capacitance (4.5 fF)
+    # or the top of the fall range (9 fF) on a falling mid, the rise values (4.7, 9.5 fF) on a rising one
+    def cell_fall(load_ff):
+        return 0.0284 + (load_ff - 5) / 15 * (0.0563 - 0.0284)
+
+    def cell_rise(load_ff):
+        return 0.0345 + (load_ff - 5) / 15 * (0.0702 - 0.0345)
+
+    assert plain[("a", "rise", "z", "fall")] == pytest.approx(cell_fall(9.5), abs=1e-5)
+    assert ranged[("a", "rise", "z", "fall")] == pytest.approx(cell_fall(14.0), abs=1e-5)
+    assert plain[("a", "fall", "z", "rise")] == pytest.approx(cell_rise(9.7), abs=1e-5)
+    assert ranged[("a", "fall", "z", "rise")] == pytest.approx(cell_rise(14.5), abs=1e-5)
+
+    rows = paths.path_rows("pair", ranged, {("a", "rise", "z", "fall"): (0.04, {}), ("a", "fall", "z", "rise"): (0.05, {}),
+                                            ("a", "rise", "y", "rise"): (0.08, {}), ("a", "fall", "y", "fall"): (0.08, {})},
+                           plain)
+    share = {(r["input_edge"], r["output"]): r["range_share_pct"] for r in rows}
+    assert share[("rise", "z")] == pytest.approx(100 * (cell_fall(14.0) - cell_fall(9.5)) / 0.04, abs=0.03)
+    assert share[("fall", "z")] == pytest.approx(100 * (cell_rise(14.5) - cell_rise(9.7)) / 0.05, abs=0.03)
+
+
+def test_range_share_needs_the_same_paths():
+    sta = {("a", "rise", "y", "fall"): 0.03, ("a", "fall", "y", "rise"): 0.04}
+    measured = {key: (0.03, {}) for key in sta}
+    with pytest.raises(PathError, match="ranges are taken out"):
+        paths.path_rows("d", sta, measured, {("a", "rise", "y", "fall"): 0.03, ("a", "fall", "y", "rise"): None})
+
+
 # the gate
 
 def test_bound_just_inside_and_just_past():

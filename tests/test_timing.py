@@ -299,6 +299,73 @@ def test_mark_slowest_in_both_orders(delays, slowest):
     assert [e["when"] for e in entries if e["slowest"]] == [slowest]
 
 
+def state(when, rise, slowest=False, slews=(0.01, 0.1), loads=(1.0, 10.0)):
+    """A side state whose cell_rise is rise at the last index point and 0.1 ns elsewhere."""
+    table = [[0.1] * len(loads) for _ in slews]
+    table[-1][-1] = rise
+    flat = [[0.05] * len(loads) for _ in slews]
+    return {"output": "Y", "related_pin": "B1", "timing_type": "combinational", "timing_sense": "negative_unate",
+            "when": when, "slowest": slowest, "missed": False, "slew_ns": list(slews), "load_ff": list(loads),
+            "cell_rise": table, "cell_fall": flat, "rise_transition": flat, "fall_transition": flat}
+
+
+@pytest.mark.parametrize("rise, own", [(0.1 * 0.949, True), (0.1 * 0.951, False)])
+def test_state_just_past_the_percent_bound_gets_its_own_group(rise, own):
+    entries = [state("slow", 0.1, slowest=True), state("fast", rise)]
+    timing.split_states(entries)
+    assert entries[1]["own_group"] is own and entries[0]["own_group"] is False
+    assert entries[1]["against_slowest"]["table"] == "cell_rise"
+    assert entries[1]["against_slowest"]["slew_ns"] == 0.1 and entries[1]["against_slowest"]["load_ff"] == 10.0
+
+
+@pytest.mark.parametrize("rise, own", [(0.0300 - 0.0021, True), (0.0300 - 0.0019, False)])
+def test_state_against_the_two_picosecond_floor(rise, own):
+    entries = [state("slow", 0.03, slowest=True), state("fast", rise)]
+    for entry in entries:
+        entry["cell_rise"] = [[0.03, 0.03], [0.03, entry["cell_rise"][1][1]]]
+    timing.split_states(entries)
+    assert entries[1]["own_group"] is own
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_split_in_both_orders_of_the_list(order):
+    entries = [state("slow", 0.1, slowest=True), state("fast", 0.08)]
+    entries = entries[::-1] if order else entries
+    timing.split_states(entries)
+    assert {e["when"]: e["own_group"] for e in entries} == {"slow": False, "fast": True}
+
+
+def test_a_state_slower_than_the_slowest_misses_the_default_group():
+    # slowest at the nominal point, but 10 percent slower than it at the last point
+    entries = [state("nominal_slowest", 0.1, slowest=True), state("other", 0.11)]
+    timing.split_states(entries)
+    assert entries[0]["missed"] is True and "other" in entries[0]["reason"]
+    assert entries[1]["own_group"] is True
+
+
+def test_states_compare_only_shared_points():
+    entries = [state("slow", 0.1, slowest=True, slews=(0.01, 0.05, 0.1)), state("fast", 0.08)]
+    entries[0]["cell_rise"][1] = [0.5, 0.5]  # at a slew that the other state never ran
+    timing.split_states(entries)
+    assert entries[1]["against_slowest"]["points"] == 4
+    assert entries[1]["against_slowest"]["ratio"] == pytest.approx(0.02 / 0.005)
+
+
+def test_split_without_shared_points_or_one_slowest_fails():
+    entries = [state("slow", 0.1, slowest=True), state("fast", 0.08, slews=(0.02, 0.2))]
+    with pytest.raises(TimingError, match="no index point"):
+        timing.split_states(entries)
+    entries = [state("slow", 0.1, slowest=True), state("fast", 0.08, slowest=True)]
+    with pytest.raises(TimingError, match="2 side states"):
+        timing.split_states(entries)
+
+
+def test_lone_state_keeps_its_own_when_only_where_it_has_one():
+    entries = [state("", 0.1, slowest=True), dict(state("A0&!A1", 0.1, slowest=True), timing_sense="positive_unate")]
+    timing.split_states(entries)
+    assert [e["own_group"] for e in entries] == [False, True]
+
+
 # kit comparison
 
 def ours(cell_rise):
