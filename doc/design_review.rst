@@ -22,8 +22,9 @@ signoff/pending until it is.
      - high
      - The tables run Vds 0 to 2.4 V (oriented), Vgs -2.4 to 2.4 V and Vbs +0.6 to -2.4 V, in
        0.05 V steps inside the rails.
-     - ``test_fastest_slew_into_lightest_load_stays_on_the_grid`` (clkinv_4, tt). The other cells
-       and corners are not built yet (signoff/pending).
+     - ``test_fastest_slew_into_lightest_load_stays_on_the_grid`` (clkinv_4, nor3_1, a21oi_1 and
+       buf_8, every pin state, tt). mux2i_1, ebufn_2 and the other corners are not built yet
+       (signoff/pending).
    * - R2
      - The kit writes half its devices with drain and source swapped (clkinv_4 X2 is ``VGND A Y``),
        so a table indexed by the netlist's terminals is off the grid at the first step.
@@ -100,7 +101,10 @@ A second reading of the plan, without simulation, raised the cases below.
      - The timing step keeps each sensitizing state's tables. Every state whose delay or slew
        differs from the slowest by more than the arc bound gets its own ``when`` group, and the
        direct comparison runs in every state.
-     - Not built yet: a21oi_1 stands in signoff/pending, with this rule in its row.
+     - ``split_states`` in the timing step and the tests beside it (a state just past and just
+       inside the bound, the 2 ps floor, a state slower than the slowest), the Liberty writer's
+       ``test_slowest_state_fills_the_group_without_when``, and signoff's arcs check on the
+       written groups of a21oi_1 B1 at tt.
 
 Review of the changes to the plan
 ---------------------------------

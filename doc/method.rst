@@ -80,6 +80,42 @@ and fourth load of the base 8 by 8 index, and rise_capacitance_range and fall_ca
 span every slew, load and sensitizing state of the final index. Where several side states sensitize
 a pin, the written value is the largest.
 
+The DC solve takes its Jacobian from the slopes of the interpolated currents, not from the
+tables' own gm and gds. Those are ngspice's slopes at the grid points, and across a grid line they
+differ from the slope of the bilinear current that the solve balances. On a stack node held only by
+leakage that was enough to make Newton swing 2 to 3 mV about a grid line for 200 iterations
+(uf_nor3_1 B with A = C = 0 at 1.64 V). Every iterate is also held between the lowest and highest
+driven level, because a DC solution can lie nowhere else and a first guess of VDD/2 on the inner
+nodes once walked uf_mux2i_1's output below -0.6 V, off the grid. The solve converges at every rail
+from 1.6 to 2.0 V for every pin state of the six twins.
+
+Internal nodes and stacks
+-------------------------
+
+Every net of the cell that is neither a rail nor an input is a free node of the march: the output,
+each node inside a series stack and the output of an inner stage alike. All free nodes take the
+same backward-Euler step, so a stack node follows its own devices' currents and capacitances, and
+the pin's Miller part collects the charge through every device that the pin's gate touches, each
+weighted by the change of the node at the other end.
+
+Take uf_nor3_1 with C falling and A = B = 0. Before the edge X2 and X5 hold n193_297 and n109_297 at
+VDD and Y sits at 0 V. As C falls, X4 (the pfet between n109_297 and Y) turns on, and n109_297 first
+shares its charge with Y and falls along with C. A node that moves with the pin gives back charge
+through the gate's overlap, so the Miller part is negative. At the nominal point the model gives
+1.614 fF, of which the Miller part is -0.121 fF, and the transient gives 1.614 fF, with -0.122 fF
+between it and the held AC. With C rising the stack node is already low, Y falls against C, and the
+Miller part is +0.206 fF.
+
+uf_buf_8 is two stages in one netlist. Its pin A drives only the first stage (X13 to X16, X18 and
+X19), whose output n27_47 is a free node loaded by the gates of the second stage, and X is a free
+node loaded by the condition's load. A has no device terminal on X, so its Miller part comes from
+n27_47 alone (0.611 fF of 5.960 fF rising at the nominal point), while the second stage sets how
+fast n27_47 can follow.
+
+Where several side states sensitize a pin (uf_a21oi_1 B1 has three), each state marches on its
+own. The written capacitance is the largest nominal value over the states, and the ranges span
+every slew, load and state.
+
 The same stamps give the small-signal two-port of Eq. (1) and (2) of the IAM paper. The input
 admittance is 1/Z1 with the free nodes reduced, and A_v1 is the output's response per volt on the
 pin. A test holds both to the paper's inverter formulas at one bias. Note that BSIM4's
@@ -100,6 +136,19 @@ capacitance is ours too, the load at which the slower output transition at the f
 the header's 1.5 ns. Every grid cell is checked at its midpoint against a transient, and where the
 table misses 5 percent or 2 ps a slew or load is added, up to four rounds.
 
+Each sensitizing side state of an arc gets its own tables and midpoint runs. The state with the
+larger delay at the nominal point is the slowest, and it fills the Liberty group without `when`.
+Every other state is compared with it at each index point that both ran, in all four tables, and a
+state that differs by more than 5 percent or 2 ps of the slowest's value gets a group of its own
+with its `when` and `sdf_cond`. At tt uf_a21oi_1's B1 keeps the slowest state (A1 = 1, A2 = 0)
+without `when`, and both states with A1 = 0 get their own groups. With A1 high the nfet X5 joins
+n199_47 to Y, which a rising Y must charge as well, so at 0.01 ns into 0.5 fF the rise takes 53 ps
+against 33 ps with A1 low (7.4 times the bound), and with both A pfets on the rise transition is
+half as long. A state slower than the slowest by more than the
+bound anywhere would mark the arc missed, since the group without `when` must hold the slowest
+state everywhere. OpenSTA takes every group of an arc, so a max-delay analysis sees the slowest
+state and a min-delay analysis the fastest.
+
 Liberty
 -------
 
@@ -107,3 +156,16 @@ One file is written per cell and corner, and ``python -m pincap merge`` makes on
 corner. Units, thresholds and slew derate are read from the kit's tt_025C_1v80 header with
 liberty-parser. capacitance is the mean of rise and fall, as in the kit's own files. A cell or
 corner listed in signoff/pending as not present is not written.
+
+Timed paths
+-----------
+
+The timed-path gate maps each design in designs/ onto the merged library with Yosys, times every
+input-to-output path with OpenSTA (0.1 ns input slew, 5 fF on every output) and runs the same
+mapped netlist of twins in ngspice, taking the slowest side state of each path. ABC cannot map
+generic logic onto our library, because its genlib reader needs a two-input gate and none of the
+six twins is one, so the designs instantiate the twins and Yosys reads, elaborates and checks them.
+OpenSTA loads a net with the upper end of rise_capacitance_range or fall_capacitance_range in a
+max-delay analysis, so the gate also times each design on a scratch copy of the library without
+the ranges and reports what the ranges add to each path. The gate judges the library as written.
+

@@ -1,7 +1,8 @@
 Changes to the plan
 ===================
 
-The first slice (uf_clkinv_4 at tt_025C_1v80) changed the plan in the places below. Everything else
+The first slice (uf_clkinv_4 at tt_025C_1v80) changed the plan in the places below, and the second
+slice (uf_nor3_1, uf_a21oi_1 and uf_buf_8 at tt_025C_1v80) in the rows after them. Everything else
 is built as the plan describes.
 
 .. list-table::
@@ -45,3 +46,49 @@ is built as the plan describes.
      - model of Z against the driver-off ramp and held AC
      - The gate is written and tested on made-up data. It runs on no cell yet, because ebufn_2 is
        not characterised.
+
+Second slice
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - plan
+     - as built, and why
+   * - DC solve
+     - Newton on the free nodes with the table currents and 1e-12 S from every node to ground
+     - Newton takes its Jacobian from the slopes of the interpolated currents, not from the tables'
+       own gm and gds, and every iterate is held between the lowest and highest driven level. The
+       tables' slopes are ngspice's at the grid points and differ from the slope of the bilinear
+       current across a grid line, so Newton cycled on a stack node held only by leakage (uf_nor3_1
+       B at 1.64 V, uf_a21oi_1 A2 at 1.82 V, uf_mux2i_1 A1 at 1.652 V, each swinging 2 to 3 mV about
+       a grid line for 200 iterations). A first guess of VDD/2 on every inner node also walked
+       uf_mux2i_1's output to -0.6 V, off the grid, above 1.8 V. No DC solution lies outside the
+       driven levels, because every channel and junction carries current from the higher node to
+       the lower one.
+   * - side states in Liberty
+     - the slowest state unless `when` splits them
+     - The slowest state (by the larger delay at the nominal point) fills the group without
+       `when`. Every other state is compared with it at each index point that both ran, in all four
+       tables, and a state that differs by more than the arc bound gets its own `when` group. A
+       state that is slower than the slowest by more than the bound anywhere marks the arc missed.
+   * - timed-path designs
+     - Yosys maps a small design onto the written library
+     - ABC maps nothing onto our twins. Its genlib reader needs a two-input gate ("cannot detect the
+       AND2, NAND2, OR2, and NOR2 gate"), none of the six twins is one, and `&nf` stops on an
+       assertion. The designs therefore instantiate the twins, and Yosys reads, elaborates and
+       checks them against the library (`synth`, `check -assert`), calling ABC only when generic
+       logic is left.
+   * - capacitance ranges on timed paths
+     - the path delay from OpenSTA against ngspice
+     - The gate also times every design on a scratch copy of the library without
+       rise_capacitance_range and fall_capacitance_range, and reports how much of each path's error
+       the ranges make. OpenSTA loads a net with the upper end of each range in a max-delay
+       analysis. The gate still judges the library as written.
+   * - device tables in CI
+     - the twins' geometries
+     - Every geometry of all six twins is built at each built corner, whichever cells the run
+       characterises, so that a test can solve any twin there.
+

@@ -157,9 +157,31 @@ def three_state_output(corner, caps: dict, reference: dict) -> Gate:
     return _finish(gate)
 
 
+def _seen(point: dict, index: dict) -> list[str]:
+    """Why a point is not unseen: a slew or load of the final index, or a rail on the tables' bias grid."""
+    from .tables import VDS
+
+    found = []
+    if any(math.isclose(point["slew_ns"], s, rel_tol=MATCH) for s in index["slew_ns"]):
+        found.append("its slew is an index slew")
+    if any(math.isclose(point["load_ff"], c, rel_tol=MATCH) for c in index["load_ff"]):
+        found.append("its load is an index load")
+    if any(abs(point["vdd"] - v) <= 1e-9 for v in VDS):
+        found.append("its rail is a table grid voltage")
+    return found
+
+
 def unseen_points(corner, caps: dict, reference: dict) -> Gate:
     gate = Gate("unseen_points", corner.name)
+    index = caps.get("index")
+    if not index:
+        gate.problems.append(f"{caps['cell']}: no index, so the points cannot be shown to be unseen")
+        return gate
     for point in caps.get("unseen", []):
+        seen = _seen(point, index)
+        if seen:
+            gate.problems.append(f"{caps['cell']} {point['pin']} {point['edge']} at {point['vdd']} V, "
+                                 f"{point['slew_ns']} ns, {point['load_ff']} fF is not unseen: {', '.join(seen)}")
         truth = find_transient(reference, point["pin"], point["edge"], point["side"], point)
         gate.rows.append({"cell": caps["cell"], "pin": point["pin"], "edge": point["edge"], "vdd": point["vdd"],
                           "slew_ns": point["slew_ns"], "load_ff": point["load_ff"]}

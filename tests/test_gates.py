@@ -48,7 +48,8 @@ def caps_sample(rise=8.0, fall=7.0):
     return {"cell": "uf_inv", "pins": {"A": {"rise": edge(rise, rise - 1, rise + 1), "fall": edge(fall, fall - 1, fall + 1)}},
             "unseen": [{"pin": "A", "edge": "rise", "side": {}, "vdd": 1.62, "slew_ns": 0.07, "load_ff": 3.0,
                         "total_ff": rise, "miller_ff": 0.6}],
-            "dc_threshold": [{"pin": "A", "side": {}, "vdd": 1.8, "vm": 0.840}]}
+            "dc_threshold": [{"pin": "A", "side": {}, "vdd": 1.8, "vm": 0.840}],
+            "index": {"slew_ns": [0.01, 0.1, 1.5], "load_ff": [0.5, 5.0, 800.0]}}
 
 
 def reference_sample(rise=8.0, fall=7.0):
@@ -113,6 +114,22 @@ def test_unseen_and_miller():
     caps["unseen"][0]["miller_ff"] = 0.0
     assert not gates.miller_share(TT, caps, reference_sample()).passed
     caps["unseen"][0]["total_ff"] = 8.0 * 1.051
+    assert not gates.unseen_points(TT, caps, reference_sample()).passed
+
+
+@pytest.mark.parametrize("field, value, why", [("slew_ns", 0.1, "index slew"), ("load_ff", 5.0, "index load"),
+                                                ("vdd", 1.65, "table grid voltage")])
+def test_unseen_point_on_the_index_or_table_grid_fails(field, value, why):
+    caps, reference = caps_sample(), reference_sample()
+    caps["unseen"][0][field] = value
+    reference["transient"][-1][field] = value
+    gate = gates.unseen_points(TT, caps, reference)
+    assert not gate.passed and why in gate.problems[0]
+
+
+def test_unseen_points_without_an_index_fail():
+    caps = caps_sample()
+    del caps["index"]
     assert not gates.unseen_points(TT, caps, reference_sample()).passed
 
 

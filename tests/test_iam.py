@@ -49,12 +49,17 @@ def test_stamps_sum_to_zero(model):
     assert abs(s.current[0].sum()) < 1e-5 * np.abs(s.current[0]).max()
 
 
-def test_fastest_slew_into_lightest_load_stays_on_the_grid(model):
-    # the output overshoots both rails here, which swaps drain and source of every device
+@pytest.mark.parametrize("name", ["uf_clkinv_4", "uf_nor3_1", "uf_a21oi_1", "uf_buf_8"])
+def test_fastest_slew_into_lightest_load_stays_on_the_grid(name, tt):
+    # the output overshoots both rails here, which swaps drain and source of its devices
+    cell = cells.load_cell(name)
+    model = caps.model_for(cell, tt)
     slew, load = conditions.SLEW_RANGE_NS[0], conditions.LOAD_MIN_FF
-    for edge in ("rise", "fall"):
-        result = model.march("A", edge, {}, 1.8, [slew], [load], "Y")
-        assert np.isfinite(result["total_ff"]).all()
+    for pin in cell.inputs:
+        for side in caps.pin_states(cell, pin):
+            for edge in ("rise", "fall"):
+                result = model.march(pin, edge, side, tt.vdd, [slew], [load], caps.output_of(cell, pin))
+                assert np.isfinite(result["total_ff"]).all()
 
 
 def test_parts_add_up_and_miller_is_the_gain(model):
