@@ -5,8 +5,9 @@ module stack_paths (a, b, c, d, e, p, q, y);
 
   wire drive;
 
-  // ABC cannot map onto these twins, because none of them is a two-input gate, so every
-  // stage is instantiated. p and q are ports, so each stage drives a pin and a port.
+  // Every stage is instantiated, because Yosys maps a three-input nor as two-input ones (nor3_1
+  // with C held low), and here each input of the three-high stack must switch. p and q are ports,
+  // so each stage drives a pin and a port.
   uf_a21oi_1 aoi (.A1(a), .A2(b), .B1(c), .Y(p));
   uf_nor3_1 stack (.A(p), .B(d), .C(e), .Y(q));
   uf_buf_8 driver (.A(q), .X(drive));

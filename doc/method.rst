@@ -64,8 +64,8 @@ The march
 ---------
 
 For one pin, edge and side state, every slew and load of the cell's timing index march together as
-one batch. We start from a Newton DC solve with the table currents (and 1e-12 S from every node to
-ground), then cut the input ramp into 400 steps. At each step
+one batch. We start from a Newton DC solve with the table currents, then cut the input ramp into 400
+steps. At each step
 
 1. every device is oriented by its node voltages, looked up, and stamped into the cell's G and C,
 2. the free nodes (output and internal nets) take one linearised backward-Euler step,
@@ -80,7 +80,9 @@ and fourth load of the base 8 by 8 index, and rise_capacitance_range and fall_ca
 span every slew, load and sensitizing state of the final index. Where several side states sensitize
 a pin, the written value is the largest.
 
-The DC solve takes its Jacobian from the slopes of the interpolated currents, not from the
+The DC solve adds no conductance to ground. ngspice's gmin sits across each device's junctions, so
+the table currents already carry it, and a node between two off devices settles where ngspice puts
+it. The solve takes its Jacobian from the slopes of the interpolated currents, not from the
 tables' own gm and gds. Those are ngspice's slopes at the grid points, and across a grid line they
 differ from the slope of the bilinear current that the solve balances. On a stack node held only by
 leakage that was enough to make Newton swing 2 to 3 mV about a grid line for 200 iterations

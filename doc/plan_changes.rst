@@ -60,14 +60,17 @@ Second slice
    * - DC solve
      - Newton on the free nodes with the table currents and 1e-12 S from every node to ground
      - Newton takes its Jacobian from the slopes of the interpolated currents, not from the tables'
-       own gm and gds, and every iterate is held between the lowest and highest driven level. The
+       own gm and gds, every iterate is held between the lowest and highest driven level, and no
+       conductance to ground is added. The
        tables' slopes are ngspice's at the grid points and differ from the slope of the bilinear
        current across a grid line, so Newton cycled on a stack node held only by leakage (uf_nor3_1
        B at 1.64 V, uf_a21oi_1 A2 at 1.82 V, uf_mux2i_1 A1 at 1.652 V, each swinging 2 to 3 mV about
        a grid line for 200 iterations). A first guess of VDD/2 on every inner node also walked
        uf_mux2i_1's output to -0.6 V, off the grid, above 1.8 V. No DC solution lies outside the
        driven levels, because every channel and junction carries current from the higher node to
-       the lower one.
+       the lower one. The 1e-12 S to ground was not ngspice's gmin, which sits across each junction
+       and is already in the table currents. It moved a floating node by up to 0.35 V at ss and
+       -55 C (design review D8), while at tt it moved no written value by more than 0.003 fF.
    * - side states in Liberty
      - the slowest state unless `when` splits them
      - The slowest state (by the larger delay at the nominal point) fills the group without

@@ -15,7 +15,6 @@ from scipy.optimize import brentq
 from . import tables
 from .interp import Table
 
-GMIN = 1e-12
 RAIL_HIGH = ("VPWR", "VPB")
 RAIL_LOW = ("VGND", "VNB")
 STEPS = 400
@@ -149,7 +148,11 @@ class CellModel:
 
     def dc_solve(self, fixed_values: dict[str, np.ndarray | float], vdd: float, batch: int,
                  guess: np.ndarray | None = None) -> np.ndarray:
-        """Newton on the free nodes with the table currents, their exact slopes and GMIN from every node to ground."""
+        """Newton on the free nodes with the table currents and their exact slopes.
+
+        No conductance to ground is added. ngspice's gmin sits across each device's junctions, and the
+        table currents already carry it, so a node between two off devices is held as in ngspice.
+        """
         names = list(fixed_values)
         fixed, free = self.partition(names)
         volts = guess.copy() if guess is not None else self.initial_guess(
@@ -166,8 +169,8 @@ class CellModel:
         highest = volts[:, fixed].max(axis=1, keepdims=True)
         for _ in range(DC_ITERATIONS):
             current, slopes = self.current_slopes(volts)
-            residual = current[:, free] + GMIN * volts[:, free]
-            jacobian = slopes[:, free][:, :, free] + GMIN * np.eye(len(free))
+            residual = current[:, free]
+            jacobian = slopes[:, free][:, :, free]
             step = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
             step = np.clip(step, -DC_LIMIT_V, DC_LIMIT_V)
             moved = np.clip(volts[:, free] + step, lowest, highest) - volts[:, free]

@@ -18,6 +18,10 @@ DESIGNS = kit.ROOT / "designs"
 CELLS = kit.ROOT / "cells"
 DECK = kit.ROOT / "decks" / "path_delay.sp"
 MAP_SCRIPT = Path(__file__).with_name("yosys_map.tcl")
+GATE_MAP = Path(__file__).with_name("yosys_gates.v")
+
+# Yosys's internal gates that a twin can stand for (yosys_gates.v); ABC's NOT always needs uf_clkinv_4
+GATE_CELLS = {"NOR": "uf_nor3_1", "AOI3": "uf_a21oi_1"}
 STA_SCRIPT = Path(__file__).with_name("sta_paths.tcl")
 
 GATE_NAME = "timed_paths"
@@ -549,9 +553,11 @@ def map_design(design: Path, library: Library, mapped: Path, folder: Path) -> Ne
     mapped.parent.mkdir(parents=True, exist_ok=True)
     if mapped.exists():
         mapped.unlink()
+    gates = ",".join(gate for gate, cell in GATE_CELLS.items() if cell in library.cells)
     run_tool(["yosys", "-c", str(MAP_SCRIPT)],
              {"PINCAP_LIBERTY": library.path.resolve(), "PINCAP_DESIGN": design.resolve(),
-              "PINCAP_TOP": design_top(design), "PINCAP_MAPPED": mapped.resolve(), "PINCAP_WORK": folder.resolve()},
+              "PINCAP_TOP": design_top(design), "PINCAP_MAPPED": mapped.resolve(), "PINCAP_WORK": folder.resolve(),
+              "PINCAP_GATES": gates, "PINCAP_GATE_MAP": GATE_MAP.resolve()},
              folder, "yosys.log")
     if not mapped.is_file():
         raise PathError(f"Yosys wrote no {mapped}")

@@ -674,41 +674,79 @@ def max_capacitance(cell, corner, count: int | None = None, netlist: Path | None
 
 # characterisation
 
-def mark_slowest(entries: list[dict], slew: float, load: float) -> None:
-    """Flag the slowest side state of each output, pin, type and sense, by its larger delay at (slew, load)."""
-    groups: dict[tuple, list[dict]] = {}
-    for entry in entries:
-        key = (entry["output"], entry["related_pin"], entry["timing_type"], entry["timing_sense"])
-        groups.setdefault(key, []).append(entry)
-    for members in groups.values():
-        def delay(entry):
-            return max(bilinear(entry["slew_ns"], entry["load_ff"], entry[name], slew, load)
-                       for name in ("cell_rise", "cell_fall"))
-        slowest = max(members, key=delay)
-        for entry in members:
-            entry["slowest"] = entry is slowest
-
-
-def _state_groups(entries: list[dict]) -> list[list[dict]]:
-    groups: dict[tuple, list[dict]] = {}
-    for entry in entries:
-        key = (entry["output"], entry["related_pin"], entry["timing_type"], entry["timing_sense"])
-        groups.setdefault(key, []).append(entry)
+def _state_groups(items, key) -> list[list]:
+    """Side states of one output, pin, type and sense, in their first order."""
+    groups: dict[tuple, list] = {}
+    for item in items:
+        groups.setdefault(key(item), []).append(item)
     return list(groups.values())
 
 
-def _shared_points(first: dict, second: dict) -> list[tuple[int, int, int, int]]:
-    """Index positions (i, j) in first and (k, l) in second of every point that both were run at."""
-    slews = [(i, second["slew_ns"].index(s)) for i, s in enumerate(first["slew_ns"]) if s in second["slew_ns"]]
-    loads = [(j, second["load_ff"].index(c)) for j, c in enumerate(first["load_ff"]) if c in second["load_ff"]]
-    return [(i, j, k, l) for i, k in slews for j, l in loads]
+def _arc_group_key(arc: "Arc") -> tuple:
+    return arc.output, arc.related_pin, arc.timing_type, arc.timing_sense
+
+
+def _entry_group_key(entry: dict) -> tuple:
+    return entry["output"], entry["related_pin"], entry["timing_type"], entry["timing_sense"]
+
+
+def slowest_of(states: list[dict]) -> dict:
+    """Table entries of the slowest side state at one point, edge by edge, with which state that was.
+
+    Each output edge takes its delay and its transition from the state with the larger delay there,
+    so the transition always belongs to the same run as the delay.
+    """
+    if not states:
+        raise TimingError("no side state to take the slowest of")
+    values, chosen = {}, {}
+    for edge in ("rise", "fall"):
+        position = max(range(len(states)), key=lambda k: states[k][f"cell_{edge}"])
+        values[f"cell_{edge}"] = states[position][f"cell_{edge}"]
+        values[f"{edge}_transition"] = states[position][f"{edge}_transition"]
+        chosen[edge] = position
+    return values | {"from": chosen}
+
+
+class Envelopes:
+    """Measures each state of a multi-state group once a point, and gives the group's slowest values too.
+
+    keys maps a state's key to its Arc; groups maps an envelope key to the keys of its states. Every
+    measured point is kept, so a point that a state and its envelope both ask for is run once.
+    """
+
+    def __init__(self, sessions: "Sessions", keys: dict, groups: dict):
+        self.sessions, self.keys, self.groups = sessions, keys, groups
+        self.known: dict = {}
+        self.chosen: dict = {key: {} for key in groups}
+
+    def __call__(self, wanted: dict) -> dict:
+        needed: dict = {}
+        for key, points in wanted.items():
+            for member in self.groups.get(key, [key]):
+                needed.setdefault(member, set()).update(p for p in points if (member, p) not in self.known)
+        if any(needed.values()):
+            found = self.sessions.measure(self.keys, {k: sorted(p) for k, p in needed.items() if p})
+            for member, values in found.items():
+                for point, tables in values.items():
+                    self.known[(member, point)] = tables
+        answer = {}
+        for key, points in wanted.items():
+            if key not in self.groups:
+                answer[key] = {p: self.known[(key, p)] for p in points}
+                continue
+            answer[key] = {}
+            for point in points:
+                combined = slowest_of([self.known[(member, point)] for member in self.groups[key]])
+                self.chosen[key][point] = combined.pop("from")
+                answer[key][point] = combined
+        return answer
 
 
 def state_difference(entry: dict, slowest: dict) -> dict:
     """Largest difference of one side state from the slowest, against the arc bound of the slowest's value.
 
-    Only points that both states were run at are compared, so no interpolation enters. A positive
-    slower_ps means that this state's delay exceeds the slowest state's there.
+    Only points that both were run at are compared, so no interpolation enters. slower holds the
+    largest excess of this state's delay over the slowest's, if it has one.
     """
     points = _shared_points(entry, slowest)
     if not points:
@@ -728,13 +766,21 @@ def state_difference(entry: dict, slowest: dict) -> dict:
     return {"worst": worst, "slower": slower if slower["ratio"] >= 0 else None, "points": len(points)}
 
 
+def _shared_points(first: dict, second: dict) -> list[tuple[int, int, int, int]]:
+    """Index positions (i, j) in first and (k, l) in second of every point that both were run at."""
+    slews = [(i, second["slew_ns"].index(s)) for i, s in enumerate(first["slew_ns"]) if s in second["slew_ns"]]
+    loads = [(j, second["load_ff"].index(c)) for j, c in enumerate(first["load_ff"]) if c in second["load_ff"]]
+    return [(i, j, k, l) for i, k in slews for j, l in loads]
+
+
 def split_states(entries: list[dict]) -> None:
     """Review case S1: a side state that differs from the slowest by more than the arc bound gets its own group.
 
-    The slowest state fills the group without `when`, so no other state may be slower than it by
-    more than the bound anywhere; where one is, the arc is marked missed with that figure.
+    In a group of several states the entry flagged slowest is the group's envelope, the slowest
+    state at each point, and it fills the group without `when`. A state slower than it by more than
+    the bound at a shared point would break that, so the envelope is then marked missed.
     """
-    for members in _state_groups(entries):
+    for members in _state_groups(entries, _entry_group_key):
         if len(members) == 1:
             members[0]["own_group"] = bool(members[0]["when"])
             continue
@@ -774,20 +820,39 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
     base_slews = conditions.base_slews()
     base_loads = conditions.base_loads(max_load)
     keys = dict(enumerate(arcs))
-    outcomes = drive({key: refinement(base_slews, base_loads) for key in keys},
-                     lambda wanted: sessions.measure(keys, wanted))
+    # several states of one sense share a group whose table is refined on their slowest values
+    groups = {}
+    for members in _state_groups(list(keys), lambda key: _arc_group_key(keys[key])):
+        if len(members) > 1:
+            groups[f"slowest {keys[members[0]].related_pin}->{keys[members[0]].output} {members[0]}"] = members
+    measure = Envelopes(sessions, keys, groups)
+    outcomes = drive({key: refinement(base_slews, base_loads) for key in list(keys) + list(groups)}, measure)
 
     entries = []
     for key, arc in keys.items():
         outcome = outcomes[key]
+        lone = not any(key in members for members in groups.values())
         entries.append({
             "output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-            "timing_sense": arc.timing_sense, "when": arc.when, "side": dict(arc.side), "slowest": False,
+            "timing_sense": arc.timing_sense, "when": arc.when, "side": dict(arc.side), "slowest": lone,
             "slew_ns": outcome.slews, "load_ff": outcome.loads, **outcome.tables,
             "midpoint_worst": outcome.worst, "midpoint_rounds": outcome.history, "rounds": outcome.rounds,
             "missed": outcome.missed,
         })
-    mark_slowest(entries, *conditions.nominal(base_slews, base_loads))
+    for key, members in groups.items():
+        outcome, arc = outcomes[key], keys[members[0]]
+        counts = {keys[m].when: {"rise": 0, "fall": 0} for m in members}
+        for point in _grid(outcome.slews, outcome.loads):
+            for edge, position in measure.chosen[key][point].items():
+                counts[keys[members[position]].when][edge] += 1
+        entries.append({
+            "output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense, "when": "", "side": {}, "slowest": True,
+            "slowest_of": counts,
+            "slew_ns": outcome.slews, "load_ff": outcome.loads, **outcome.tables,
+            "midpoint_worst": outcome.worst, "midpoint_rounds": outcome.history, "rounds": outcome.rounds,
+            "missed": outcome.missed,
+        })
     split_states(entries)
     for arc in listed:
         entries.append({

@@ -292,3 +292,34 @@ def test_design_that_cannot_map_fails(tmp_path, monkeypatch):
     assert not gate["passed"] and "yosys failed" in gate["problems"][0]
     report = tmp_path / "build" / "paths" / "tt_025C_1v80" / "paths_one_inverter.json"
     assert "yosys failed" in report.read_text()
+
+
+# mapping onto the twins
+
+SAMPLE = kit.ROOT / "lib" / "pincap_tt_025C_1v80.lib"
+
+
+def test_yosys_maps_logic_onto_the_twins(tmp_path):
+    require_tool("yosys")
+    library = paths.read_library(SAMPLE)
+    netlist = paths.map_design(kit.ROOT / "designs" / "mapped_logic.v", library, tmp_path / "mapped.v", tmp_path)
+    assert sorted(i.cell for i in netlist.instances) == ["uf_a21oi_1", "uf_buf_8", "uf_clkinv_4", "uf_nor3_1"]
+    (stack,) = [i for i in netlist.instances if i.cell == "uf_nor3_1"]
+    assert netlist.node(stack.pins["C"]) == paths.CONSTANT_LOW
+
+    # the mapped netlist does what the source says for every input
+    twins = paths.twins_of(netlist, CELLS)
+    for bits in range(16):
+        a, b, c, d = ((bits >> k) & 1 for k in range(4))
+        levels = paths.evaluate(netlist, twins, {"a": a, "b": b, "c": c, "d": d})
+        p = not ((a and b) or c)
+        q = not (p or d)
+        assert (levels[netlist.node("p")], levels[netlist.node("q")], levels[netlist.node("y")]) == (p, q, not q)
+
+
+def test_logic_that_no_cell_can_take_fails(tmp_path):
+    require_tool("yosys")
+    design = tmp_path / "needs_a_gate.v"
+    design.write_text("module needs_a_gate (a, b, y);\n  input a, b;\n  output y;\n  assign y = ~(a | b);\nendmodule\n")
+    with pytest.raises(PathError, match="no cell for the"):
+        paths.map_design(design, paths.read_library(LIBRARY), tmp_path / "mapped.v", tmp_path)

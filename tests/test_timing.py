@@ -286,17 +286,50 @@ def test_arcs_split_by_side_state():
     assert [a.when for a in measured if a.related_pin == "A1"] == [""]
 
 
-def entry(when, delay):
-    return {"output": "Y", "related_pin": "B1", "timing_type": "combinational", "timing_sense": "negative_unate",
-            "when": when, "slew_ns": [0.01, 0.1], "load_ff": [1.0, 10.0],
-            "cell_rise": [[delay, delay], [delay, delay]], "cell_fall": [[0.01, 0.01], [0.01, 0.01]]}
+def point(rise, fall, rise_slew, fall_slew):
+    return {"cell_rise": rise, "cell_fall": fall, "rise_transition": rise_slew, "fall_transition": fall_slew}
 
 
-@pytest.mark.parametrize("delays, slowest", [((0.02, 0.03), "second"), ((0.03, 0.02), "first")])
-def test_mark_slowest_in_both_orders(delays, slowest):
-    entries = [entry("first", delays[0]), entry("second", delays[1])]
-    timing.mark_slowest(entries, 0.05, 5.0)
-    assert [e["when"] for e in entries if e["slowest"]] == [slowest]
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_of_takes_each_edge_from_its_own_slowest_state(order):
+    # the first state is slower rising, the second slower falling, each with the smaller slew there
+    states = [point(0.05, 0.02, 0.01, 0.09), point(0.03, 0.04, 0.08, 0.02)]
+    states = states[::-1] if order else states
+    found = timing.slowest_of(states)
+    assert (found["cell_rise"], found["rise_transition"]) == (0.05, 0.01)
+    assert (found["cell_fall"], found["fall_transition"]) == (0.04, 0.02)
+    assert found["from"] == ({"rise": 0, "fall": 1} if not order else {"rise": 1, "fall": 0})
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(TimingError):
+        timing.slowest_of([])
+
+
+class CountingSessions:
+    """Stands in for the ngspice sessions: a delay per state and point, and a count of what was run."""
+
+    def __init__(self, delays):
+        self.delays = delays
+        self.asked = []
+
+    def measure(self, arcs, wanted):
+        self.asked += [(key, p) for key, points in wanted.items() for p in points]
+        return {key: {p: point(*self.delays[key](p)) for p in points} for key, points in wanted.items()}
+
+
+def test_envelope_runs_each_state_once_a_point_and_takes_the_slowest():
+    delays = {0: lambda p: (0.05 * p[1], 0.02, 0.01, 0.02), 1: lambda p: (0.04, 0.03 * p[1], 0.02, 0.03)}
+    sessions = CountingSessions(delays)
+    envelope = timing.Envelopes(sessions, {0: "first", 1: "second"}, {"slow": [0, 1]})
+    found = envelope({0: [(0.1, 1.0), (0.1, 2.0)], "slow": [(0.1, 1.0), (0.1, 2.0)]})
+    assert found["slow"][(0.1, 1.0)] == point(0.05, 0.03, 0.01, 0.03)
+    assert found["slow"][(0.1, 2.0)] == point(0.10, 0.06, 0.01, 0.03)
+    assert found[0] == {(0.1, 1.0): point(0.05, 0.02, 0.01, 0.02), (0.1, 2.0): point(0.10, 0.02, 0.01, 0.02)}
+    assert sorted(sessions.asked) == [(0, (0.1, 1.0)), (0, (0.1, 2.0)), (1, (0.1, 1.0)), (1, (0.1, 2.0))]
+    envelope({1: [(0.1, 2.0)]})
+    assert len(sessions.asked) == 4
+    assert envelope.chosen["slow"][(0.1, 1.0)] == {"rise": 0, "fall": 1}
 
 
 def state(when, rise, slowest=False, slews=(0.01, 0.1), loads=(1.0, 10.0)):

@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make lib     # sets up build/venv and builds the default corner's library (tt_025C_1v80)
     make test    # builds what the tests need, runs pytest, the accuracy gates and signoff run
 
-`make lib` leaves the merged library in build/lib/pincap_tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80`.
+`make lib` leaves the merged library of the characterised twins (uf_clkinv_4, uf_nor3_1, uf_a21oi_1 and uf_buf_8) in build/lib/pincap_tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80 --cells uf_nor3_1`.
 
 ## Tools
 
@@ -19,7 +19,7 @@ The flow needs these on the PATH, and CI stops with a message when one is missin
 |---|---|
 | ngspice 45 | device tables, timing tables, reference runs |
 | OpenSTA (`sta`) | reading every Liberty written, timed paths |
-| Yosys | reading the Liberty and mapping a small design |
+| Yosys | reading the Liberty and linking the timed-path designs (ABC cannot map onto a library without a two-input gate, so the designs instantiate the twins) |
 | `signoff` | the project's sign-off (`signoff run signoff/pincap.toml`) |
 
 The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmfit, liberty-parser, pytest) are installed into build/venv from PyPI (requirements.txt), and all of them are served there. scipy finds the model's switching threshold and lmfit fits the drive line that sizes the timing runs.
@@ -37,6 +37,6 @@ The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmf
 | cells/ | the generated uf_ netlists, CDL and cells.toml (written by `python -m pincap cells --into cells`) |
 | lib/ | a small committed Liberty sample |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| designs/ | the small design that Yosys maps for the timed-path gate |
+| designs/ | the small designs that Yosys links for the timed-path gate |
 | tests/ | pytest files, tests/cases/ (our inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted bugs) |
 | doc/ | the method, the results and the design review |
