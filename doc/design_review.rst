@@ -160,3 +160,103 @@ agree), three excited copies fix the fourth column, the 0.3 V Vbs planes miss ca
 at most 0.002 fF, the Miller-factor and mux2i_1 S faults stay catchable at the new nominal, and the
 35 percent points never fall on a refinement point. Corners other than tt, an op that converges
 while its ac fails, and the ebufn_2 Z trajectory on the coarse planes were not checked.
+
+Review of the second slice's changes
+------------------------------------
+
+The second slice (uf_nor3_1, uf_a21oi_1 and uf_buf_8 at tt) changed the plan in the places that the
+second table of doc/plan_changes.rst lists. One fresh reviewer read only the specification, the plan
+and that list, and ran short decks at tt and 25 C (and a few at ss, ff, -55 C and 125 C). The rows
+below give what was shown and what the slice did about it. The fixes of D1, D3 and D8 are in the
+plan changes as they now stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - uf_mux2i_1's A0 arc with S low is slowest with A1 high at the nominal point (cell_rise 86.4
+       against 68.1 ps) but slowest with A1 low elsewhere (cell_fall 24.7 against 18.3 ps at 0.01 ns
+       and 0.5 fF). A rule that puts one state in the group without `when` and marks the arc missed
+       when another is slower would drop the whole cell.
+     - high
+     - The group without `when` holds a table of the states' slowest values, refined like any arc,
+       each output edge taking its delay and transition from the state with the larger delay at that
+       point. Each state is run once a point.
+     - ``test_slowest_of_takes_each_edge_from_its_own_slowest_state`` (both orders),
+       ``test_envelope_runs_each_state_once_a_point_and_takes_the_slowest`` and signoff's arcs check
+       on a21oi_1 B1. uf_mux2i_1 is not built yet (signoff/pending).
+   * - D2
+     - uf_mux2i_1 S is positive unate in one side state and negative unate in the other, so a
+       comparison of their tables would compare different input edges, and a group without `when`
+       would state a sense that is false for one of them.
+     - medium
+     - None needed: states are grouped by sense, so S's two states are never compared, and each is
+       written with its own `when` and sense.
+     - ``test_lone_state_keeps_its_own_when_only_where_it_has_one``. uf_mux2i_1 is not built yet.
+   * - D3
+     - Yosys can map onto the twins after all: ``abc -g NOR,AOI3,NMUX`` and a techmap put a 4-bit
+       compare and mux onto nor3_1, a21oi_1, mux2i_1 and clkinv_4 with ``check -assert`` clean.
+       Instantiated designs skip the mapping that the specification asks for.
+     - medium
+     - The mapping step runs ``abc -g`` over the internal gates that the library's cells can stand
+       for and techmaps them onto the twins (pincap/yosys_gates.v). designs/mapped_logic.v is mapped
+       so. NMUX joins when uf_mux2i_1 is written.
+     - ``test_yosys_maps_logic_onto_the_twins`` (every input vector against the source),
+       ``test_logic_that_no_cell_can_take_fails`` and the timed-path gate on mapped_logic.
+   * - D4
+     - OpenSTA loads a net with the upper end of each capacitance range in a max-delay analysis.
+       clkinv_4 A spans 8.0 to 9.95 fF rising, which adds about 8.5 percent to a path through it and
+       leaves little of the 10 percent bound for the tables.
+     - medium
+     - None to the bound, which is the specification's. The timed-path gate now also times every
+       design without the ranges and reports each path's share from them, so a path that misses
+       shows its cause.
+     - ``test_range_share_by_hand`` and the share column of the timed-path results in
+       doc/results.rst.
+   * - D5
+     - With TE_B high ngspice leaves ebufn_2's floating Z at 0.448 V (A low) and 1.345 V (A high)
+       at tt, so an enable edge that starts there has no 50 percent crossing, while signoff wants an
+       enabled output to start at the other rail.
+     - medium
+     - Not built yet: the TE_B arcs come with uf_ebufn_2, and Z must be held at the other rail until
+       the TE_B edge. The row of uf_ebufn_2 in signoff/pending says so.
+     - The ebufn_2 timing step and signoff's arcs check, when built.
+   * - D6
+     - A Z model from X1, X4, X8 and X11 alone misses the enable devices that one conducting data
+       device joins to Z: the driver-off charge drops from 2.645 to 2.319 fF (A low, rising) with
+       X5, X6, X9 and X10 removed, past the 0.2 fF bound.
+     - medium
+     - Not built yet: the Z model stamps every device of the cell in its driver-off DC state, as the
+       march already does for input pins. The row of uf_ebufn_2 in signoff/pending says so.
+     - The three-state output gate, when built.
+   * - D7
+     - The plan's budget for all six twins at nine corners does not close: tables alone come to 38
+       to 74 CPU-minutes against 15, and the whole to 58 to 76 minutes on two cores.
+     - high
+     - Not changed in this slice, which builds one corner. The cost issue that follows measures all
+       six twins and brings the tables and timing inside the budget before the corners land.
+     - CI's measured times in doc/results.rst.
+   * - D8
+     - The 1e-12 S from every node to ground is not ngspice's gmin, which sits across each junction
+       and is already in the table currents. At ss and -55 C it moved ebufn_2's floating Z from
+       0.451 to 0.367 V and an inner node from 1.800 to 1.448 V against ngspice's operating point.
+     - low
+     - The DC solve adds no conductance to ground. At tt no written value moved by more than
+       0.003 fF.
+     - ``test_dc_solve_converges_at_every_rail_for_every_pin_state`` and the DC-threshold gate. ss
+       and -55 C are not built yet.
+
+The reviewer found sound: the DC clamp argument (no DC solution lies outside the driven levels,
+floating three-state output included, while the march's overshoot stays outside the clamp),
+a21oi_1 B1's slowest state in all four tables, our own maximum load and the kit median at the new
+nominal points (21.1 against 21.2 percent), OpenSTA's use of the range ends, the Vbs grid, and the
+35 percent unseen points. Not checked: Newton's convergence in our own code, float32 storage of
+leakage currents, the AC-derived capacitances against the op values, transient lengths at the
+1.5 ns and largest-load corner of the index, the three_state_disable delay, and the time that
+signoff and its faults take.

@@ -138,18 +138,20 @@ capacitance is ours too, the load at which the slower output transition at the f
 the header's 1.5 ns. Every grid cell is checked at its midpoint against a transient, and where the
 table misses 5 percent or 2 ps a slew or load is added, up to four rounds.
 
-Each sensitizing side state of an arc gets its own tables and midpoint runs. The state with the
-larger delay at the nominal point is the slowest, and it fills the Liberty group without `when`.
-Every other state is compared with it at each index point that both ran, in all four tables, and a
-state that differs by more than 5 percent or 2 ps of the slowest's value gets a group of its own
-with its `when` and `sdf_cond`. At tt uf_a21oi_1's B1 keeps the slowest state (A1 = 1, A2 = 0)
-without `when`, and both states with A1 = 0 get their own groups. With A1 high the nfet X5 joins
-n199_47 to Y, which a rising Y must charge as well, so at 0.01 ns into 0.5 fF the rise takes 53 ps
-against 33 ps with A1 low (7.4 times the bound), and with both A pfets on the rise transition is
-half as long. A state slower than the slowest by more than the
-bound anywhere would mark the arc missed, since the group without `when` must hold the slowest
-state everywhere. OpenSTA takes every group of an arc, so a max-delay analysis sees the slowest
-state and a min-delay analysis the fastest.
+Each sensitizing side state of an arc gets its own tables and midpoint runs. Where several states
+of one sense sensitize an arc, their slowest values are refined as a table of their own: at each
+point every state is run once, and each output edge takes its delay and its transition from the
+state with the larger delay there. That table fills the Liberty group without `when`. Every state
+is compared with it at each index point that both ran, in all four tables, and a state that differs
+by more than 5 percent or 2 ps gets a group of its own with its `when` and `sdf_cond`. States of
+opposite sense (uf_mux2i_1 S) are never compared, and each keeps its own `when` group.
+
+At tt uf_a21oi_1's B1 is slowest with A1 = 1 and A2 = 0 at all 80 points of its table, and both
+states with A1 = 0 get their own groups. With A1 high the nfet X5 joins n199_47 to Y, which a
+rising Y must charge as well, so at 0.01 ns into 0.5 fF the rise takes 53 ps against 33 ps with A1
+low (7.4 times the bound), and with both A pfets on the rise transition is half as long. OpenSTA
+takes every group of an arc, so a max-delay analysis sees the slowest state and a min-delay
+analysis the fastest.
 
 Liberty
 -------
@@ -164,9 +166,12 @@ Timed paths
 
 The timed-path gate maps each design in designs/ onto the merged library with Yosys, times every
 input-to-output path with OpenSTA (0.1 ns input slew, 5 fF on every output) and runs the same
-mapped netlist of twins in ngspice, taking the slowest side state of each path. ABC cannot map
-generic logic onto our library, because its genlib reader needs a two-input gate and none of the
-six twins is one, so the designs instantiate the twins and Yosys reads, elaborates and checks them.
+mapped netlist of twins in ngspice, taking the slowest side state of each path. ABC's Liberty
+mapper cannot use our library, because its genlib reader needs a two-input gate and none of the six
+twins is one. Yosys therefore maps generic logic with `abc -g` onto its own NOR and AOI3 gates,
+which techmap replaces by uf_nor3_1 (with C held low), uf_a21oi_1 and uf_clkinv_4
+(pincap/yosys_gates.v). A buffer has no logic to map, so uf_buf_8 is instantiated, and
+designs/stack_paths.v instantiates a uf_nor3_1 so that all three inputs of its stack switch.
 OpenSTA loads a net with the upper end of rise_capacitance_range or fall_capacitance_range in a
 max-delay analysis, so the gate also times each design on a scratch copy of the library without
 the ranges and reports what the ranges add to each path. The gate judges the library as written.

@@ -73,17 +73,23 @@ Second slice
        -55 C (design review D8), while at tt it moved no written value by more than 0.003 fF.
    * - side states in Liberty
      - the slowest state unless `when` splits them
-     - The slowest state (by the larger delay at the nominal point) fills the group without
-       `when`. Every other state is compared with it at each index point that both ran, in all four
-       tables, and a state that differs by more than the arc bound gets its own `when` group. A
-       state that is slower than the slowest by more than the bound anywhere marks the arc missed.
+     - Where several states of one sense sensitize an arc, their slowest values are a table of their
+       own, refined like any arc. At each point every state is run once, and each output edge takes
+       its delay and its transition from the state with the larger delay there. That table fills
+       the group without `when`. Every state is compared with it at each index point that both ran,
+       in all four tables, and a state that differs by more than the arc bound gets its own `when`
+       group. A single slowest state, as first built, would have dropped uf_mux2i_1, whose A0 arc has
+       a different slowest state rising and falling (design review D1). States of opposite sense
+       (uf_mux2i_1 S) are never compared, and each keeps its own `when` group.
    * - timed-path designs
      - Yosys maps a small design onto the written library
-     - ABC maps nothing onto our twins. Its genlib reader needs a two-input gate ("cannot detect the
-       AND2, NAND2, OR2, and NOR2 gate"), none of the six twins is one, and `&nf` stops on an
-       assertion. The designs therefore instantiate the twins, and Yosys reads, elaborates and
-       checks them against the library (`synth`, `check -assert`), calling ABC only when generic
-       logic is left.
+     - ABC's Liberty mapper maps nothing onto our twins, because its genlib reader needs a two-input
+       gate ("cannot detect the AND2, NAND2, OR2, and NOR2 gate") and none of the six twins is one.
+       Yosys therefore maps generic logic with `abc -g` onto its own NOR and AOI3 gates, and techmap
+       puts uf_nor3_1 (with C held low), uf_a21oi_1 and uf_clkinv_4 in their place (design review
+       D3). designs/mapped_logic.v is mapped that way. designs/stack_paths.v instantiates its
+       stages, because a mapped three-input nor becomes two-input ones and every input of the
+       three-high stack must switch on some path.
    * - capacitance ranges on timed paths
      - the path delay from OpenSTA against ngspice
      - The gate also times every design on a scratch copy of the library without

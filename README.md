@@ -19,7 +19,7 @@ The flow needs these on the PATH, and CI stops with a message when one is missin
 |---|---|
 | ngspice 45 | device tables, timing tables, reference runs |
 | OpenSTA (`sta`) | reading every Liberty written, timed paths |
-| Yosys | reading the Liberty and linking the timed-path designs (ABC cannot map onto a library without a two-input gate, so the designs instantiate the twins) |
+| Yosys | reading the Liberty and mapping the timed-path designs onto the twins |
 | `signoff` | the project's sign-off (`signoff run signoff/pincap.toml`) |
 
 The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmfit, liberty-parser, pytest) are installed into build/venv from PyPI (requirements.txt), and all of them are served there. scipy finds the model's switching threshold and lmfit fits the drive line that sizes the timing runs.
@@ -37,6 +37,6 @@ The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmf
 | cells/ | the generated uf_ netlists, CDL and cells.toml (written by `python -m pincap cells --into cells`) |
 | lib/ | a small committed Liberty sample |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| designs/ | the small designs that Yosys links for the timed-path gate |
+| designs/ | the small designs that Yosys maps for the timed-path gate |
 | tests/ | pytest files, tests/cases/ (our inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted bugs) |
 | doc/ | the method, the results and the design review |
