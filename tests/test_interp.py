@@ -30,13 +30,18 @@ def test_linear_between_vbs_planes():
     assert table(0.1, 0.15, -0.1)[0] == pytest.approx(low + (high - low) * (0.2 / 0.3), rel=1e-12)
 
 
-def test_last_interval_of_each_axis():
+def bilinear_table():
+    """3 + 2 vgs + 5 vds + 7 vgs vds + 11 vbs on an uneven grid, which interpolation returns exactly."""
     vgs = np.array([0.0, 0.1, 0.3, 0.6])
     vds = np.array([0.0, 0.2, 0.5])
     vbs = np.array([-1.0, -0.5, 0.0])
     g, d, b = np.meshgrid(vgs, vds, vbs, indexing="ij")
     values = (3 + 2 * g + 5 * d + 7 * g * d + 11 * b).transpose(2, 0, 1)[..., None]
-    table = Table(vgs, vds, vbs, values, ["x"])
+    return Table(vgs, vds, vbs, values, ["x"])
+
+
+def test_last_interval_of_each_axis():
+    table = bilinear_table()
     # a bilinear function comes back exactly, also in each axis's last interval
     for point in [(0.45, 0.35, -0.25), (0.59, 0.49, -0.01), (0.6, 0.5, 0.0), (0.05, 0.1, -0.75)]:
         gq, dq, bq = point
@@ -90,12 +95,7 @@ def test_slopes_by_hand_off_grid_in_both_axes():
 
 
 def test_slopes_in_last_interval_are_the_interpolants_own():
-    vgs = np.array([0.0, 0.1, 0.3, 0.6])
-    vds = np.array([0.0, 0.2, 0.5])
-    vbs = np.array([-1.0, -0.5, 0.0])
-    g, d, b = np.meshgrid(vgs, vds, vbs, indexing="ij")
-    values = (3 + 2 * g + 5 * d + 7 * g * d + 11 * b).transpose(2, 0, 1)[..., None]
-    table = Table(vgs, vds, vbs, values, ["x"])
+    table = bilinear_table()
     for gq, dq, bq in [(0.45, 0.35, -0.25), (0.59, 0.49, -0.01), (0.05, 0.1, -0.75)]:
         _, by_vgs, by_vds, by_vbs = table.slopes(gq, dq, bq)
         assert by_vgs[0] == pytest.approx(2 + 7 * dq, rel=1e-12)
