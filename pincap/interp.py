@@ -49,7 +49,8 @@ class Table:
         """Values of the chosen fields and their derivatives in vgs, vds and vbs, of the interpolant itself.
 
         These are the slopes of what __call__ returns, so a Newton solve on the interpolated currents
-        can use them as its Jacobian. Inside a cell they are constant; on a grid line the cell above wins.
+        can use them as its Jacobian. Inside a cell each is linear in the other two axes, and on a grid
+        line the cell above wins.
         """
         return self._evaluate(vgs, vds, vbs, fields, True)
 
