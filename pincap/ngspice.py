@@ -5,7 +5,8 @@ import hashlib
 import os
 import re
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import kit
@@ -96,13 +97,29 @@ def workers() -> int:
     return max(1, int(value)) if value else max(1, os.cpu_count() or 1)
 
 
-def run_all(function, jobs: list, count: int | None = None) -> list:
-    """Map function over jobs in a process pool, in order. One ngspice process a worker."""
+def run_all(function, jobs: list, count: int | None = None, label: str | None = None) -> list:
+    """Map function over jobs in a process pool, in order. One ngspice process a worker.
+
+    A line goes to stderr as each job finishes, so a long step can be seen moving.
+    """
+    label = label or function.__name__.strip("_")
     count = min(count or workers(), max(1, len(jobs)))
+    results = [None] * len(jobs)
     if count == 1:
-        return [function(job) for job in jobs]
+        for index, job in enumerate(jobs):
+            results[index] = function(job)
+            _progress(label, index + 1, len(jobs))
+        return results
     with ProcessPoolExecutor(max_workers=count) as pool:
-        return list(pool.map(function, jobs))
+        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
+        for finished, future in enumerate(as_completed(futures), start=1):
+            results[futures[future]] = future.result()
+            _progress(label, finished, len(jobs))
+    return results
+
+
+def _progress(label: str, done: int, total: int) -> None:
+    print(f"{label}: {done} of {total} jobs done", file=sys.stderr, flush=True)
 
 
 def spice_number(text: str) -> float:

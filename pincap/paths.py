@@ -758,7 +758,7 @@ def simulate_paths(netlist: Netlist, twins: dict, corner, thresholds: Thresholds
         raise PathError(f"{netlist.top}: no input moves an output")
     benches = [path_bench(netlist, twins, s, corner, thresholds, slew_ns, load_ff, cells_dir) for s in found]
     jobs = [(bench.deck, folder / f"stimulus{position}") for position, bench in enumerate(benches)]
-    outputs = ngspice.run_all(_simulate, jobs)
+    outputs = ngspice.run_all(_simulate, jobs, label="paths")
     measured = {}
     for stimulus, bench, output in zip(found, benches, outputs):
         delays = read_bench(bench, output)

@@ -614,7 +614,7 @@ def main_reference(corners: list[str], cells: list[str], count: int | None = Non
             index = conditions.load_index(cell_name, corner_name)
             base = conditions.load_base_index(cell_name, corner_name)
             jobs.append((cell_name, corner_name, index, base))
-    for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count)):
+    for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count, label="reference")):
         path = reference_path(cell_name, corner_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1))

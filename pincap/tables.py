@@ -240,7 +240,7 @@ def build(geometries: list[Geometry], process: str, temp: float, count: int | No
             todo.append(g)
     jobs = [TableJob(g, process, temp, c) for g in todo for c in chunks(VGS)]
     started = time.time()
-    results = ngspice.run_all(run_job, jobs, count)
+    results = ngspice.run_all(run_job, jobs, count, label="tables")
     wall = time.time() - started
     for g in todo:
         parts = [(job, r) for job, r in zip(jobs, results) if job.geometry == g]

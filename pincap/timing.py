@@ -638,7 +638,7 @@ class Sessions:
             deck = deck_text(self.cell, self.corner, [(arcs[key], point, plan, half) for key, point, plan, half in chunk],
                              self.netlist, self.header)
             jobs.append({"deck": deck, "folder": str(self.folder / f"session{self.sessions:04d}")})
-        done = ngspice.run_all(_session, jobs, self.count)
+        done = ngspice.run_all(_session, jobs, self.count, label="timing")
         measured = {}
         for chunk, (output, cpu) in zip(chunks, done):
             self.cpu_seconds += cpu

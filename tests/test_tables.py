@@ -176,3 +176,14 @@ def test_node_just_past_the_tolerance_fails_the_point(monkeypatch, tmp_path):
     text = (tmp_path / "dc.txt").read_text().replace("0.4000011", "0.4000009")
     (tmp_path / "dc.txt").write_text(text)
     assert tables.parse_job(job, tmp_path)[1] == []
+
+
+def _square(value):
+    return value * value
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_run_all_keeps_order_and_counts_each_finished_job(count, capsys):
+    assert ngspice.run_all(_square, [3, 1, 2], count, label="squares") == [9, 1, 4]
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"squares: {k} of 3 jobs done" for k in (1, 2, 3)]
