@@ -19,11 +19,11 @@ cell_of = $(basename $(notdir $(1)))
 TABLES = $(foreach corner,$(CORNERS),build/tables/$(corner).built)
 TIMING = $(call each,timing)
 CAPS = $(call each,caps)
-REFERENCE = $(call each,reference)
+REFERENCE = $(foreach corner,$(CORNERS),build/reference/$(corner).built)
 LIBS = $(foreach corner,$(CORNERS),build/lib/pincap_$(corner).lib)
 COMMON = pincap/kit.py pincap/ngspice.py pincap/conditions.py pincap/cells.py cells/cells.toml $(wildcard cells/*.spice)
 
-.PHONY: all venv cells tables timing caps reference lib gates paths signoff pending test clean
+.PHONY: all venv cells tables geometry timing caps reference lib gates paths signoff pending test clean
 
 all: lib
 
@@ -46,6 +46,10 @@ $(TABLES): build/tables/%.built: pincap/tables.py decks/device_table.sp cells/ce
 	$(TIMED) $(PINCAP) tables --corners $* --cells $(TWINS)
 	@mkdir -p $(@D) && touch $@
 
+# the W by L loop at tt and 25 C, and how far a table scaled by W misses a fresh one
+geometry: venv
+	$(TIMED) $(PINCAP) geometry
+
 timing: $(TIMING)
 caps: $(CAPS)
 reference: $(REFERENCE)
@@ -56,8 +60,10 @@ $(TIMING): build/timing/%.json: $(COMMON) pincap/timing.py decks/arc_delay.sp | 
 $(CAPS): build/caps/%.json: build/timing/%.json $(TABLES) $(COMMON) pincap/caps.py pincap/iam.py pincap/interp.py | venv
 	$(TIMED) $(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
-$(REFERENCE): build/reference/%.json: build/timing/%.json $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
-	$(TIMED) $(PINCAP) reference --corners $(call corner_of,$@) --cells $(call cell_of,$@)
+# one call a corner, so the cells' sessions share the workers
+$(REFERENCE): build/reference/%.built: $(TIMING) $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
+	$(TIMED) $(PINCAP) reference --corners $* --cells $(CELLS)
+	@mkdir -p $(@D) && touch $@
 
 lib: $(LIBS)
 

@@ -1,29 +1,23 @@
-* device table: ${device} w=${w} l=${l} at ${process} ${temp} C, gate values ${first_vgs} to ${last_vgs}
-* Each gate value has three copies of the device, one for each excited terminal (drain, gate,
-* bulk), so one ac run gives three columns of the terminal admittance matrix.
+* device tables: ${device} at ${process}, ${tables}
+* The models are loaded once. W and L are reached by alterparam and reset, which re-expand the
+* subcircuit as a fresh parse would (an altered instance w keeps the bin and the subcircuit's
+* delvto and nrd of the parse), temperature by option temp, and gate values by alter. Each
+* gate value has three copies of the device, one for each excited terminal (drain, gate, bulk),
+* so one ac run gives three columns of the terminal admittance matrix. A dc sweep of the drain
+* gives the terminal currents.
 
 .lib "${models}" ${process}
+.param wdev=${w} ldev=${l}
 
 vdm dm 0 dc 0
 vbm bm 0 dc 0
 ${instances}
+.save ${saved}
 
 .control
-option temp=${temp}
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-foreach vbs ${vbs_values}
-  alter vbm dc = $$vbs
-  foreach vds ${vds_values}
-    alter vdm dc = $$vds
-    op
-    wrdata ${dc_file} ${dc_vectors}
-    destroy all
-    ac lin 1 1meg 1meg
-    wrdata ${ac_file} ${ac_vectors}
-    destroy all
-  end
-end
+${blocks}
 .endc
 .end

@@ -18,12 +18,14 @@ while the output follows, lags or overshoots the input.
 Device tables
 -------------
 
-One ngspice deck covers one device geometry, process, temperature and a chunk of about twenty gate
-values. It loads ``libs.tech/combined/sky130.lib.spice`` once and loops over the drain and bulk
-sources with ``alter``. Each gate value has three copies of the device, one for each excited
-terminal (drain, gate, bulk), so a single ``ac`` run at 1 MHz gives three columns of the terminal
-admittance matrix Y, and the source column follows because every row sums to zero. The ``op``
-before it gives the terminal currents. We keep
+One ngspice session builds the tables of one device at one process. It loads
+``libs.tech/combined/sky130.lib.spice`` once and then reaches every table it holds inside the same
+session: W and L by ``alterparam`` and ``reset``, temperature by ``option temp``, the gate values by
+``alter`` of five gate sources at a time, and the bulk and drain by ``alter`` and a ``dc`` sweep.
+Each gate value has three copies of the device, one for each excited terminal (drain, gate, bulk),
+so a single ``ac`` run at 1 MHz gives three columns of the terminal admittance matrix Y, and the
+source column follows because every row sums to zero. A ``dc`` sweep of the drain in 0.05 V steps,
+once for each bulk value, gives the terminal currents. We keep
 
 * the drain, gate and bulk currents,
 * G = Re(Y), the 4 by 4 conductance matrix (gm, gds, gmbs and the junction conductances),
@@ -64,8 +66,74 @@ failures.csv. The interpolator is bilinear in Vgs and Vds and linear in Vbs betw
 planes. It refuses any query outside the grid and any cell that touches a failed point, naming the
 point.
 
-Each table is cached under build/cache/ by the SHA-256 of its deck text, every file of the
-combined models and the ngspice version, so a changed kit or simulator never reuses an old table.
+Each table is cached under build/cache/ by the SHA-256 of the deck that would build it alone, every
+file of the combined models and the ngspice version, so a changed kit or simulator never reuses an
+old table, and grouping tables into sessions never changes a key. The build makes one session a
+geometry and process, which loops over that process's temperatures, so the twins' six geometries
+keep six workers busy. The W by L loop (``make geometry``) makes one session a device instead.
+
+W, L and temperature in one session
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``alter`` on a device's width gives wrong values, in three ways:
+
+* ngspice keeps the model bin that it chose at parse time. A 0.42/0.15 nfet altered to
+  ``w = 0.65`` prints "no model available for w = 6.5e-01" and then runs in the 0.42 um bin. Its
+  drain current at Vgs 0.9 V and Vds 1.0 V misses a fresh 0.65 um instance by more than 10 percent.
+* The models set ``.option scale=1.0u``, so a width given in metres is scaled a second time.
+  ``w = 0.65e-6`` stops the run with "Effective channel width <= 0".
+* Even inside one bin the subcircuit's own expressions (``delvto``, ``nrd``, ``nrs``, ``rsh``
+  through ``swx_nrds``) keep their parse-time width. pfet_01v8_hvt at 0.64 and 0.94 um share a
+  bin, and the altered 0.94 um device misses a fresh one by 0.8 percent at Vgs -0.9 V and Vds
+  -1.0 V.
+
+``alterparam`` of a deck parameter followed by ``reset`` re-expands the subcircuits from the parsed
+deck, picks the bin again and re-evaluates every expression, without reading the model files again.
+The same deck then gives exactly the fresh instance's current. tests/test_tables.py runs all three
+cases, and it also builds a small table three ways in one session (0.42 um at 25 and 125 C, then
+0.65 um) and checks that each equals a session of its own to 1e-6. So every table uses
+``alterparam`` and ``reset`` for W and L, and no instance is ever altered.
+
+Cost of a table
+~~~~~~~~~~~~~~~
+
+We measured the old control loop command by command on the nfet 0.65/0.15 at tt and 25 C, with
+probe decks that differ only in the loop body (846 drain and bulk points a block, six decks at a time
+on the eight-core machine, so the figures compare with each other). Loading the models took 7 to
+8.5 s of each deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop body, 20 gate values a block
+     - CPU a table point
+   * - ``op``, ``wrdata`` of 80 named currents, ``ac``, ``wrdata`` of 240 named currents (old)
+     - 4.3 ms
+   * - ``op`` and ``ac``, no ``wrdata``
+     - 0.74 ms
+   * - ``op`` and ``ac``, ``.save`` of the vectors we read and ``wrdata ... all``
+     - 0.79 ms
+   * - ``op`` only
+     - 0.26 ms
+   * - ``ac`` and ``wrdata ... all`` only
+     - 0.39 ms (0.32 ms at five gate values a block, 0.41 ms at one)
+
+``wrdata`` with named vectors cost most of the old loop, because each name is parsed and looked
+up again at every call. ``.save`` of exactly the vectors we read and ``wrdata ... all`` write the
+same values for a few percent of the loop. Every ``ac`` also solves its own operating point from scratch, so
+the separate ``op`` doubled the work. The currents now come from one ``dc`` sweep of the drain for
+each bulk value, whose points start from their neighbour's solution, and they add about 0.05 ms a
+point. An operating point takes as many Newton steps as its slowest device needs, so a
+block of five gate values costs less a point than one of twenty. Note that ``ac`` cannot reuse an
+earlier operating point (ngspice honours ``noopac`` only for a linear circuit), so the ``ac`` runs
+are the floor of this method, and doc/results.rst gives the cost that CI measures.
+
+At Vds = 0 the drain and source are at the same voltage, and BSIM4 picks its mode from the sign of
+a difference of order 1e-15 V. The split of the capacitance between the drain and source rows
+then changed from one build to the next (at Vbs +0.7 V, c_dd read 0.38 fF in one and 0.58 fF in the
+other, the rows together up to 4.6 percent of c_gg apart), while the currents, the conductances
+and c_gg agreed to 1e-7. The ac runs of that grid line therefore sit at 1 nV, on the side that the
+table's orientation (Vds >= 0) already takes, and the session test covers Vds = 0.
 
 The march
 ---------

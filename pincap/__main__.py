@@ -17,14 +17,24 @@ def _tables(args) -> int:
     # the plan's extra device, so every model of the twins has a table
     extra = tables.Geometry("pfet_01v8", 1.0, 0.15)
     wanted.setdefault(extra.tag, extra)
-    for name in args.corners:
-        corner = kit.corner(name)
-        paths = tables.build(list(wanted.values()), corner.process, corner.temp)
-        for tag, path in paths.items():
+
+    # one session a geometry and process reaches every temperature of that process
+    corners = [kit.corner(name) for name in args.corners]
+    for process in dict.fromkeys(c.process for c in corners):
+        temps = sorted({c.temp for c in corners if c.process == process})
+        paths = tables.build(list(wanted.values()), process, temps)
+        for (tag, temp), path in paths.items():
             meta = json.loads((path.parent / "table.json").read_text())
             cost = f", {meta['cpu_ms_a_point']:.2f} ms CPU a point" if "cpu_ms_a_point" in meta else ""
-            print(f"table {name} {tag}: {meta['points']} points, {meta['failed']} failed{cost} ({path.parent.name[:16]})")
+            print(f"table {process} {temp:g} C {tag}: {meta['points']} points, {meta['failed']} failed{cost} "
+                  f"({path.parent.name[:16]})")
     return 0
+
+
+def _geometry(args) -> int:
+    from .geometry import main_geometry
+
+    return main_geometry()
 
 
 def _cells(args) -> int:
@@ -78,7 +88,7 @@ def _paths(args) -> int:
 
 
 STEPS = {
-    "tables": _tables, "cells": _cells, "timing": _timing, "caps": _caps, "reference": _reference,
+    "tables": _tables, "geometry": _geometry, "cells": _cells, "timing": _timing, "caps": _caps, "reference": _reference,
     "lib": _lib, "merge": _merge, "gates": _gates, "paths": _paths,
 }
 

@@ -25,10 +25,20 @@ VDS = np.round(np.concatenate([np.arange(0.0, 2.0001, 0.05), [2.1, 2.2, 2.3, 2.4
 VBS = np.round(np.array([-2.4, -2.1, -1.8, -1.5, -1.2, -0.9, -0.6, -0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6,
                          0.65, 0.7, 0.75]), 4)
 
+# the drain's dc sweep steps by this and passes every VDS value
+SWEEP_STEP = 0.05
+
+# At Vds = 0 BSIM4 takes its mode from the sign of a difference near 1e-15 V, which moves the drain
+# and source capacitances from run to run, so the ac runs of that grid line sit 1 nV on the
+# oriented side, where the table's own convention (Vds >= 0) puts them.
+ZERO_VDS_AC = 1e-9
+
 TERMINALS = ("d", "g", "s", "b")
 EXCITED = ("d", "g", "b")
 FREQUENCY = 1e6
-GATES_PER_DECK = 20
+# An op costs about the slowest of its devices to converge, so a few gate values a block run
+# cheaper a point than twenty (0.32 against 0.47 ms a point of ac at tt, measured on nfet 0.65/0.15).
+GATES_PER_BLOCK = 5
 
 # field layout of one table point
 CURRENTS = ("id", "ig", "ib")
@@ -60,46 +70,126 @@ class Geometry:
 
 
 @dataclass(frozen=True)
-class TableJob:
+class Spec:
+    """One table: a geometry at one process and temperature."""
     geometry: Geometry
     process: str
     temp: float
-    vgs: tuple
+
+
+@dataclass(frozen=True)
+class Session:
+    """Tables of one device at one process, built in one ngspice session in this order."""
+    specs: tuple
+
+    def __post_init__(self):
+        if not self.specs:
+            raise ValueError("a session needs at least one table")
+        first = self.specs[0]
+        for spec in self.specs:
+            if spec.process != first.process or spec.geometry.device != first.geometry.device:
+                raise ValueError("a session holds one device at one process")
+
+    @property
+    def device(self) -> str:
+        return self.specs[0].geometry.device
+
+    @property
+    def process(self) -> str:
+        return self.specs[0].process
+
+    @property
+    def polarity(self) -> int:
+        return self.specs[0].geometry.polarity
 
 
 def _fmt(value: float) -> str:
     return f"{value:.6g}"
 
 
-def deck_text(job: TableJob) -> str:
-    g = job.geometry
-    p = g.polarity
-    model = f"sky130_fd_pr__{g.device}"
-    lines, dc_vectors, ac_vectors = [], ["v(dm)", "v(bm)"], []
-    for j, vgs in enumerate(job.vgs):
+def blocks_of(values=None, size: int = GATES_PER_BLOCK) -> list[tuple]:
+    values = list(VGS if values is None else values)
+    return [tuple(values[i:i + size]) for i in range(0, len(values), size)]
+
+
+def _slots() -> int:
+    return max(len(block) for block in blocks_of())
+
+
+def _instances(device: str) -> list[str]:
+    model = f"sky130_fd_pr__{device}"
+    lines = []
+    for j in range(_slots()):
+        lines.append(f"vg{j} gs{j} 0 dc 0")
         for k in EXCITED:
             name = f"{j}{k}"
-            lines.append(f"x{name} d{name} g{name} s{name} b{name} {model} w={g.w:g} l={g.l:g}")
+            lines.append(f"x{name} d{name} g{name} s{name} b{name} {model} w={{wdev}} l={{ldev}}")
             lines.append(f"vd{name} d{name} dm dc 0 ac {1 if k == 'd' else 0}")
-            lines.append(f"vg{name} g{name} 0 dc {_fmt(p * vgs)} ac {1 if k == 'g' else 0}")
+            lines.append(f"vg{name} g{name} gs{j} dc 0 ac {1 if k == 'g' else 0}")
             lines.append(f"vs{name} s{name} 0 dc 0 ac 0")
             lines.append(f"vb{name} b{name} bm dc 0 ac {1 if k == 'b' else 0}")
-            ac_vectors += [f"i(v{t}{name})" for t in TERMINALS]
-        dc_vectors += [f"v(g{j}d)", f"i(vd{j}d)", f"i(vg{j}d)", f"i(vb{j}d)"]
+    return lines
+
+
+def _saved() -> list[str]:
+    names = ["@vdm[dc]", "@vbm[dc]", "v(dm)", "v(bm)"]
+    for j in range(_slots()):
+        names.append(f"v(g{j}d)")
+        names += [f"i(v{t}{j}{k})" for k in EXCITED for t in TERMINALS]
+    return names
+
+
+def data_files(table: int, block: int) -> tuple[str, str]:
+    return f"t{table}b{block}_dc.txt", f"t{table}b{block}_ac.txt"
+
+
+def _blocks(session: Session) -> list[str]:
+    p = session.polarity
+    sweep_stop = _fmt(p * VDS[-1])
+    lines, current = [], (session.specs[0].geometry.w, session.specs[0].geometry.l)
+    for t, spec in enumerate(session.specs):
+        g = spec.geometry
+        if (g.w, g.l) != current:
+            lines += [f"alterparam wdev = {g.w:g}", f"alterparam ldev = {g.l:g}", "reset"]
+            current = (g.w, g.l)
+        lines.append(f"option temp = {_fmt(spec.temp)}")
+        for b, block in enumerate(blocks_of()):
+            dc_file, ac_file = data_files(t, b)
+            padded = list(block) + [block[-1]] * (_slots() - len(block))
+            lines.append(f"* table {t} ({g.tag} at {_fmt(spec.temp)} C), gate values {_fmt(block[0])} to {_fmt(block[-1])}")
+            lines += [f"alter vg{j} dc = {_fmt(p * v)}" for j, v in enumerate(padded)]
+            lines += [
+                f"foreach vbs {' '.join(_fmt(p * v) for v in VBS)}",
+                "  alter vbm dc = $vbs",
+                f"  dc vdm 0 {sweep_stop} {_fmt(p * SWEEP_STEP)}",
+                f"  wrdata {dc_file} all",
+                "  destroy all",
+                f"  foreach vds {' '.join(_fmt(p * (v or ZERO_VDS_AC)) for v in VDS)}",
+                "    alter vdm dc = $vds",
+                f"    ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                f"    wrdata {ac_file} all",
+                "    destroy all",
+                "  end",
+                "end",
+            ]
+    return lines
+
+
+def deck_text(session: Session) -> str:
+    first = session.specs[0].geometry
+    described = ", ".join(f"w={s.geometry.w:g} l={s.geometry.l:g} at {_fmt(s.temp)} C" for s in session.specs)
     return Template(DECK.read_text()).substitute(
-        device=g.device, w=f"{g.w:g}", l=f"{g.l:g}", process=job.process, temp=_fmt(job.temp),
-        first_vgs=_fmt(job.vgs[0]), last_vgs=_fmt(job.vgs[-1]),
-        models=kit.models_lib(), instances="\n".join(lines),
-        vbs_values=" ".join(_fmt(p * v) for v in VBS), vds_values=" ".join(_fmt(p * v) for v in VDS),
-        dc_file="dc.txt", ac_file="ac.txt",
-        dc_vectors=" ".join(dc_vectors), ac_vectors=" ".join(ac_vectors),
+        device=session.device, process=session.process, tables=described,
+        models=kit.models_lib(), w=f"{first.w:g}", l=f"{first.l:g}",
+        instances="\n".join(_instances(session.device)), saved=" ".join(_saved()),
+        blocks="\n".join(_blocks(session)),
     )
 
 
 def _read_wrdata(path: Path) -> tuple[list[str], np.ndarray]:
     """Rows of an appended wrdata file; each append repeats the header line, which we drop."""
     if not path.is_file():
-        return [], np.zeros((0, 0))
+        raise ngspice.NgspiceError(f"{path}: missing")
     header, rows = None, []
     for line in path.read_text().splitlines():
         fields = line.split()
@@ -113,99 +203,117 @@ def _read_wrdata(path: Path) -> tuple[list[str], np.ndarray]:
             header = fields
     if header is None:
         raise ngspice.NgspiceError(f"{path}: no header line")
-    data = np.array(rows, dtype=float)
-    if data.ndim != 2 or (len(rows) and data.shape[1] != len(header)):
+    if any(len(row) != len(header) for row in rows):
         raise ngspice.NgspiceError(f"{path}: ragged rows")
-    return header, data
+    return header, np.array(rows, dtype=float).reshape(len(rows), len(header))
 
 
-def parse_job(job: TableJob, folder: Path) -> tuple[np.ndarray, list[dict]]:
-    """Turn one job's wrdata files into an array [vbs, vgs_chunk, vds, field] and its failed points."""
-    g = job.geometry
-    p = g.polarity
-    n_gate = len(job.vgs)
-    out = np.full((len(VBS), n_gate, len(VDS), len(FIELDS)), np.nan)
-    failures = []
-
-    dc_header, dc = _read_wrdata(folder / "dc.txt")
-    ac_header, ac = _read_wrdata(folder / "ac.txt")
-    if len(dc) != len(ac):
-        raise ngspice.NgspiceError(f"{folder}: {len(dc)} op rows but {len(ac)} ac rows")
-
-    # a failed op writes no row, so rows are matched to biases by the drain and bulk voltages
-    expected = [(b, d) for b in VBS for d in VDS]
-    if len(dc) > len(expected):
-        raise ngspice.NgspiceError(f"{folder}: more rows than bias points")
-    col = _first_columns(dc_header)
-    acol = _first_columns(ac_header)
-    row = 0
-    for bias_index, (vbs, vds) in enumerate(expected):
-        ib_index, id_index = divmod(bias_index, len(VDS))
-        if row < len(dc):
-            vd_node, vb_node = dc[row, col["v(dm)"]], dc[row, col["v(bm)"]]
-            matches = abs(vd_node - p * vds) <= NODE_TOLERANCE and abs(vb_node - p * vbs) <= NODE_TOLERANCE
-        else:
-            matches = False
-        if not matches:
-            for vgs in job.vgs:
-                failures.append(_failure(job, vgs, vds, vbs, "op did not converge"))
-            continue
-        for j, vgs in enumerate(job.vgs):
-            gate_node = dc[row, col[f"v(g{j}d)"]]
-            if abs(gate_node - p * vgs) > NODE_TOLERANCE:
-                failures.append(_failure(job, vgs, vds, vbs, f"gate node at {gate_node:.6g} V"))
-                continue
-            # a source's current flows into its + node, so the current into a terminal is -i(v)
-            i_d = -dc[row, col[f"i(vd{j}d)"]]
-            i_g = -dc[row, col[f"i(vg{j}d)"]]
-            i_b = -dc[row, col[f"i(vb{j}d)"]]
-            y = np.zeros((4, 4), dtype=complex)
-            for k in EXCITED:
-                column = TERMINALS.index(k)
-                for r, t in enumerate(TERMINALS):
-                    name = f"i(v{t}{j}{k})"
-                    base = acol[name]
-                    # singlescale wrdata writes a complex vector as real and imaginary columns
-                    y[r, column] = -(ac[row, base] + 1j * ac[row, base + 1])
-            y[:, 2] = -(y[:, 0] + y[:, 1] + y[:, 3])
-            conductance = y.real
-            capacitance = y.imag / (2 * np.pi * FREQUENCY)
-            values = np.concatenate([[p * i_d, p * i_g, p * i_b], conductance.ravel(), capacitance.ravel()])
-            out[ib_index, j, id_index] = values
-        row += 1
-    if row != len(dc):
-        raise ngspice.NgspiceError(f"{folder}: {len(dc) - row} op rows match no bias point")
-    return out, failures
-
-
-def _failure(job: TableJob, vgs, vds, vbs, reason: str) -> dict:
-    g = job.geometry
-    return {"device": g.device, "w": g.w, "l": g.l, "process": job.process, "temp": job.temp,
-            "vgs": float(vgs), "vds": float(vds), "vbs": float(vbs), "reason": reason}
-
-
-def _first_columns(header: list[str]) -> dict[str, int]:
+def _first_columns(header: list[str], path: Path, names: list[str]) -> dict[str, int]:
     # wrdata gives a complex vector two columns under one name, real part first
     columns = {}
     for index, name in enumerate(header):
         columns.setdefault(name, index)
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ngspice.NgspiceError(f"{path}: no column {missing[0]}")
     return columns
 
 
-def run_job(job: TableJob) -> tuple[np.ndarray, list[dict], float]:
-    deck = deck_text(job)
-    key = ngspice.deck_key(deck)
-    folder = kit.BUILD / "run" / "tables" / key[:16]
+def _sweep_values() -> np.ndarray:
+    count = int(round(VDS[-1] / SWEEP_STEP)) + 1
+    return np.arange(count) * SWEEP_STEP
+
+
+def _branch(source: str) -> str:
+    return f"{source}#branch"
+
+
+def parse_block(spec: Spec, block: tuple, dc_path: Path, ac_path: Path) -> tuple[np.ndarray, list[dict]]:
+    """One block's data files as an array [vbs, gate value, vds, field] and its failed points."""
+    p = spec.geometry.polarity
+    out = np.full((len(VBS), len(block), len(VDS), len(FIELDS)), np.nan)
+    failures = []
+
+    gate_nodes = [f"g{j}d" for j in range(len(block))]
+    dc_header, dc = _read_wrdata(dc_path)
+    dcol = _first_columns(dc_header, dc_path, ["v-sweep", "dm", "bm"] + gate_nodes + [
+        _branch(f"v{t}{j}d") for j in range(len(block)) for t in ("d", "g", "b")])
+    ac_names = [_branch(f"v{t}{j}{k}") for j in range(len(block)) for k in EXCITED for t in TERMINALS]
+    ac_header, ac = _read_wrdata(ac_path)
+    acol = _first_columns(ac_header, ac_path, ["@vdm[dc]", "@vbm[dc]"] + ac_names)
+
+    # the rows must follow the loops exactly: a missing or extra row means a broken run
+    sweep = _sweep_values()
+    if len(dc) != len(VBS) * len(sweep):
+        raise ngspice.NgspiceError(f"{dc_path}: {len(dc)} rows, expected {len(VBS) * len(sweep)}")
+    if len(ac) != len(VBS) * len(VDS):
+        raise ngspice.NgspiceError(f"{ac_path}: {len(ac)} rows, expected {len(VBS) * len(VDS)}")
+    on_grid = [int(np.argmin(np.abs(sweep - v))) for v in VDS]
+    if max(abs(sweep[i] - v) for i, v in zip(on_grid, VDS)) > 1e-9:
+        raise ValueError("the drain sweep misses a VDS value")
+
+    for ib, vbs in enumerate(VBS):
+        for id_, vds in enumerate(VDS):
+            row = dc[ib * len(sweep) + on_grid[id_]]
+            ac_row = ac[ib * len(VDS) + id_]
+            if abs(row[dcol["v-sweep"]] - p * vds) > NODE_TOLERANCE or abs(ac_row[acol["@vdm[dc]"]] - p * vds) > NODE_TOLERANCE \
+                    or abs(ac_row[acol["@vbm[dc]"]] - p * vbs) > NODE_TOLERANCE:
+                raise ngspice.NgspiceError(f"{dc_path.parent}: rows out of step at vbs {vbs}, vds {vds}")
+            if abs(row[dcol["dm"]] - p * vds) > NODE_TOLERANCE or abs(row[dcol["bm"]] - p * vbs) > NODE_TOLERANCE:
+                failures += [_failure(spec, vgs, vds, vbs, "drain or bulk node off its source") for vgs in block]
+                continue
+            for j, vgs in enumerate(block):
+                gate_node = row[dcol[f"g{j}d"]]
+                if abs(gate_node - p * vgs) > NODE_TOLERANCE:
+                    failures.append(_failure(spec, vgs, vds, vbs, f"gate node at {gate_node:.6g} V"))
+                    continue
+                # a source's current flows into its + node, so the current into a terminal is -i(v)
+                currents = [-row[dcol[_branch(f"v{t}{j}d")]] for t in ("d", "g", "b")]
+                y = np.zeros((4, 4), dtype=complex)
+                for k in EXCITED:
+                    column = TERMINALS.index(k)
+                    for r, t in enumerate(TERMINALS):
+                        base = acol[_branch(f"v{t}{j}{k}")]
+                        y[r, column] = -(ac_row[base] + 1j * ac_row[base + 1])
+                y[:, 2] = -(y[:, 0] + y[:, 1] + y[:, 3])
+                conductance = y.real
+                capacitance = y.imag / (2 * np.pi * FREQUENCY)
+                out[ib, j, id_] = np.concatenate([[p * c for c in currents], conductance.ravel(), capacitance.ravel()])
+    return out, failures
+
+
+def _failure(spec: Spec, vgs, vds, vbs, reason: str) -> dict:
+    g = spec.geometry
+    return {"device": g.device, "w": g.w, "l": g.l, "process": spec.process, "temp": spec.temp,
+            "vgs": float(vgs), "vds": float(vds), "vbs": float(vbs), "reason": reason}
+
+
+def parse_session(session: Session, folder: Path) -> list[tuple[np.ndarray, list[dict]]]:
+    results = []
+    for t, spec in enumerate(session.specs):
+        parts, failures = [], []
+        for b, block in enumerate(blocks_of()):
+            dc_file, ac_file = data_files(t, b)
+            data, failed = parse_block(spec, block, folder / dc_file, folder / ac_file)
+            parts.append(data)
+            failures += failed
+        results.append((np.concatenate(parts, axis=1), failures))
+    return results
+
+
+def run_session(session: Session) -> tuple[list, float]:
+    deck = deck_text(session)
+    folder = kit.BUILD / "run" / "tables" / ngspice.deck_key(deck)[:16]
     start = _cpu_seconds()
     if folder.exists():
-        for name in ("dc.txt", "ac.txt"):
-            (folder / name).unlink(missing_ok=True)
+        for path in folder.glob("t*_*.txt"):
+            path.unlink()
     ngspice.run(deck, folder)
-    data, failures = parse_job(job, folder)
-    # the parsed table is all we keep; the raw read-out is bulk
-    for name in ("dc.txt", "ac.txt"):
-        (folder / name).unlink()
-    return data, failures, _cpu_seconds() - start
+    results = parse_session(session, folder)
+    # the parsed tables are all we keep; the raw read-out is bulk
+    for path in folder.glob("t*_*.txt"):
+        path.unlink()
+    return results, _cpu_seconds() - start
 
 
 def _cpu_seconds() -> float:
@@ -214,52 +322,58 @@ def _cpu_seconds() -> float:
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def chunks(values, size=GATES_PER_DECK):
-    values = list(values)
-    count = -(-len(values) // size)
-    step = -(-len(values) // count)
-    return [tuple(values[i:i + step]) for i in range(0, len(values), step)]
-
-
-def table_key(geometry: Geometry, process: str, temp: float) -> str:
-    decks = "".join(deck_text(TableJob(geometry, process, temp, c)) for c in chunks(VGS))
-    return ngspice.deck_key(decks)
+def table_key(spec: Spec) -> str:
+    """The hash of the deck that builds this table alone, so grouping never changes a key."""
+    return ngspice.deck_key(deck_text(Session((spec,))))
 
 
 def table_path(geometry: Geometry, process: str, temp: float) -> Path:
-    return kit.BUILD / "cache" / table_key(geometry, process, temp) / "table.npz"
+    return kit.BUILD / "cache" / table_key(Spec(geometry, process, temp)) / "table.npz"
 
 
-def build(geometries: list[Geometry], process: str, temp: float, count: int | None = None) -> dict:
-    """Build every missing table of one process and temperature. Returns {tag: path}."""
+def sessions_of(specs: list[Spec], by: str = "geometry") -> list[Session]:
+    """Group tables into sessions: one a geometry and process (every temperature in it), or one
+    a device and process (every geometry and temperature in it)."""
+    groups: dict[tuple, list[Spec]] = {}
+    for spec in specs:
+        g = spec.geometry
+        key = (spec.process, g.device) + ((g.w, g.l) if by == "geometry" else ())
+        groups.setdefault(key, []).append(spec)
+    return [Session(tuple(sorted(group, key=lambda s: (s.geometry.w, s.geometry.l, s.temp))))
+            for group in groups.values()]
+
+
+def build(geometries: list[Geometry], process: str, temps, count: int | None = None, by: str = "geometry") -> dict:
+    """Build every missing table of one process at the given temperatures. Returns {(tag, temp): path}."""
     paths, todo = {}, []
     for g in geometries:
-        path = table_path(g, process, temp)
-        paths[g.tag] = path
-        if not path.is_file():
-            todo.append(g)
-    jobs = [TableJob(g, process, temp, c) for g in todo for c in chunks(VGS)]
+        for temp in temps:
+            path = table_path(g, process, temp)
+            paths[(g.tag, temp)] = path
+            if not path.is_file():
+                todo.append(Spec(g, process, float(temp)))
+    sessions = sessions_of(todo, by)
     started = time.time()
-    results = ngspice.run_all(run_job, jobs, count, label="tables")
+    results = ngspice.run_all(run_session, sessions, count, label="tables")
     wall = time.time() - started
-    for g in todo:
-        parts = [(job, r) for job, r in zip(jobs, results) if job.geometry == g]
-        data = np.concatenate([r[0] for _, r in parts], axis=1)
-        failures = [f for _, r in parts for f in r[1]]
-        cpu = sum(r[2] for _, r in parts)
-        path = paths[g.tag]
-        path.parent.mkdir(parents=True, exist_ok=True)
-        np.savez_compressed(
-            path, data=data.astype(np.float32), vgs=VGS, vds=VDS, vbs=VBS, fields=np.array(FIELDS),
-            polarity=g.polarity,
-        )
-        meta = {"device": g.device, "w": g.w, "l": g.l, "process": process, "temp": temp,
-                "points": int(data[..., 0].size), "failed": len(failures),
-                "ngspice": ngspice.version(), "wall_seconds_all_jobs": wall, "cpu_seconds": cpu,
-                "cpu_ms_a_point": 1e3 * cpu / data[..., 0].size}
-        (path.parent / "table.json").write_text(json.dumps(meta, indent=1))
-        with open(path.parent / "failures.csv", "w", newline="") as handle:
-            writer = csv.DictWriter(handle, ["device", "w", "l", "process", "temp", "vgs", "vds", "vbs", "reason"])
-            writer.writeheader()
-            writer.writerows(failures)
+    for session, (tables_built, cpu) in zip(sessions, results):
+        points = len(session.specs) * len(VBS) * len(VGS) * len(VDS)
+        for spec, (data, failures) in zip(session.specs, tables_built):
+            g = spec.geometry
+            path = paths[(g.tag, spec.temp)]
+            path.parent.mkdir(parents=True, exist_ok=True)
+            np.savez_compressed(
+                path, data=data.astype(np.float32), vgs=VGS, vds=VDS, vbs=VBS, fields=np.array(FIELDS),
+                polarity=g.polarity,
+            )
+            meta = {"device": g.device, "w": g.w, "l": g.l, "process": spec.process, "temp": spec.temp,
+                    "points": int(data[..., 0].size), "failed": len(failures),
+                    "ngspice": ngspice.version(), "wall_seconds_all_jobs": wall,
+                    "session_tables": len(session.specs), "session_cpu_seconds": cpu,
+                    "cpu_ms_a_point": 1e3 * cpu / points}
+            (path.parent / "table.json").write_text(json.dumps(meta, indent=1))
+            with open(path.parent / "failures.csv", "w", newline="") as handle:
+                writer = csv.DictWriter(handle, ["device", "w", "l", "process", "temp", "vgs", "vds", "vbs", "reason"])
+                writer.writeheader()
+                writer.writerows(failures)
     return paths

@@ -92,16 +92,46 @@ def test_matrices_sum_to_zero(nfet_table):
 
 
 def test_deck_starts_with_a_title_and_flips_a_pfet():
-    job = tables.TableJob(PFET, "tt", 25.0, (0.5, 1.0))
-    deck = tables.deck_text(job)
-    assert deck.startswith("* device table: pfet_01v8_hvt")
-    assert "vg0d g0d 0 dc -0.5" in deck
-    assert "foreach vds -0 -0.05" in deck
+    deck = tables.deck_text(tables.Session((tables.Spec(PFET, "tt", 25.0),)))
+    assert deck.startswith("* device tables: pfet_01v8_hvt at tt, w=1 l=0.15 at 25 C")
+    assert "alter vg0 dc = 2.4" in deck and "dc vdm 0 -2.8 -0.05" in deck
+    assert "foreach vds -1e-09 -0.05" in deck
+    assert "alterparam" not in deck[deck.index(".control"):]
+
+
+def test_session_loops_geometry_by_alterparam_and_temperature_by_option():
+    later = tables.Geometry("nfet_01v8", 0.65, 0.15)
+    specs = (tables.Spec(NFET, "tt", -55.0), tables.Spec(NFET, "tt", 125.0), tables.Spec(later, "tt", 25.0))
+    deck = tables.deck_text(tables.Session(specs))
+    control = deck[deck.index(".control"):]
+    assert control.count("reset") == 1 and control.count("option temp") == 3
+    assert control.index("option temp = 125") < control.index("alterparam wdev = 0.65") < control.index("option temp = 25")
+    assert ".param wdev=0.42 ldev=0.15" in deck
+
+
+def test_session_holds_one_device_at_one_process():
+    with pytest.raises(ValueError):
+        tables.Session((tables.Spec(NFET, "tt", 25.0), tables.Spec(PFET, "tt", 25.0)))
+    with pytest.raises(ValueError):
+        tables.Session((tables.Spec(NFET, "tt", 25.0), tables.Spec(NFET, "ss", 25.0)))
+
+
+def test_sessions_group_by_geometry_or_by_device():
+    other = tables.Geometry("nfet_01v8", 0.65, 0.15)
+    specs = [tables.Spec(g, "tt", temp) for g in (other, NFET, PFET) for temp in (125.0, 25.0)]
+    by_geometry = tables.sessions_of(specs)
+    assert len(by_geometry) == 3 and all(len(s.specs) == 2 for s in by_geometry)
+    assert [s.temp for s in by_geometry[0].specs] == [25.0, 125.0]
+    by_device = tables.sessions_of(specs, by="device")
+    assert sorted(len(s.specs) for s in by_device) == [2, 4]
 
 
 def test_cache_key_follows_deck_models_and_version(monkeypatch):
-    deck = tables.deck_text(tables.TableJob(NFET, "tt", 25.0, (0.5,)))
+    spec = tables.Spec(NFET, "tt", 25.0)
+    deck = tables.deck_text(tables.Session((spec,)))
     key = ngspice.deck_key(deck)
+    assert tables.table_key(spec) == key
+    assert tables.table_key(tables.Spec(NFET, "tt", 125.0)) != key
     assert ngspice.deck_key(deck + "\n") != key
     monkeypatch.setattr(ngspice, "_models_digest_cached", lambda: "other models")
     assert ngspice.deck_key(deck) != key
@@ -110,72 +140,148 @@ def test_cache_key_follows_deck_models_and_version(monkeypatch):
     assert ngspice.deck_key(deck) != key
 
 
+def small_grid(monkeypatch, vds=(0.25, 0.5)):
+    monkeypatch.setattr(tables, "VGS", np.array([0.4, 0.8]))
+    monkeypatch.setattr(tables, "VDS", np.array(vds))
+    monkeypatch.setattr(tables, "VBS", np.array([-0.3, 0.0]))
+
+
+def test_one_session_equals_fresh_sessions_for_each_table(monkeypatch):
+    # W, L and temperature reached inside one session must give what a fresh parse gives, Vds = 0 too
+    small_grid(monkeypatch, vds=(0.0, 0.25, 0.5))
+    later = tables.Geometry("nfet_01v8", 0.65, 0.15)
+    specs = (tables.Spec(NFET, "tt", 25.0), tables.Spec(NFET, "tt", 125.0), tables.Spec(later, "tt", 25.0))
+    together, _ = tables.run_session(tables.Session(specs))
+    alone = ngspice.run_all(tables.run_session, [tables.Session((s,)) for s in specs], 2, label="fresh")
+    for (data, failures), ((fresh, fresh_failures),), _ in zip(together, (a[0] for a in alone), alone):
+        assert failures == fresh_failures == []
+        np.testing.assert_allclose(data, fresh, rtol=1e-6, atol=1e-21)
+    # and the three tables differ, so the loop really moved
+    assert together[0][0][0, 0, 2, 0] != together[1][0][0, 0, 2, 0] != together[2][0][0, 0, 2, 0]
+
+
+def test_altered_width_inside_one_bin_misses_a_fresh_instance(tmp_path):
+    # pfet_01v8_hvt 0.64 and 0.94 share a bin, yet alter keeps the subcircuit's delvto and nrd of the parse
+    deck = f"""* alter against alterparam inside one bin
+.lib "{kit.models_lib()}" tt
+.param wdev=0.64
+x1 d1 g 0 0 sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+x2 d2 g 0 0 sky130_fd_pr__pfet_01v8_hvt w={{wdev}} l=0.15
+x3 d3 g 0 0 sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15
+v1 d1 0 -1.0
+v2 d2 0 -1.0
+v3 d3 0 -1.0
+vg g 0 -0.9
+.control
+alter @m.x1.msky130_fd_pr__pfet_01v8_hvt[w] = 0.94
+op
+print i(v1) i(v3)
+alterparam wdev = 0.94
+reset
+op
+print i(v2) i(v3)
+.endc
+.end
+"""
+    output = ngspice.run(deck, tmp_path, allow=("no model available",))
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("i(v")]
+    altered, fresh, reparsed, fresh_again = values
+    assert abs(altered / fresh - 1) > 0.005
+    assert reparsed == pytest.approx(fresh_again, rel=1e-9) and fresh == pytest.approx(fresh_again, rel=1e-9)
+
+
+def test_altered_width_across_bins_keeps_the_bin_or_is_scaled_twice(tmp_path):
+    # the models set .option scale=1.0u: a width in um keeps the parse's bin, one in metres is scaled again
+    def deck(width):
+        return f"""* alter of an nfet's width across bins
+.lib "{kit.models_lib()}" tt
+x1 d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+x2 d2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+v1 d1 0 1.0
+v2 d2 0 1.0
+vg g 0 0.9
+.control
+alter @m.x1.msky130_fd_pr__nfet_01v8[w] = {width}
+op
+print i(v1) i(v2)
+.endc
+.end
+"""
+    output = ngspice.run(deck("0.65"), tmp_path / "um", allow=("no model available",))
+    assert "no model available for w=  6.5000000e-01" in output
+    altered, fresh = (float(line.split("=")[1]) for line in output.splitlines() if line.startswith("i(v"))
+    assert abs(altered / fresh - 1) > 0.1
+    with pytest.raises(ngspice.NgspiceError, match="Effective channel width <= 0"):
+        ngspice.run(deck("0.65e-6"), tmp_path / "metres", allow=("no model available",))
+
+
 # parsing with a small grid
 
-def small_grid(monkeypatch):
-    monkeypatch.setattr(tables, "VBS", np.array([-0.3, 0.0]))
-    monkeypatch.setattr(tables, "VDS", np.array([0.0, 0.5]))
-    return tables.TableJob(NFET, "tt", 25.0, (0.4,))
-
-
-def write_files(folder, rows, drop=None, garble=False):
-    dc_head = "dm v(dm) v(bm) v(g0d) i(vd0d) i(vg0d) i(vb0d)"
-    ac_names = [f"i(v{t}0{k})" for k in "dgb" for t in "dgsb"]
-    ac_head = "frequency " + " ".join(f"{n} {n}" for n in ac_names)
+def write_block(folder, monkeypatch, drop_ac=False, garble=False, gate_off=None, shift_bulk=False):
+    small_grid(monkeypatch)
+    spec = tables.Spec(NFET, "tt", 25.0)
+    sweep = tables._sweep_values()
+    dc_names = ["v-sweep", "@vbm[dc]", "bm", "dm", "g0d", "g1d"] + [
+        f"v{t}{j}d#branch" for j in range(2) for t in "dgb"]
+    ac_names = ["@vbm[dc]", "@vdm[dc]"] + [f"v{t}{j}{k}#branch" for j in range(2) for k in "dgb" for t in "dgsb"]
     dc_lines, ac_lines = [], []
-    for n, (vbs, vds) in enumerate(rows):
-        if n == drop:
-            continue
-        dc_lines += [dc_head, f"0 {vds} {vbs} 0.4 -1e-6 0 1e-12"]
-        ac_values = " ".join(f"{-1e-6 * (j + 1)} {-1e-9 * (j + 1)}" for j in range(len(ac_names)))
-        ac_lines += [ac_head, f"1e6 {ac_values}"]
+    for vbs in (-0.3, 0.0):
+        dc_lines.append(" ".join(dc_names))
+        for vds in sweep:
+            bulk = vbs + (2e-6 if shift_bulk and vds == 0.5 else 0.0)
+            gate = 0.8 + (gate_off if gate_off is not None and vds == 0.5 and vbs == 0.0 else 0.0)
+            dc_lines.append(f"{vds} {vbs} {bulk} {vds} 0.4 {gate} -1e-6 0 1e-12 -2e-6 0 2e-12")
+        for vds in (0.25, 0.5):
+            head = "frequency " + " ".join(f"{n} {n}" for n in ac_names)
+            values = [vbs, 0, vds, 0] + [v for j in range(24) for v in (-1e-6 * (j + 1), -1e-9 * (j + 1))]
+            ac_lines += [head, "1e6 " + " ".join(str(v) for v in values)]
+    if drop_ac:
+        ac_lines = ac_lines[:-2]
     if garble:
-        dc_lines[-1] = dc_lines[-1].replace("0.4", "zero")
+        dc_lines[3] = dc_lines[3].replace("0.4", "zero")
     (folder / "dc.txt").write_text("\n".join(dc_lines) + "\n")
     (folder / "ac.txt").write_text("\n".join(ac_lines) + "\n")
+    return spec
 
 
 def test_parse_keeps_every_point(monkeypatch, tmp_path):
-    job = small_grid(monkeypatch)
-    write_files(tmp_path, [(b, d) for b in (-0.3, 0.0) for d in (0.0, 0.5)])
-    data, failures = tables.parse_job(job, tmp_path)
+    spec = write_block(tmp_path, monkeypatch)
+    data, failures = tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
     assert failures == [] and not np.isnan(data).any()
-    assert data[0, 0, 0, 0] == pytest.approx(1e-6)
+    assert data.shape == (2, 2, 2, len(tables.FIELDS))
+    assert data[0, 0, 0, 0] == pytest.approx(1e-6) and data[0, 1, 0, 0] == pytest.approx(2e-6)
     capacitance = data[1, 0, 1, tables.C_SLICE].reshape(4, 4)
     # column of the excited gate: -imag / omega of the gate copy's four sources
     assert capacitance[1, 1] == pytest.approx(6e-9 / (2 * np.pi * 1e6))
 
 
-def test_failed_op_is_recorded_as_nan(monkeypatch, tmp_path):
-    job = small_grid(monkeypatch)
-    write_files(tmp_path, [(b, d) for b in (-0.3, 0.0) for d in (0.0, 0.5)], drop=2)
-    data, failures = tables.parse_job(job, tmp_path)
-    assert len(failures) == 1
-    assert (failures[0]["vbs"], failures[0]["vds"]) == (0.0, 0.0)
-    assert np.isnan(data[1, 0, 0]).all() and not np.isnan(data[1, 0, 1]).any()
-
-
-def test_garbled_or_missing_output_fails(monkeypatch, tmp_path):
-    job = small_grid(monkeypatch)
-    write_files(tmp_path, [(b, d) for b in (-0.3, 0.0) for d in (0.0, 0.5)], garble=True)
+def test_missing_ac_row_or_garbled_or_missing_file_fails(monkeypatch, tmp_path):
+    spec = write_block(tmp_path, monkeypatch, drop_ac=True)
     with pytest.raises(ngspice.NgspiceError):
-        tables.parse_job(job, tmp_path)
+        tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
+    spec = write_block(tmp_path, monkeypatch, garble=True)
+    with pytest.raises(ngspice.NgspiceError):
+        tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
     (tmp_path / "ac.txt").unlink()
     with pytest.raises(ngspice.NgspiceError):
-        tables.parse_job(job, tmp_path)
+        tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
 
 
 def test_node_just_past_the_tolerance_fails_the_point(monkeypatch, tmp_path):
-    job = small_grid(monkeypatch)
-    rows = [(b, d) for b in (-0.3, 0.0) for d in (0.0, 0.5)]
-    write_files(tmp_path, rows)
-    text = (tmp_path / "dc.txt").read_text().replace(" 0.4 ", " 0.4000011 ", 1)
-    (tmp_path / "dc.txt").write_text(text)
-    data, failures = tables.parse_job(job, tmp_path)
+    spec = write_block(tmp_path, monkeypatch, gate_off=1.1e-6)
+    data, failures = tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
     assert len(failures) == 1 and "gate node" in failures[0]["reason"]
-    text = (tmp_path / "dc.txt").read_text().replace("0.4000011", "0.4000009")
-    (tmp_path / "dc.txt").write_text(text)
-    assert tables.parse_job(job, tmp_path)[1] == []
+    assert (failures[0]["vgs"], failures[0]["vds"], failures[0]["vbs"]) == (0.8, 0.5, 0.0)
+    assert np.isnan(data[1, 1, 1]).all() and not np.isnan(data[1, 0, 1]).any()
+    spec = write_block(tmp_path, monkeypatch, gate_off=0.9e-6)
+    assert tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")[1] == []
+
+
+def test_bulk_node_off_its_source_fails_every_gate_value(monkeypatch, tmp_path):
+    spec = write_block(tmp_path, monkeypatch, shift_bulk=True)
+    data, failures = tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
+    assert len(failures) == 4 and {f["vds"] for f in failures} == {0.5}
+    assert np.isnan(data[:, :, 1]).all() and not np.isnan(data[:, :, 0]).any()
 
 
 def _square(value):
