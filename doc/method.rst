@@ -22,10 +22,17 @@ One ngspice session builds the tables of one device at one process. It loads
 ``libs.tech/combined/sky130.lib.spice`` once and then reaches every table it holds inside the same
 session: W and L by ``alterparam`` and ``reset``, temperature by ``option temp``, the gate values by
 ``alter`` of five gate sources at a time, and the bulk and drain by ``alter`` and a ``dc`` sweep.
-Each gate value has three copies of the device, one for each excited terminal (drain, gate, bulk),
-so a single ``ac`` run at 1 MHz gives three columns of the terminal admittance matrix Y, and the
-source column follows because every row sums to zero. A ``dc`` sweep of the drain in 0.05 V steps,
-once for each bulk value, gives the terminal currents. We keep
+Each gate value has two copies of the device. The first has its drain driven at 0 degrees and its
+gate at 90 degrees, the second its bulk, and one ``ac`` run at 1 and 2 MHz gives three columns of
+the terminal admittance matrix Y. For the first copy each terminal current is
+y = G_d - wC_g + j(wC_d + G_g), and because the models are quasi-static (Y = G + jwC at any
+frequency) the two frequencies separate the drain and gate columns. The source column follows
+because every row sums to zero. ``wrdata`` writes 15 digits (``numdgt``), and the two copies then
+give the same G and C as three singly driven copies to 1e-21 F and 1e-14 S (a block of 20 gate
+values of the nfet 0.65/0.15 at tt, every drain and bulk point). The stored tables of that device
+agree with the three-copy build to one part in a million of each field's largest value, except the
+gate row's conductances, which are zero to within 1e-14 S in both. A ``dc`` sweep of the drain in 0.05 V steps, once for each bulk value,
+gives the terminal currents. We keep
 
 * the drain, gate and bulk currents,
 * G = Re(Y), the 4 by 4 conductance matrix (gm, gds, gmbs and the junction conductances),
@@ -120,13 +127,15 @@ on the eight-core machine, so the figures compare with each other). Loading the 
 
 ``wrdata`` with named vectors cost most of the old loop, because each name is parsed and looked
 up again at every call. ``.save`` of exactly the vectors we read and ``wrdata ... all`` write the
-same values for a few percent of the loop. Every ``ac`` also solves its own operating point from scratch, so
-the separate ``op`` doubled the work. The currents now come from one ``dc`` sweep of the drain for
-each bulk value, whose points start from their neighbour's solution, and they add about 0.05 ms a
-point. An operating point takes as many Newton steps as its slowest device needs, so a
-block of five gate values costs less a point than one of twenty. Note that ``ac`` cannot reuse an
-earlier operating point (ngspice honours ``noopac`` only for a linear circuit), so the ``ac`` runs
-are the floor of this method, and doc/results.rst gives the cost that CI measures.
+same values for a few percent of the loop. Every ``ac`` also solves its own operating point from
+scratch (ngspice honours ``noopac`` only for a linear circuit), so the separate ``op`` doubled the
+work. The currents now come from one ``dc`` sweep of the drain for each bulk value, whose points
+start from their neighbour's solution, and they add about 0.05 ms a point. An operating point takes
+as many Newton steps as its slowest device needs, so a block of five gate values costs less a point
+than one of twenty. The operating point of the ``ac`` runs is then the floor, and it grows with the
+number of devices, so two copies instead of three (with the second frequency) took 37 percent off
+the rest: 20 gate values in four blocks took 3.7 s of CPU after loading against 5.9 s with three
+copies, in two runs made side by side. doc/results.rst gives the cost that CI measures.
 
 At Vds = 0 the drain and source are at the same voltage, and BSIM4 picks its mode from the sign of
 a difference of order 1e-15 V. The split of the capacitance between the drain and source rows

@@ -34,8 +34,13 @@ SWEEP_STEP = 0.05
 ZERO_VDS_AC = 1e-9
 
 TERMINALS = ("d", "g", "s", "b")
-EXCITED = ("d", "g", "b")
 FREQUENCY = 1e6
+# Two copies of each device give three columns of Y: the first has its drain driven at 0 degrees
+# and its gate at 90 degrees, and an ac run at two frequencies (FREQUENCY and twice it) separates
+# them, because Y = G + jwC holds for the quasi-static models. The second copy has its bulk driven.
+# This needs one operating point fewer than a copy for each column, and it gives the same matrix
+# to 1e-21 F and 1e-14 S once wrdata writes 15 digits.
+COPIES = {"x": {"d": "ac 1", "g": "ac 1 90"}, "b": {"b": "ac 1"}}
 # An op costs about the slowest of its devices to converge, so a few gate values a block run
 # cheaper a point than twenty (0.32 against 0.47 ms a point of ac at tt, measured on nfet 0.65/0.15).
 GATES_PER_BLOCK = 5
@@ -121,21 +126,21 @@ def _instances(device: str) -> list[str]:
     lines = []
     for j in range(_slots()):
         lines.append(f"vg{j} gs{j} 0 dc 0")
-        for k in EXCITED:
+        for k, drive in COPIES.items():
             name = f"{j}{k}"
             lines.append(f"x{name} d{name} g{name} s{name} b{name} {model} w={{wdev}} l={{ldev}}")
-            lines.append(f"vd{name} d{name} dm dc 0 ac {1 if k == 'd' else 0}")
-            lines.append(f"vg{name} g{name} gs{j} dc 0 ac {1 if k == 'g' else 0}")
+            lines.append(f"vd{name} d{name} dm dc 0 {drive.get('d', 'ac 0')}")
+            lines.append(f"vg{name} g{name} gs{j} dc 0 {drive.get('g', 'ac 0')}")
             lines.append(f"vs{name} s{name} 0 dc 0 ac 0")
-            lines.append(f"vb{name} b{name} bm dc 0 ac {1 if k == 'b' else 0}")
+            lines.append(f"vb{name} b{name} bm dc 0 {drive.get('b', 'ac 0')}")
     return lines
 
 
 def _saved() -> list[str]:
     names = ["@vdm[dc]", "@vbm[dc]", "v(dm)", "v(bm)"]
     for j in range(_slots()):
-        names.append(f"v(g{j}d)")
-        names += [f"i(v{t}{j}{k})" for k in EXCITED for t in TERMINALS]
+        names.append(f"v(g{j}x)")
+        names += [f"i(v{t}{j}{k})" for k in COPIES for t in TERMINALS]
     return names
 
 
@@ -166,7 +171,7 @@ def _blocks(session: Session) -> list[str]:
                 "  destroy all",
                 f"  foreach vds {' '.join(_fmt(p * (v or ZERO_VDS_AC)) for v in VDS)}",
                 "    alter vdm dc = $vds",
-                f"    ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                f"    ac oct 1 {FREQUENCY:g} {2 * FREQUENCY:g}",
                 f"    wrdata {ac_file} all",
                 "    destroy all",
                 "  end",
@@ -228,56 +233,81 @@ def _branch(source: str) -> str:
     return f"{source}#branch"
 
 
+def admittance(copy_x: tuple[np.ndarray, np.ndarray], copy_b: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """G and C (4 by 4) from the terminal currents of the two copies.
+
+    copy_x holds the currents into d, g, s, b of the drain-and-gate copy at FREQUENCY and at twice it,
+    copy_b those of the bulk copy at FREQUENCY. Per row, y = G_d - wC_g + j(wC_d + G_g) for the first.
+    """
+    low, high = copy_x
+    omega = 2 * np.pi * FREQUENCY
+    conductance, capacitance = np.zeros((4, 4)), np.zeros((4, 4))
+    d, g, s, b = (TERMINALS.index(t) for t in TERMINALS)
+    capacitance[:, g] = (low.real - high.real) / omega
+    conductance[:, d] = 2 * low.real - high.real
+    capacitance[:, d] = (high.imag - low.imag) / omega
+    conductance[:, g] = 2 * low.imag - high.imag
+    conductance[:, b] = copy_b.real
+    capacitance[:, b] = copy_b.imag / omega
+    conductance[:, s] = -(conductance[:, d] + conductance[:, g] + conductance[:, b])
+    capacitance[:, s] = -(capacitance[:, d] + capacitance[:, g] + capacitance[:, b])
+    return conductance, capacitance
+
+
 def parse_block(spec: Spec, block: tuple, dc_path: Path, ac_path: Path) -> tuple[np.ndarray, list[dict]]:
     """One block's data files as an array [vbs, gate value, vds, field] and its failed points."""
     p = spec.geometry.polarity
     out = np.full((len(VBS), len(block), len(VDS), len(FIELDS)), np.nan)
     failures = []
 
-    gate_nodes = [f"g{j}d" for j in range(len(block))]
+    gate_nodes = [f"g{j}x" for j in range(len(block))]
     dc_header, dc = _read_wrdata(dc_path)
     dcol = _first_columns(dc_header, dc_path, ["v-sweep", "dm", "bm"] + gate_nodes + [
-        _branch(f"v{t}{j}d") for j in range(len(block)) for t in ("d", "g", "b")])
-    ac_names = [_branch(f"v{t}{j}{k}") for j in range(len(block)) for k in EXCITED for t in TERMINALS]
+        _branch(f"v{t}{j}x") for j in range(len(block)) for t in ("d", "g", "b")])
+    ac_names = [_branch(f"v{t}{j}{k}") for j in range(len(block)) for k in COPIES for t in TERMINALS]
     ac_header, ac = _read_wrdata(ac_path)
-    acol = _first_columns(ac_header, ac_path, ["@vdm[dc]", "@vbm[dc]"] + ac_names)
+    acol = _first_columns(ac_header, ac_path, ["frequency", "@vdm[dc]", "@vbm[dc]"] + ac_names)
 
     # the rows must follow the loops exactly: a missing or extra row means a broken run
     sweep = _sweep_values()
     if len(dc) != len(VBS) * len(sweep):
         raise ngspice.NgspiceError(f"{dc_path}: {len(dc)} rows, expected {len(VBS) * len(sweep)}")
-    if len(ac) != len(VBS) * len(VDS):
-        raise ngspice.NgspiceError(f"{ac_path}: {len(ac)} rows, expected {len(VBS) * len(VDS)}")
+    if len(ac) != 2 * len(VBS) * len(VDS):
+        raise ngspice.NgspiceError(f"{ac_path}: {len(ac)} rows, expected {2 * len(VBS) * len(VDS)}")
+    if not (np.allclose(ac[0::2, acol["frequency"]], FREQUENCY, rtol=1e-9)
+            and np.allclose(ac[1::2, acol["frequency"]], 2 * FREQUENCY, rtol=1e-9)):
+        raise ngspice.NgspiceError(f"{ac_path}: the ac rows are not at {FREQUENCY:g} and {2 * FREQUENCY:g} Hz in turn")
     on_grid = [int(np.argmin(np.abs(sweep - v))) for v in VDS]
     if max(abs(sweep[i] - v) for i, v in zip(on_grid, VDS)) > 1e-9:
         raise ValueError("the drain sweep misses a VDS value")
 
+    def current(row, name):
+        # a source's current flows into its + node, so the current into a terminal is -i(v)
+        base = acol[_branch(name)]
+        return -(row[base] + 1j * row[base + 1])
+
     for ib, vbs in enumerate(VBS):
         for id_, vds in enumerate(VDS):
             row = dc[ib * len(sweep) + on_grid[id_]]
-            ac_row = ac[ib * len(VDS) + id_]
-            if abs(row[dcol["v-sweep"]] - p * vds) > NODE_TOLERANCE or abs(ac_row[acol["@vdm[dc]"]] - p * vds) > NODE_TOLERANCE \
-                    or abs(ac_row[acol["@vbm[dc]"]] - p * vbs) > NODE_TOLERANCE:
-                raise ngspice.NgspiceError(f"{dc_path.parent}: rows out of step at vbs {vbs}, vds {vds}")
+            low, high = ac[2 * (ib * len(VDS) + id_)], ac[2 * (ib * len(VDS) + id_) + 1]
+            for ac_row in (low, high):
+                if abs(ac_row[acol["@vdm[dc]"]] - p * vds) > NODE_TOLERANCE \
+                        or abs(ac_row[acol["@vbm[dc]"]] - p * vbs) > NODE_TOLERANCE:
+                    raise ngspice.NgspiceError(f"{ac_path}: rows out of step at vbs {vbs}, vds {vds}")
+            if abs(row[dcol["v-sweep"]] - p * vds) > NODE_TOLERANCE:
+                raise ngspice.NgspiceError(f"{dc_path}: rows out of step at vbs {vbs}, vds {vds}")
             if abs(row[dcol["dm"]] - p * vds) > NODE_TOLERANCE or abs(row[dcol["bm"]] - p * vbs) > NODE_TOLERANCE:
                 failures += [_failure(spec, vgs, vds, vbs, "drain or bulk node off its source") for vgs in block]
                 continue
             for j, vgs in enumerate(block):
-                gate_node = row[dcol[f"g{j}d"]]
+                gate_node = row[dcol[f"g{j}x"]]
                 if abs(gate_node - p * vgs) > NODE_TOLERANCE:
                     failures.append(_failure(spec, vgs, vds, vbs, f"gate node at {gate_node:.6g} V"))
                     continue
-                # a source's current flows into its + node, so the current into a terminal is -i(v)
-                currents = [-row[dcol[_branch(f"v{t}{j}d")]] for t in ("d", "g", "b")]
-                y = np.zeros((4, 4), dtype=complex)
-                for k in EXCITED:
-                    column = TERMINALS.index(k)
-                    for r, t in enumerate(TERMINALS):
-                        base = acol[_branch(f"v{t}{j}{k}")]
-                        y[r, column] = -(ac_row[base] + 1j * ac_row[base + 1])
-                y[:, 2] = -(y[:, 0] + y[:, 1] + y[:, 3])
-                conductance = y.real
-                capacitance = y.imag / (2 * np.pi * FREQUENCY)
+                currents = [-row[dcol[_branch(f"v{t}{j}x")]] for t in ("d", "g", "b")]
+                copy_x = tuple(np.array([current(r, f"v{t}{j}x") for t in TERMINALS]) for r in (low, high))
+                copy_b = np.array([current(low, f"v{t}{j}b") for t in TERMINALS])
+                conductance, capacitance = admittance(copy_x, copy_b)
                 out[ib, j, id_] = np.concatenate([[p * c for c in currents], conductance.ravel(), capacitance.ravel()])
     return out, failures
 

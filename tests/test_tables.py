@@ -217,13 +217,26 @@ print i(v1) i(v2)
 
 # parsing with a small grid
 
-def write_block(folder, monkeypatch, drop_ac=False, garble=False, gate_off=None, shift_bulk=False):
+# a device's 4 by 4 matrices, rows and columns d, g, s, b, each row and column summing to zero
+G_HAND = np.array([[2e-5, 1e-4, -1.25e-4, 5e-6], [0, 0, 0, 0], [-2e-5, -1e-4, 1.25e-4, -5e-6], [0, 0, 0, 0]])
+C_HAND = np.array([[0.4, -0.2, -0.1, -0.1], [-0.3, 0.9, -0.5, -0.1], [-0.05, -0.6, 0.8, -0.15],
+                   [-0.05, -0.1, -0.2, 0.35]]) * 1e-15
+
+
+def hand_currents(frequency):
+    # currents into the terminals, as the sources report them (-i), for the x and b copies
+    y = G_HAND + 2j * np.pi * frequency * C_HAND
+    x = y[:, 0] + 1j * y[:, 1]
+    return -x, -y[:, 3]
+
+
+def write_block(folder, monkeypatch, drop_ac=False, garble=False, gate_off=None, shift_bulk=False, frequency=2e6):
     small_grid(monkeypatch)
     spec = tables.Spec(NFET, "tt", 25.0)
     sweep = tables._sweep_values()
-    dc_names = ["v-sweep", "@vbm[dc]", "bm", "dm", "g0d", "g1d"] + [
-        f"v{t}{j}d#branch" for j in range(2) for t in "dgb"]
-    ac_names = ["@vbm[dc]", "@vdm[dc]"] + [f"v{t}{j}{k}#branch" for j in range(2) for k in "dgb" for t in "dgsb"]
+    dc_names = ["v-sweep", "@vbm[dc]", "bm", "dm", "g0x", "g1x"] + [
+        f"v{t}{j}x#branch" for j in range(2) for t in "dgb"]
+    ac_names = ["@vbm[dc]", "@vdm[dc]"] + [f"v{t}{j}{k}#branch" for j in range(2) for k in "xb" for t in "dgsb"]
     dc_lines, ac_lines = [], []
     for vbs in (-0.3, 0.0):
         dc_lines.append(" ".join(dc_names))
@@ -232,9 +245,13 @@ def write_block(folder, monkeypatch, drop_ac=False, garble=False, gate_off=None,
             gate = 0.8 + (gate_off if gate_off is not None and vds == 0.5 and vbs == 0.0 else 0.0)
             dc_lines.append(f"{vds} {vbs} {bulk} {vds} 0.4 {gate} -1e-6 0 1e-12 -2e-6 0 2e-12")
         for vds in (0.25, 0.5):
-            head = "frequency " + " ".join(f"{n} {n}" for n in ac_names)
-            values = [vbs, 0, vds, 0] + [v for j in range(24) for v in (-1e-6 * (j + 1), -1e-9 * (j + 1))]
-            ac_lines += [head, "1e6 " + " ".join(str(v) for v in values)]
+            for f in (1e6, frequency):
+                x, b = hand_currents(f)
+                values = [vbs, 0, vds, 0]
+                for _ in range(2):
+                    values += [v for c in list(x) + list(b) for v in (c.real, c.imag)]
+                head = "frequency " + " ".join(f"{n} {n}" for n in ac_names)
+                ac_lines += [head, f"{f} " + " ".join(repr(float(v)) for v in values)]
     if drop_ac:
         ac_lines = ac_lines[:-2]
     if garble:
@@ -244,15 +261,24 @@ def write_block(folder, monkeypatch, drop_ac=False, garble=False, gate_off=None,
     return spec
 
 
-def test_parse_keeps_every_point(monkeypatch, tmp_path):
+def test_parse_keeps_every_point_and_recovers_g_and_c_by_hand(monkeypatch, tmp_path):
     spec = write_block(tmp_path, monkeypatch)
     data, failures = tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
     assert failures == [] and not np.isnan(data).any()
     assert data.shape == (2, 2, 2, len(tables.FIELDS))
     assert data[0, 0, 0, 0] == pytest.approx(1e-6) and data[0, 1, 0, 0] == pytest.approx(2e-6)
+    conductance = data[1, 0, 1, tables.G_SLICE].reshape(4, 4)
     capacitance = data[1, 0, 1, tables.C_SLICE].reshape(4, 4)
-    # column of the excited gate: -imag / omega of the gate copy's four sources
-    assert capacitance[1, 1] == pytest.approx(6e-9 / (2 * np.pi * 1e6))
+    np.testing.assert_allclose(conductance, G_HAND, atol=1e-15)
+    np.testing.assert_allclose(capacitance, C_HAND, atol=1e-24)
+    # a swapped drain and gate column, or C read from one frequency only, would miss by far more
+    assert capacitance[1, 1] == pytest.approx(0.9e-15, rel=1e-9) and capacitance[1, 0] == pytest.approx(-0.3e-15)
+
+
+def test_second_frequency_must_be_twice_the_first(monkeypatch, tmp_path):
+    spec = write_block(tmp_path, monkeypatch, frequency=3e6)
+    with pytest.raises(ngspice.NgspiceError, match="not at"):
+        tables.parse_block(spec, (0.4, 0.8), tmp_path / "dc.txt", tmp_path / "ac.txt")
 
 
 def test_missing_ac_row_or_garbled_or_missing_file_fails(monkeypatch, tmp_path):
