@@ -173,3 +173,51 @@ uf_mux2i_1 and uf_ebufn_2 at tt_025C_1v80 changed the plan in these rows.
        to OpenSTA's reading without failing signoff's arcs, whose misses cannot stand on the
        pending list, and the Z capacitance is one that the specification asks for. The cell's model
        still meets every gate, and the timed-path gate skips shared_bus while the cell is out.
+
+Cost of the whole library
+-------------------------
+
+Issue 8 brought the steps toward the budget of the plan before the other eight corners land. These
+rows change the plan's device tables and job control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - plan
+     - as built, and why
+   * - table jobs
+     - one control script a job loads the models once for its process, and a job covers one
+       process, one temperature and one device
+     - One ngspice session covers one geometry at one process and loops over that process's
+       temperatures with ``option temp``, so the models are loaded once for every temperature. The
+       W by L loop makes one session a device, which loops over W and L as well. Each table keeps
+       its own cache key, the hash of the deck that would build it alone.
+   * - W and L
+     - never altered, each geometry its own instance
+     - Reached by ``alterparam`` of a deck parameter and ``reset``, which re-expands the
+       subcircuits from the parsed deck, picks the bin again and re-evaluates the subcircuit's own
+       expressions. A test shows it equal to a fresh instance, and shows that ``alter`` of an
+       instance's width is not: it keeps the parse's bin across bins, is scaled twice in metres,
+       and misses by 0.8 percent even inside one bin (pfet_01v8_hvt 0.64 to 0.94 um).
+   * - table decks
+     - a few dozen instances, alter and op, the cheapest read-out a measurement shows
+     - Two copies a gate value and five gate values a block (ten instances). The first copy has
+       its drain driven at 0 degrees and its gate at 90 degrees, the second its bulk, and one ac
+       run at 1 and 2 MHz separates the three columns of Y. The currents come from a dc sweep of
+       the drain for each bulk value, so there is no separate op. Values are read with ``.save``
+       of exactly the vectors used and ``wrdata ... all`` at 15 digits. Named ``wrdata`` had cost
+       most of the old loop.
+   * - Vds = 0 grid line
+     - an op and an ac run at the grid value
+     - The ac runs of that line sit at 1 nV on the oriented side, because BSIM4 otherwise takes its
+       mode from the sign of a 1e-15 V difference and the drain and source rows moved between builds.
+   * - W by L loop
+     - at tt and 25 C for each device, in the table step
+     - Built by ``make geometry``, outside CI, with a report of how far a table scaled by W
+       misses a fresh one. The session test of CI runs the loop itself on a small grid.
+   * - job control
+     - a step maps its jobs over a process pool
+     - The pool prints one line a finished job with its count, and the reference step runs once a
+       corner for all cells instead of once a cell.
