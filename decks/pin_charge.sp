@@ -2,7 +2,8 @@
 * The cell under test is the subckt as written. The held copy below it is the same devices
 * flattened, so that every net, internal ones included, can be forced by its own source.
 
-.lib "${models}" ${process}
+* the ${process} section of the kit's combined models
+${models}
 .temp ${temp}
 
 ${netlist}

@@ -8,9 +8,8 @@ import pytest
 
 from pincap import conditions, kit, ngspice
 from pincap.reference import (
-    Bench, Condition, MeasurementError, Plan, Script, driver_off_states, main_reference, measure, parse_results,
-    pin_states, plan,
-    read_subckt, reference,
+    Bench, Condition, MeasurementError, Plan, Script, driver_off_states, main_reference, measure, models_section,
+    parse_results, pin_states, plan, read_subckt, reference,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -75,6 +74,34 @@ def test_short_base_index_fails():
 def test_index_without_loads_fails():
     with pytest.raises(MeasurementError):
         plan({"slew_ns": conditions.base_slews()})
+
+
+# models
+
+def test_models_section_lists_the_kits_own_files():
+    lines = models_section(kit.models_lib(), "tt")
+    includes = [line for line in lines if line.startswith(".include")]
+    assert len(includes) == 13 and all(Path(line.split('"')[1]).is_file() for line in includes)
+    assert any(line.endswith("continuous/models_fet.spice\"") for line in includes)
+    assert any(line.lower().startswith(".param mc_mm_switch") for line in lines)
+    with pytest.raises(MeasurementError, match="no closed section nokit"):
+        models_section(kit.models_lib(), "nokit")
+
+
+@pytest.mark.parametrize("text, why", [
+    (".lib tt\n.include models.spice\n", "no closed section"),
+    (".lib tt\n.lib other.lib tt\n.endl tt\n", "unexpected line"),
+    (".lib tt\n.include absent.spice\n.endl tt\n", "no file"),
+    (".lib tt\n.include models.spice extra\n.endl tt\n", "cannot read"),
+    (".lib tt\n.endl tt\n", "empty"),
+])
+def test_garbled_model_library_fails(tmp_path, text, why):
+    (tmp_path / "models.spice").write_text("* nothing\n")
+    (tmp_path / "combined.lib.spice").write_text(text)
+    with pytest.raises(MeasurementError, match=why):
+        models_section(tmp_path / "combined.lib.spice", "tt")
+    with pytest.raises(MeasurementError, match="no model library"):
+        models_section(tmp_path / "absent.lib.spice", "tt")
 
 
 # pin states
