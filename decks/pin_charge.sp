@@ -1,6 +1,6 @@
 * pin charge reference: ${cell} at ${corner}
-* The cell under test is the subckt as written. The held copy below it is the same devices
-* flattened, so that every net, internal ones included, can be forced by its own source.
+* The cell under test is the subckt as written. The held copy is the same devices flattened, so
+* that every net, internal ones included, can be forced by its own source.
 
 * the ${process} section of the kit's combined models
 ${models}
@@ -8,11 +8,7 @@ ${models}
 
 ${netlist}
 
-* cell under test
-${test_circuit}
-
-* held copy
-${held_circuit}
+${circuit}
 
 .control
 ${control}

@@ -231,7 +231,6 @@ class Bench:
         self.held = {net: _held_name(net) for net in self.nets}
         if len(set(self.held.values())) != len(self.nets):
             raise MeasurementError(f"{cell.name}: two nets share one held name")
-        self.three_state = bool(driver_off_states(cell))
 
     def node(self, copy: str, net: str) -> str:
         if net in self.netlist.ports:
@@ -279,16 +278,19 @@ class Bench:
             lines.append(f"{name[0]}h_{name[1:]} {mapped} {' '.join(rest)}")
         return lines
 
-    def deck(self, corner, control: list[str]) -> str:
-        test = self.copy_lines("d", corner.vdd)
-        if self.three_state:
-            test += ["", "* driver-off copy, its outputs driven"]
-            test += self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
+    def deck(self, corner, control: list[str], copies: tuple[str, ...]) -> str:
+        """One session's deck with the copies it needs: d (test), o (driver off) and h (held)."""
+        circuit = []
+        if "d" in copies:
+            circuit += ["* cell under test"] + self.copy_lines("d", corner.vdd)
+        if "o" in copies:
+            circuit += ["* driver-off copy, its outputs driven"] + self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
+        if "h" in copies:
+            circuit += ["* held copy"] + self.held_lines()
         return Template(DECK.read_text()).substitute(
             cell=self.netlist.name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}",
             models="\n".join(models_section(kit.models_lib(), corner.process)),
-            netlist=self.netlist.text.strip(), test_circuit="\n".join(test),
-            held_circuit="\n".join(self.held_lines()), control="\n".join(control),
+            netlist=self.netlist.text.strip(), circuit="\n".join(circuit), control="\n".join(control),
         )
 
 
@@ -376,10 +378,11 @@ class Ramp:
 
 
 class Script:
-    """The control block of one session, and the keys of the results it echoes."""
+    """The control block of one session over some copies of the cell, and the keys of the results it echoes."""
 
-    def __init__(self, bench: Bench):
+    def __init__(self, bench: Bench, copies: tuple[str, ...] = ("d",)):
         self.bench = bench
+        self.copies = copies
         self.lines = []
         self.runs = 0
         self.keys = []
@@ -437,25 +440,23 @@ class Script:
         self.lines.append(f"meas tran q integ i({source}) from={_number(start)} to={_number(stop)}")
         self.echo(f"{key}.q", "q")
 
-    def held(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
-        """Force the held copy to the transient's node voltages at each point and take its AC current at port.
-
-        Runs with the transient's plot current and destroys it, so it goes last for that transient.
-        """
+    def node_voltages(self, key: str, copy: str, ramp: Ramp) -> None:
+        """Every net's voltage at the held points of the transient just run."""
         bench = self.bench
-        times = ramp.held_times()
-        for k, moment in enumerate(times):
+        for k, moment in enumerate(ramp.held_times()):
             for j, net in enumerate(bench.nets):
                 name = f"p{k}n{j}"
                 self.lines.append(f"meas tran {name} find v({bench.node(copy, net)}) at={_number(moment)}")
-                self.lines.append(f"set {name} = $&{name}")
-            self.echo(f"{key}.h{k}.v", f"p{k}n{bench.nets.index(port)}")
-        self.lines.append("destroy all")
+                self.echo(f"{key}.h{k}.n{j}", name)
+
+    def held(self, key: str, port: str, points: list[list[float]]) -> None:
+        """Force the held copy to each point's net voltages and take its AC current at port."""
+        bench = self.bench
         for net in bench.nets:
             self.lines.append(f"alter @v{bench.held[net]}[acmag] = {1 if net == port else 0}")
-        for k in range(len(times)):
-            for j, net in enumerate(bench.nets):
-                self.lines.append(f"alter v{bench.held[net]} dc = $p{k}n{j}")
+        for k, volts in enumerate(points):
+            for net, value in zip(bench.nets, volts, strict=True):
+                self.lines.append(f"alter v{bench.held[net]} dc = {_number(value)}")
             self.analysis(f"ac lin 1 {_number(FREQUENCY)} {_number(FREQUENCY)}")
             self.lines.append(f"let y = imag(i(v{bench.held[port]}))")
             self.echo(f"{key}.h{k}.y", "y")
@@ -471,10 +472,9 @@ class Script:
         self.analysis(ramp.tran())
         self.charge(key, "d", state.pin, ramp)
         if condition.held:
-            self.held(key, "d", state.pin, ramp)
-        else:
-            self.lines.append("destroy all")
-        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing,
+            self.node_voltages(key, "d", ramp)
+        self.lines.append("destroy all")
+        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing, "port": state.pin,
                 "entry": {"pin": state.pin, "edge": edge, "side": side, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns, "load_ff": condition.load_ff}}
 
@@ -519,10 +519,9 @@ class Script:
         self.analysis(ramp.tran())
         self.charge(key, "o", output, ramp)
         if condition.held:
-            self.held(key, "o", output, ramp)
-        else:
-            self.lines.append("destroy all")
-        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing,
+            self.node_voltages(key, "o", ramp)
+        self.lines.append("destroy all")
+        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing, "port": output,
                 "entry": {"pin": output, "edge": edge, "side": values, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns}}
 
@@ -574,7 +573,8 @@ def _assemble(record: dict, values: dict, bench: Bench) -> dict:
     entry["total_ff"] = _ff(total)
     if not record["held"]:
         return entry | {"held_ac_ff": None, "miller_ff": None, "held": []}
-    held = [(values[f"{key}.h{k}.v"], -values[f"{key}.h{k}.y"] / omega) for k in range(HELD_POINTS)]
+    port = bench.nets.index(record["port"])
+    held = [(values[f"{key}.h{k}.n{port}"], -values[f"{key}.h{k}.y"] / omega) for k in range(HELD_POINTS)]
     average = sum(c for _, c in held) / HELD_POINTS
     entry["held_ac_ff"] = _ff(average)
     if kind == "transient":
@@ -583,40 +583,68 @@ def _assemble(record: dict, values: dict, bench: Bench) -> dict:
     return entry
 
 
+def _session(bench: Bench, corner, script: Script, folder: Path, values: dict) -> None:
+    output = ngspice.run(bench.deck(corner, script.lines, script.copies), folder)
+    found = parse_results(output, script.keys)
+    twice = sorted(set(found) & set(values))
+    if twice:
+        raise MeasurementError(f"{len(twice)} results echoed by two sessions, first {twice[0]}")
+    values |= found
+
+
 def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> dict:
-    """One ngspice session over every pin state, edge and condition of the plan."""
+    """Every pin state, edge and condition of the plan, in up to three ngspice sessions.
+
+    The cell's own runs, the driver-off ramps and the held AC each get a session with only the copy
+    of the cell that they drive, because every device of every copy is evaluated at each time step.
+    The held AC runs last, at the net voltages that the first two sessions echo.
+    """
     bench = Bench(cell, read_subckt(netlist_text))
-    script = Script(bench)
-    records = []
     states = pin_states(cell)
+    cell_script = Script(bench, ("d",))
+    records = []
     for state in states:
         for edge in EDGES:
             for side in edge_sides(cell, state, edge):
-                records += [script.transient(state, edge, condition, side) for condition in test_plan.transient]
+                records += [cell_script.transient(state, edge, condition, side) for condition in test_plan.transient]
     for state in states:
         for condition in test_plan.small_signal:
-            records += [script.small_signal(state, condition, fraction) for fraction in LEVELS]
+            records += [cell_script.small_signal(state, condition, fraction) for fraction in LEVELS]
     for state in states:
         if state.arc:
-            records += [script.threshold(state, vdd) for vdd in test_plan.thresholds]
+            records += [cell_script.threshold(state, vdd) for vdd in test_plan.thresholds]
+    scripts = [("cell", cell_script)]
+
+    off_script = Script(bench, ("o",))
     for output, values in driver_off_states(cell):
         for edge in EDGES:
-            records += [script.driver_off(output, values, edge, condition) for condition in test_plan.three_state]
+            records += [off_script.driver_off(output, values, edge, condition) for condition in test_plan.three_state]
+    if off_script.lines:
+        scripts.append(("driver_off", off_script))
 
-    deck = bench.deck(corner, script.lines)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.perf_counter()
-    output = ngspice.run(deck, folder)
+    values = {}
+    for name, script in scripts:
+        _session(bench, corner, script, folder / name, values)
+    held_script = Script(bench, ("h",))
+    for record in records:
+        if record.get("held"):
+            points = [[values[f"{record['key']}.h{k}.n{j}"] for j in range(len(bench.nets))] for k in range(HELD_POINTS)]
+            held_script.held(record["key"], record["port"], points)
+    if held_script.lines:
+        scripts.append(("held", held_script))
+        _session(bench, corner, held_script, folder / "held", values)
     wall = time.perf_counter() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = parse_results(output, script.keys)
 
     result = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "transient": [], "small_signal": [], "dc_threshold": [], "three_state": []}
     for record in records:
         result[record["kind"]].append(_assemble(record, values, bench))
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    result |= {"runs": script.runs, "cpu_seconds": round(cpu, 2), "wall_seconds": round(wall, 2)}
+    result |= {"runs": sum(script.runs for _, script in scripts), "sessions": len(scripts),
+               "cpu_seconds": round(cpu, 2), "wall_seconds": round(wall, 2)}
     return result
 
 
@@ -659,6 +687,6 @@ def main_reference(corners: list[str], cells: list[str], count: int | None = Non
         path.write_text(json.dumps(result, indent=1))
         nominal = [t for t in result["transient"] if t["held_ac_ff"] is not None and t["vdd"] == result["vdd"]]
         shown = ", ".join(f"{t['pin']} {t['edge']} {t['total_ff']:.3f} fF" for t in nominal)
-        print(f"reference {corner_name} {result['cell']}: {result['runs']} runs, "
+        print(f"reference {corner_name} {result['cell']}: {result['runs']} analyses in {result['sessions']} sessions, "
               f"{result['cpu_seconds']} s CPU; {shown}")
     return 0

@@ -196,6 +196,7 @@ def test_plain_capacitor_reads_back(tmp_path):
     assert rising[-1] == pytest.approx(1.8 * (0.8 - 0.6 / 32), abs=2e-4)
     assert [s["vin"] for s in result["small_signal"]] == pytest.approx([0.18, 0.54, 0.9, 1.26, 1.62])
     assert all(near(s["ac_ff"], 5.0, 0.005) for s in result["small_signal"])
+    assert result["sessions"] == 2
 
 
 def test_miller_share_of_an_ideal_inverter(tmp_path):
@@ -226,6 +227,16 @@ def test_driver_off_output_of_a_linear_three_state_cell(tmp_path):
         assert entry["pin"] == "Z" and entry["side"]["TE_B"] == 1
         assert near(entry["total_ff"], 2.0, 0.005)
         assert near(entry["held_ac_ff"], 2.0, 0.005)
+    assert result["sessions"] == 3
+
+
+def test_each_session_deck_carries_only_its_copy():
+    path = CASES / "linear_tristate.spice"
+    cell = toy(path, ["A", "TE_B"], ["Z"], {"Z": "A"}, {"Z": "TE_B"})
+    bench = Bench(cell, read_subckt(path.read_text()))
+    for copies, names in ((("d",), ["xd", "cd_z"]), (("o",), ["xo"]), (("h",), ["Ch_1", "Ch_2", "Ch_3"])):
+        first = {line.split()[0] for line in bench.deck(TT, ["op"], copies).splitlines() if line.strip()}
+        assert [name for name in ("xd", "cd_z", "xo", "Ch_1", "Ch_2", "Ch_3") if name in first] == names
 
 
 def test_held_output_is_released_as_the_ramp_starts():
