@@ -18,17 +18,20 @@ POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 EDGES = ("rise", "fall")
 
-STOP_SHARE = 0.9
 HELD_POINTS = 16
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
 FREQUENCY = 1e6
 DC_STEP = 1e-3
 
-# the ramp starts after this delay, from the op's settled state
-DELAY_NS = 0.02
-# The time step is held to the ramp over this. 100 moved the charge by up to 0.1 percent
-# against 1000, and 200 by 0.03 percent.
+# The time step is held to the ramp over this. Over the index border of the six twins at tt, 200
+# stays within 0.13 percent of the charge at 1000, while 100 moved clkinv_4 by 0.32 percent.
 RAMP_STEPS = 200
+# The ramp starts this many steps after the op. A fixed 20 ps took 240 flat steps at the fastest
+# slew, for a charge no closer to the one at 1000 steps.
+DELAY_STEPS = 10
+# stop just past the 80 percent crossing and short of the ramp's end: a pulse corner that falls
+# exactly on the stop time can end the run with "timestep too small"
+STOP_SHARE = 0.82
 
 # elements that can be flattened into the held copy; a voltage source would fight the forcing sources
 _NODE_COUNT = {"r": 2, "c": 2, "l": 2, "d": 2, "i": 2, "m": 4, "e": 4, "g": 4}
@@ -351,8 +354,12 @@ class Ramp:
         return conditions.ramp_time(self.slew_ns) * 1e-9
 
     @property
+    def step(self) -> float:
+        return self.ramp / RAMP_STEPS
+
+    @property
     def delay(self) -> float:
-        return DELAY_NS * 1e-9
+        return DELAY_STEPS * self.step
 
     @property
     def levels(self) -> tuple[float, float]:
@@ -371,10 +378,8 @@ class Ramp:
         return [start + (k + 0.5) / HELD_POINTS * (stop - start) for k in range(HELD_POINTS)]
 
     def tran(self) -> str:
-        # stop short of the ramp's end, past the 80 percent crossing: a pulse corner that falls
-        # exactly on the stop time can end the run with "timestep too small"
-        step = self.ramp / RAMP_STEPS
-        return f"tran {_number(step)} {_number(self.delay + STOP_SHARE * self.ramp)} 0 {_number(step)}"
+        step = _number(self.step)
+        return f"tran {step} {_number(self.delay + STOP_SHARE * self.ramp)} 0 {step}"
 
 
 class Script:

@@ -8,7 +8,7 @@ import pytest
 
 from pincap import conditions, kit, ngspice
 from pincap.reference import (
-    Bench, Condition, MeasurementError, Plan, Script, driver_off_states, main_reference, measure, models_section,
+    Bench, Condition, MeasurementError, Plan, Ramp, Script, driver_off_states, main_reference, measure, models_section,
     parse_results, pin_states, plan, read_subckt, reference,
 )
 
@@ -44,6 +44,16 @@ def test_plan_covers_index_and_holds_nominal():
     assert len(at_vdd) == 64
     held = [c for c in at_vdd if c.held]
     assert [(c.slew_ns, c.load_ff) for c in held] == [conditions.nominal(index["slew_ns"], index["load_ff"])]
+
+
+def test_ramp_starts_ten_steps_in_and_stops_past_the_window():
+    for slew in (0.01, 0.0856, 1.5):
+        ramp = Ramp("rise", 1.8, slew)
+        assert ramp.delay == pytest.approx(10 * ramp.ramp / 200)
+        step, stop = (float(x) for x in ramp.tran().split()[1:3])
+        assert step == pytest.approx(ramp.ramp / 200, rel=1e-8)
+        assert ramp.window[1] < stop < ramp.delay + ramp.ramp
+        assert ramp.window[0] < ramp.held_times()[0] and ramp.held_times()[-1] < ramp.window[1]
 
 
 def test_unseen_points_are_off_the_index():
@@ -249,7 +259,8 @@ def test_held_output_is_released_as_the_ramp_starts():
     state = [s for s in pin_states(cell) if s.pin == "TE_B"][1]
     script.transient(state, "fall", Condition(1.8, 0.1, 5.0), {"A": 1, "Z": 0})
     assert "alter vd_z_level dc = 0" in script.lines
-    assert "alter @vd_z_hold[pulse] = [ 1 0 2e-11 1e-12 1e-12 1 2 ]" in script.lines
+    # ten steps of the 0.1 ns slew's 200-step ramp
+    assert "alter @vd_z_hold[pulse] = [ 1 0 8.33333333e-12 1e-12 1e-12 1 2 ]" in script.lines
     # a run that names no start leaves the switch open
     script = Script(bench)
     script.transient(state, "rise", Condition(1.8, 0.1, 5.0))
