@@ -125,15 +125,43 @@ def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
                       (f"{edge}_capacitance_range min", written_range[0], low),
                       (f"{edge}_capacitance_range max", written_range[1], high)]
             # the range must also reach the transients' own extremes, wherever those lie
-            runs = [t["total_ff"] for t in reference.get("transient", [])
+            runs = [t for t in reference.get("transient", [])
                     if t["pin"] == pin and t["edge"] == edge and abs(t["vdd"] - corner.vdd) <= MATCH]
-            checks += [(f"{edge}_capacitance_range min, against the least transient", written_range[0], min(runs)),
-                       (f"{edge}_capacitance_range max, against the greatest transient", written_range[1], max(runs))]
+            gate.problems += _border_missing(cell, pin, edge, nominal, caps, runs)
+            least = min(runs, key=lambda t: t["total_ff"])
+            greatest = max(runs, key=lambda t: t["total_ff"])
+            checks += [(f"{edge}_capacitance_range min, against the least transient", written_range[0], least["total_ff"]),
+                       (f"{edge}_capacitance_range max, against the greatest transient", written_range[1], greatest["total_ff"])]
             for name, value, truth in checks:
                 gate.rows.append({"cell": cell, "pin": pin, "value": name} | compare_ff(value, truth))
+            for row, extreme in zip(gate.rows[-2:], (least, greatest)):
+                row["at"] = {"side": extreme["side"], "slew_ns": extreme["slew_ns"], "load_ff": extreme["load_ff"]}
         mean = 0.5 * (measured["rise"] + measured["fall"])
         gate.rows.append({"cell": cell, "pin": pin, "value": "capacitance"} | compare_ff(values["capacitance"], mean))
     return _finish(gate)
+
+
+def _border_missing(cell: str, pin: str, edge: str, nominal: dict, caps: dict, runs: list[dict]) -> list[str]:
+    """The reference runs only the border of the index and a few inner points, so the least and
+    greatest transients are known only where every state has the whole border."""
+    from .reference import border
+
+    index = caps.get("index")
+    if not index:
+        return [f"{cell}: no index, so the transients' extremes cannot be shown to cover its border"]
+    sides = [nominal["side"], nominal["min_at"]["side"], nominal["max_at"]["side"]]
+    sides += [point["side"] for point in caps.get("unseen", []) if point["pin"] == pin and point["edge"] == edge]
+    sides += [t["side"] for t in runs]
+    problems = []
+    for side in {json.dumps(side, sort_keys=True): side for side in sides}.values():
+        ran = [t for t in runs if t["side"] == side]
+        missing = [(slew, load) for slew, load in border(index)
+                   if not any(_same(t, {"vdd": t["vdd"], "slew_ns": slew, "load_ff": load}) for t in ran)]
+        if missing:
+            problems.append(f"{cell}/{pin} {edge} {side}: no transient at {len(missing)} of {len(border(index))} "
+                            f"border points of the index, first {missing[0][0]} ns, {missing[0][1]} fF, so the "
+                            "least and greatest transients are not known")
+    return problems
 
 
 HELD_AC_REASON = ("reported beside the gate, not gated: with the driver off the held AC forces every net, "

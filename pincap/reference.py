@@ -128,10 +128,6 @@ class PinState:
     output: str
     sense: str
 
-    @property
-    def arc(self) -> bool:
-        return self.sense in ("negative_unate", "positive_unate")
-
 
 def pin_states(cell) -> list[PinState]:
     """Every (pin, side state) that moves an output: through its function, or by switching its driver."""
@@ -167,12 +163,21 @@ class Condition:
     held: bool = False
 
 
+def side_key(pin: str, edge: str, side: dict) -> tuple:
+    return pin, edge, tuple(sorted(side.items()))
+
+
 @dataclass
 class Plan:
+    """Transient conditions run in every pin state, and those that only one state adds."""
     transient: list[Condition]
     small_signal: list[Condition]
     thresholds: list[float]
     three_state: list[Condition] = field(default_factory=list)
+    own: dict = field(default_factory=dict)
+
+    def conditions(self, pin: str, edge: str, side: dict) -> list[Condition]:
+        return self.transient + self.own.get(side_key(pin, edge, side), [])
 
 
 def _axes(index) -> tuple[list[float], list[float]]:
@@ -185,8 +190,24 @@ def _axes(index) -> tuple[list[float], list[float]]:
     return slews, loads
 
 
-def plan(index, base=None, vdd: float = 1.8) -> Plan:
-    """Every slew and load of the index, and the nominal and unseen points of the base index."""
+def _on(value: float, axis: list[float]) -> bool:
+    return any(math.isclose(value, x, rel_tol=1e-9) for x in axis)
+
+
+def border(index) -> list[tuple[float, float]]:
+    """Every slew and load of the index with the slew or the load at an end of its axis."""
+    slews, loads = _axes(index)
+    return [(slew, load) for slew in slews for load in loads
+            if slew in (slews[0], slews[-1]) or load in (loads[0], loads[-1])]
+
+
+def plan(index, base=None, vdd: float = 1.8, extremes=()) -> Plan:
+    """The index border, the nominal and unseen points of the base index, and the model's own range ends.
+
+    An inner point of the index is run only as the nominal point or as one of the model's own
+    extremes, which name their state. At tt every pin, edge and side state of the six twins had its
+    least and greatest transient on the border.
+    """
     slews, loads = _axes(index)
     base_slews, base_loads = _axes(base if base is not None else index)
     if min(len(base_slews), len(base_loads)) < 6:
@@ -194,22 +215,62 @@ def plan(index, base=None, vdd: float = 1.8) -> Plan:
 
     nominal = Condition(vdd, *conditions.nominal(base_slews, base_loads), held=True)
     transient = []
-    for slew in slews:
-        for load in loads:
-            on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(
-                load, nominal.load_ff, rel_tol=1e-9)
-            transient.append(nominal if on_nominal else Condition(vdd, slew, load))
+    for slew, load in border(index):
+        on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(
+            load, nominal.load_ff, rel_tol=1e-9)
+        transient.append(nominal if on_nominal else Condition(vdd, slew, load))
     if nominal not in transient:
         transient.append(nominal)
+
+    own = {}
+    for extreme in extremes:
+        slew, load = extreme["slew_ns"], extreme["load_ff"]
+        if not (_on(slew, slews) and _on(load, loads)):
+            raise MeasurementError(f"the model's extreme of {extreme['pin']} {extreme['edge']} at {slew} ns, "
+                                   f"{load} fF is not on the index")
+        known = transient + own.get(side_key(extreme["pin"], extreme["edge"], extreme["side"]), [])
+        if any(math.isclose(slew, c.slew_ns, rel_tol=1e-9) and math.isclose(load, c.load_ff, rel_tol=1e-9)
+               for c in known):
+            continue
+        own.setdefault(side_key(extreme["pin"], extreme["edge"], extreme["side"]), []).append(Condition(vdd, slew, load))
 
     unseen = [Condition(point["vdd"], point["slew_ns"], point["load_ff"], held=True)
               for point in conditions.unseen(base_slews, base_loads)]
     return Plan(
         transient=transient + unseen,
         small_signal=[nominal] + unseen,
-        thresholds=[vdd] + [point.vdd for point in unseen],
+        thresholds=[vdd],
         three_state=[nominal] + [Condition(vdd, slew, nominal.load_ff) for slew in base_slews if slew != nominal.slew_ns],
+        own=own,
     )
+
+
+def model_extremes(caps: dict, index, pins) -> list[dict]:
+    """The conditions at which the model puts each pin and edge's least and greatest value.
+
+    The written-values gate holds both range ends to the transient at exactly that condition, so a
+    model made on another index than this one fails here instead of at the gate.
+    """
+    slews, loads = _axes(index)
+    try:
+        theirs = _axes(caps["index"])
+    except KeyError:
+        raise MeasurementError(f"the model of {caps.get('cell')} names no index") from None
+    if len(theirs[0]) != len(slews) or len(theirs[1]) != len(loads) or not all(
+            math.isclose(a, b, rel_tol=1e-9) for a, b in zip(theirs[0] + theirs[1], slews + loads)):
+        raise MeasurementError(f"the model of {caps.get('cell')} was made on another index than the "
+                               "timing step's; run caps again")
+    found = []
+    for pin in pins:
+        for edge in EDGES:
+            for which in ("min_at", "max_at"):
+                try:
+                    at = caps["pins"][pin][edge][which]
+                    found.append({"pin": pin, "edge": edge, "side": dict(at["side"]),
+                                  "slew_ns": float(at["slew_ns"]), "load_ff": float(at["load_ff"])})
+                except (KeyError, TypeError, ValueError):
+                    raise MeasurementError(f"the model of {caps.get('cell')} has no {which} for {pin} {edge}") from None
+    return found
 
 
 # deck
@@ -503,14 +564,15 @@ class Script:
                           "load_ff": condition.load_ff, "vin": level}}
 
     def threshold(self, state: PinState, vdd: float) -> dict:
+        """Where the output of an inverting pin state meets its input."""
+        if state.sense != "negative_unate":
+            raise MeasurementError(f"{state.pin} {state.side} is {state.sense}, and only inverting states have a threshold")
         key = self.key("d")
         bench = self.bench
         pin, output = bench.node("d", state.pin), bench.node("d", state.output)
         self.drive("d", vdd, state.side)
         self.analysis(f"dc {bench.source('d', state.pin)} 0 {_number(vdd)} {_number(DC_STEP)}")
-        # an inverting stage switches where its output meets its input
-        target = f"v({pin})" if state.sense == "negative_unate" else _number(vdd / 2)
-        self.lines.append(f"meas dc vm when v({output})={target}")
+        self.lines.append(f"meas dc vm when v({output})=v({pin})")
         self.echo(f"{key}.vm", "vm")
         self.lines.append("destroy all")
         return {"kind": "dc_threshold", "key": key,
@@ -606,17 +668,22 @@ def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> d
     """
     bench = Bench(cell, read_subckt(netlist_text))
     states = pin_states(cell)
+    own = set(test_plan.own)
     cell_script = Script(bench, ("d",))
     records = []
     for state in states:
         for edge in EDGES:
             for side in edge_sides(cell, state, edge):
-                records += [cell_script.transient(state, edge, condition, side) for condition in test_plan.transient]
+                own.discard(side_key(state.pin, edge, side))
+                records += [cell_script.transient(state, edge, condition, side)
+                            for condition in test_plan.conditions(state.pin, edge, side)]
+    if own:
+        raise MeasurementError(f"{cell.name}: the plan names states that no pin has: {sorted(own)}")
     for state in states:
         for condition in test_plan.small_signal:
             records += [cell_script.small_signal(state, condition, fraction) for fraction in LEVELS]
     for state in states:
-        if state.arc:
+        if state.sense == "negative_unate":
             records += [cell_script.threshold(state, vdd) for vdd in test_plan.thresholds]
     scripts = [("cell", cell_script)]
 
@@ -663,7 +730,20 @@ def reference_path(cell_name: str, corner_name: str) -> Path:
     return kit.BUILD / "reference" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
 
 
-def reference(cell_name: str, corner_name: str, index, base=None) -> dict:
+def load_caps(cell_name: str, corner_name: str) -> dict:
+    from .caps import caps_path
+
+    path = caps_path(cell_name, corner_name)
+    if not path.is_file():
+        raise MeasurementError(f"no capacitance model at {path}; the reference runs at the model's own "
+                               "range ends, so run `python -m pincap caps` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def reference(cell_name: str, corner_name: str, index, base, caps: dict) -> dict:
     from .cells import load_cell
 
     path = netlist_path(cell_name)
@@ -672,7 +752,9 @@ def reference(cell_name: str, corner_name: str, index, base=None) -> dict:
     corner = kit.corner(corner_name)
     cell = load_cell(cell_name)
     folder = kit.BUILD / "run" / "reference" / corner_name / cell.name
-    return measure(cell, path.read_text(), corner, plan(index, base, corner.vdd), folder)
+    extremes = model_extremes(caps, index, cell.inputs)
+    result = measure(cell, path.read_text(), corner, plan(index, base, corner.vdd, extremes), folder)
+    return result | {"index": {"slew_ns": list(index["slew_ns"]), "load_ff": list(index["load_ff"])}}
 
 
 def _job(job: tuple) -> dict:
@@ -685,8 +767,8 @@ def main_reference(corners: list[str], cells: list[str], count: int | None = Non
         for cell_name in cells:
             index = conditions.load_index(cell_name, corner_name)
             base = conditions.load_base_index(cell_name, corner_name)
-            jobs.append((cell_name, corner_name, index, base))
-    for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count, label="reference")):
+            jobs.append((cell_name, corner_name, index, base, load_caps(cell_name, corner_name)))
+    for (cell_name, corner_name, *_), result in zip(jobs, ngspice.run_all(_job, jobs, count, label="reference")):
         path = reference_path(cell_name, corner_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1))

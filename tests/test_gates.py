@@ -52,10 +52,15 @@ def caps_sample(rise=8.0, fall=7.0):
             "index": {"slew_ns": [0.01, 0.1, 1.5], "load_ff": [0.5, 5.0, 800.0]}}
 
 
+BORDER = [(0.01, 5.0), (0.01, 800.0), (0.1, 0.5), (0.1, 800.0), (1.5, 0.5), (1.5, 5.0)]
+
+
 def reference_sample(rise=8.0, fall=7.0):
     rows = []
     for edge, total in (("rise", rise), ("fall", fall)):
-        for slew, load, value in ((0.1, 5.0, total), (0.01, 0.5, total - 1), (1.5, 800.0, total + 1)):
+        points = [(0.1, 5.0, total), (0.01, 0.5, total - 1), (1.5, 800.0, total + 1)]
+        points += [(slew, load, total) for slew, load in BORDER]
+        for slew, load, value in points:
             rows.append({"pin": "A", "edge": edge, "side": {}, "vdd": 1.8, "slew_ns": slew, "load_ff": load, "total_ff": value})
     rows.append({"pin": "A", "edge": "rise", "side": {}, "vdd": 1.62, "slew_ns": 0.07, "load_ff": 3.0, "total_ff": rise,
                  "held_ac_ff": rise - 0.6, "miller_ff": 0.6})
@@ -86,6 +91,36 @@ def test_written_range_must_reach_the_transients_extremes(first):
     extra["total_ff"] = 6.0
     gate = gates.written_values(TT, caps_sample(), reference, written_sample())
     assert any("least transient" in p for p in gate.problems)
+
+
+def test_written_range_rows_name_the_transients_extremes():
+    gate = gates.written_values(TT, caps_sample(), reference_sample(), written_sample())
+    least, greatest = [row for row in gate.rows if "transient" in row["value"] and row["value"].startswith("rise")]
+    assert least["at"] == {"side": {}, "slew_ns": 0.01, "load_ff": 0.5}
+    assert greatest["at"] == {"side": {}, "slew_ns": 1.5, "load_ff": 800.0}
+
+
+@pytest.mark.parametrize("slew, load", BORDER)
+def test_written_values_fail_when_a_border_point_was_not_run(slew, load):
+    reference = reference_sample()
+    reference["transient"] = [t for t in reference["transient"]
+                              if not (t["edge"] == "fall" and (t["slew_ns"], t["load_ff"]) == (slew, load))]
+    gate = gates.written_values(TT, caps_sample(), reference, written_sample())
+    assert not gate.passed
+    assert [p for p in gate.problems if "border points" in p] == [
+        f"uf_inv/A fall {{}}: no transient at 1 of 8 border points of the index, first {slew} ns, {load} fF, "
+        "so the least and greatest transients are not known"]
+
+
+def test_written_values_fail_when_a_state_has_no_border():
+    # the model marched a second state that the reference never ran
+    caps = caps_sample()
+    caps["unseen"].append(dict(caps["unseen"][0], side={"B": 1}))
+    gate = gates.written_values(TT, caps, reference_sample(), written_sample())
+    assert any("{'B': 1}: no transient at 8 of 8 border points" in p for p in gate.problems)
+    del caps["index"]
+    gate = gates.written_values(TT, caps, reference_sample(), written_sample())
+    assert any("no index" in p for p in gate.problems)
 
 
 def test_written_values_catch_swapped_rise_and_fall():

@@ -6,10 +6,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from pincap import conditions, kit, ngspice
+from pincap import conditions, gates, kit, ngspice
+from pincap import reference as reference_module
 from pincap.reference import (
-    Bench, Condition, MeasurementError, Plan, Ramp, Script, driver_off_states, main_reference, measure, models_section,
-    parse_results, pin_states, plan, read_subckt, reference,
+    Bench, Condition, MeasurementError, Plan, Ramp, Script, border, driver_off_states, main_reference, measure,
+    model_extremes, models_section, parse_results, pin_states, plan, read_subckt, reference,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -37,13 +38,91 @@ def near(value, expected, relative):
 
 # conditions
 
-def test_plan_covers_index_and_holds_nominal():
+def test_plan_runs_the_border_and_holds_nominal():
     index = base_index()
+    slews, loads = index["slew_ns"], index["load_ff"]
     test_plan = plan(index)
-    at_vdd = [c for c in test_plan.transient if c.vdd == TT.vdd]
-    assert len(at_vdd) == 64
-    held = [c for c in at_vdd if c.held]
-    assert [(c.slew_ns, c.load_ff) for c in held] == [conditions.nominal(index["slew_ns"], index["load_ff"])]
+    at_vdd = [(c.slew_ns, c.load_ff) for c in test_plan.transient if c.vdd == TT.vdd]
+    nominal = conditions.nominal(slews, loads)
+    assert len(at_vdd) == 28 + 1 and len(set(at_vdd)) == 29
+    assert sorted(at_vdd) == sorted(border(index) + [nominal])
+    for corner in [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]:
+        assert corner in at_vdd
+    inner = [point for point in at_vdd if point[0] not in (slews[0], slews[-1]) and point[1] not in (loads[0], loads[-1])]
+    assert inner == [nominal]
+    held = [c for c in test_plan.transient if c.held and c.vdd == TT.vdd]
+    assert [(c.slew_ns, c.load_ff) for c in held] == [nominal]
+    assert test_plan.thresholds == [TT.vdd] and test_plan.own == {}
+
+
+def test_nominal_on_the_border_is_held_once():
+    index = {"slew_ns": conditions.base_slews()[3:], "load_ff": conditions.base_loads(500.0)}
+    at_vdd = [c for c in plan(index, base_index()).transient if c.vdd == TT.vdd]
+    assert len(at_vdd) == 2 * 5 + 2 * 8 - 4
+    assert [(c.slew_ns, c.load_ff) for c in at_vdd if c.held] == [conditions.nominal(*base_index().values())]
+
+
+def extreme(pin, edge, side, slew, load):
+    return {"pin": pin, "edge": edge, "side": side, "slew_ns": slew, "load_ff": load}
+
+
+def test_plan_adds_the_models_inner_extremes_to_their_own_state():
+    index = base_index()
+    slews, loads = index["slew_ns"], index["load_ff"]
+    extremes = [extreme("A", "rise", {"B": 0}, slews[5], loads[2]),
+                extreme("A", "rise", {"B": 0}, slews[5], loads[2]),
+                extreme("A", "fall", {"B": 0}, slews[0], loads[4]),
+                extreme("A", "fall", {"B": 1}, slews[3], loads[3])]
+    test_plan = plan(index, extremes=extremes)
+    # an extreme on the border or at the nominal point is run already
+    assert test_plan.own == {("A", "rise", (("B", 0),)): [Condition(TT.vdd, slews[5], loads[2])]}
+    assert len(test_plan.conditions("A", "rise", {"B": 0})) == len(test_plan.transient) + 1
+    assert test_plan.conditions("A", "rise", {"B": 1}) == test_plan.transient
+    assert test_plan.conditions("A", "fall", {"B": 0}) == test_plan.transient
+
+
+def test_model_extreme_off_the_index_fails():
+    index = base_index()
+    with pytest.raises(MeasurementError, match="not on the index"):
+        plan(index, extremes=[extreme("A", "rise", {}, 0.05, index["load_ff"][2])])
+
+
+def caps_of(index, at=None):
+    at = at or {"slew_ns": index["slew_ns"][0], "load_ff": index["load_ff"][0], "side": {}}
+    edge = {"min_at": at, "max_at": at}
+    return {"cell": "uf_toy", "index": index, "pins": {"A": {"rise": edge, "fall": edge}}}
+
+
+def test_model_extremes_are_read_from_the_model():
+    index = base_index()
+    found = model_extremes(caps_of(index), index, ["A"])
+    assert [(e["edge"], e["slew_ns"]) for e in found] == [("rise", 0.01)] * 2 + [("fall", 0.01)] * 2
+
+
+def test_model_of_another_index_or_pin_fails():
+    index = base_index()
+    other = {"slew_ns": index["slew_ns"], "load_ff": index["load_ff"][:-1] + [index["load_ff"][-1] * 1.01]}
+    with pytest.raises(MeasurementError, match="another index"):
+        model_extremes(caps_of(other), index, ["A"])
+    with pytest.raises(MeasurementError, match="another index"):
+        model_extremes(caps_of({"slew_ns": index["slew_ns"][:-1], "load_ff": index["load_ff"]}), index, ["A"])
+    with pytest.raises(MeasurementError, match="no min_at for B rise"):
+        model_extremes(caps_of(index), index, ["A", "B"])
+    caps = caps_of(index)
+    del caps["index"]
+    with pytest.raises(MeasurementError, match="names no index"):
+        model_extremes(caps, index, ["A"])
+
+
+def test_missing_or_garbled_model_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    with pytest.raises(MeasurementError, match="run `python -m pincap caps` first"):
+        reference_module.load_caps("uf_clkinv_4", TT.name)
+    path = tmp_path / "caps" / TT.name / "uf_clkinv_4.json"
+    path.parent.mkdir(parents=True)
+    path.write_text("{ not json")
+    with pytest.raises(MeasurementError):
+        reference_module.load_caps("uf_clkinv_4", TT.name)
 
 
 def test_ramp_starts_ten_steps_in_and_stops_past_the_window():
@@ -167,7 +246,7 @@ def test_failed_or_garbled_results_raise(output):
 
 def test_missing_cell_fails():
     with pytest.raises(MeasurementError, match="nosuch_1"):
-        reference("nosuch_1", TT.name, base_index())
+        reference("nosuch_1", TT.name, base_index(), None, caps_of(base_index()))
 
 
 def test_garbled_netlists_fail():
@@ -315,11 +394,101 @@ def test_main_reference_writes_json(monkeypatch, tmp_path):
     monkeypatch.setattr(conditions, "load_index", lambda cell, corner: index)
     monkeypatch.setattr(conditions, "load_base_index", lambda cell, corner: index)
     monkeypatch.setattr(kit, "BUILD", tmp_path)
+    caps = caps_of(index)
+    inner = {"slew_ns": index["slew_ns"][5], "load_ff": index["load_ff"][2], "side": {}}
+    caps["pins"]["A"]["rise"] = {"min_at": caps["pins"]["A"]["rise"]["min_at"], "max_at": inner}
+    (tmp_path / "caps" / TT.name).mkdir(parents=True)
+    (tmp_path / "caps" / TT.name / "uf_clkinv_4.json").write_text(json.dumps(caps))
     assert main_reference([TT.name], ["uf_clkinv_4"], count=1) == 0
     written = json.loads((tmp_path / "reference" / TT.name / "uf_clkinv_4.json").read_text())
     assert written["cell"] == "uf_clkinv_4" and written["corner"] == TT.name
-    assert len(written["transient"]) == 2 * (64 + 2)
+    assert written["index"] == index
+    # 28 border points, the nominal and two unseen points an edge, and the model's inner maximum rising
+    assert len(written["transient"]) == 2 * (28 + 1 + 2) + 1
+    assert [(t["slew_ns"], t["load_ff"]) for t in written["transient"] if t["edge"] == "rise"][-1] == (
+        inner["slew_ns"], inner["load_ff"])
     assert len(written["small_signal"]) == 3 * 5
-    assert [t["vdd"] for t in written["dc_threshold"]] == [1.8, 1.62, 1.71]
-    assert written["runs"] == 2 * 66 + 2 * 3 * 16 + 2 * 15 + 3
+    assert [t["vdd"] for t in written["dc_threshold"]] == [1.8]
+    assert written["runs"] == 63 + 2 * 3 * 16 + 2 * 15 + 1 and written["sessions"] == 2
     assert written["cpu_seconds"] > 0
+
+
+# the transients' own extremes
+
+@pytest.fixture(scope="module")
+def lagging(tmp_path_factory):
+    # The model puts both range ends at the nominal point, while the output lags the pin least at the
+    # slowest slew into the lightest load, so the transients' own extremes sit on the index border.
+    path = CASES / "lagging_miller_pin.spice"
+    cell = toy(path, ["A"], ["Y"], {"Y": "!A"})
+    index = base_index()
+    nominal = dict(zip(("slew_ns", "load_ff"), conditions.nominal(index["slew_ns"], index["load_ff"])))
+    caps = caps_of(index, nominal | {"side": {}})
+    test_plan = plan(index, index, TT.vdd, model_extremes(caps, index, ["A"]))
+    result = measure(cell, path.read_text(), TT, test_plan, tmp_path_factory.mktemp("lagging"))
+    return index, nominal, caps, result
+
+
+def test_transients_extremes_away_from_the_models_are_found(lagging):
+    index, nominal, _, result = lagging
+    for edge in ("rise", "fall"):
+        runs = [t for t in result["transient"] if t["edge"] == edge and t["vdd"] == TT.vdd]
+        at_nominal = [t["total_ff"] for t in runs if (t["slew_ns"], t["load_ff"]) == (nominal["slew_ns"], nominal["load_ff"])]
+        greatest = max(runs, key=lambda t: t["total_ff"])
+        least = min(runs, key=lambda t: t["total_ff"])
+        for found in (greatest, least):
+            assert (found["slew_ns"], found["load_ff"]) in border(index)
+        assert greatest["slew_ns"] > 0.3 and greatest["load_ff"] == index["load_ff"][0]
+        assert least["slew_ns"] == index["slew_ns"][0]
+        # 4 fF plus the 1 fF coupling, once with the output still and twice with it following the pin
+        assert near(greatest["total_ff"], 6.0, 0.005) and near(least["total_ff"], 5.0, 0.005)
+        assert least["total_ff"] + 0.4 < at_nominal[0] < greatest["total_ff"] - 0.4
+
+
+def _written_and_caps(result, nominal, caps, low, high):
+    at_nominal = {edge: next(t["total_ff"] for t in result["transient"] if t["edge"] == edge and t["held_ac_ff"] is not None
+                             and t["vdd"] == TT.vdd) for edge in ("rise", "fall")}
+    caps = json.loads(json.dumps(caps))
+    for edge in ("rise", "fall"):
+        caps["pins"]["A"][edge] |= nominal | {"side": {}, "total_ff": at_nominal[edge]}
+    written = {"uf_toy": {"A": {"capacitance": (at_nominal["rise"] + at_nominal["fall"]) / 2}}}
+    for edge in ("rise", "fall"):
+        written["uf_toy"]["A"] |= {f"{edge}_capacitance": at_nominal[edge],
+                                   f"{edge}_capacitance_range": [low(edge), high(edge)]}
+    return caps, written
+
+
+def test_gate_catches_a_range_that_misses_the_transients_extremes(lagging):
+    index, nominal, caps, result = lagging
+
+    def transients(edge):
+        return [t["total_ff"] for t in result["transient"] if t["edge"] == edge and t["vdd"] == TT.vdd]
+
+    # the model's own range, both ends at the nominal point, matches the transient there and misses the ends
+    def at_nominal(edge):
+        return next(t["total_ff"] for t in result["transient"] if t["edge"] == edge and t["held_ac_ff"] is not None)
+    model_caps, written = _written_and_caps(result, nominal, caps, at_nominal, at_nominal)
+    gate = gates.written_values(TT, model_caps, result, written)
+    assert not gate.passed
+    for edge in ("rise", "fall"):
+        assert any(p.startswith("missed: ") and f"value={edge}_capacitance_range max, against the greatest" in p
+                   for p in gate.problems)
+        assert any(p.startswith("missed: ") and f"value={edge}_capacitance_range min, against the least" in p
+                   for p in gate.problems)
+    # a range that reaches the transients' own extremes passes
+    model_caps, written = _written_and_caps(result, nominal, caps, lambda e: min(transients(e)), lambda e: max(transients(e)))
+    for edge in ("rise", "fall"):
+        model_caps["pins"]["A"][edge]["min_at"] = {"slew_ns": index["slew_ns"][0], "load_ff": index["load_ff"][-1], "side": {}}
+        model_caps["pins"]["A"][edge]["max_at"] = {"slew_ns": index["slew_ns"][-1], "load_ff": index["load_ff"][0], "side": {}}
+    gate = gates.written_values(TT, model_caps, result, written)
+    assert gate.passed, gate.problems
+
+
+def test_threshold_of_a_state_that_does_not_invert_fails():
+    cell = SimpleNamespace(name="ebufn", inputs=["A", "TE_B"], outputs=["Z"], function={"Z": "A"},
+                           three_state={"Z": "TE_B"})
+    netlist = read_subckt((CASES / "linear_tristate.spice").read_text())
+    script = Script(Bench(SimpleNamespace(**vars(cell), ports=netlist.ports), netlist))
+    for state in pin_states(cell):
+        with pytest.raises(MeasurementError, match="only inverting states"):
+            script.threshold(state, 1.8)
