@@ -201,6 +201,59 @@ low (7.4 times the bound), and with both A pfets on the rise transition is half 
 takes every group of an arc, so a max-delay analysis sees the slowest state and a min-delay
 analysis the fastest.
 
+Reference conditions
+--------------------
+
+The reference runs only what the gates read. Every pin, edge and side state gets the transients
+below, and the other analyses run once a pin state or once a cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - analysis
+     - conditions
+     - read by
+   * - transient charge
+     - every point on the border of the final index (the first and last slew at every load, the
+       first and last load at every slew), the nominal point, the two unseen points, and the
+       conditions where the model puts its own least and greatest value
+     - written values, unseen points
+   * - held AC
+     - the nominal and unseen points
+     - Miller share
+   * - small-signal AC
+     - five input levels at the nominal and unseen points
+     - small signal
+   * - DC transfer
+     - the corner's own rail, inverting states only
+     - DC threshold
+   * - driver-off ramp of uf_ebufn_2 Z
+     - every base slew, both states of A, held AC at the nominal slew
+     - three-state output
+
+The border is enough because that is where the transients' extremes lie. At tt we ran every point
+of the index for all 40 pin, edge and side states of the six twins. Of the 80 least and greatest
+values, 46 fell on a corner of the index and 34 elsewhere on its border, none inside it. The
+corners alone missed an extreme by up to 0.143 fF, so all four edges are run. The same grid (tt's
+index) at ss_n55C_1v80 put two of 80 extremes inside, both uf_ebufn_2 TE_B rising, and the border
+came within 0.0011 fF of them. At ff_125C_1v80 none was inside. The model's own extremes are read
+from the capacitance step's output, which must have been made on the same index. At tt 2 of the
+model's 52 extremes lie inside the index, and 16 sit at another condition than the transients'
+own extreme of that pin and edge.
+
+The written-values gate holds each range end to the transient at the model's own condition and to
+the least and greatest transient run for that pin and edge. It also fails when any state of the pin
+lacks a border point of the index, so a run that is missing cannot pass as a narrower range.
+
+Each cell takes two ngspice sessions, three for uf_ebufn_2: the cell's own runs, the driver-off
+ramps and the held AC. Every device of every copy in a deck is evaluated at each time step, so each
+deck carries only the copy of the cell that it drives, and the held AC is forced to the net
+voltages that the first sessions echo. The decks include the files of the kit's process section
+one by one instead of a ``.lib`` line, which ngspice 45 took 7.4 s to load against 0.26 s, with
+identical results. A transient steps the ramp in 200 steps, starts it 10 steps after the operating
+point and stops at 82 percent of it, past the window's end. Over the index border of the six
+twins at tt that stays within 0.13 percent (0.0045 fF) of the charge at 1000 steps.
+
 Liberty
 -------
 
