@@ -18,17 +18,20 @@ POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 EDGES = ("rise", "fall")
 
-STOP_SHARE = 0.9
 HELD_POINTS = 16
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
 FREQUENCY = 1e6
 DC_STEP = 1e-3
 
-# the ramp starts after this delay, from the op's settled state
-DELAY_NS = 0.02
-# The time step is held to the ramp over this. 100 moved the charge by up to 0.1 percent
-# against 1000, and 200 by 0.03 percent.
+# The time step is held to the ramp over this. Over the index border of the six twins at tt, 200
+# stays within 0.13 percent of the charge at 1000, while 100 moved clkinv_4 by 0.32 percent.
 RAMP_STEPS = 200
+# The ramp starts this many steps after the op. A fixed 20 ps took 240 flat steps at the fastest
+# slew, for a charge no closer to the one at 1000 steps.
+DELAY_STEPS = 10
+# stop just past the 80 percent crossing and short of the ramp's end: a pulse corner that falls
+# exactly on the stop time can end the run with "timestep too small"
+STOP_SHARE = 0.82
 
 # elements that can be flattened into the held copy; a voltage source would fight the forcing sources
 _NODE_COUNT = {"r": 2, "c": 2, "l": 2, "d": 2, "i": 2, "m": 4, "e": 4, "g": 4}
@@ -125,10 +128,6 @@ class PinState:
     output: str
     sense: str
 
-    @property
-    def arc(self) -> bool:
-        return self.sense in ("negative_unate", "positive_unate")
-
 
 def pin_states(cell) -> list[PinState]:
     """Every (pin, side state) that moves an output: through its function, or by switching its driver."""
@@ -164,12 +163,21 @@ class Condition:
     held: bool = False
 
 
+def side_key(pin: str, edge: str, side: dict) -> tuple:
+    return pin, edge, tuple(sorted(side.items()))
+
+
 @dataclass
 class Plan:
+    """Transient conditions run in every pin state, and those that only one state adds."""
     transient: list[Condition]
     small_signal: list[Condition]
     thresholds: list[float]
     three_state: list[Condition] = field(default_factory=list)
+    own: dict = field(default_factory=dict)
+
+    def conditions(self, pin: str, edge: str, side: dict) -> list[Condition]:
+        return self.transient + self.own.get(side_key(pin, edge, side), [])
 
 
 def _axes(index) -> tuple[list[float], list[float]]:
@@ -182,8 +190,24 @@ def _axes(index) -> tuple[list[float], list[float]]:
     return slews, loads
 
 
-def plan(index, base=None, vdd: float = 1.8) -> Plan:
-    """Every slew and load of the index, and the nominal and unseen points of the base index."""
+def _on(value: float, axis: list[float]) -> bool:
+    return any(math.isclose(value, x, rel_tol=1e-9) for x in axis)
+
+
+def border(index) -> list[tuple[float, float]]:
+    """Every slew and load of the index with the slew or the load at an end of its axis."""
+    slews, loads = _axes(index)
+    return [(slew, load) for slew in slews for load in loads
+            if slew in (slews[0], slews[-1]) or load in (loads[0], loads[-1])]
+
+
+def plan(index, base=None, vdd: float = 1.8, extremes=()) -> Plan:
+    """The index border, the nominal and unseen points of the base index, and the model's own range ends.
+
+    An inner point of the index is run only as the nominal point or as one of the model's own
+    extremes, which name their state. At tt every pin, edge and side state of the six twins had its
+    least and greatest transient on the border.
+    """
     slews, loads = _axes(index)
     base_slews, base_loads = _axes(base if base is not None else index)
     if min(len(base_slews), len(base_loads)) < 6:
@@ -191,22 +215,62 @@ def plan(index, base=None, vdd: float = 1.8) -> Plan:
 
     nominal = Condition(vdd, *conditions.nominal(base_slews, base_loads), held=True)
     transient = []
-    for slew in slews:
-        for load in loads:
-            on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(
-                load, nominal.load_ff, rel_tol=1e-9)
-            transient.append(nominal if on_nominal else Condition(vdd, slew, load))
+    for slew, load in border(index):
+        on_nominal = math.isclose(slew, nominal.slew_ns, rel_tol=1e-9) and math.isclose(
+            load, nominal.load_ff, rel_tol=1e-9)
+        transient.append(nominal if on_nominal else Condition(vdd, slew, load))
     if nominal not in transient:
         transient.append(nominal)
+
+    own = {}
+    for extreme in extremes:
+        slew, load = extreme["slew_ns"], extreme["load_ff"]
+        if not (_on(slew, slews) and _on(load, loads)):
+            raise MeasurementError(f"the model's extreme of {extreme['pin']} {extreme['edge']} at {slew} ns, "
+                                   f"{load} fF is not on the index")
+        known = transient + own.get(side_key(extreme["pin"], extreme["edge"], extreme["side"]), [])
+        if any(math.isclose(slew, c.slew_ns, rel_tol=1e-9) and math.isclose(load, c.load_ff, rel_tol=1e-9)
+               for c in known):
+            continue
+        own.setdefault(side_key(extreme["pin"], extreme["edge"], extreme["side"]), []).append(Condition(vdd, slew, load))
 
     unseen = [Condition(point["vdd"], point["slew_ns"], point["load_ff"], held=True)
               for point in conditions.unseen(base_slews, base_loads)]
     return Plan(
         transient=transient + unseen,
         small_signal=[nominal] + unseen,
-        thresholds=[vdd] + [point.vdd for point in unseen],
+        thresholds=[vdd],
         three_state=[nominal] + [Condition(vdd, slew, nominal.load_ff) for slew in base_slews if slew != nominal.slew_ns],
+        own=own,
     )
+
+
+def model_extremes(caps: dict, index, pins) -> list[dict]:
+    """The conditions at which the model puts each pin and edge's least and greatest value.
+
+    The written-values gate holds both range ends to the transient at exactly that condition, so a
+    model made on another index than this one fails here instead of at the gate.
+    """
+    slews, loads = _axes(index)
+    try:
+        theirs = _axes(caps["index"])
+    except KeyError:
+        raise MeasurementError(f"the model of {caps.get('cell')} names no index") from None
+    if len(theirs[0]) != len(slews) or len(theirs[1]) != len(loads) or not all(
+            math.isclose(a, b, rel_tol=1e-9) for a, b in zip(theirs[0] + theirs[1], slews + loads)):
+        raise MeasurementError(f"the model of {caps.get('cell')} was made on another index than the "
+                               "timing step's; run caps again")
+    found = []
+    for pin in pins:
+        for edge in EDGES:
+            for which in ("min_at", "max_at"):
+                try:
+                    at = caps["pins"][pin][edge][which]
+                    found.append({"pin": pin, "edge": edge, "side": dict(at["side"]),
+                                  "slew_ns": float(at["slew_ns"]), "load_ff": float(at["load_ff"])})
+                except (KeyError, TypeError, ValueError):
+                    raise MeasurementError(f"the model of {caps.get('cell')} has no {which} for {pin} {edge}") from None
+    return found
 
 
 # deck
@@ -231,7 +295,6 @@ class Bench:
         self.held = {net: _held_name(net) for net in self.nets}
         if len(set(self.held.values())) != len(self.nets):
             raise MeasurementError(f"{cell.name}: two nets share one held name")
-        self.three_state = bool(driver_off_states(cell))
 
     def node(self, copy: str, net: str) -> str:
         if net in self.netlist.ports:
@@ -279,16 +342,58 @@ class Bench:
             lines.append(f"{name[0]}h_{name[1:]} {mapped} {' '.join(rest)}")
         return lines
 
-    def deck(self, corner, control: list[str]) -> str:
-        test = self.copy_lines("d", corner.vdd)
-        if self.three_state:
-            test += ["", "* driver-off copy, its outputs driven"]
-            test += self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
+    def deck(self, corner, control: list[str], copies: tuple[str, ...]) -> str:
+        """One session's deck with the copies it needs: d (test), o (driver off) and h (held)."""
+        circuit = []
+        if "d" in copies:
+            circuit += ["* cell under test"] + self.copy_lines("d", corner.vdd)
+        if "o" in copies:
+            circuit += ["* driver-off copy, its outputs driven"] + self.copy_lines("o", corner.vdd, tuple(self.cell.outputs))
+        if "h" in copies:
+            circuit += ["* held copy"] + self.held_lines()
         return Template(DECK.read_text()).substitute(
-            cell=self.netlist.name, corner=corner.name, models=kit.models_lib(), process=corner.process,
-            temp=f"{corner.temp:g}", netlist=self.netlist.text.strip(), test_circuit="\n".join(test),
-            held_circuit="\n".join(self.held_lines()), control="\n".join(control),
+            cell=self.netlist.name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}",
+            models="\n".join(models_section(kit.models_lib(), corner.process)),
+            netlist=self.netlist.text.strip(), circuit="\n".join(circuit), control="\n".join(control),
         )
+
+
+def models_section(library: Path, process: str) -> list[str]:
+    """The lines of one process section of the kit's combined library, each include by its whole path.
+
+    We include the section's files directly because ngspice 45 took 7.4 s to load a `.lib` line of
+    the combined library and 0.26 s for the same files, with identical results.
+    """
+    if not library.is_file():
+        raise MeasurementError(f"no model library at {library}")
+    lines, inside, closed = [], False, False
+    for number, raw in enumerate(library.read_text().splitlines(), start=1):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [process]
+            continue
+        if keyword == ".endl":
+            closed = True
+            break
+        if keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise MeasurementError(f"{library}:{number}: cannot read {raw.strip()!r}")
+            path = library.parent / words[1].strip("\"'")
+            if not path.is_file():
+                raise MeasurementError(f"{library}:{number}: no file {path}")
+            lines.append(f'.include "{path}"')
+        elif keyword == ".param":
+            lines.append(raw.strip())
+        else:
+            raise MeasurementError(f"{library}:{number}: unexpected line in section {process}: {raw.strip()!r}")
+    if not closed:
+        raise MeasurementError(f"{library} has no closed section {process}")
+    if not lines:
+        raise MeasurementError(f"section {process} of {library} is empty")
+    return lines
 
 
 def _number(value: float) -> str:
@@ -310,8 +415,12 @@ class Ramp:
         return conditions.ramp_time(self.slew_ns) * 1e-9
 
     @property
+    def step(self) -> float:
+        return self.ramp / RAMP_STEPS
+
+    @property
     def delay(self) -> float:
-        return DELAY_NS * 1e-9
+        return DELAY_STEPS * self.step
 
     @property
     def levels(self) -> tuple[float, float]:
@@ -330,17 +439,16 @@ class Ramp:
         return [start + (k + 0.5) / HELD_POINTS * (stop - start) for k in range(HELD_POINTS)]
 
     def tran(self) -> str:
-        # stop short of the ramp's end, past the 80 percent crossing: a pulse corner that falls
-        # exactly on the stop time can end the run with "timestep too small"
-        step = self.ramp / RAMP_STEPS
-        return f"tran {_number(step)} {_number(self.delay + STOP_SHARE * self.ramp)} 0 {_number(step)}"
+        step = _number(self.step)
+        return f"tran {step} {_number(self.delay + STOP_SHARE * self.ramp)} 0 {step}"
 
 
 class Script:
-    """The control block of one session, and the keys of the results it echoes."""
+    """The control block of one session over some copies of the cell, and the keys of the results it echoes."""
 
-    def __init__(self, bench: Bench):
+    def __init__(self, bench: Bench, copies: tuple[str, ...] = ("d",)):
         self.bench = bench
+        self.copies = copies
         self.lines = []
         self.runs = 0
         self.keys = []
@@ -398,25 +506,23 @@ class Script:
         self.lines.append(f"meas tran q integ i({source}) from={_number(start)} to={_number(stop)}")
         self.echo(f"{key}.q", "q")
 
-    def held(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
-        """Force the held copy to the transient's node voltages at each point and take its AC current at port.
-
-        Runs with the transient's plot current and destroys it, so it goes last for that transient.
-        """
+    def node_voltages(self, key: str, copy: str, ramp: Ramp) -> None:
+        """Every net's voltage at the held points of the transient just run."""
         bench = self.bench
-        times = ramp.held_times()
-        for k, moment in enumerate(times):
+        for k, moment in enumerate(ramp.held_times()):
             for j, net in enumerate(bench.nets):
                 name = f"p{k}n{j}"
                 self.lines.append(f"meas tran {name} find v({bench.node(copy, net)}) at={_number(moment)}")
-                self.lines.append(f"set {name} = $&{name}")
-            self.echo(f"{key}.h{k}.v", f"p{k}n{bench.nets.index(port)}")
-        self.lines.append("destroy all")
+                self.echo(f"{key}.h{k}.n{j}", name)
+
+    def held(self, key: str, port: str, points: list[list[float]]) -> None:
+        """Force the held copy to each point's net voltages and take its AC current at port."""
+        bench = self.bench
         for net in bench.nets:
             self.lines.append(f"alter @v{bench.held[net]}[acmag] = {1 if net == port else 0}")
-        for k in range(len(times)):
-            for j, net in enumerate(bench.nets):
-                self.lines.append(f"alter v{bench.held[net]} dc = $p{k}n{j}")
+        for k, volts in enumerate(points):
+            for net, value in zip(bench.nets, volts, strict=True):
+                self.lines.append(f"alter v{bench.held[net]} dc = {_number(value)}")
             self.analysis(f"ac lin 1 {_number(FREQUENCY)} {_number(FREQUENCY)}")
             self.lines.append(f"let y = imag(i(v{bench.held[port]}))")
             self.echo(f"{key}.h{k}.y", "y")
@@ -432,10 +538,9 @@ class Script:
         self.analysis(ramp.tran())
         self.charge(key, "d", state.pin, ramp)
         if condition.held:
-            self.held(key, "d", state.pin, ramp)
-        else:
-            self.lines.append("destroy all")
-        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing,
+            self.node_voltages(key, "d", ramp)
+        self.lines.append("destroy all")
+        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing, "port": state.pin,
                 "entry": {"pin": state.pin, "edge": edge, "side": side, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns, "load_ff": condition.load_ff}}
 
@@ -459,14 +564,15 @@ class Script:
                           "load_ff": condition.load_ff, "vin": level}}
 
     def threshold(self, state: PinState, vdd: float) -> dict:
+        """Where the output of an inverting pin state meets its input."""
+        if state.sense != "negative_unate":
+            raise MeasurementError(f"{state.pin} {state.side} is {state.sense}, and only inverting states have a threshold")
         key = self.key("d")
         bench = self.bench
         pin, output = bench.node("d", state.pin), bench.node("d", state.output)
         self.drive("d", vdd, state.side)
         self.analysis(f"dc {bench.source('d', state.pin)} 0 {_number(vdd)} {_number(DC_STEP)}")
-        # an inverting stage switches where its output meets its input
-        target = f"v({pin})" if state.sense == "negative_unate" else _number(vdd / 2)
-        self.lines.append(f"meas dc vm when v({output})={target}")
+        self.lines.append(f"meas dc vm when v({output})=v({pin})")
         self.echo(f"{key}.vm", "vm")
         self.lines.append("destroy all")
         return {"kind": "dc_threshold", "key": key,
@@ -480,10 +586,9 @@ class Script:
         self.analysis(ramp.tran())
         self.charge(key, "o", output, ramp)
         if condition.held:
-            self.held(key, "o", output, ramp)
-        else:
-            self.lines.append("destroy all")
-        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing,
+            self.node_voltages(key, "o", ramp)
+        self.lines.append("destroy all")
+        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing, "port": output,
                 "entry": {"pin": output, "edge": edge, "side": values, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns}}
 
@@ -535,7 +640,8 @@ def _assemble(record: dict, values: dict, bench: Bench) -> dict:
     entry["total_ff"] = _ff(total)
     if not record["held"]:
         return entry | {"held_ac_ff": None, "miller_ff": None, "held": []}
-    held = [(values[f"{key}.h{k}.v"], -values[f"{key}.h{k}.y"] / omega) for k in range(HELD_POINTS)]
+    port = bench.nets.index(record["port"])
+    held = [(values[f"{key}.h{k}.n{port}"], -values[f"{key}.h{k}.y"] / omega) for k in range(HELD_POINTS)]
     average = sum(c for _, c in held) / HELD_POINTS
     entry["held_ac_ff"] = _ff(average)
     if kind == "transient":
@@ -544,40 +650,73 @@ def _assemble(record: dict, values: dict, bench: Bench) -> dict:
     return entry
 
 
+def _session(bench: Bench, corner, script: Script, folder: Path, values: dict) -> None:
+    output = ngspice.run(bench.deck(corner, script.lines, script.copies), folder)
+    found = parse_results(output, script.keys)
+    twice = sorted(set(found) & set(values))
+    if twice:
+        raise MeasurementError(f"{len(twice)} results echoed by two sessions, first {twice[0]}")
+    values |= found
+
+
 def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> dict:
-    """One ngspice session over every pin state, edge and condition of the plan."""
+    """Every pin state, edge and condition of the plan, in up to three ngspice sessions.
+
+    The cell's own runs, the driver-off ramps and the held AC each get a session with only the copy
+    of the cell that they drive, because every device of every copy is evaluated at each time step.
+    The held AC runs last, at the net voltages that the first two sessions echo.
+    """
     bench = Bench(cell, read_subckt(netlist_text))
-    script = Script(bench)
-    records = []
     states = pin_states(cell)
+    own = set(test_plan.own)
+    cell_script = Script(bench, ("d",))
+    records = []
     for state in states:
         for edge in EDGES:
             for side in edge_sides(cell, state, edge):
-                records += [script.transient(state, edge, condition, side) for condition in test_plan.transient]
+                own.discard(side_key(state.pin, edge, side))
+                records += [cell_script.transient(state, edge, condition, side)
+                            for condition in test_plan.conditions(state.pin, edge, side)]
+    if own:
+        raise MeasurementError(f"{cell.name}: the plan names states that no pin has: {sorted(own)}")
     for state in states:
         for condition in test_plan.small_signal:
-            records += [script.small_signal(state, condition, fraction) for fraction in LEVELS]
+            records += [cell_script.small_signal(state, condition, fraction) for fraction in LEVELS]
     for state in states:
-        if state.arc:
-            records += [script.threshold(state, vdd) for vdd in test_plan.thresholds]
+        if state.sense == "negative_unate":
+            records += [cell_script.threshold(state, vdd) for vdd in test_plan.thresholds]
+    scripts = [("cell", cell_script)]
+
+    off_script = Script(bench, ("o",))
     for output, values in driver_off_states(cell):
         for edge in EDGES:
-            records += [script.driver_off(output, values, edge, condition) for condition in test_plan.three_state]
+            records += [off_script.driver_off(output, values, edge, condition) for condition in test_plan.three_state]
+    if off_script.lines:
+        scripts.append(("driver_off", off_script))
 
-    deck = bench.deck(corner, script.lines)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.perf_counter()
-    output = ngspice.run(deck, folder)
+    values = {}
+    for name, script in scripts:
+        _session(bench, corner, script, folder / name, values)
+    held_script = Script(bench, ("h",))
+    for record in records:
+        if record.get("held"):
+            points = [[values[f"{record['key']}.h{k}.n{j}"] for j in range(len(bench.nets))] for k in range(HELD_POINTS)]
+            held_script.held(record["key"], record["port"], points)
+    if held_script.lines:
+        scripts.append(("held", held_script))
+        _session(bench, corner, held_script, folder / "held", values)
     wall = time.perf_counter() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = parse_results(output, script.keys)
 
     result = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "transient": [], "small_signal": [], "dc_threshold": [], "three_state": []}
     for record in records:
         result[record["kind"]].append(_assemble(record, values, bench))
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    result |= {"runs": script.runs, "cpu_seconds": round(cpu, 2), "wall_seconds": round(wall, 2)}
+    result |= {"runs": sum(script.runs for _, script in scripts), "sessions": len(scripts),
+               "cpu_seconds": round(cpu, 2), "wall_seconds": round(wall, 2)}
     return result
 
 
@@ -591,7 +730,20 @@ def reference_path(cell_name: str, corner_name: str) -> Path:
     return kit.BUILD / "reference" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
 
 
-def reference(cell_name: str, corner_name: str, index, base=None) -> dict:
+def load_caps(cell_name: str, corner_name: str) -> dict:
+    from .caps import caps_path
+
+    path = caps_path(cell_name, corner_name)
+    if not path.is_file():
+        raise MeasurementError(f"no capacitance model at {path}; the reference runs at the model's own "
+                               "range ends, so run `python -m pincap caps` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def reference(cell_name: str, corner_name: str, index, base, caps: dict) -> dict:
     from .cells import load_cell
 
     path = netlist_path(cell_name)
@@ -600,7 +752,9 @@ def reference(cell_name: str, corner_name: str, index, base=None) -> dict:
     corner = kit.corner(corner_name)
     cell = load_cell(cell_name)
     folder = kit.BUILD / "run" / "reference" / corner_name / cell.name
-    return measure(cell, path.read_text(), corner, plan(index, base, corner.vdd), folder)
+    extremes = model_extremes(caps, index, cell.inputs)
+    result = measure(cell, path.read_text(), corner, plan(index, base, corner.vdd, extremes), folder)
+    return result | {"index": {"slew_ns": list(index["slew_ns"]), "load_ff": list(index["load_ff"])}}
 
 
 def _job(job: tuple) -> dict:
@@ -613,13 +767,13 @@ def main_reference(corners: list[str], cells: list[str], count: int | None = Non
         for cell_name in cells:
             index = conditions.load_index(cell_name, corner_name)
             base = conditions.load_base_index(cell_name, corner_name)
-            jobs.append((cell_name, corner_name, index, base))
-    for (cell_name, corner_name, _, _), result in zip(jobs, ngspice.run_all(_job, jobs, count, label="reference")):
+            jobs.append((cell_name, corner_name, index, base, load_caps(cell_name, corner_name)))
+    for (cell_name, corner_name, *_), result in zip(jobs, ngspice.run_all(_job, jobs, count, label="reference")):
         path = reference_path(cell_name, corner_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1))
         nominal = [t for t in result["transient"] if t["held_ac_ff"] is not None and t["vdd"] == result["vdd"]]
         shown = ", ".join(f"{t['pin']} {t['edge']} {t['total_ff']:.3f} fF" for t in nominal)
-        print(f"reference {corner_name} {result['cell']}: {result['runs']} runs, "
+        print(f"reference {corner_name} {result['cell']}: {result['runs']} analyses in {result['sessions']} sessions, "
               f"{result['cpu_seconds']} s CPU; {shown}")
     return 0
