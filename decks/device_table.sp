@@ -6,7 +6,7 @@
 * degrees, b with its bulk driven. An ac run at 1 and 2 MHz gives three columns of the terminal
 * admittance matrix. A dc sweep of the drain gives the terminal currents.
 
-.lib "${models}" ${process}
+${models}
 .param wdev=${w} ldev=${l}
 
 vdm dm 0 dc 0

@@ -32,6 +32,44 @@ def models_lib() -> Path:
     return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def models_section(library: Path, process: str) -> list[str]:
+    """The lines of one process section of the kit's combined library, each include by its whole path.
+
+    We include the section's files directly because ngspice 45 took 7.4 s to load a `.lib` line of
+    the combined library and 0.26 s for the same files, with identical results.
+    """
+    if not library.is_file():
+        raise KitError(f"no model library at {library}")
+    lines, inside, closed = [], False, False
+    for number, raw in enumerate(library.read_text().splitlines(), start=1):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [process]
+            continue
+        if keyword == ".endl":
+            closed = True
+            break
+        if keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise KitError(f"{library}:{number}: cannot read {raw.strip()!r}")
+            path = library.parent / words[1].strip("\"'")
+            if not path.is_file():
+                raise KitError(f"{library}:{number}: no file {path}")
+            lines.append(f'.include "{path}"')
+        elif keyword == ".param":
+            lines.append(raw.strip())
+        else:
+            raise KitError(f"{library}:{number}: unexpected line in section {process}: {raw.strip()!r}")
+    if not closed:
+        raise KitError(f"{library} has no closed section {process}")
+    if not lines:
+        raise KitError(f"section {process} of {library} is empty")
+    return lines
+
+
 def models_dir() -> Path:
     return models_lib().parent
 

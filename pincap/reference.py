@@ -353,47 +353,9 @@ class Bench:
             circuit += ["* held copy"] + self.held_lines()
         return Template(DECK.read_text()).substitute(
             cell=self.netlist.name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}",
-            models="\n".join(models_section(kit.models_lib(), corner.process)),
+            models="\n".join(kit.models_section(kit.models_lib(), corner.process)),
             netlist=self.netlist.text.strip(), circuit="\n".join(circuit), control="\n".join(control),
         )
-
-
-def models_section(library: Path, process: str) -> list[str]:
-    """The lines of one process section of the kit's combined library, each include by its whole path.
-
-    We include the section's files directly because ngspice 45 took 7.4 s to load a `.lib` line of
-    the combined library and 0.26 s for the same files, with identical results.
-    """
-    if not library.is_file():
-        raise MeasurementError(f"no model library at {library}")
-    lines, inside, closed = [], False, False
-    for number, raw in enumerate(library.read_text().splitlines(), start=1):
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if not inside:
-            inside = keyword == ".lib" and words[1:] == [process]
-            continue
-        if keyword == ".endl":
-            closed = True
-            break
-        if keyword in (".include", ".inc"):
-            if len(words) != 2:
-                raise MeasurementError(f"{library}:{number}: cannot read {raw.strip()!r}")
-            path = library.parent / words[1].strip("\"'")
-            if not path.is_file():
-                raise MeasurementError(f"{library}:{number}: no file {path}")
-            lines.append(f'.include "{path}"')
-        elif keyword == ".param":
-            lines.append(raw.strip())
-        else:
-            raise MeasurementError(f"{library}:{number}: unexpected line in section {process}: {raw.strip()!r}")
-    if not closed:
-        raise MeasurementError(f"{library} has no closed section {process}")
-    if not lines:
-        raise MeasurementError(f"section {process} of {library} is empty")
-    return lines
 
 
 def _number(value: float) -> str:

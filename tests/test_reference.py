@@ -10,7 +10,7 @@ from pincap import conditions, gates, kit, ngspice
 from pincap import reference as reference_module
 from pincap.reference import (
     Bench, Condition, MeasurementError, Plan, Ramp, Script, border, driver_off_states, main_reference, measure,
-    model_extremes, models_section, parse_results, pin_states, plan, read_subckt, reference,
+    model_extremes, parse_results, pin_states, plan, read_subckt, reference,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -168,13 +168,13 @@ def test_index_without_loads_fails():
 # models
 
 def test_models_section_lists_the_kits_own_files():
-    lines = models_section(kit.models_lib(), "tt")
+    lines = kit.models_section(kit.models_lib(), "tt")
     includes = [line for line in lines if line.startswith(".include")]
     assert len(includes) == 13 and all(Path(line.split('"')[1]).is_file() for line in includes)
     assert any(line.endswith("continuous/models_fet.spice\"") for line in includes)
     assert any(line.lower().startswith(".param mc_mm_switch") for line in lines)
-    with pytest.raises(MeasurementError, match="no closed section nokit"):
-        models_section(kit.models_lib(), "nokit")
+    with pytest.raises(kit.KitError, match="no closed section nokit"):
+        kit.models_section(kit.models_lib(), "nokit")
 
 
 @pytest.mark.parametrize("text, why", [
@@ -187,10 +187,10 @@ def test_models_section_lists_the_kits_own_files():
 def test_garbled_model_library_fails(tmp_path, text, why):
     (tmp_path / "models.spice").write_text("* nothing\n")
     (tmp_path / "combined.lib.spice").write_text(text)
-    with pytest.raises(MeasurementError, match=why):
-        models_section(tmp_path / "combined.lib.spice", "tt")
-    with pytest.raises(MeasurementError, match="no model library"):
-        models_section(tmp_path / "absent.lib.spice", "tt")
+    with pytest.raises(kit.KitError, match=why):
+        kit.models_section(tmp_path / "combined.lib.spice", "tt")
+    with pytest.raises(kit.KitError, match="no model library"):
+        kit.models_section(tmp_path / "absent.lib.spice", "tt")
 
 
 # pin states
