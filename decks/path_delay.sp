@@ -1,6 +1,6 @@
 * timed path delays: ${design} from ${input} at ${corner}, side inputs ${side_text}
 
-.lib "${models}" ${process}
+${models}
 .temp ${temp}
 ${includes}
 

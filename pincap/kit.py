@@ -70,6 +70,10 @@ def models_section(library: Path, process: str) -> list[str]:
     return lines
 
 
+def models_text(process: str) -> str:
+    return "\n".join(models_section(models_lib(), process))
+
+
 def models_dir() -> Path:
     return models_lib().parent
 

@@ -511,7 +511,7 @@ def path_bench(netlist: Netlist, twins: dict, stimulus: Stimulus, corner, thresh
     side_text = ", ".join(f"{name}={level}" for name, level in sorted(stimulus.side.items())) or "none"
     deck = Template(DECK.read_text()).substitute(
         design=netlist.top, input=stimulus.input, corner=corner.name, side_text=side_text,
-        models=kit.models_lib(), process=corner.process, temp=f"{corner.temp:g}", includes="\n".join(includes),
+        models=kit.models_text(corner.process), process=corner.process, temp=f"{corner.temp:g}", includes="\n".join(includes),
         vdd=f"{vdd:g}", input_node=source, input_wave=" ".join(f"{_seconds(t)} {v:g}" for t, v in wave),
         side_sources="\n".join(sides), instances="\n".join(instance_lines(netlist, twins, nodes)),
         loads="\n".join(loads), step=_seconds(min(rise_ns, fall_ns) / RAMP_STEPS), stop=stop,

@@ -353,7 +353,7 @@ class Bench:
             circuit += ["* held copy"] + self.held_lines()
         return Template(DECK.read_text()).substitute(
             cell=self.netlist.name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}",
-            models="\n".join(kit.models_section(kit.models_lib(), corner.process)),
+            models=kit.models_text(corner.process),
             netlist=self.netlist.text.strip(), circuit="\n".join(circuit), control="\n".join(control),
         )
 

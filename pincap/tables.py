@@ -185,7 +185,7 @@ def deck_text(session: Session) -> str:
     described = ", ".join(f"w={s.geometry.w:g} l={s.geometry.l:g} at {_fmt(s.temp)} C" for s in session.specs)
     return Template(DECK.read_text()).substitute(
         device=session.device, process=session.process, tables=described,
-        models="\n".join(kit.models_section(kit.models_lib(), session.process)), w=f"{first.w:g}", l=f"{first.l:g}",
+        models=kit.models_text(session.process), w=f"{first.w:g}", l=f"{first.l:g}",
         instances="\n".join(_instances(session.device)), saved=" ".join(_saved()),
         blocks="\n".join(_blocks(session)),
     )

@@ -218,7 +218,7 @@ def function_deck(cell, vectors):
         steps += [f"print v({pin.lower()})" for pin in cell.outputs]
         steps.append("destroy all")
     return DECK.format(
-        cell=cell.name, models=kit.models_lib(), netlist=CELLS / f"{cell.name}.spice", vdd=VDD, mid=VDD / 2,
+        cell=cell.name, models=kit.models_text("tt"), netlist=CELLS / f"{cell.name}.spice", vdd=VDD, mid=VDD / 2,
         sources=sources, nodes=" ".join(p.lower() for p in cell.ports), pulls=pulls, steps="\n".join(steps),
     )
 

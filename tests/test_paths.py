@@ -277,7 +277,7 @@ def test_one_inverter_against_plain_deck(tmp_path, tt):
     bench = paths.path_bench(netlist, twins, stimulus, tt, paths.read_library(LIBRARY).thresholds)
 
     plain = Template((CASES / "paths_one_inverter_by_hand.sp").read_text()).substitute(
-        models=kit.models_lib(), netlist=CELLS / "uf_clkinv_4.spice")
+        models=kit.models_text("tt"), netlist=CELLS / "uf_clkinv_4.spice")
     jobs = [(bench.deck, tmp_path / "bench"), (plain, tmp_path / "plain")]
     bench_output, plain_output = ngspice.run_all(paths._simulate, jobs, 2)
 

@@ -374,7 +374,7 @@ def test_clkinv_4_against_a_deck_by_hand(clkinv_4, tmp_path):
     ramp = conditions.ramp_time(rise["slew_ns"]) * 1e-9
     start = 20e-12
     deck = Template((CASES / "clkinv_4_by_hand.sp").read_text()).substitute(
-        models=kit.models_lib(), netlist=CASES / "uf_clkinv_4_reference.spice",
+        models=kit.models_text("tt"), netlist=CASES / "uf_clkinv_4_reference.spice",
         start=start, stop=start + ramp, step=ramp / 400, t20=start + 0.2 * ramp, t80=start + 0.8 * ramp,
         load=f"{rise['load_ff']}f", vm=clkinv_4["dc_threshold"][0]["vm"],
     )

@@ -11,7 +11,7 @@ PFET = tables.Geometry("pfet_01v8_hvt", 1.0, 0.15)
 def one_device_deck(geometry, vgs, vds, vbs, process="tt", temp=25.0):
     p = geometry.polarity
     return f"""* one device: {geometry.tag} at one bias, op and ac
-.lib "{kit.models_lib()}" {process}
+{kit.models_text(process)}
 x1 d g 0 b sky130_fd_pr__{geometry.device} w={geometry.w:g} l={geometry.l:g}
 vd d 0 dc {p * vds} ac 0
 vg g 0 dc {p * vgs} ac 1
@@ -163,7 +163,7 @@ def test_one_session_equals_fresh_sessions_for_each_table(monkeypatch):
 def test_altered_width_inside_one_bin_misses_a_fresh_instance(tmp_path):
     # pfet_01v8_hvt 0.64 and 0.94 share a bin, yet alter keeps the subcircuit's delvto and nrd of the parse
     deck = f"""* alter against alterparam inside one bin
-.lib "{kit.models_lib()}" tt
+{kit.models_text("tt")}
 .param wdev=0.64
 x1 d1 g 0 0 sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 x2 d2 g 0 0 sky130_fd_pr__pfet_01v8_hvt w={{wdev}} l=0.15
@@ -194,7 +194,7 @@ def test_altered_width_across_bins_keeps_the_bin_or_is_scaled_twice(tmp_path):
     # the models set .option scale=1.0u: a width in um keeps the parse's bin, one in metres is scaled again
     def deck(width):
         return f"""* alter of an nfet's width across bins
-.lib "{kit.models_lib()}" tt
+{kit.models_text("tt")}
 x1 d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 x2 d2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 v1 d1 0 1.0

@@ -1,5 +1,5 @@
 * Twin function check: DC operating point of {cell} at every input vector
-.lib "{models}" tt
+{models}
 .include "{netlist}"
 .temp 25
 

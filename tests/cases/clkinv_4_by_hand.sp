@@ -1,5 +1,5 @@
 * clkinv_4 rising-edge charge, small-signal AC and DC check, written without the reference code
-.lib "${models}" tt
+${models}
 .include "${netlist}"
 .temp 25
 

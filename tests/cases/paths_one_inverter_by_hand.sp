@@ -1,5 +1,5 @@
 * one clkinv_4 into 5 fF from a 0.1 ns slew input, written without the paths code
-.lib "${models}" tt
+${models}
 .include "${netlist}"
 .temp 25
 
