@@ -221,3 +221,18 @@ rows change the plan's device tables and job control.
      - a step maps its jobs over a process pool
      - The pool prints one line a finished job with its count, and the reference step runs once a
        corner for all cells instead of once a cell.
+   * - model loading
+     - ``.lib`` of the combined models in every deck
+     - Every deck includes the files of the kit's process section one by one (``kit.models_text``).
+       ngspice 45 took 7.4 s to load the ``.lib`` line and 0.26 s for the same files, and the
+       tables built both ways are bit-identical.
+   * - reference conditions
+     - a transient at every index condition of every pin state (design review C2)
+     - The border of the final index, the nominal and unseen points and the model's own least and
+       greatest conditions. At tt all 80 transient extremes of the six twins lay on the border,
+       and the written-values gate also holds each range to the least and greatest transient run
+       and fails when a border point is missing. The DC transfer runs only at the corner's rail.
+   * - reference decks
+     - one session a cell and corner
+     - Two sessions a cell (three for uf_ebufn_2), each holding only the copy of the cell it drives,
+       so the held copy is no longer stepped with every transient.
