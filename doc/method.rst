@@ -70,9 +70,11 @@ combined models and the ngspice version, so a changed kit or simulator never reu
 The march
 ---------
 
-For one pin, edge and side state, every slew and load of the cell's timing index march together as
-one batch. We start from a Newton DC solve with the table currents, then cut the input ramp into 400
-steps. At each step
+Every pin, edge and sensitizing state of a cell marches in one batch, over every slew and load of
+the cell's timing index, the nominal point and the unseen points. Only rows that hold a floating
+output in their DC solve march apart. We start from a Newton DC solve with the table currents, then
+cut the input ramp into 400 steps and march up to the 80 percent crossing (step 320), because
+nothing after it reaches a result. At each step
 
 1. every device is oriented by its node voltages, looked up, and stamped into the cell's G and C,
 2. the free nodes (output and internal nets) take one linearised backward-Euler step,
@@ -99,6 +101,28 @@ leakage that was enough to make Newton swing 2 to 3 mV about a grid line for 200
 driven level, because a DC solution can lie nowhere else and a first guess of VDD/2 on the inner
 nodes once walked uf_mux2i_1's output below -0.6 V, off the grid. The solve converges at every rail
 from 1.6 to 2.0 V for every pin state of the six twins.
+
+Cost of the march
+-----------------
+
+A march is a few hundred small steps, so its cost is set by how much numpy work a step takes for a
+whole batch. We keep that small in five ways.
+
+* The rows of a batch may ramp different pins. In each row the ramped pin trades node numbers with
+  the first row's pin, so that one column ramps in every row and the free nodes, the pin's row and
+  the blocks that the step reads are common to the batch.
+* Fingers drawn alike (one geometry, the same four nodes in the same order) are looked up once and
+  stamped with their count, so uf_clkinv_4's ten devices are four lookups and uf_buf_8's 22 are 8.
+* A device crosses a grid line every ten steps or so. The march keeps the eight corners of each
+  device's cell and reads them again only when the device leaves it.
+* The march reads only the table fields that reach the step or the sums (the currents and the G and
+  C entries among the pin and the free nodes, 18 to 22 of the 35 for an input pin), in single
+  precision as the tables are stored. That rounds a stamp by about 1e-7 of itself. The DC solve
+  stays in double precision.
+* Up to three free nodes the step solves by the adjugate, not by one LAPACK call a row.
+
+tests/test_caps.py holds the march with the linear current to the caps step's values from before
+these changes (tests/cases/caps_bilinear_tt_025C_1v80.json) within 0.1 percent.
 
 Internal nodes and stacks
 -------------------------

@@ -42,44 +42,79 @@ def _pick(values: np.ndarray, labels: list[dict], which) -> tuple[float, dict]:
     return float(values[k]), labels[k]
 
 
-def pin_capacitance(model, cell, pin: str, vdd: float, index: dict, base: dict) -> dict:
-    """Rise and fall capacitance of one input pin over every slew, load and sensitizing state."""
+def march_rows(model, rows: list[dict]) -> list[dict]:
+    """The parts of each row (pin, output, edge, side, vdd, slew_ns, load_ff), in as few marches as can be.
+
+    Rows march together whenever they drive one output and their pin and side state name the same
+    nodes, whatever their pin, edge, state or supply, because a march costs far less a condition in
+    a batch of hundreds than alone.
+    """
+    batches = {}
+    for k, row in enumerate(rows):
+        batches.setdefault((row["output"], tuple(sorted({row["pin"], *row["side"]}))), []).append(k)
+    found = [None] * len(rows)
+    for (output, _), members in batches.items():
+        chosen = [rows[k] for k in members]
+        march = model.march(*([r[key] for r in chosen] for key in ("pin", "edge", "side", "vdd", "slew_ns", "load_ff")),
+                            output)
+        for j, k in enumerate(members):
+            found[k] = {name: float(march[name][j]) for name in PARTS}
+    return found
+
+
+def pin_rows(cell, pin: str, vdd: float, index: dict, base: dict) -> list[dict]:
+    """Every condition that one pin marches: each edge and sensitizing state over the final index and at
+    the nominal point of the base index, then the unseen points."""
     output = output_of(cell, pin)
-    slews, loads = index["slew_ns"], index["load_ff"]
     nominal_slew, nominal_load = conditions.nominal(base["slew_ns"], base["load_ff"])
-    grid_slew, grid_load = (a.ravel() for a in np.meshgrid(slews, loads, indexing="ij"))
-    result = {}
+    grid = [(float(s), float(l)) for s, l in zip(*(a.ravel() for a in np.meshgrid(index["slew_ns"], index["load_ff"],
+                                                                                  indexing="ij")))]
+    rows = []
     for edge in ("rise", "fall"):
-        totals, labels, nominal = [], [], None
         for side in pin_states(cell, pin, edge):
-            march = model.march(pin, edge, side, vdd, list(grid_slew) + [nominal_slew],
-                                list(grid_load) + [nominal_load], output)
-            totals.extend(march["total_ff"][:-1])
-            labels.extend({"slew_ns": float(s), "load_ff": float(l), "side": side} for s, l in zip(grid_slew, grid_load))
-            candidate = {name: float(march[name][-1]) for name in PARTS} | {"side": side}
-            # several sensitizing states, or both starts of a floating output: the written value is the largest
-            if nominal is None or candidate["total_ff"] > nominal["total_ff"]:
-                nominal = candidate
-        totals = np.array(totals)
-        low, low_at = _pick(totals, labels, np.argmin)
-        high, high_at = _pick(totals, labels, np.argmax)
-        result[edge] = nominal | {
-            "slew_ns": nominal_slew, "load_ff": nominal_load,
-            "range_ff": [low, high], "min_at": low_at, "max_at": high_at,
-        }
-    return result
-
-
-def unseen_points(model, cell, pin: str, base: dict) -> list[dict]:
-    output = output_of(cell, pin)
-    points = []
+            rows += [{"edge": edge, "side": side, "vdd": vdd, "slew_ns": slew, "load_ff": load, "grid": True}
+                     for slew, load in grid]
+            rows.append({"edge": edge, "side": side, "vdd": vdd, "slew_ns": nominal_slew, "load_ff": nominal_load,
+                         "grid": False})
     for point in conditions.unseen(base["slew_ns"], base["load_ff"]):
         for edge in ("rise", "fall"):
-            for side in pin_states(cell, pin, edge):
-                march = model.march(pin, edge, side, point["vdd"], [point["slew_ns"]], [point["load_ff"]], output)
-                points.append(point | {"pin": pin, "edge": edge, "side": side}
-                              | {name: float(march[name][0]) for name in PARTS})
-    return points
+            rows += [point | {"edge": edge, "side": side, "unseen": True} for side in pin_states(cell, pin, edge)]
+    return [row | {"pin": pin, "output": output} for row in rows]
+
+
+def capacitances(model, cell, vdd: float, index: dict, base: dict) -> tuple[dict, list[dict]]:
+    """Rise and fall capacitance of every input pin over every slew, load and sensitizing state, and
+    the unseen points, from one march of the whole cell where the side states allow."""
+    rows = [row for pin in cell.inputs for row in pin_rows(cell, pin, vdd, index, base)]
+    parts = march_rows(model, rows)
+    nominal_slew, nominal_load = conditions.nominal(base["slew_ns"], base["load_ff"])
+    pins = {}
+    for pin in cell.inputs:
+        pins[pin] = {}
+        for edge in ("rise", "fall"):
+            totals, labels, nominal = [], [], None
+            for row, found in zip(rows, parts):
+                if row["pin"] != pin or row["edge"] != edge or row.get("unseen"):
+                    continue
+                if row["grid"]:
+                    totals.append(found["total_ff"])
+                    labels.append({"slew_ns": row["slew_ns"], "load_ff": row["load_ff"], "side": row["side"]})
+                    continue
+                candidate = found | {"side": row["side"]}
+                # several sensitizing states, or both starts of a floating output: the written value is the largest
+                if nominal is None or candidate["total_ff"] > nominal["total_ff"]:
+                    nominal = candidate
+            totals = np.array(totals)
+            low, low_at = _pick(totals, labels, np.argmin)
+            high, high_at = _pick(totals, labels, np.argmax)
+            pins[pin][edge] = nominal | {
+                "slew_ns": nominal_slew, "load_ff": nominal_load,
+                "range_ff": [low, high], "min_at": low_at, "max_at": high_at,
+            }
+    unseen = [{"vdd": row["vdd"], "slew_ns": row["slew_ns"], "load_ff": row["load_ff"], "pin": row["pin"],
+               "edge": row["edge"], "side": row["side"]} | found
+              for row, found in zip(rows, parts) if row.get("unseen")]
+    return pins, unseen
 
 
 def thresholds(model, cell, vdd: float) -> list[dict]:
@@ -126,8 +161,7 @@ def characterise(cell_name: str, corner_name: str) -> dict:
     index = conditions.load_index(cell_name, corner_name)
     base = conditions.load_base_index(cell_name, corner_name)
     started = time.process_time()
-    pins = {pin: pin_capacitance(model, cell, pin, corner.vdd, index, base) for pin in cell.inputs}
-    unseen = [p for pin in cell.inputs for p in unseen_points(model, cell, pin, base)]
+    pins, unseen = capacitances(model, cell, corner.vdd, index, base)
     return {
         "cell": cell_name, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp,
         "index": index, "base_index": base, "pins": pins, "unseen": unseen,
@@ -151,3 +185,4 @@ def main_caps(corners: list[str], cells: list[str]) -> None:
             print(f"caps {corner_name} {cell_name}: " + ", ".join(
                 f"{pin} rise {p['rise']['total_ff']:.3f} fall {p['fall']['total_ff']:.3f} fF"
                 for pin, p in data["pins"].items()))
+

@@ -7,13 +7,14 @@ and columns sum to zero. The march takes one linearised backward-Euler step of t
 slice of the input ramp and sums the charge that flows into the pin.
 """
 
+import functools
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
 
 from . import tables
-from .interp import Table
+from .interp import Bank, Follower, GridError, Table
 
 RAIL_HIGH = ("VPWR", "VPB")
 RAIL_LOW = ("VGND", "VNB")
@@ -24,6 +25,25 @@ DC_LIMIT_V = 0.2
 DC_TOLERANCE_V = 1e-9
 THRESHOLD_ITERATIONS = 60
 THRESHOLD_TOLERANCE_V = 1e-6
+
+ALL_FIELDS = tuple(range(len(tables.FIELDS)))
+
+
+@functools.cache
+def _payload(fields: tuple) -> tuple:
+    """(matrix, row, column) of each table field in the stamps, or None for a current."""
+    out = []
+    for field in fields:
+        if field < tables.G_SLICE.start:
+            out.append(None)
+        else:
+            kind, entry = divmod(field - tables.G_SLICE.start, 16)
+            out.append((kind, *divmod(entry, 4)))
+    return tuple(out)
+
+
+# the Jacobian of the DC solve, one (4, 4) matrix a device
+SLOPE_PAYLOAD = tuple((0, r, c) for r in range(4) for c in range(4))
 
 
 class ModelError(RuntimeError):
@@ -37,85 +57,196 @@ class Stamps:
     capacitance: np.ndarray  # (B, N, N)
 
 
+class Frame:
+    """Node numbers of every device's terminals, (D, 4) for all rows alike or (B, D, 4) one set a
+    row, and the stamp bins that follow from them."""
+
+    def __init__(self, terminals: np.ndarray):
+        self.terminals = terminals
+        self.layouts = {}
+        self._flat = None
+
+    def flat_terminals(self, count: int) -> np.ndarray:
+        """Places of the terminals' voltages in a flattened (B, N) array, (4, B, D)."""
+        if self._flat is None:
+            rows = np.arange(self.terminals.shape[0])[:, None, None]
+            self._flat = np.moveaxis(rows * count + self.terminals, -1, 0).copy()
+        return self._flat
+
+
 class CellModel:
     def __init__(self, cell, tables_by_geometry: dict):
         self.cell = cell
         self.nodes = sorted({n for d in cell.devices for n in (d.drain, d.gate, d.source, d.bulk)} | set(cell.ports))
         self.index = {name: i for i, name in enumerate(self.nodes)}
-        self.groups = []
+        members, which, terminals, polarity, names = [], [], [], [], []
         for key, table in tables_by_geometry.items():
-            members = [d for d in cell.devices if (d.model.split("__")[-1], round(d.w_um, 4), round(d.l_um, 4)) == key]
-            if not members:
+            devices = [d for d in cell.devices if (d.model.split("__")[-1], round(d.w_um, 4), round(d.l_um, 4)) == key]
+            if not devices:
                 continue
-            terminals = np.array([[self.index[n] for n in (d.drain, d.gate, d.source, d.bulk)] for d in members])
-            polarity = tables.POLARITY[key[0]]
-            self.groups.append((table, terminals, polarity, [d.name for d in members]))
-        covered = sum(len(g[3]) for g in self.groups)
-        if covered != len(cell.devices):
+            members.append(table)
+            for d in devices:
+                which.append(len(members) - 1)
+                terminals.append(tuple(self.index[n] for n in (d.drain, d.gate, d.source, d.bulk)))
+                polarity.append(tables.POLARITY[key[0]])
+                names.append(d.name)
+        if len(names) != len(cell.devices):
             have = {(d.model.split("__")[-1], round(d.w_um, 4), round(d.l_um, 4)) for d in cell.devices}
             raise ModelError(f"{cell.name}: no table for {sorted(have - set(tables_by_geometry))}")
+        try:
+            self.bank = Bank(members)
+        except GridError as error:
+            raise ModelError(f"{cell.name}: {error}") from None
+
+        # Fingers drawn alike (one geometry, the same nodes in the same order) stamp alike, so each
+        # such set is looked up once and stamped with its count. A mirrored finger is kept apart,
+        # because at exactly zero drain-source voltage the drawn order picks the table's drain.
+        alike = {}
+        for k, key in enumerate(zip(which, terminals)):
+            alike.setdefault(key, []).append(k)
+        self.which = np.array([key[0] for key in alike])
+        self.terminals = np.array([key[1] for key in alike])
+        self.frame = Frame(self.terminals)
+        self.polarity = np.array([polarity[k[0]] for k in alike.values()], dtype=float)
+        self.count = np.array([len(k) for k in alike.values()], dtype=float)
+        self.fingers = bool((self.count != 1).any())
+        self.device_names = [" ".join(names[i] for i in k) for k in alike.values()]
 
     # stamping
 
-    def _oriented(self, volts: np.ndarray):
-        """Per device group: the table, the terminal nodes with the source picked by potential, and the biases."""
-        for table, terminals, polarity, names in self.groups:
-            v = volts[:, terminals]  # (B, D, 4) in d g s b order
-            swap = polarity * (v[..., 0] - v[..., 2]) < 0
-            nodes = np.broadcast_to(terminals, v.shape).copy()
-            nodes[..., 0] = np.where(swap, terminals[:, 2], terminals[:, 0])
-            nodes[..., 2] = np.where(swap, terminals[:, 0], terminals[:, 2])
-            vd = np.where(swap, v[..., 2], v[..., 0])
-            vs = np.where(swap, v[..., 0], v[..., 2])
-            bias = (polarity * (v[..., 1] - vs), polarity * (vd - vs), polarity * (v[..., 3] - vs))
-            yield table, nodes, polarity, names, bias
+    def _oriented(self, volts: np.ndarray, frame: "Frame"):
+        """Which devices have drain and source traded by potential, and every device's biases, each (B, D)."""
+        if frame.terminals.ndim == 2:
+            vd, vg, vs, vb = np.moveaxis(np.take(volts, frame.terminals, axis=1), -1, 0)
+        else:
+            vd, vg, vs, vb = np.take(volts, frame.flat_terminals(volts.shape[1]))
+        polarity = self.polarity
+        swap = polarity * (vd - vs) < 0
+        if swap.any():
+            vd, vs = np.where(swap, vs, vd), np.where(swap, vd, vs)
+        return swap, (polarity * (vg - vs), polarity * (vd - vs), polarity * (vb - vs))
 
-    def _look_up(self, table, names, bias, slopes: bool = False):
+    def _look_up(self, bias, fields=slice(None), slopes: bool = False, follower: Follower | None = None,
+                 linear: bool = False):
+        """Table values of every device, (B, D, F) each, or (F, B, D) float32 from a follower."""
         try:
-            return table.slopes(*bias, fields=slice(0, 3)) if slopes else table(*bias)  # (B, D, F)
-        except ValueError as error:
-            raise ModelError(f"{self.cell.name}: {error} (devices {', '.join(names)})") from None
+            if follower is not None:
+                return follower(*bias).reshape((-1,) + bias[0].shape)
+            return self.bank.evaluate(self.which, *bias, fields=fields, slopes=slopes, linear=linear)
+        except GridError as error:
+            refused = []
+            for k, name in enumerate(self.device_names):
+                try:
+                    self.bank.evaluate(self.which[k], *(b[:, k] for b in bias), fields=slice(0, 1))
+                except GridError:
+                    refused.append(name)
+            raise ModelError(f"{self.cell.name}: {error} (devices {', '.join(refused)})") from None
 
-    @staticmethod
-    def _terminal_currents(values, polarity):
-        id_, ig, ib = (polarity * values[..., k] for k in range(3))
-        return np.stack([id_, ig, -(id_ + ig + ib), ib], axis=-1)
+    def _terminal_currents(self, values):
+        """Currents into d, g, s and b of each device, (4, B, D), from id, ig and ib in values (3.., B, D)."""
+        id_, ig, ib = (self.polarity * values[k] for k in range(3))
+        return np.stack([id_, ig, -(id_ + ig + ib), ib])
 
-    def stamps(self, volts: np.ndarray) -> Stamps:
-        batch, count = volts.shape
-        current = np.zeros((batch, count))
-        conductance = np.zeros((batch, count, count))
-        capacitance = np.zeros((batch, count, count))
-        rows = np.arange(batch)[:, None, None, None]
-        for table, nodes, polarity, names, bias in self._oriented(volts):
-            values = self._look_up(table, names, bias)
-            g = values[..., tables.G_SLICE].reshape(values.shape[:2] + (4, 4))
-            c = values[..., tables.C_SLICE].reshape(values.shape[:2] + (4, 4))
-            np.add.at(current, (np.arange(batch)[:, None, None], nodes), self._terminal_currents(values, polarity))
-            np.add.at(conductance, (rows, nodes[..., :, None], nodes[..., None, :]), g)
-            np.add.at(capacitance, (rows, nodes[..., :, None], nodes[..., None, :]), c)
-        return Stamps(current, conductance, capacitance)
+    def _layout(self, swap: np.ndarray, payload: tuple, kinds: int, frame: "Frame"):
+        """Bins of each device's terminal vector (4, B, D) and of its matrix payload (W, B, D).
 
-    def current_slopes(self, volts: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        Each payload entry is (matrix, row, column) in the oriented terminals d, g, s, b, or None
+        for a current, which goes to one spare bin past the K (N, N) matrices of every row. The bins
+        follow the devices whose drain and source traded places, and are kept until that changes.
+        """
+        batch = swap.shape[0]
+        count = len(self.nodes)
+        square = count * count
+        key = (batch, payload, kinds)
+        if key not in frame.layouts:
+            rows = np.arange(batch)[:, None]
+            spare = batch * kinds * square
+            found = []
+            for terminals in (frame.terminals, frame.terminals[..., [2, 1, 0, 3]]):
+                terminals = np.broadcast_to(terminals, (batch,) + terminals.shape[-2:])
+                places = np.array([np.full(terminals.shape[:2], -1) if entry is None else
+                                   entry[0] * square + terminals[..., entry[1]] * count + terminals[..., entry[2]]
+                                   for entry in payload])
+                matrix = np.where(places < 0, spare, places + rows * kinds * square)
+                found.append((np.moveaxis(terminals, -1, 0) + rows * count, matrix))
+            frame.layouts[key] = [found, None, None]
+        found, last, bins = frame.layouts[key]
+        if last is None:
+            last = np.zeros_like(swap)
+            bins = tuple(at.copy() for at in found[0])
+        changed = np.nonzero(swap != last)
+        if len(changed[0]):
+            # only the devices that traded places since the last step take the other bins
+            for at, (drawn, traded) in zip(bins, zip(*found)):
+                at[:, changed[0], changed[1]] = np.where(swap[changed], traded[:, changed[0], changed[1]],
+                                                         drawn[:, changed[0], changed[1]])
+            frame.layouts[key] = [found, swap.copy(), bins]
+        return bins
+
+    def _sum_into_nodes(self, swap, vectors, matrices, payload: tuple, kinds: int, frame: "Frame",
+                        counted: bool = False):
+        """Add per-device terminal vectors (4, B, D) and matrix payloads (W, B, D) into (B, N) and (B, K, N, N).
+
+        Each device stands for its count of fingers, unless counted says the values already do.
+        """
+        batch = swap.shape[0]
+        count = len(self.nodes)
+        vector_at, matrix_at = self._layout(swap, payload, kinds, frame)
+        if self.fingers and not counted:
+            vectors = vectors * self.count
+            matrices = matrices * self.count
+        size = batch * kinds * count * count
+        vector = np.bincount(vector_at.ravel(), weights=vectors.ravel(), minlength=batch * count)
+        matrix = np.bincount(matrix_at.ravel(), weights=matrices.ravel(), minlength=size + 1)[:size]
+        return vector.reshape(batch, count), matrix.reshape(batch, kinds, count, count)
+
+    def stamps(self, volts: np.ndarray, fields: tuple = ALL_FIELDS, follower: Follower | None = None,
+               frame: "Frame | None" = None) -> Stamps:
+        """Currents, G and C of the cell. With fields, only those table fields are read, and the matrix
+        entries of the others stay zero. The march reads its fields through a follower, whose values
+        carry the count of fingers, and a frame gives each row its own node numbers."""
+        frame = frame or self.frame
+        swap, bias = self._oriented(volts, frame)
+        values = self._look_up(bias, fields=fields, follower=follower)
+        if follower is None:
+            values = np.moveaxis(values[0], -1, 0)
+        current, both = self._sum_into_nodes(swap, self._terminal_currents(values), values, _payload(fields), 2, frame,
+                                             counted=follower is not None)
+        return Stamps(current, both[:, 0], both[:, 1])
+
+    def march_fields(self, pin: int, free, frame: "Frame") -> tuple:
+        """Table fields that the march reads: the currents, and every G and C entry between the pin and
+        free nodes, and the pin's row of C, for every device in either orientation."""
+        read = set(np.asarray(free).tolist()) | {pin}
+        needed = set(range(len(tables.CURRENTS)))
+        drawn = np.unique(frame.terminals.reshape(-1, *self.terminals.shape), axis=0)
+        for terminals in (drawn, drawn[..., [2, 1, 0, 3]]):
+            for nodes in terminals.reshape(-1, 4).tolist():
+                for r, c in np.ndindex(4, 4):
+                    if nodes[r] in read and nodes[c] in read:
+                        needed |= {tables.G_SLICE.start + 4 * r + c, tables.C_SLICE.start + 4 * r + c}
+                    if nodes[r] == pin:
+                        needed.add(tables.C_SLICE.start + 4 * r + c)
+        return tuple(sorted(needed))
+
+    def current_slopes(self, volts: np.ndarray, linear: bool = False) -> tuple[np.ndarray, np.ndarray]:
         """Table currents into the devices and their exact derivatives in the node voltages.
 
         The DC solve needs these rather than the tables' own gm and gds. Those are ngspice's slopes at
         the grid points, and they differ from the slope of the interpolated current across a grid
-        line, which made Newton cycle on a stack node held only by leakage.
+        line, which made Newton cycle on a stack node held only by leakage. linear takes the drain
+        current linear along vgs (see Bank.evaluate).
         """
-        batch, count = volts.shape
-        current = np.zeros((batch, count))
-        jacobian = np.zeros((batch, count, count))
-        rows = np.arange(batch)[:, None, None, None]
-        for table, nodes, polarity, names, bias in self._oriented(volts):
-            values, by_vgs, by_vds, by_vbs = self._look_up(table, names, bias, slopes=True)
-            # rows d, g and b from the id, ig and ib fields; the polarity cancels, since each bias is
-            # polarity times a node difference; the source column and row close the indefinite matrix
-            three = np.stack([by_vds, by_vgs, -(by_vds + by_vgs + by_vbs), by_vbs], axis=-1)
-            matrix = np.stack([three[..., 0, :], three[..., 1, :], -three.sum(axis=-2), three[..., 2, :]], axis=-2)
-            np.add.at(current, (np.arange(batch)[:, None, None], nodes), self._terminal_currents(values, polarity))
-            np.add.at(jacobian, (rows, nodes[..., :, None], nodes[..., None, :]), matrix)
-        return current, jacobian
+        swap, bias = self._oriented(volts, self.frame)
+        values, by_vgs, by_vds, by_vbs = self._look_up(bias, fields=slice(0, 3), slopes=True, linear=linear)
+        # rows d, g and b from the id, ig and ib fields; the polarity cancels, since each bias is
+        # polarity times a node difference; the source column and row close the indefinite matrix
+        three = np.stack([by_vds, by_vgs, -(by_vds + by_vgs + by_vbs), by_vbs], axis=-1)
+        matrix = np.stack([three[..., 0, :], three[..., 1, :], -three.sum(axis=-2), three[..., 2, :]], axis=-2)
+        current, jacobian = self._sum_into_nodes(swap, self._terminal_currents(np.moveaxis(values, -1, 0)),
+                                                 np.moveaxis(matrix.reshape(matrix.shape[:2] + (16,)), -1, 0),
+                                                 SLOPE_PAYLOAD, 1, self.frame)
+        return current, jacobian[:, 0]
 
     # driven and free nodes
 
@@ -132,17 +263,24 @@ class CellModel:
         out.update(levels)
         return out
 
-    def initial_guess(self, batch: int, vdd: float, fixed_values: dict[str, float]) -> np.ndarray:
-        volts = np.full((batch, len(self.nodes)), 0.5 * vdd)
-        state = {n: bool(v > 0.5 * vdd) for n, v in fixed_values.items() if n in self.cell.inputs}
+    def initial_guess(self, batch: int, vdd, fixed_values: dict) -> np.ndarray:
+        """Inner nodes at half the supply and each output at its logic level, row by row."""
+        supply = np.broadcast_to(np.asarray(vdd, float), (batch,))
+        volts = np.repeat(0.5 * supply[:, None], len(self.nodes), axis=1)
+        levels = {n: np.broadcast_to(np.asarray(v, float), (batch,)) for n, v in fixed_values.items()}
+        inputs = [n for n in levels if n in self.cell.inputs]
+        bits = np.array([levels[n] > 0.5 * supply for n in inputs]).reshape(len(inputs), batch)
         from .conditions import evaluate
 
-        for output, function in self.cell.function.items():
-            try:
-                volts[:, self.index[output]] = vdd if evaluate(function, state) else 0.0
-            except ValueError:
-                pass
-        for name, value in fixed_values.items():
+        for state in {tuple(column) for column in bits.T}:
+            rows = (bits == np.array(state, bool)[:, None]).all(axis=0)
+            for output, function in self.cell.function.items():
+                try:
+                    high = evaluate(function, dict(zip(inputs, state)))
+                except ValueError:
+                    continue
+                volts[rows, self.index[output]] = supply[rows] if high else 0.0
+        for name, value in levels.items():
             volts[:, self.index[name]] = value
         return volts
 
@@ -155,8 +293,7 @@ class CellModel:
         """
         names = list(fixed_values)
         fixed, free = self.partition(names)
-        volts = guess.copy() if guess is not None else self.initial_guess(
-            batch, vdd, {n: float(np.mean(v)) for n, v in fixed_values.items()})
+        volts = guess.copy() if guess is not None else self.initial_guess(batch, vdd, fixed_values)
         for name in names:
             volts[:, self.index[name]] = fixed_values[name]
         if len(free) == 0:
@@ -167,41 +304,85 @@ class CellModel:
         # because a poor first guess otherwise walks a node off the table grid.
         lowest = volts[:, fixed].min(axis=1, keepdims=True)
         highest = volts[:, fixed].max(axis=1, keepdims=True)
-        for _ in range(DC_ITERATIONS):
-            current, slopes = self.current_slopes(volts)
-            residual = current[:, free]
-            jacobian = slopes[:, free][:, :, free]
-            step = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
-            step = np.clip(step, -DC_LIMIT_V, DC_LIMIT_V)
-            moved = np.clip(volts[:, free] + step, lowest, highest) - volts[:, free]
-            volts[:, free] += moved
-            if np.max(np.abs(moved)) < DC_TOLERANCE_V:
-                return volts
-        raise ModelError(f"{self.cell.name}: DC solve did not converge in {DC_ITERATIONS} iterations")
+
+        # Newton on a drain current that is geometric along vgs swings about a node held only by
+        # leakage (uf_mux2i_1's n204_297 between 0.6 and 0.8 V at a 1.95 V rail), so the solve first
+        # settles with the current linear along vgs, within millivolts of the root, and then refines.
+        for linear in (True, False) if self.bank.log_current else (False,):
+            for _ in range(DC_ITERATIONS):
+                current, slopes = self.current_slopes(volts, linear)
+                residual = current[:, free]
+                jacobian = slopes[:, free][:, :, free]
+                step = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
+                step = np.clip(step, -DC_LIMIT_V, DC_LIMIT_V)
+                moved = np.clip(volts[:, free] + step, lowest, highest) - volts[:, free]
+                volts[:, free] += moved
+                if np.max(np.abs(moved)) < DC_TOLERANCE_V:
+                    break
+            else:
+                raise ModelError(f"{self.cell.name}: DC solve did not converge in {DC_ITERATIONS} iterations")
+        return volts
 
     # march
 
-    def march(self, pin: str, edge: str, side: dict[str, int], vdd: float, slews_ns, loads_ff, output: str):
+    def march(self, pin, edge, side, vdd, slews_ns, loads_ff, output: str):
         """Charge into pin along a straight ramp for each (slew, load). Returns arrays in fF.
 
         side gives the other inputs' levels as 0 or 1, and the starting level of any floating output.
+        The pin, the edge, the side state and the supply are each one for every condition or one a
+        condition, and each condition marches on its own. The pin and side state of every condition
+        must name the same nodes between them.
         """
         slews = np.asarray(slews_ns, float) * 1e-9
         loads = np.asarray(loads_ff, float) * 1e-15
-        if slews.shape != loads.shape:
+        if slews.ndim != 1 or slews.shape != loads.shape:
             raise ModelError("slews and loads must pair up")
         batch = len(slews)
-        start, stop = (0.0, vdd) if edge == "rise" else (vdd, 0.0) if edge == "fall" else (None, None)
-        if start is None:
-            raise ModelError(f"unknown edge {edge!r}")
+        pins = [pin] * batch if isinstance(pin, str) else list(pin)
+        edges = [edge] * batch if isinstance(edge, str) else list(edge)
+        sides = [side] * batch if isinstance(side, dict) else list(side)
+        try:
+            vdd = np.broadcast_to(np.asarray(vdd, float), (batch,)).copy()
+        except ValueError:
+            raise ModelError(f"{np.size(vdd)} supplies for {batch} conditions") from None
+        if not len(pins) == len(edges) == len(sides) == batch:
+            raise ModelError(f"{len(pins)} pins, {len(edges)} edges and {len(sides)} side states for {batch} conditions")
+        unknown = sorted(set(edges) - {"rise", "fall"})
+        if unknown:
+            raise ModelError(f"unknown edge {unknown[0]!r}")
+        missing = sorted(set(pins) - set(self.index))
+        if missing:
+            raise ModelError(f"{self.cell.name}: no node {missing}")
+        named = {pins[0], *sides[0]} if batch else set()
+        if any({p, *s} != named or p in s for p, s in zip(pins, sides)):
+            raise ModelError(f"{self.cell.name}: the pin and side state of every condition must name the same nodes")
+        rising = np.array([e == "rise" for e in edges], bool)
+        start, stop = np.where(rising, 0.0, vdd), np.where(rising, vdd, 0.0)
+
         # a side entry that is no input is a floating output, held at its level until the ramp starts
-        inputs = {name: vdd * bit for name, bit in side.items() if name in self.cell.inputs}
-        held = {name: vdd * bit for name, bit in side.items() if name not in self.cell.inputs}
-        levels = self.driven_levels(vdd, inputs | {pin: start})
+        ramped = {name: np.array([p == name for p in pins]) for name in named}
+        bits = {name: np.array([s.get(name, 0) for s in sides], float) for name in named}
+        inputs = {name: np.where(ramped[name], start, vdd * bits[name])
+                  for name in sorted(named) if name in self.cell.inputs or ramped[name].any()}
+        held = {name: vdd * bits[name] for name in sorted(named) if name not in inputs}
+        levels = self.driven_levels(vdd, inputs)
         fixed, free = self.partition(list(levels))
         volts = self.dc_solve(levels | held, vdd, batch)
-        p = self.index[pin]
+
+        # Rows that ramp different pins march together: in each row the pin trades node numbers with
+        # the first row's pin, so that one column ramps and every other block is common.
+        p = self.index[pins[0]]
         out = self.index[output]
+        frame = self.frame
+        if len(set(pins)) > 1:
+            trade = np.tile(np.arange(len(self.nodes)), (batch, 1))
+            own = np.array([self.index[name] for name in pins])
+            trade[np.arange(batch), own] = p
+            trade[:, p] = own
+            if out in own and (own != p).any():
+                raise ModelError(f"{self.cell.name}: {output} is ramped in some rows only")
+            volts = np.take_along_axis(volts, trade, axis=1)
+            frame = Frame(trade[:, self.terminals])
 
         from .conditions import SLEW_SPAN
 
@@ -212,23 +393,37 @@ class CellModel:
         miller = np.zeros(batch)
         conducted = np.zeros(batch)
         other_driven = fixed[fixed != p]
-        for step in range(STEPS):
-            s = self.stamps(volts)
-            cap = s.capacitance
-            cap[:, out, out] += loads
-            a = s.conductance[:, free][:, :, free] + cap[:, free][:, :, free] / dt[:, None, None]
-            coupling = s.conductance[:, free, p] + cap[:, free, p] / dt[:, None]
-            rhs = -s.current[:, free] - coupling * dv_pin
-            dv_free = np.linalg.solve(a, rhs[..., None])[..., 0]
-            if WINDOW[0] <= step < WINDOW[1]:
-                row = s.capacitance[:, p, :]
-                to_free = row[:, free]
-                gate += -row[:, other_driven].sum(axis=1) * dv_pin
+
+        # flat places in an (N, N) matrix of the blocks that the step and the sums read
+        count = len(self.nodes)
+        free_free = (free[:, None] * count + free[None, :]).ravel()
+        free_pin = free * count + p
+        pin_free = p * count + free
+        pin_other = p * count + other_driven
+        shape = (batch, len(free), len(free))
+        fields = self.march_fields(p, free, frame)
+        points = (batch, len(self.which))
+        follower = Follower(self.bank, np.broadcast_to(self.which, points), fields,
+                            np.broadcast_to(self.count, points) if self.fingers else None)
+        # nothing after the window's end reaches a result, so the march stops there
+        for step in range(WINDOW[1]):
+            s = self.stamps(volts, fields, follower, frame)
+            conductance = s.conductance.reshape(batch, -1)
+            cap = s.capacitance.reshape(batch, -1)
+            cap[:, out * count + out] += loads
+            a = (np.take(conductance, free_free, axis=1) + np.take(cap, free_free, axis=1) / dt[:, None]).reshape(shape)
+            coupling = np.take(conductance, free_pin, axis=1) + np.take(cap, free_pin, axis=1) / dt[:, None]
+            rhs = -np.take(s.current, free, axis=1) - coupling * dv_pin[:, None]
+            dv_free = solve(a, rhs)
+            if step >= WINDOW[0]:
+                to_free = np.take(cap, pin_free, axis=1)
+                gate += -np.take(cap, pin_other, axis=1).sum(axis=1) * dv_pin
                 overlap += -to_free.sum(axis=1) * dv_pin
                 miller += (to_free * dv_free).sum(axis=1)
                 # current that leaves the pin through channels and junctions at the end of the step;
                 # next to nothing at a gate, but an output with its driver off feeds the stack behind it
-                ending = s.current[:, p] + (s.conductance[:, p, free] * dv_free).sum(axis=1) + s.conductance[:, p, p] * dv_pin
+                ending = (s.current[:, p] + (np.take(conductance, pin_free, axis=1) * dv_free).sum(axis=1)
+                          + conductance[:, p * count + p] * dv_pin)
                 conducted += ending * dt
             volts[:, free] += dv_free
             volts[:, p] += dv_pin
@@ -283,6 +478,28 @@ class CellModel:
             raise ModelError(f"{self.cell.name}: switching threshold of {pin}: {error}") from None
 
 
+def solve(a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    """x of a x = b for a batch of small systems, a (B, F, F) and b (B, F).
+
+    Up to three unknowns we take the adjugate, because one LAPACK call for each matrix costs more
+    than the rest of a march step at a batch of a few hundred.
+    """
+    size = a.shape[-1]
+    if size == 1:
+        return b / a[:, :, 0]
+    if size == 2:
+        det = a[:, 0, 0] * a[:, 1, 1] - a[:, 0, 1] * a[:, 1, 0]
+        return np.stack([a[:, 1, 1] * b[:, 0] - a[:, 0, 1] * b[:, 1],
+                         a[:, 0, 0] * b[:, 1] - a[:, 1, 0] * b[:, 0]], axis=1) / det[:, None]
+    if size == 3:
+        # row i of the cofactor matrix is the cross product of rows i + 1 and i + 2
+        first, second = a[:, [1, 2, 0], :], a[:, [2, 0, 1], :]
+        cofactor = (first[:, :, [1, 2, 0]] * second[:, :, [2, 0, 1]] - first[:, :, [2, 0, 1]] * second[:, :, [1, 2, 0]])
+        det = (a[:, 0, :] * cofactor[:, 0, :]).sum(axis=1)
+        return np.einsum("bij,bi->bj", cofactor, b) / det[:, None]
+    return np.linalg.solve(a, b[..., None])[..., 0]
+
+
 def inverter_formulas(gm1, gm2, gds1, gds2, gbd, cgd, cdb, cgs, cgb, load, omega):
     """A_v1 and Z1 of a CMOS inverter as written in Section III.A of the IAM paper."""
     s = 1j * omega
@@ -295,11 +512,11 @@ def inverter_formulas(gm1, gm2, gds1, gds2, gbd, cgd, cdb, cgs, cgb, load, omega
     return gain, z1
 
 
-def load_tables(geometries, process: str, temp: float) -> dict:
+def load_tables(geometries, process: str, temp: float, log_current: bool = False) -> dict:
     out = {}
     for g in geometries:
         path = tables.table_path(g, process, temp)
         if not path.is_file():
             raise ModelError(f"no table for {g.tag} at {process} {temp} C; run the tables step")
-        out[(g.device, round(g.w, 4), round(g.l, 4))] = Table.load(path, f"{g.tag} {process} {temp:g}C")
+        out[(g.device, round(g.w, 4), round(g.l, 4))] = Table.load(path, f"{g.tag} {process} {temp:g}C", log_current)
     return out

@@ -1,9 +1,13 @@
+import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from pincap import caps, conditions
+from pincap import caps, cells, conditions, iam
+
+CASES = Path(__file__).parent / "cases"
 
 CELL = SimpleNamespace(name="uf_test", inputs=["A", "B", "C"], outputs=["Y"], function={"Y": "!((A&B)|(A&C))"},
                        three_state={"Y": ""})
@@ -12,14 +16,19 @@ BASE = {"slew_ns": conditions.base_slews(), "load_ff": conditions.base_loads(100
 
 
 class FakeModel:
-    """Totals that depend on the side state and the condition, so every pick can be checked."""
+    """Totals that depend on the pin, the side state and the condition, so every pick can be checked."""
 
     def __init__(self, by_state):
         self.by_state = by_state
+        self.marches = []
+
+    def total(self, pin, edge, side, vdd, slew, load):
+        return (self.by_state.get((side.get("B", 0), side.get("C", 0)), 0.0) + (1.0 if edge == "fall" else 0.0)
+                + (0.5 if pin == "B" else 0.0) + slew + 0.01 * load + 0.001 * vdd)
 
     def march(self, pin, edge, side, vdd, slews, loads, output):
-        base = self.by_state[(side["B"], side["C"])] + (1.0 if edge == "fall" else 0.0)
-        total = base + np.asarray(slews) + 0.01 * np.asarray(loads)
+        self.marches.append(list(pin))
+        total = np.array([self.total(*row) for row in zip(pin, edge, side, vdd, slews, loads)])
         parts = {"gate_ff": 0.6 * total, "overlap_ff": 0.3 * total, "miller_ff": 0.1 * total,
                  "conducted_ff": 0.0 * total}
         return parts | {"total_ff": total, "gain": np.full_like(total, 1 / 3)}
@@ -29,16 +38,44 @@ class FakeModel:
 def test_nominal_is_the_largest_state_and_range_spans_all(order):
     states = [(0, 1), (1, 0), (1, 1)]
     model = FakeModel(dict(zip(states, order)))
-    result = caps.pin_capacitance(model, CELL, "A", 1.8, INDEX, BASE)
+    result, unseen = caps.capacitances(model, CELL, 1.8, INDEX, BASE)
     best = states[int(np.argmax(order))]
     nominal_slew, nominal_load = conditions.nominal(BASE["slew_ns"], BASE["load_ff"])
-    rise = result["rise"]
+    rise = result["A"]["rise"]
     assert (rise["side"]["B"], rise["side"]["C"]) == best
-    assert rise["total_ff"] == pytest.approx(max(order) + nominal_slew + 0.01 * nominal_load)
-    assert rise["range_ff"] == pytest.approx([min(order) + 0.01 + 0.01, max(order) + 1.0 + 0.1])
+    assert rise["total_ff"] == pytest.approx(max(order) + nominal_slew + 0.01 * nominal_load + 0.0018)
+    assert rise["range_ff"] == pytest.approx([min(order) + 0.01 + 0.01 + 0.0018, max(order) + 1.0 + 0.1 + 0.0018])
     assert rise["min_at"] == {"slew_ns": 0.01, "load_ff": 1.0, "side": dict(zip("BC", states[int(np.argmin(order))]))}
     assert rise["max_at"]["slew_ns"] == 1.0 and rise["max_at"]["load_ff"] == 10.0
-    assert result["fall"]["total_ff"] == pytest.approx(rise["total_ff"] + 1.0)
+    assert result["A"]["fall"]["total_ff"] == pytest.approx(rise["total_ff"] + 1.0)
+    # every unseen point marches at its own supply, in the same batch as the index
+    assert {point["vdd"] for point in unseen} == set(conditions.UNSEEN_VDD)
+    for point in unseen:
+        expected = model.total(point["pin"], point["edge"], point["side"], point["vdd"], point["slew_ns"],
+                               point["load_ff"])
+        assert point["total_ff"] == pytest.approx(expected)
+    assert len(model.marches) == 1
+
+
+def test_pins_of_a_cell_march_together_and_keep_their_own_values():
+    states = [(0, 1), (1, 0), (1, 1)]
+    model = FakeModel({})
+    cell = SimpleNamespace(name="uf_test", inputs=["B", "C"], outputs=["Y"], function={"Y": "!(B|C)"},
+                           three_state={"Y": ""})
+    result, unseen = caps.capacitances(model, cell, 1.8, INDEX, BASE)
+    assert len(model.marches) == 1 and set(model.marches[0]) == {"B", "C"}
+    # B rows carry their 0.5 fF and C rows do not, so a row put back in the wrong pin shows
+    assert result["B"]["rise"]["total_ff"] - result["C"]["rise"]["total_ff"] == pytest.approx(0.5)
+    assert {point["pin"] for point in unseen} == {"B", "C"}
+
+
+def test_rows_that_hold_a_floating_output_march_apart():
+    model = FakeModel({(0, 0): 1.0})
+    rows = [{"pin": "A", "output": "Y", "edge": "rise", "side": side, "vdd": 1.8, "slew_ns": 0.1, "load_ff": 1.0}
+            for side in ({"B": 0}, {"B": 0, "Y": 1}, {"B": 0})]
+    parts = caps.march_rows(model, rows)
+    assert [len(pins) for pins in model.marches] == [2, 1]
+    assert parts[0] == parts[2]
 
 
 def test_pick_in_both_orders():
@@ -91,3 +128,56 @@ def test_enable_pin_drives_its_three_state_output():
     assert caps.output_of(EBUFN, "TE_B") == "Z"
     assert caps.pin_states(EBUFN, "A", "rise") == [{"TE_B": 0}]
     assert caps.pin_states(EBUFN, "TE_B", "fall")[1] == {"A": 0, "Z": 1}
+
+
+# The caps step's values at tt from before the march was batched and the drain current took its log
+# rule: the nominal parts, both ends of each range, the unseen points, the thresholds and the
+# driver-off values of every pin of the six twins. With the linear current the march must keep
+# each within 0.1 percent; a part under 1e-9 fF (the conducted part at a gate) within that.
+BEFORE = json.loads((CASES / "caps_bilinear_tt_025C_1v80.json").read_text())
+
+
+def assert_close(found, expected, where):
+    assert found == pytest.approx(expected, rel=1e-3, abs=1e-9), where
+
+
+@pytest.mark.parametrize("name", sorted(BEFORE["cells"]))
+def test_linear_current_keeps_the_values_from_before(name, tt):
+    case = BEFORE["cells"][name]
+    cell = cells.load_cell(name)
+    model = iam.CellModel(cell, iam.load_tables(caps.geometries(cell), tt.process, tt.temp, log_current=False))
+    rows, expected = [], []
+    for pin, edges in case["pins"].items():
+        for edge, found in edges.items():
+            row = {"pin": pin, "output": caps.output_of(cell, pin), "edge": edge, "vdd": case["vdd"]}
+            rows.append(row | {key: found[key] for key in ("side", "slew_ns", "load_ff")})
+            expected.append({part: found[part] for part in caps.PARTS if part != "gain"})
+            for end, total in zip(("min_at", "max_at"), found["range_ff"]):
+                rows.append(row | found[end])
+                expected.append({"total_ff": total})
+    for point in case["unseen"]:
+        rows.append({"output": caps.output_of(cell, point["pin"])}
+                    | {key: point[key] for key in ("pin", "edge", "side", "vdd", "slew_ns", "load_ff")})
+        expected.append({part: point[part] for part in caps.PARTS if part != "gain"})
+    for row, found, before in zip(rows, caps.march_rows(model, rows), expected):
+        for part, value in before.items():
+            assert_close(found[part], value, (row, part))
+
+    thresholds = caps.thresholds(model, cell, case["vdd"])
+    assert [(t["pin"], t["side"]) for t in thresholds] == [(t["pin"], t["side"]) for t in case["dc_threshold"]]
+    for found, before in zip(thresholds, case["dc_threshold"]):
+        assert_close(found["vm"], before["vm"], before)
+
+    if case["outputs"]:
+        slews = [entry["slew_ns"] for entry in next(iter(case["outputs"].values()))["rise"][0]["by_slew"]]
+        outputs = caps.driver_off(model, cell, case["vdd"], {"slew_ns": slews})
+        for output, edges in case["outputs"].items():
+            for edge, states in edges.items():
+                for found, before in zip(outputs[output][edge]["states"], states):
+                    assert found["side"] == before["side"]
+                    for part in caps.PARTS:
+                        if part != "gain":
+                            assert_close(found[part], before[part], (output, edge, before["side"], part))
+                    for slow, slow_before in zip(found["by_slew"], before["by_slew"]):
+                        assert_close(slow["total_ff"], slow_before["total_ff"], (output, edge, slow_before))
+

@@ -245,3 +245,57 @@ def test_floating_output_start_changes_the_enable_pin_charge(ebufn):
     # Z rises from 0 only when it starts low, and the Miller charge through X4 and X8 follows it
     assert abs(high - low) > 0.05
     assert caps.output_of(cell, "TE_B") == "Z"
+
+
+# batches
+
+@pytest.mark.parametrize("size", [1, 2, 3, 4])
+def test_small_systems_against_lapack(size):
+    rng = np.random.default_rng(size)
+    a = rng.standard_normal((20, size, size)) + 3 * np.eye(size)
+    b = rng.standard_normal((20, size))
+    assert iam.solve(a, b) == pytest.approx(np.linalg.solve(a, b[..., None])[..., 0], rel=1e-12, abs=1e-14)
+
+
+def test_fingers_drawn_alike_stamp_with_their_count(clkinv, tt):
+    # X1, X7 and X8 are drawn Y A VPWR, so they are looked up once and counted three times
+    one = caps.model_for(only(clkinv, {"X1"}), tt)
+    three = caps.model_for(only(clkinv, {"X1", "X7", "X8"}), tt)
+    assert len(three.which) == 1 and three.count.tolist() == [3.0]
+    volts = np.zeros((2, len(one.nodes)))
+    for row, (a, y) in enumerate([(0.4, 1.7), (1.1, 0.6)]):
+        volts[row, one.index["A"]], volts[row, one.index["Y"]] = a, y
+        volts[row, [one.index["VPWR"], one.index["VPB"]]] = 1.8
+    single, triple = one.stamps(volts), three.stamps(volts)
+    for a, b in ((single.current, triple.current), (single.conductance, triple.conductance),
+                 (single.capacitance, triple.capacitance)):
+        assert b == pytest.approx(3 * a, rel=1e-12, abs=1e-30)
+    run = {"pin": "A", "edge": "rise", "side": {}, "vdd": 1.8, "slews_ns": [0.05], "loads_ff": [0.0], "output": "Y"}
+    march_one = one.march(*run.values())
+    march_three = three.march(*run.values())
+    # with no load on Y, three fingers move it as one does and draw three times the charge
+    assert march_three["total_ff"] == pytest.approx(3 * march_one["total_ff"], rel=1e-4)
+
+
+def test_pins_march_together_as_alone(tt):
+    cell = cells.load_cell("uf_nor3_1")
+    model = caps.model_for(cell, tt)
+    rows = [("A", "rise", {"B": 0, "C": 0}, 0.1, 5.0), ("B", "fall", {"A": 0, "C": 0}, 0.3, 1.0),
+            ("C", "rise", {"A": 0, "B": 0}, 0.02, 20.0), ("A", "fall", {"B": 0, "C": 0}, 0.05, 2.0)]
+    pins, edges, sides, slews, loads = (list(column) for column in zip(*rows))
+    together = model.march(pins, edges, sides, 1.8, slews, loads, "Y")
+    for k, (pin, edge, side, slew, load) in enumerate(rows):
+        alone = model.march(pin, edge, side, 1.8, [slew], [load], "Y")
+        for part in ("total_ff", "gate_ff", "overlap_ff", "miller_ff"):
+            assert together[part][k] == pytest.approx(alone[part][0], rel=1e-6, abs=1e-9)
+
+
+def test_march_refuses_rows_that_name_other_nodes(model, tt):
+    nor3 = caps.model_for(cells.load_cell("uf_nor3_1"), tt)
+    with pytest.raises(iam.ModelError, match="same nodes"):
+        nor3.march(["A", "B"], "rise", [{"B": 0, "C": 0}, {"A": 0}], 1.8, [0.1, 0.1], [1.0, 1.0], "Y")
+    with pytest.raises(iam.ModelError, match="no node"):
+        model.march("Q", "rise", {}, 1.8, [0.1], [1.0], "Y")
+    with pytest.raises(iam.ModelError, match="supplies"):
+        model.march("A", "rise", {}, [1.8, 1.7, 1.6], [0.1, 0.1], [1.0, 1.0], "Y")
+

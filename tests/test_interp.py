@@ -4,7 +4,7 @@ import pytest
 from pincap.interp import GridError, Table
 
 
-def corners_table():
+def corners_table(failed=None):
     # every corner value differs, so a swapped axis or weight shows
     vgs, vds, vbs = [0.0, 0.5], [0.0, 0.2], [-0.3, 0.0]
     data = np.zeros((2, 2, 2, 1))
@@ -13,6 +13,8 @@ def corners_table():
         for g in range(2):
             for d in range(2):
                 data[b, g, d, 0] = next(values)
+    if failed is not None:
+        data[failed] = np.nan
     return Table(vgs, vds, vbs, data, ["x"])
 
 
@@ -56,15 +58,15 @@ def test_outside_the_grid_raises():
 
 
 def test_failed_point_is_refused_by_name():
-    table = corners_table()
-    table.data[1, 1, 0, 0] = np.nan
+    table = corners_table(failed=(1, 1, 0, 0))
     with pytest.raises(GridError, match=r"vgs=0.5 vds=0 vbs=0"):
         table(0.4, 0.05, -0.05)
 
 
 def test_failed_point_spoils_only_its_own_cells():
-    table = Table([0.0, 0.5, 1.0], [0.0, 0.2], [-0.3, 0.0], np.arange(12.0).reshape(2, 3, 2, 1))
-    table.data[:, 2, :, 0] = np.nan
+    data = np.arange(12.0).reshape(2, 3, 2, 1)
+    data[:, 2, :, 0] = np.nan
+    table = Table([0.0, 0.5, 1.0], [0.0, 0.2], [-0.3, 0.0], data)
     assert np.isfinite(table(0.25, 0.1, -0.1)[0])
     with pytest.raises(GridError, match="vgs=1"):
         table(0.75, 0.1, -0.1)
@@ -119,6 +121,7 @@ def test_slopes_refuse_what_values_refuse():
     table = corners_table()
     with pytest.raises(GridError, match="outside"):
         table.slopes(0.51, 0.1, -0.1)
-    table.data[1, 1, 0, 0] = np.nan
+    table = corners_table(failed=(1, 1, 0, 0))
     with pytest.raises(GridError, match="failed table point"):
         table.slopes(0.4, 0.05, -0.05)
+
