@@ -64,6 +64,17 @@ failures.csv. The interpolator is bilinear in Vgs and Vds and linear in Vbs betw
 planes. It refuses any query outside the grid and any cell that touches a failed point, naming the
 point.
 
+The drain current is the one exception. Near and below threshold it grows about exponentially with
+Vgs, and a straight line over a 0.05 V step runs above it, by 2.9 percent at Vgs 0.87, Vds 0.93,
+Vbs -0.07 V on the 0.42/0.15 nfet. Along Vgs we therefore interpolate its logarithm,
+id = id0 (id1/id0)^t, wherever both ends of the Vgs interval have the same sign and neither is
+zero, and a straight line across a sign change or a zero (at Vds = 0 the current is a few pA either
+way). Along Vds and Vbs it stays linear. The interpolant is exact on the grid and continuous across
+every cell edge, because the rule of an interval depends only on its own two grid values. At the
+point above the table now reads -0.06 percent, but that is two errors nearly cancelling: the Vgs
+part alone is -1.2 percent (at Vbs = 0), and the 0.15 V steps of Vbs still add +1.4 percent.
+A log rule along Vbs as well would not stay continuous where a corner falls back, so we left it out.
+
 Each table is cached under build/cache/ by the SHA-256 of its deck text, every file of the
 combined models and the ngspice version, so a changed kit or simulator never reuses an old table.
 
@@ -99,8 +110,11 @@ differ from the slope of the bilinear current that the solve balances. On a stac
 leakage that was enough to make Newton swing 2 to 3 mV about a grid line for 200 iterations
 (uf_nor3_1 B with A = C = 0 at 1.64 V). Every iterate is also held between the lowest and highest
 driven level, because a DC solution can lie nowhere else and a first guess of VDD/2 on the inner
-nodes once walked uf_mux2i_1's output below -0.6 V, off the grid. The solve converges at every rail
-from 1.6 to 2.0 V for every pin state of the six twins.
+nodes once walked uf_mux2i_1's output below -0.6 V, off the grid. With the drain current geometric
+along Vgs, Newton swung between 0.6 and 0.8 V on uf_mux2i_1's n204_297 (A0 high with A1 = 1 and
+S = 0 at a 1.95 V rail), so the solve first converges with the current linear along Vgs and then
+refines from there with the table's own rule. The solve converges at every rail from 1.6 to 2.0 V
+for every pin state of the six twins.
 
 Cost of the march
 -----------------

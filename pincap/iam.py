@@ -512,7 +512,7 @@ def inverter_formulas(gm1, gm2, gds1, gds2, gbd, cgd, cdb, cgs, cgb, load, omega
     return gain, z1
 
 
-def load_tables(geometries, process: str, temp: float, log_current: bool = False) -> dict:
+def load_tables(geometries, process: str, temp: float, log_current: bool = True) -> dict:
     out = {}
     for g in geometries:
         path = tables.table_path(g, process, temp)

@@ -23,7 +23,7 @@ class Table:
     two grid values and both cells that share an edge see the same interval.
     """
 
-    def __init__(self, vgs, vds, vbs, data, fields=(), name="table", log_current: bool = False):
+    def __init__(self, vgs, vds, vbs, data, fields=(), name="table", log_current: bool = True):
         self.vgs = np.asarray(vgs, dtype=float)
         self.vds = np.asarray(vds, dtype=float)
         self.vbs = np.asarray(vbs, dtype=float)
@@ -43,7 +43,7 @@ class Table:
         self.bank = Bank([self])
 
     @classmethod
-    def load(cls, path: Path, name: str | None = None, log_current: bool = False) -> "Table":
+    def load(cls, path: Path, name: str | None = None, log_current: bool = True) -> "Table":
         with np.load(path) as store:
             return cls(store["vgs"], store["vds"], store["vbs"], store["data"],
                        [str(f) for f in store["fields"]], name or str(path), log_current)

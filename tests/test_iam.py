@@ -299,3 +299,10 @@ def test_march_refuses_rows_that_name_other_nodes(model, tt):
     with pytest.raises(iam.ModelError, match="supplies"):
         model.march("A", "rise", {}, [1.8, 1.7, 1.6], [0.1, 0.1], [1.0, 1.0], "Y")
 
+
+def test_drain_current_rule_leaves_the_march_within_its_own_step_error(clkinv, tt):
+    # the log rule moves the pin's charge by far less than the march's 400 steps resolve
+    linear = iam.CellModel(clkinv, iam.load_tables(caps.geometries(clkinv), tt.process, tt.temp, log_current=False))
+    geometric = caps.model_for(clkinv, tt)
+    run = ("A", "rise", {}, 1.8, [0.0856, 0.01], [8.8, 0.5], "Y")
+    assert geometric.march(*run)["total_ff"] == pytest.approx(linear.march(*run)["total_ff"], rel=2e-3)

@@ -47,13 +47,27 @@ def nfet_table(tt):
     return Table.load(path)
 
 
-@pytest.mark.xfail(reason="listed miss: pincap-tests:table_current_near_threshold", strict=False)
-def test_off_grid_point_against_a_fresh_run(nfet_table, tmp_path):
+@pytest.fixture(scope="module")
+def off_grid_point(nfet_table, tmp_path_factory):
+    """The table and a fresh op at Vgs 0.87, Vds 0.93, Vbs -0.07 V, off the grid on all three axes."""
     vgs, vds, vbs = 0.87, 0.93, -0.07
-    output = ngspice.run(one_device_deck(NFET, vgs, vds, vbs), tmp_path)
-    values = dict(zip(tables.FIELDS, nfet_table(vgs, vds, vbs)))
+    output = ngspice.run(one_device_deck(NFET, vgs, vds, vbs), tmp_path_factory.mktemp("off_grid"))
+    return dict(zip(tables.FIELDS, nfet_table(vgs, vds, vbs))), output
+
+
+def test_off_grid_current_against_a_fresh_run(off_grid_point):
+    # near threshold the current is geometric along vgs in the table; bilinear it read +2.9 %
+    values, output = off_grid_point
     assert values["id"] == pytest.approx(read_printed(output, "-i(vd)"), rel=0.02)
+
+
+def test_off_grid_capacitance_against_a_fresh_run(off_grid_point):
+    values, output = off_grid_point
     assert values["c_gg"] == pytest.approx(read_printed(output, "cac"), rel=0.01)
+
+
+def test_off_grid_gm_against_a_fresh_run(off_grid_point):
+    values, output = off_grid_point
     assert values["g_dg"] == pytest.approx(read_printed(output, "gm"), rel=0.03)
 
 
