@@ -120,7 +120,7 @@ Cost of the march
 -----------------
 
 A march is a few hundred small steps, so its cost is set by how much numpy work a step takes for a
-whole batch. We keep that small in five ways.
+whole batch. We keep that small in six ways.
 
 * The rows of a batch may ramp different pins. In each row the ramped pin trades node numbers with
   the first row's pin, so that one column ramps in every row and the free nodes, the pin's row and
@@ -133,6 +133,9 @@ whole batch. We keep that small in five ways.
   C entries among the pin and the free nodes, 18 to 22 of the 35 for an input pin), in single
   precision as the tables are stored. That rounds a stamp by about 1e-7 of itself. The DC solve
   stays in double precision.
+* Stamps are summed straight into the entries that the step reads (G and C among the pin and the
+  free nodes, and the pin's coupling to every other driven node in one sum), so no full matrix of
+  the cell is built.
 * Up to three free nodes the step solves by the adjugate, not by one LAPACK call a row.
 
 tests/test_caps.py holds the march with the linear current to the caps step's values from before

@@ -23,6 +23,7 @@ WINDOW = (80, 320)  # steps of the 20 and 80 percent crossings of the ramp
 DC_ITERATIONS = 200
 DC_LIMIT_V = 0.2
 DC_TOLERANCE_V = 1e-9
+DC_SETTLE_V = 1e-4  # the linear current's stage only brings Newton near the root
 THRESHOLD_ITERATIONS = 60
 THRESHOLD_TOLERANCE_V = 1e-6
 
@@ -74,6 +75,18 @@ class Frame:
         return self._flat
 
 
+class Slots:
+    """Where a row of summed stamps keeps each node's current (vector, (N,)) and each entry of G and
+    C (matrix, (2, N, N)); -1 leaves it out. Entries that share a slot are summed."""
+
+    def __init__(self, vector: np.ndarray, matrix: np.ndarray):
+        self.vector = vector
+        self.matrix = matrix
+        self.vector_size = int(vector.max()) + 1
+        self.matrix_size = int(matrix.max()) + 1
+        self.key = (vector.tobytes(), matrix.tobytes())
+
+
 class CellModel:
     def __init__(self, cell, tables_by_geometry: dict):
         self.cell = cell
@@ -111,6 +124,8 @@ class CellModel:
         self.count = np.array([len(k) for k in alike.values()], dtype=float)
         self.fingers = bool((self.count != 1).any())
         self.device_names = [" ".join(names[i] for i in k) for k in alike.values()]
+        count = len(self.nodes)
+        self.slots = Slots(np.arange(count), np.arange(2 * count * count).reshape(2, count, count))
 
     # stamping
 
@@ -147,28 +162,28 @@ class CellModel:
         id_, ig, ib = (self.polarity * values[k] for k in range(3))
         return np.stack([id_, ig, -(id_ + ig + ib), ib])
 
-    def _layout(self, swap: np.ndarray, payload: tuple, kinds: int, frame: "Frame"):
+    def _layout(self, swap: np.ndarray, payload: tuple, frame: "Frame", slots: "Slots"):
         """Bins of each device's terminal vector (4, B, D) and of its matrix payload (W, B, D).
 
-        Each payload entry is (matrix, row, column) in the oriented terminals d, g, s, b, or None
-        for a current, which goes to one spare bin past the K (N, N) matrices of every row. The bins
+        Each payload entry is (matrix, row, column) in the oriented terminals d, g, s, b, or None for
+        a current. slots places a node, or a (matrix, row, column) of nodes, in a row of the sums; a
+        current and anything that slots leaves out go to one spare bin past the last row. The bins
         follow the devices whose drain and source traded places, and are kept until that changes.
         """
         batch = swap.shape[0]
-        count = len(self.nodes)
-        square = count * count
-        key = (batch, payload, kinds)
+        key = (batch, payload, slots.key)
         if key not in frame.layouts:
             rows = np.arange(batch)[:, None]
-            spare = batch * kinds * square
             found = []
             for terminals in (frame.terminals, frame.terminals[..., [2, 1, 0, 3]]):
                 terminals = np.broadcast_to(terminals, (batch,) + terminals.shape[-2:])
                 places = np.array([np.full(terminals.shape[:2], -1) if entry is None else
-                                   entry[0] * square + terminals[..., entry[1]] * count + terminals[..., entry[2]]
+                                   slots.matrix[entry[0], terminals[..., entry[1]], terminals[..., entry[2]]]
                                    for entry in payload])
-                matrix = np.where(places < 0, spare, places + rows * kinds * square)
-                found.append((np.moveaxis(terminals, -1, 0) + rows * count, matrix))
+                matrix = np.where(places < 0, batch * slots.matrix_size, places + rows * slots.matrix_size)
+                vector = slots.vector[np.moveaxis(terminals, -1, 0)]
+                vector = np.where(vector < 0, batch * slots.vector_size, vector + rows * slots.vector_size)
+                found.append((vector, matrix))
             frame.layouts[key] = [found, None, None]
         found, last, bins = frame.layouts[key]
         if last is None:
@@ -183,35 +198,32 @@ class CellModel:
             frame.layouts[key] = [found, swap.copy(), bins]
         return bins
 
-    def _sum_into_nodes(self, swap, vectors, matrices, payload: tuple, kinds: int, frame: "Frame",
+    def _sum_into_nodes(self, swap, vectors, matrices, payload: tuple, frame: "Frame", slots: "Slots",
                         counted: bool = False):
-        """Add per-device terminal vectors (4, B, D) and matrix payloads (W, B, D) into (B, N) and (B, K, N, N).
+        """Add per-device terminal vectors (4, B, D) and matrix payloads (W, B, D) into the slots of
+        each row, (B, vector slots) and (B, matrix slots).
 
         Each device stands for its count of fingers, unless counted says the values already do.
         """
         batch = swap.shape[0]
-        count = len(self.nodes)
-        vector_at, matrix_at = self._layout(swap, payload, kinds, frame)
+        vector_at, matrix_at = self._layout(swap, payload, frame, slots)
         if self.fingers and not counted:
             vectors = vectors * self.count
             matrices = matrices * self.count
-        size = batch * kinds * count * count
-        vector = np.bincount(vector_at.ravel(), weights=vectors.ravel(), minlength=batch * count)
+        size = batch * slots.vector_size
+        vector = np.bincount(vector_at.ravel(), weights=vectors.ravel(), minlength=size + 1)[:size]
+        size = batch * slots.matrix_size
         matrix = np.bincount(matrix_at.ravel(), weights=matrices.ravel(), minlength=size + 1)[:size]
-        return vector.reshape(batch, count), matrix.reshape(batch, kinds, count, count)
+        return vector.reshape(batch, -1), matrix.reshape(batch, -1)
 
-    def stamps(self, volts: np.ndarray, fields: tuple = ALL_FIELDS, follower: Follower | None = None,
-               frame: "Frame | None" = None) -> Stamps:
-        """Currents, G and C of the cell. With fields, only those table fields are read, and the matrix
-        entries of the others stay zero. The march reads its fields through a follower, whose values
-        carry the count of fingers, and a frame gives each row its own node numbers."""
-        frame = frame or self.frame
-        swap, bias = self._oriented(volts, frame)
-        values = self._look_up(bias, fields=fields, follower=follower)
-        if follower is None:
-            values = np.moveaxis(values[0], -1, 0)
-        current, both = self._sum_into_nodes(swap, self._terminal_currents(values), values, _payload(fields), 2, frame,
-                                             counted=follower is not None)
+    def stamps(self, volts: np.ndarray) -> Stamps:
+        """Currents into the devices from each node, G and C of the cell."""
+        swap, bias = self._oriented(volts, self.frame)
+        values = np.moveaxis(self._look_up(bias)[0], -1, 0)
+        current, both = self._sum_into_nodes(swap, self._terminal_currents(values), values, _payload(ALL_FIELDS),
+                                             self.frame, self.slots)
+        count = len(self.nodes)
+        both = both.reshape(-1, 2, count, count)
         return Stamps(current, both[:, 0], both[:, 1])
 
     def march_fields(self, pin: int, free, frame: "Frame") -> tuple:
@@ -245,8 +257,9 @@ class CellModel:
         matrix = np.stack([three[..., 0, :], three[..., 1, :], -three.sum(axis=-2), three[..., 2, :]], axis=-2)
         current, jacobian = self._sum_into_nodes(swap, self._terminal_currents(np.moveaxis(values, -1, 0)),
                                                  np.moveaxis(matrix.reshape(matrix.shape[:2] + (16,)), -1, 0),
-                                                 SLOPE_PAYLOAD, 1, self.frame)
-        return current, jacobian[:, 0]
+                                                 SLOPE_PAYLOAD, self.frame, self.slots)
+        count = len(self.nodes)
+        return current, jacobian.reshape(-1, 2, count, count)[:, 0]
 
     # driven and free nodes
 
@@ -308,7 +321,8 @@ class CellModel:
         # Newton on a drain current that is geometric along vgs swings about a node held only by
         # leakage (uf_mux2i_1's n204_297 between 0.6 and 0.8 V at a 1.95 V rail), so the solve first
         # settles with the current linear along vgs, within millivolts of the root, and then refines.
-        for linear in (True, False) if self.bank.log_current else (False,):
+        stages = ((True, DC_SETTLE_V), (False, DC_TOLERANCE_V)) if self.bank.log_current else ((False, DC_TOLERANCE_V),)
+        for linear, tolerance in stages:
             for _ in range(DC_ITERATIONS):
                 current, slopes = self.current_slopes(volts, linear)
                 residual = current[:, free]
@@ -317,7 +331,7 @@ class CellModel:
                 step = np.clip(step, -DC_LIMIT_V, DC_LIMIT_V)
                 moved = np.clip(volts[:, free] + step, lowest, highest) - volts[:, free]
                 volts[:, free] += moved
-                if np.max(np.abs(moved)) < DC_TOLERANCE_V:
+                if np.max(np.abs(moved)) < tolerance:
                     break
             else:
                 raise ModelError(f"{self.cell.name}: DC solve did not converge in {DC_ITERATIONS} iterations")
@@ -394,36 +408,51 @@ class CellModel:
         conducted = np.zeros(batch)
         other_driven = fixed[fixed != p]
 
-        # flat places in an (N, N) matrix of the blocks that the step and the sums read
-        count = len(self.nodes)
-        free_free = (free[:, None] * count + free[None, :]).ravel()
-        free_pin = free * count + p
-        pin_free = p * count + free
-        pin_other = p * count + other_driven
-        shape = (batch, len(free), len(free))
+        # the slots of a row: currents into the free nodes and the pin, then G and C between the pin
+        # and the free nodes, and the pin's coupling to every other driven node summed in one
+        count, width = len(self.nodes), len(free)
+        vector = np.full(count, -1)
+        vector[free] = np.arange(width)
+        vector[p] = width
+        matrix = np.full((2, count, count), -1)
+        blocks = {}
+        for kind, name in ((0, "g"), (1, "c")):
+            for label, rows, columns in (("ff", free, free), ("fp", free, [p]), ("pf", [p], free), ("pp", [p], [p])):
+                first = int(matrix.max()) + 1
+                matrix[kind][np.ix_(rows, columns)] = first + np.arange(len(rows) * len(columns)).reshape(len(rows), -1)
+                blocks[name + label] = slice(first, first + len(rows) * len(columns))
+        blocks["cpo"] = int(matrix.max()) + 1
+        matrix[1, p, other_driven] = blocks["cpo"]
+        slots = Slots(vector, matrix)
+        shape = (batch, width, width)
+        load = (list(free).index(out) * (width + 1)) if out in free else None
         fields = self.march_fields(p, free, frame)
+        payload = _payload(fields)
         points = (batch, len(self.which))
         follower = Follower(self.bank, np.broadcast_to(self.which, points), fields,
                             np.broadcast_to(self.count, points) if self.fingers else None)
         # nothing after the window's end reaches a result, so the march stops there
         for step in range(WINDOW[1]):
-            s = self.stamps(volts, fields, follower, frame)
-            conductance = s.conductance.reshape(batch, -1)
-            cap = s.capacitance.reshape(batch, -1)
-            cap[:, out * count + out] += loads
-            a = (np.take(conductance, free_free, axis=1) + np.take(cap, free_free, axis=1) / dt[:, None]).reshape(shape)
-            coupling = np.take(conductance, free_pin, axis=1) + np.take(cap, free_pin, axis=1) / dt[:, None]
-            rhs = -np.take(s.current, free, axis=1) - coupling * dv_pin[:, None]
+            swap, bias = self._oriented(volts, frame)
+            values = self._look_up(bias, follower=follower)
+            current, sums = self._sum_into_nodes(swap, self._terminal_currents(values), values, payload, frame,
+                                                 slots, counted=True)
+            g_ff, c_ff = sums[:, blocks["gff"]], sums[:, blocks["cff"]]
+            if load is not None:
+                c_ff[:, load] += loads
+            a = (g_ff + c_ff / dt[:, None]).reshape(shape)
+            coupling = sums[:, blocks["gfp"]] + sums[:, blocks["cfp"]] / dt[:, None]
+            rhs = -current[:, :width] - coupling * dv_pin[:, None]
             dv_free = solve(a, rhs)
             if step >= WINDOW[0]:
-                to_free = np.take(cap, pin_free, axis=1)
-                gate += -np.take(cap, pin_other, axis=1).sum(axis=1) * dv_pin
+                to_free = sums[:, blocks["cpf"]]
+                gate += -sums[:, blocks["cpo"]] * dv_pin
                 overlap += -to_free.sum(axis=1) * dv_pin
                 miller += (to_free * dv_free).sum(axis=1)
                 # current that leaves the pin through channels and junctions at the end of the step;
                 # next to nothing at a gate, but an output with its driver off feeds the stack behind it
-                ending = (s.current[:, p] + (np.take(conductance, pin_free, axis=1) * dv_free).sum(axis=1)
-                          + conductance[:, p * count + p] * dv_pin)
+                ending = (current[:, width] + (sums[:, blocks["gpf"]] * dv_free).sum(axis=1)
+                          + sums[:, blocks["gpp"]][:, 0] * dv_pin)
                 conducted += ending * dt
             volts[:, free] += dv_free
             volts[:, p] += dv_pin
