@@ -138,8 +138,14 @@ whole batch. We keep that small in six ways.
   the cell is built.
 * Up to three free nodes the step solves by the adjugate, not by one LAPACK call a row.
 
-tests/test_caps.py holds the march with the linear current to the caps step's values from before
-these changes (tests/cases/caps_bilinear_tt_025C_1v80.json) within 0.1 percent.
+``python -m pincap cost`` prints the CPU a condition of the batched march (the caps step's own
+batch of uf_clkinv_4 and of uf_nor3_1), of one condition marched alone, and of the reference step's
+transient in ngspice for 16 of the same conditions (both edges along the diagonal of the base
+index), with their ratio. ngspice is timed in an interactive session between commands, so loading
+the models (several seconds) is left out of its figure. The figures are reported, not gated,
+because CPU time on a shared machine varies by tens of percent from run to run. tests/test_caps.py
+holds the march with the linear current to the caps step's values from before these changes
+(tests/cases/caps_bilinear_tt_025C_1v80.json) within 0.1 percent.
 
 Internal nodes and stacks
 -------------------------

@@ -45,6 +45,12 @@ def _caps(args) -> int:
     return main_caps(args.corners, args.cells) or 0
 
 
+def _cost(args) -> int:
+    from .caps import main_cost
+
+    return main_cost(args.corners)
+
+
 def _reference(args) -> int:
     from .reference import main_reference
 
@@ -78,7 +84,7 @@ def _paths(args) -> int:
 
 
 STEPS = {
-    "tables": _tables, "cells": _cells, "timing": _timing, "caps": _caps, "reference": _reference,
+    "tables": _tables, "cells": _cells, "timing": _timing, "caps": _caps, "cost": _cost, "reference": _reference,
     "lib": _lib, "merge": _merge, "gates": _gates, "paths": _paths,
 }
 

@@ -1,12 +1,15 @@
 """Pin capacitance from the IAM march: nominal value, its parts, and the range over the index."""
 
 import json
+import os
+import subprocess
 import time
+from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
-from . import conditions, iam, kit, tables
+from . import conditions, iam, kit, ngspice, reference, tables
 
 PARTS = ("total_ff", "gate_ff", "overlap_ff", "miller_ff", "conducted_ff", "gain")
 
@@ -186,3 +189,140 @@ def main_caps(corners: list[str], cells: list[str]) -> None:
                 f"{pin} rise {p['rise']['total_ff']:.3f} fall {p['fall']['total_ff']:.3f} fF"
                 for pin, p in data["pins"].items()))
 
+
+# what the march costs beside ngspice
+
+# pins, and base index positions (slew and load alike, the diagonal) that the cost report runs in ngspice
+COST_PINS = (("uf_clkinv_4", "A"), ("uf_nor3_1", "A"))
+COST_POSITIONS = tuple(range(conditions.INDEX_POINTS))
+
+
+class CostError(RuntimeError):
+    pass
+
+
+def process_cpu(stat: str) -> float:
+    """User and system CPU seconds of a process from the text of its /proc/<pid>/stat."""
+    try:
+        fields = stat.rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (IndexError, ValueError):
+        raise CostError(f"cannot read CPU times from {stat[:80]!r}") from None
+
+
+class TimedSession:
+    """An interactive ngspice session whose own CPU is read between commands.
+
+    ngspice waits for its next command once it has echoed our marker, so the CPU read from /proc
+    then counts exactly the commands before it. That prices the analyses apart from loading the
+    models, which takes seconds and would drown a few transients.
+    """
+
+    def __init__(self, deck: str, folder: Path):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+        (folder / "deck.sp").write_text(deck)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, env=env)
+        except FileNotFoundError:
+            raise ngspice.NgspiceError("ngspice is not on the PATH") from None
+        self.markers = 0
+        self.run(["source deck.sp"])
+
+    def cpu(self) -> float:
+        try:
+            return process_cpu(Path(f"/proc/{self.process.pid}/stat").read_text())
+        except OSError as error:
+            raise CostError(f"cannot read the CPU time of ngspice: {error}") from None
+
+    def run(self, commands: list[str]) -> tuple[str, float]:
+        """Output of the commands and the CPU seconds that ngspice spent on them."""
+        self.markers += 1
+        marker = f"pincap_done_{self.markers}"
+        before = self.cpu()
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise ngspice.NgspiceError("ngspice ended before its commands did:\n" + "".join(lines[-20:]))
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        spent = self.cpu() - before
+        output = "".join(lines)
+        bad = ngspice.fatal_lines(output)
+        if bad:
+            self.close()
+            raise ngspice.NgspiceError("ngspice failed:\n" + "\n".join(bad[:8]))
+        return output, spent
+
+    def close(self) -> None:
+        if self.process.poll() is None:
+            self.process.communicate("quit\n")
+
+
+def ngspice_cost(job: tuple) -> float:
+    """CPU seconds a transient of the reference step for each row, on its own bench and after the models load."""
+    cell_name, pin, corner_name, rows = job
+    corner = kit.corner(corner_name)
+    cell = cellmod.load_cell(cell_name)
+    bench = reference.Bench(cell, reference.read_subckt(reference.netlist_path(cell.name).read_text()))
+    state = next(s for s in reference.pin_states(cell) if s.pin == pin)
+    script = reference.Script(bench)
+    for row in rows:
+        script.transient(state, row["edge"], reference.Condition(row["vdd"], row["slew_ns"], row["load_ff"]), row["side"])
+    session = TimedSession(bench.deck(corner, []), kit.BUILD / "run" / "cost" / corner_name / cell.name)
+    try:
+        output, spent = session.run(script.lines)
+    finally:
+        session.close()
+    reference.parse_results(output, script.keys)
+    return spent / len(rows)
+
+
+def march_cost(cell_name: str, pin: str, corner_name: str) -> dict:
+    """CPU a condition of the caps step's own batch and of one condition alone, and the conditions
+    that ngspice is to run."""
+    corner = kit.corner(corner_name)
+    cell = cellmod.load_cell(cell_name)
+    model = model_for(cell, corner)
+    index = conditions.load_index(cell_name, corner_name)
+    base = conditions.load_base_index(cell_name, corner_name)
+    rows = [row for name in cell.inputs for row in pin_rows(cell, name, corner.vdd, index, base)]
+    started = time.process_time()
+    march_rows(model, rows)
+    batched = (time.process_time() - started) / len(rows)
+
+    chosen = [{"pin": pin, "output": output_of(cell, pin), "edge": edge, "side": pin_states(cell, pin, edge)[0],
+               "vdd": corner.vdd, "slew_ns": base["slew_ns"][k], "load_ff": base["load_ff"][k]}
+              for k in COST_POSITIONS for edge in ("rise", "fall")]
+    started = time.process_time()
+    march_rows(model, chosen[:1])
+    single = time.process_time() - started
+    return {"cell": cell_name, "pin": pin, "corner": corner_name, "batch": len(rows), "transients": len(chosen),
+            "batched_s": batched, "single_s": single, "rows": chosen}
+
+
+def cost_line(found: dict) -> str:
+    if min(found["batched_s"], found["single_s"], found["ngspice_s"]) <= 0:
+        raise CostError(f"{found['cell']} {found['pin']}: a CPU time of zero, {found}")
+    return (f"cost {found['corner']} {found['cell']} {found['pin']}: march {1e3 * found['batched_s']:.2f} ms CPU a "
+            f"condition batched ({found['batch']} conditions), {1e3 * found['single_s']:.0f} ms alone; ngspice "
+            f"{1e3 * found['ngspice_s']:.1f} ms CPU a transient ({found['transients']} transients); ngspice over "
+            f"batched march {found['ngspice_s'] / found['batched_s']:.1f}, over a march alone "
+            f"{found['ngspice_s'] / found['single_s']:.2f}")
+
+
+def main_cost(corners: list[str]) -> int:
+    for corner_name in corners:
+        # the marches first, alone in this process, then the ngspice sessions side by side
+        found = [march_cost(cell_name, pin, corner_name) for cell_name, pin in COST_PINS]
+        jobs = [(f["cell"], f["pin"], corner_name, f["rows"]) for f in found]
+        for entry, spice in zip(found, ngspice.run_all(ngspice_cost, jobs, label="cost")):
+            print(cost_line(entry | {"ngspice_s": spice}), flush=True)
+    return 0

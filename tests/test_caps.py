@@ -1,11 +1,12 @@
 import json
+import os
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from pincap import caps, cells, conditions, iam
+from pincap import caps, cells, conditions, iam, ngspice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -181,3 +182,57 @@ def test_linear_current_keeps_the_values_from_before(name, tt):
                     for slow, slow_before in zip(found["by_slew"], before["by_slew"]):
                         assert_close(slow["total_ff"], slow_before["total_ff"], (output, edge, slow_before))
 
+
+# what the march costs beside ngspice
+
+def test_process_cpu_reads_user_and_system_time():
+    ticks = os.sysconf("SC_CLK_TCK")
+    stat = f"4242 (ngspice -p) S 1 2 3 4 5 6 7 8 9 10 {3 * ticks} {ticks} 0 0 20 0 1"
+    assert caps.process_cpu(stat) == pytest.approx(4.0)
+    assert caps.process_cpu(Path(f"/proc/{os.getpid()}/stat").read_text()) > 0
+
+
+@pytest.mark.parametrize("stat", ["", "4242 (ngspice) S 1 2", "4242 (ngspice) S 1 2 3 4 5 6 7 8 9 10 x 3 0"])
+def test_process_cpu_refuses_a_garbled_stat(stat):
+    with pytest.raises(caps.CostError):
+        caps.process_cpu(stat)
+
+
+RC_DECK = """* timed session: one resistor and capacitor
+r1 a b 1k
+c1 b 0 1p
+v1 a 0 dc 0 pulse(0 1 1n 1n 1n 5n 10n)
+"""
+
+
+def test_timed_session_prices_each_batch_of_commands(tmp_path):
+    session = caps.TimedSession(RC_DECK, tmp_path)
+    try:
+        output, spent = session.run(["tran 10p 1u", "meas tran q integ i(v1) from=1n to=9n", 'echo "result q $&q"'])
+        again, none = session.run(["echo nothing"])
+    finally:
+        session.close()
+    assert "result q" in output and spent > 0
+    assert "nothing" in again and none < spent
+
+
+def test_timed_session_fails_on_a_fatal_line(tmp_path):
+    # two sources in parallel give no operating point, and ngspice goes on to read the next command
+    session = caps.TimedSession(RC_DECK + "v2 a 0 dc 1\n", tmp_path)
+    with pytest.raises(ngspice.NgspiceError, match="singular matrix"):
+        session.run(["op"])
+
+
+def test_timed_session_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match="not on the PATH"):
+        caps.TimedSession(RC_DECK, tmp_path)
+
+
+@pytest.mark.parametrize("zero", ["batched_s", "single_s", "ngspice_s"])
+def test_cost_line_refuses_a_zero(zero):
+    found = {"cell": "uf_test", "pin": "A", "corner": "tt_025C_1v80", "batch": 10, "transients": 6,
+             "batched_s": 0.002, "single_s": 0.1, "ngspice_s": 0.04}
+    assert "over batched march 20.0" in caps.cost_line(found)
+    with pytest.raises(caps.CostError):
+        caps.cost_line(found | {zero: 0.0})
