@@ -73,6 +73,17 @@ failures.csv. The interpolator is bilinear in Vgs and Vds and linear in Vbs betw
 planes. It refuses any query outside the grid and any cell that touches a failed point, naming the
 point.
 
+The drain current is the one exception. Near and below threshold it grows about exponentially with
+Vgs, and a straight line over a 0.05 V step runs above it, by 2.9 percent at Vgs 0.87, Vds 0.93,
+Vbs -0.07 V on the 0.42/0.15 nfet. Along Vgs we therefore interpolate its logarithm,
+id = id0 (id1/id0)^t, wherever both ends of the Vgs interval have the same sign and neither is
+zero, and a straight line across a sign change or a zero (at Vds = 0 the current is a few pA either
+way). Along Vds and Vbs it stays linear. The interpolant is exact on the grid and continuous across
+every cell edge, because the rule of an interval depends only on its own two grid values. At the
+point above the table now reads -0.06 percent, but that is two errors nearly cancelling: the Vgs
+part alone is -1.2 percent (at Vbs = 0), and the 0.15 V steps of Vbs still add +1.4 percent.
+A log rule along Vbs as well would not stay continuous where a corner falls back, so we left it out.
+
 Each table is cached under build/cache/ by the SHA-256 of the deck that would build it alone, every
 file of the combined models and the ngspice version, so a changed kit or simulator never reuses an
 old table, and grouping tables into sessions never changes a key. The build makes one session a
@@ -147,9 +158,11 @@ table's orientation (Vds >= 0) already takes, and the session test covers Vds = 
 The march
 ---------
 
-For one pin, edge and side state, every slew and load of the cell's timing index march together as
-one batch. We start from a Newton DC solve with the table currents, then cut the input ramp into 400
-steps. At each step
+Every pin, edge and sensitizing state of a cell marches in one batch, over every slew and load of
+the cell's timing index, the nominal point and the unseen points. Only rows that hold a floating
+output in their DC solve march apart. We start from a Newton DC solve with the table currents, then
+cut the input ramp into 400 steps and march up to the 80 percent crossing (step 320), because
+nothing after it reaches a result. At each step
 
 1. every device is oriented by its node voltages, looked up, and stamped into the cell's G and C,
 2. the free nodes (output and internal nets) take one linearised backward-Euler step,
@@ -174,8 +187,42 @@ differ from the slope of the bilinear current that the solve balances. On a stac
 leakage that was enough to make Newton swing 2 to 3 mV about a grid line for 200 iterations
 (uf_nor3_1 B with A = C = 0 at 1.64 V). Every iterate is also held between the lowest and highest
 driven level, because a DC solution can lie nowhere else and a first guess of VDD/2 on the inner
-nodes once walked uf_mux2i_1's output below -0.6 V, off the grid. The solve converges at every rail
-from 1.6 to 2.0 V for every pin state of the six twins.
+nodes once walked uf_mux2i_1's output below -0.6 V, off the grid. With the drain current geometric
+along Vgs, Newton swung between 0.6 and 0.8 V on uf_mux2i_1's n204_297 (A0 high with A1 = 1 and
+S = 0 at a 1.95 V rail), so the solve first converges with the current linear along Vgs and then
+refines from there with the table's own rule. The solve converges at every rail from 1.6 to 2.0 V
+for every pin state of the six twins.
+
+Cost of the march
+-----------------
+
+A march is a few hundred small steps, so its cost is set by how much numpy work a step takes for a
+whole batch. We keep that small in six ways.
+
+* The rows of a batch may ramp different pins. In each row the ramped pin trades node numbers with
+  the first row's pin, so that one column ramps in every row and the free nodes, the pin's row and
+  the blocks that the step reads are common to the batch.
+* Fingers drawn alike (one geometry, the same four nodes in the same order) are looked up once and
+  stamped with their count, so uf_clkinv_4's ten devices are four lookups and uf_buf_8's 22 are 8.
+* A device crosses a grid line every ten steps or so. The march keeps the eight corners of each
+  device's cell and reads them again only when the device leaves it.
+* The march reads only the table fields that reach the step or the sums (the currents and the G and
+  C entries among the pin and the free nodes, 18 to 22 of the 35 for an input pin), in single
+  precision as the tables are stored. That rounds a stamp by about 1e-7 of itself. The DC solve
+  stays in double precision.
+* Stamps are summed straight into the entries that the step reads (G and C among the pin and the
+  free nodes, and the pin's coupling to every other driven node in one sum), so no full matrix of
+  the cell is built.
+* Up to three free nodes the step solves by the adjugate, not by one LAPACK call a row.
+
+``python -m pincap cost`` prints the CPU a condition of the batched march (the caps step's own
+batch of uf_clkinv_4 and of uf_nor3_1), of one condition marched alone, and of the reference step's
+transient in ngspice for 16 of the same conditions (both edges along the diagonal of the base
+index), with their ratio. ngspice is timed in an interactive session between commands, so loading
+the models (several seconds) is left out of its figure. The figures are reported, not gated,
+because CPU time on a shared machine varies by tens of percent from run to run. tests/test_caps.py
+holds the march with the linear current to the caps step's values from before these changes
+(tests/cases/caps_bilinear_tt_025C_1v80.json) within 0.1 percent.
 
 Internal nodes and stacks
 -------------------------
