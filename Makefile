@@ -7,6 +7,9 @@ CELLS ?= uf_clkinv_4 uf_nor3_1 uf_a21oi_1 uf_mux2i_1 uf_ebufn_2 uf_buf_8
 TWINS = uf_clkinv_4 uf_nor3_1 uf_a21oi_1 uf_mux2i_1 uf_ebufn_2 uf_buf_8
 PINCAP = $(PYTHON) -m pincap
 
+# numpy's OpenBLAS would start a spinning thread a core in every process, for arrays of a few values
+export OPENBLAS_NUM_THREADS = 1
+
 # every recipe line reports its wall and CPU time, ngspice children included
 SHELL := bash
 export TIMEFORMAT = time: %0R s wall, %0U+%0S s CPU
@@ -61,7 +64,7 @@ $(CAPS): build/caps/%.json: build/timing/%.json $(TABLES) $(COMMON) pincap/caps.
 	$(TIMED) $(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
 # one call a corner, so the cells' sessions share the workers
-$(REFERENCE): build/reference/%.built: $(TIMING) $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
+$(REFERENCE): build/reference/%.built: $(TIMING) $(CAPS) $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
 	$(TIMED) $(PINCAP) reference --corners $* --cells $(CELLS)
 	@mkdir -p $(@D) && touch $@
 
@@ -88,6 +91,7 @@ test: cells tables lib reference
 	$(TIMED) $(PYTHON) -m pytest -q
 	$(TIMED) $(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
 	$(TIMED) $(PINCAP) paths --corners $(CORNERS)
+	$(TIMED) $(PINCAP) cost --corners $(CORNERS)
 	$(TIMED) signoff run signoff/pincap.toml
 	@$(MAKE) --no-print-directory pending
 

@@ -131,9 +131,10 @@ def test_enable_pin_drives_its_three_state_output():
     assert caps.pin_states(EBUFN, "TE_B", "fall")[1] == {"A": 0, "Z": 1}
 
 
-# The caps step's values at tt from before the march was batched and the drain current took its log
-# rule: the nominal parts, both ends of each range, the unseen points, the thresholds and the
-# driver-off values of every pin of the six twins. With the linear current the march must keep
+# The caps step's values at tt from the march before it was batched and before the drain current took
+# its log rule, on today's tables (written by tests/cases/caps_bilinear_case.py): the nominal parts,
+# both ends of each range, the unseen points, the thresholds and the driver-off values of every pin
+# of the six twins. With the linear current the march must keep
 # each within 0.1 percent; a part under 1e-9 fF (the conducted part at a gate) within that.
 BEFORE = json.loads((CASES / "caps_bilinear_tt_025C_1v80.json").read_text())
 
