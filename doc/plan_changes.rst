@@ -236,3 +236,16 @@ rows change the plan's device tables and job control.
      - one session a cell and corner
      - Two sessions a cell (three for uf_ebufn_2), each holding only the copy of the cell it drives,
        so the held copy is no longer stepped with every transient.
+   * - interpolation of the drain current
+     - bilinear in Vgs and Vds, linear in Vbs, for every field
+     - The drain current is interpolated geometrically along Vgs, id0 (id1/id0)^t, wherever both
+       ends of the interval have the same sign and neither is zero, and linearly across a sign
+       change or a zero. Every other field, and the current along Vds and Vbs, stays linear. At Vgs
+       0.87, Vds 0.93, Vbs -0.07 V the nfet table went from +2.9 to -0.06 percent of a fresh op.
+   * - march batches
+     - 342 batched marches, one a pin, edge and state
+     - One batch a cell (every pin, edge, state and unseen point), alike parallel fingers looked up
+       once, and the march stopped at step 320 of 400, after the last step any result reads. A
+       committed case holds the old march's values on today's tables, and the new one keeps them to
+       0.1 percent. ``python -m pincap cost`` prints the march's CPU a condition beside ngspice's for
+       the same conditions.
