@@ -249,3 +249,16 @@ rows change the plan's device tables and job control.
        committed case holds the old march's values on today's tables, and the new one keeps them to
        0.1 percent. ``python -m pincap cost`` prints the march's CPU a condition beside ngspice's for
        the same conditions.
+   * - timing transients
+     - one ngspice session a cell and corner sweeps slews and loads by alter, a point's two output
+       edges in one transient
+     - Each output edge is its own run from the DC operating point, with a fixed step of about a
+       sixteenth of that edge's estimated 20 to 80 percent transition, stopped by ngspice once the
+       output is within 10 percent of its rail. The estimate is linear in load and slew, fitted to
+       the secant's runs. The second edge of a shared run had depended on how long the first was
+       left to settle (uf_nor3_1 A cell_rise 81.8 to 84.2 ps, against 88.9 ps from DC).
+   * - timing model loading
+     - the combined models
+     - A session loads the process section's parameter files and global models and only the FET
+       subcircuits that the cell instantiates, copied verbatim at run time, and a test shows the
+       same printed values as the whole section.
