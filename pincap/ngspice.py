@@ -42,14 +42,39 @@ def version() -> str:
     raise NgspiceError(f"cannot read the ngspice version from {done.stdout!r}")
 
 
+# .include FILE and .lib FILE SECTION; a .lib line with one word opens a section instead
+_INCLUDE = re.compile(r'^\s*(?:\.(?:include|inc)\s+"?([^"\s]+)"?|\.lib\s+"?([^"\s]+)"?\s+\w+)', re.IGNORECASE | re.MULTILINE)
+
+
+def model_files(root: Path) -> list[Path]:
+    """Every file under the combined models and every file they include, followed to the end.
+
+    The process sections include files of libs.ref (the corners' pm3 and mismatch files) by
+    relative paths, so a digest of the combined folder alone would miss a change there.
+    """
+    found, todo = set(), [path for path in sorted(root.rglob("*")) if path.is_file()]
+    while todo:
+        path = todo.pop().resolve()
+        if path in found:
+            continue
+        found.add(path)
+        for match in _INCLUDE.findall(path.read_text(errors="replace")):
+            name = match[0] or match[1]
+            included = path.parent / name
+            if included.is_file():
+                todo.append(included)
+            elif not included.exists():
+                raise NgspiceError(f"{path} includes {name}, which does not exist")
+    return sorted(found)
+
+
 def model_files_digest() -> str:
-    """SHA-256 over every file under the combined models, so a changed kit never reuses a result."""
+    """SHA-256 over every model file, so a changed kit never reuses a result."""
     digest = hashlib.sha256()
     root = kit.models_dir()
-    for path in sorted(root.rglob("*")):
-        if path.is_file():
-            digest.update(str(path.relative_to(root)).encode())
-            digest.update(path.read_bytes())
+    for path in model_files(root):
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
 
 

@@ -333,3 +333,21 @@ def test_run_all_keeps_order_and_counts_each_finished_job(count, capsys):
     assert ngspice.run_all(_square, [3, 1, 2], count, label="squares") == [9, 1, 4]
     lines = capsys.readouterr().err.splitlines()
     assert lines == [f"squares: {k} of 3 jobs done" for k in (1, 2, 3)]
+
+
+def test_model_digest_follows_nested_includes(monkeypatch, tmp_path):
+    combined, reference = tmp_path / "combined", tmp_path / "ref"
+    (combined / "corners").mkdir(parents=True)
+    reference.mkdir()
+    (combined / "models.lib.spice").write_text('.lib tt\n.include "corners/tt.spice"\n.endl tt\n')
+    (combined / "corners" / "tt.spice").write_text('.include "../../ref/nfet.pm3.spice"\n.lib "../../ref/other.lib" ss\n')
+    (reference / "nfet.pm3.spice").write_text("* nfet\n")
+    (reference / "other.lib").write_text("* other\n")
+    assert {p.name for p in ngspice.model_files(combined)} == {"models.lib.spice", "tt.spice", "nfet.pm3.spice", "other.lib"}
+    monkeypatch.setattr(kit, "models_dir", lambda: combined)
+    before = ngspice.model_files_digest()
+    (reference / "nfet.pm3.spice").write_text("* nfet, changed\n")
+    assert ngspice.model_files_digest() != before
+    (combined / "corners" / "tt.spice").write_text('.include "../../ref/absent.spice"\n')
+    with pytest.raises(ngspice.NgspiceError, match="does not exist"):
+        ngspice.model_files(combined)
