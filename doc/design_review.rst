@@ -137,8 +137,10 @@ read only the specification, the plan and that list, and ran short decks at tt a
        than the transient's would also pass a gate that only checks the model's own extremes.
      - medium
      - The written-values gate now also holds each range end to the least and greatest transient
-       of that pin and edge. The full sweep stays, and its budget is restated when the corners land.
-     - ``test_written_range_must_reach_the_transients_extremes`` (the extreme first and last).
+       of that pin and edge. The full sweep stayed until issue 8, which runs the index border
+       instead (row F-sound below and "Review of the cost changes").
+     - ``test_written_range_must_reach_the_transients_extremes`` (the extreme first and last),
+       ``test_transients_extremes_away_from_the_models_are_found``
    * - C3
      - The nominal load moved from 4.9 fF to 12.15 fF for clkinv_4, which lowers its transient
        capacitance by 5.2 percent (rise) and 3.7 percent (fall). The plan's 21.7 percent kit margin
@@ -327,3 +329,84 @@ step past +0.6 V over-reads the junction current (4.6 times at 0.62 V with 0.15 
 DC solve and tables, overshoot away from the first index point, the enable arcs' values, OpenSTA's
 reading of the scalar 0 transitions, timed paths through uf_ebufn_2, and ripple on VPWR apart from
 the wells beyond one case.
+
+Review of the cost changes
+--------------------------
+
+Issue 8 changed the plan in the places that the table "Cost of the whole library" of
+doc/plan_changes.rst lists. One fresh reviewer read the specification, the plan and those changes,
+and ran short ngspice decks of their own. The rows below give what was shown and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ``reset`` drops ``option temp``. At ss, an nfet at -55 C altered by ``alterparam`` and
+       ``reset`` ran its next op at 27 C (1.0756e-7 A against 9.057e-9 A fresh at -55 C), with no
+       message.
+     - high
+     - Already so in the build: every table sets ``option temp`` after its ``reset`` and its gate
+       sources after that, and the session test crosses a ``reset`` after a 125 C table.
+     - ``test_one_session_equals_fresh_sessions_for_each_table``
+   * - F2
+     - ``ac lin 2 1e6 2e6`` gives one frequency in ngspice 45, and a reader that takes rows in
+       pairs would mix neighbouring Vds points into C.
+     - high
+     - Already so: the table runs ``ac oct 1 1e6 2e6``, and the parser checks that the rows
+       alternate between 1 and 2 MHz and that their count is exact.
+     - ``test_second_frequency_must_be_twice_the_first``,
+       ``test_missing_ac_row_or_garbled_or_missing_file_fails``
+   * - F3
+     - A ``stop when`` stays set into the next transient, which then stops at its first point.
+     - medium
+     - Already so: each timing run ends with ``delete all``, and a run whose output ended away
+       from its rail, or whose edge took too few steps, is run again or fails.
+     - tests/test_timing.py (the alternating-edge session and the settled check)
+   * - F4
+     - The cache key hashed only the files under the combined models, while the process sections
+       include the corners' pm3 and mismatch files of libs.ref by relative paths.
+     - medium
+     - The model digest now follows every include to its end (315 files).
+     - ``test_model_digest_follows_nested_includes``
+   * - F5
+     - With no separate op, a dc sweep that fails at a point ends short, and an ac run whose op
+       fails writes nothing, so requirement 1's record of every failed point is lost.
+     - medium
+     - A short or missing block fails the table build loudly with its folder, as an op failure
+       did before (ngspice's abort lines were already fatal). A node that misses its source by
+       more than 1 uV is still recorded per point as NaN in failures.csv. No point has failed in
+       any table built so far (6 at tt, 9 at ss, 12 of the W by L loop), so a point-by-point
+       retry was not built.
+     - ``test_node_just_past_the_tolerance_fails_the_point``,
+       ``test_bulk_node_off_its_source_fails_every_gate_value``
+   * - F6
+     - Requirement 1 names ``sky130.lib.spice``, ``alter`` and ``op``, and bilinear interpolation,
+       and the build departs from each letter. The reviewer measured the geometric rule against
+       the linear one at 0.005 V steps on the 0.42/0.15 nfet: worst 5 to 7 percent against 23 to
+       34 percent at 25 C, 9.5 to 12.7 against 46 to 65 percent at -55 C.
+     - medium
+     - The departures are written in doc/plan_changes.rst with their measured reasons: the
+       section's own files are included (bit-identical tables, 7 s less a session), every ``ac``
+       solves its own op, and only the drain current along Vgs is geometric.
+     - the interpolation tests of tests/test_interp.py, the off-grid table tests
+   * - F7
+     - The march stops at step 320 of 400, and the DC transfer runs only at the corner's rail.
+     - low
+     - Nothing read is lost. The small-signal gate builds its IAM at ngspice's own operating
+       points, not from the march, and the DC threshold gate reads only the corner's rail, as
+       before.
+     - the small-signal and DC threshold gates
+
+The reviewer found sound: the index border for the reference, measured with their own 8 by 8 index
+for clkinv_4 and buf_8 at tt 25 C, ss -55 C and ff 125 C, both edges; the table cost, about 14 s a
+table in their emulated loop; one edge a timing run, 15 to 20 ms an edge against 97 ms for a fixed
+3 ns run; the stop at 90 percent of the rail for buf_8 at 1.5 ns at every process and temperature;
+the one-by-one model loading, whose sections for tt, ss and ff have the same structure; and
+``alterparam`` with ``reset`` at one temperature. Not checked: our code, the 1 nV line and the march
+batching, which they judged by reasoning only, and the reference budget.
