@@ -1,9 +1,12 @@
 """Delay and slew tables of every arc, from direct ngspice transients."""
 
 import bisect
+import dataclasses
+import hashlib
 import itertools
 import json
 import math
+import os
 import re
 import resource
 import shutil
@@ -14,8 +17,12 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-import numpy as np
-from lmfit.models import LinearModel
+# numpy's OpenBLAS would start a spinning thread a core on import, about 0.8 s of CPU a process,
+# for arrays of a few values
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+from lmfit.models import LinearModel  # noqa: E402
 
 from . import cells as cellmod
 from . import conditions, kit, ngspice
@@ -54,11 +61,18 @@ DISABLE_STEP_SPAN_NS = 0.05
 DISABLE_STEPS = 100
 DISABLE_LEAST_A = 1e-6
 
-# A session spends about 4.5 s loading the models, so a batch is split between workers
-# only where each share still holds 40 or more transients.
+# A session spends about 0.1 s loading the cell's models and 0.1 to 0.5 s on a transient, so a
+# batch is split between workers only where each share still holds 40 or more transients.
 MIN_SESSION_POINTS = 40
 MAX_SESSION_POINTS = 400
 
+# the kit's file of every FET model, of which a session loads only the cell's own subcircuits, and
+# the files of the other devices and the legacy discrete models, which it leaves out
+FET_MODELS = "models_fet.spice"
+OTHER_DEVICES = re.compile(r"^(continuous/models_(bjt|diodes|resistors|capacitors)\.spice|corners/.*|rescap/.*)$")
+
+_MODEL_NAME = re.compile(r"\bsky130_fd_pr__\w+")
+_INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 _CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{', re.MULTILINE)
 _BRACE = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
 _TIME_UNIT = re.compile(r"\s*([0-9.]+)\s*(ps|ns|us)\s*")
@@ -352,6 +366,32 @@ def read_header(path=None) -> Header:
     )
 
 
+def header_of(path=None, cache: Path | None = None) -> Header:
+    """read_header, kept in cache under the SHA-256 of the Liberty file.
+
+    Importing the Liberty parser takes about a second of CPU, which every timing process would pay
+    for the same seven numbers. A cache that is missing, garbled or of another file is read again.
+    """
+    path = Path(path or kit.header_liberty())
+    cache = Path(cache or kit.BUILD / "timing" / "header.json")
+    if not path.is_file():
+        raise TimingError(f"no Liberty file at {path}")
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    try:
+        kept = json.loads(cache.read_text())
+        if kept["sha256"] == digest:
+            return Header(**kept["header"])
+    except (OSError, ValueError, KeyError, TypeError):
+        pass
+    header = read_header(path)
+    # written whole and then renamed, so a process running beside this one never reads half of it
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    written = cache.with_name(f"{cache.name}.{os.getpid()}")
+    written.write_text(json.dumps({"source": str(path), "sha256": digest, "header": dataclasses.asdict(header)}, indent=1))
+    written.replace(cache)
+    return header
+
+
 # arcs
 
 @dataclass(frozen=True)
@@ -440,6 +480,77 @@ def run_of(cell, arc: Arc, half: str | None, vdd: float) -> Run:
     return Run(levels, arc.output, half == "fall", hold=vdd if half == "fall" else 0.0, single=True)
 
 
+# models
+
+def netlist_models(netlist: Path) -> list[str]:
+    """The sky130_fd_pr models that a netlist instantiates."""
+    lines = [line for line in Path(netlist).read_text().splitlines() if not line.lstrip().startswith("*")]
+    names = sorted({name for line in lines for name in _MODEL_NAME.findall(line)})
+    if not names:
+        raise TimingError(f"{netlist}: instantiates no sky130_fd_pr model")
+    return names
+
+
+def _subcircuits(text: str, names: list[str], where) -> str:
+    blocks = []
+    for name in names:
+        starts = [m.start() for m in re.finditer(rf"^\.subckt\s+{re.escape(name)}\s", text, re.MULTILINE | re.IGNORECASE)]
+        if len(starts) != 1:
+            raise TimingError(f"{where}: {len(starts)} subcircuits named {name}")
+        end = re.compile(r"^\.ends\b.*$", re.MULTILINE | re.IGNORECASE).search(text, starts[0])
+        following = re.compile(r"^\.subckt\s", re.MULTILINE | re.IGNORECASE).search(text, starts[0] + 1)
+        if end is None or (following is not None and following.start() < end.start()):
+            raise TimingError(f"{where}: subcircuit {name} has no .ends")
+        blocks.append(text[starts[0]:end.end()] + "\n")
+    return "\n".join(blocks)
+
+
+def model_library(process: str, netlist: Path, folder: Path, library: Path | None = None) -> Path:
+    """A copy of the kit's .lib section of process that holds, of the FET models, only the
+    subcircuits that netlist instantiates, each verbatim, and none of the other devices' models.
+
+    ngspice spends about 8 s of CPU parsing every model of the section and 0.1 s on the parameters
+    and a cell's two FETs. Every other line of the section, its parameters included, is kept.
+    """
+    library = Path(library or kit.models_lib())
+    if not library.is_file():
+        raise TimingError(f"no model library at {library}")
+    lines = library.read_text().splitlines()
+    opening = [k for k, line in enumerate(lines) if line.split()[:2] == [".lib", process]]
+    closing = [k for k, line in enumerate(lines) if line.split()[:2] == [".endl", process]]
+    if len(opening) != 1 or len(closing) != 1 or closing[0] < opening[0]:
+        raise TimingError(f"{library}: no single .lib {process} section")
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    section, trimmed = [], 0
+    for line in lines[opening[0] + 1:closing[0]]:
+        if line.lstrip().lower().startswith(".lib"):
+            raise TimingError(f"{library}: .lib {process} refers to another section ({line.strip()})")
+        match = _INCLUDE.match(line.strip())
+        if not match:
+            section.append(line)
+            continue
+        if OTHER_DEVICES.match(match.group(1)):
+            continue
+        path = (library.parent / match.group(1)).resolve()
+        if not path.is_file():
+            raise TimingError(f"{library}: .lib {process} includes {path}, which is missing")
+        if path.name == FET_MODELS:
+            names = netlist_models(netlist)
+            kept = folder / FET_MODELS
+            kept.write_text(f"* {', '.join(names)} from {path}\n" + _subcircuits(path.read_text(), names, path))
+            path, trimmed = kept, trimmed + 1
+        section.append(f'.include "{path}"')
+    if trimmed != 1:
+        raise TimingError(f"{library}: .lib {process} includes {FET_MODELS} {trimmed} times, not once")
+
+    written = folder / "models.lib"
+    written.write_text(f"* {library} section {process}, FET models cut down to {netlist}\n"
+                       f".lib {process}\n" + "\n".join(section) + f"\n.endl {process}\n")
+    return written
+
+
 # deck
 
 @dataclass
@@ -485,7 +596,7 @@ def _cell_nodes(cell) -> list[str]:
     return nodes
 
 
-def deck_text(cell, corner, requests: list[tuple], netlist: Path, header: Header) -> str:
+def deck_text(cell, corner, requests: list[tuple], netlist: Path, header: Header, models: Path | None = None) -> str:
     """One session over (arc, point, plan) or (arc, point, plan, half) requests, any arcs of one cell."""
     vdd = corner.vdd
     nodes = _cell_nodes(cell)
@@ -531,7 +642,7 @@ def deck_text(cell, corner, requests: list[tuple], netlist: Path, header: Header
     stops = [p["ramp"] * 2 + p["width"] * 2 + 1e-3 for p in plans]
     return Template(DECK.read_text()).substitute(
         cell=cell.name, corner=corner.name, point_count=len(requests),
-        models=kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
+        models=models or kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
         pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_loads="\n".join(loads),
         output_holds="\n".join(holds),
         ramps=_vector((p["ramp"] for p in plans), 1e-9), widths=_vector((p["width"] for p in plans), 1e-9),
@@ -620,6 +731,13 @@ class Sessions:
         self.runs = 0
         self.sessions = 0
         self.cpu_seconds = 0.0
+        self._models = None
+
+    @property
+    def models(self) -> Path:
+        if self._models is None:
+            self._models = model_library(self.corner.process, self.netlist, self.folder / "models")
+        return self._models
 
     def _chunks(self, requests: list) -> list[list]:
         workers = self.count or ngspice.workers()
@@ -636,7 +754,7 @@ class Sessions:
         for chunk in chunks:
             self.sessions += 1
             deck = deck_text(self.cell, self.corner, [(arcs[key], point, plan, half) for key, point, plan, half in chunk],
-                             self.netlist, self.header)
+                             self.netlist, self.header, self.models)
             jobs.append({"deck": deck, "folder": str(self.folder / f"session{self.sessions:04d}")})
         done = ngspice.run_all(_session, jobs, self.count, label="timing")
         measured = {}
@@ -651,7 +769,7 @@ class Sessions:
         """{slew: {"cell_rise": ns, "cell_fall": ns}} of one three_state_disable arc, 0 to Z and 1 to Z."""
         requests = [(arc, slew, half) for slew in slews for half in ("rise", "fall")]
         self.sessions += 1
-        deck = disable_deck(self.cell, self.corner, requests, self.netlist, self.header)
+        deck = disable_deck(self.cell, self.corner, requests, self.netlist, self.header, self.models)
         output, cpu = _session({"deck": deck, "folder": str(self.folder / f"session{self.sessions:04d}")})
         self.cpu_seconds += cpu
         self.runs += len(requests)
@@ -708,7 +826,8 @@ def disable_side(cell, arc: Arc, half: str) -> tuple[dict[str, int], int]:
     return side, enabling
 
 
-def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Path, header: Header) -> str:
+def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Path, header: Header,
+                 models: Path | None = None) -> str:
     """One session over (arc, slew, half) requests of three_state_disable arcs."""
     vdd = corner.vdd
     nodes = _cell_nodes(cell)
@@ -738,7 +857,7 @@ def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: 
     stops = [ramp + DISABLE_TAIL_NS for ramp in ramps]
     return Template(DISABLE_DECK.read_text()).substitute(
         cell=cell.name, corner=corner.name, point_count=len(requests), share=f"{DISABLE_SHARE:g}",
-        models=kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
+        models=models or kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
         pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_holds="\n".join(holds),
         ramps=_vector(ramps, 1e-9), stops=_vector(stops, 1e-9), steps=_vector(steps, 1e-9),
         vectors="\n".join(vectors), alters="\n".join(alters), half=f"{header.threshold * vdd:.6g}",
@@ -829,7 +948,7 @@ def max_capacitance(cell, corner, count: int | None = None, netlist: Path | None
     cell = cellmod.load_cell(cell) if isinstance(cell, str) else cell
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     arcs, _ = cell_arcs(cell)
-    sessions = Sessions(cell, corner, read_header(), netlist or _netlist(cell), _run_folder(cell, corner), count)
+    sessions = Sessions(cell, corner, header_of(), netlist or _netlist(cell), _run_folder(cell, corner), count)
     return _max_capacitance(sessions, arcs)[0]
 
 
@@ -986,7 +1105,7 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
     started, cpu_started = time.perf_counter(), time.process_time()
     corner = kit.corner(corner_name)
     cell = cell or cellmod.load_cell(cell_name)
-    header = read_header()
+    header = header_of()
     combinational, listed = cell_arcs(cell)
     if not combinational:
         raise TimingError(f"{cell.name} has no combinational arc")

@@ -538,6 +538,107 @@ def test_header_of_the_sample():
     assert (header.max_transition_ns, header.slew_low, header.slew_high, header.threshold) == (1.5, 0.2, 0.8, 0.5)
 
 
+def test_header_is_kept_by_the_digest_of_its_file(tmp_path):
+    sample = tmp_path / "sample.lib"
+    sample.write_text(KIT_SAMPLE.read_text())
+    cache = tmp_path / "header.json"
+    first = timing.header_of(sample, cache)
+    assert first == timing.read_header(KIT_SAMPLE)
+    assert timing.header_of(sample, cache) == first
+
+    # another file of the same name is read again, and so is a garbled cache
+    sample.write_text(KIT_SAMPLE.read_text().replace("default_max_transition : 1.5", "default_max_transition : 1.2"))
+    assert timing.header_of(sample, cache).max_transition_ns == pytest.approx(1.2)
+    cache.write_text('{"sha256": ')
+    assert timing.header_of(sample, cache).max_transition_ns == pytest.approx(1.2)
+    with pytest.raises(TimingError, match="no Liberty file"):
+        timing.header_of(tmp_path / "missing.lib", cache)
+
+
+# model library
+
+KIT_SECTION = """\
+* a kit library
+.lib tt
+.param mismatch_factor=1
+.include continuous/parameters.spice
+.include continuous/models_fet.spice
+.include continuous/models_diodes.spice
+.include corners/tt.spice
+.endl tt
+.lib ss
+.include continuous/models_fet.spice
+.endl ss
+"""
+
+FETS = """\
+* every FET
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.param l = 1 w = 1
+Mn d g s b nshort_model l = {l} w = {w}
+.model nshort_model.1 nmos level = 54
+.ends sky130_fd_pr__nfet_01v8
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.ends sky130_fd_pr__nfet_01v8_lvt
+.subckt  sky130_fd_pr__pfet_01v8_hvt  d g s b  mult=1
+Mp d g s b pshort_model
+.ends sky130_fd_pr__pfet_01v8_hvt
+"""
+
+
+def kit_tree(root, fets=FETS):
+    (root / "continuous").mkdir(parents=True)
+    (root / "corners").mkdir()
+    (root / "continuous" / "parameters.spice").write_text(".param sw_vth0=0\n")
+    (root / "continuous" / "models_fet.spice").write_text(fets)
+    (root / "continuous" / "models_diodes.spice").write_text("* diodes\n")
+    (root / "corners" / "tt.spice").write_text("* legacy\n")
+    (root / "sky130.lib.spice").write_text(KIT_SECTION)
+    return root / "sky130.lib.spice"
+
+
+def test_model_library_keeps_the_cells_fets_and_the_parameters(tmp_path):
+    library = kit_tree(tmp_path / "kit")
+    written = timing.model_library("tt", NETLIST, tmp_path / "out", library)
+    text = written.read_text()
+    assert ".lib tt" in text and ".endl tt" in text and ".param mismatch_factor=1" in text
+    assert f'.include "{(tmp_path / "kit" / "continuous" / "parameters.spice").resolve()}"' in text
+    assert "models_diodes" not in text and "corners/" not in text
+    fets = (tmp_path / "out" / "models_fet.spice").read_text()
+    # clkinv_4 uses the nfet and the hvt pfet: both verbatim, the lvt nfet left out
+    assert ".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n.param l = 1 w = 1\n" in fets
+    assert "Mp d g s b pshort_model\n.ends sky130_fd_pr__pfet_01v8_hvt" in fets
+    assert "_lvt" not in fets
+
+
+def test_model_library_refuses_a_missing_model_section_or_end(tmp_path):
+    library = kit_tree(tmp_path / "kit", FETS.replace("sky130_fd_pr__pfet_01v8_hvt  d g s b", "other d g s b"))
+    with pytest.raises(TimingError, match="0 subcircuits named sky130_fd_pr__pfet_01v8_hvt"):
+        timing.model_library("tt", NETLIST, tmp_path / "out", library)
+    library = kit_tree(tmp_path / "kit2", FETS.replace(".ends sky130_fd_pr__nfet_01v8\n", ""))
+    with pytest.raises(TimingError, match="no .ends"):
+        timing.model_library("tt", NETLIST, tmp_path / "out", library)
+    with pytest.raises(TimingError, match="no single .lib ff section"):
+        timing.model_library("ff", NETLIST, tmp_path / "out", kit_tree(tmp_path / "kit3"))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no devices\n.subckt x a b\n.ends\n")
+    with pytest.raises(TimingError, match="no sky130_fd_pr model"):
+        timing.model_library("tt", garbled, tmp_path / "out", kit_tree(tmp_path / "kit4"))
+
+
+def test_model_library_runs_exactly_as_the_whole_kit(tmp_path, tt):
+    # the same two runs with every model of the kit and with the cell's own: the same printed values
+    header = timing.header_of()
+    estimate = timing.Estimate(0.005, 0.0018, 0.01, 2.0)
+    requests = [(ARC, point, estimate.plan(*point, header)) for point in ((0.05, 5.0), (0.5, 50.0))]
+    lines = []
+    for models in (None, timing.model_library("tt", NETLIST, tmp_path / "models")):
+        deck = timing.deck_text(CLKINV_4, tt, requests, NETLIST.resolve(), header, models)
+        output = ngspice.run(deck, tmp_path / ("kit" if models is None else "cell"))
+        lines.append([line for line in output.splitlines() if line.startswith("arc_point")])
+    assert len(lines[0]) == 2 and lines[0] == lines[1]
+
+
 # clkinv_4 in ngspice
 
 CHECK_DECK = """\
