@@ -53,12 +53,14 @@ RETRIES = 2
 # three-state disable: the driver lets go once its current into an output held at the threshold
 # falls to half. Below about 10 percent the current is the stack node behind the driver draining
 # through it, with a shoulder near 10 percent that moved the crossing by 5 ps between neighbouring
-# slews. The run goes on this long past the ramp, in steps of a hundredth of the ramp or of 50 ps,
-# whichever is shorter.
+# slews. The run goes on this long past the ramp, in steps of a hundredth of the ramp or of 0.5 ns,
+# whichever is shorter, and never under 0.5 ps. At the eight base slews these steps stay within
+# 0.012 of the arc bound of a step ten times finer.
 DISABLE_SHARE = 0.5
 DISABLE_TAIL_NS = 0.5
-DISABLE_STEP_SPAN_NS = 0.05
+DISABLE_STEP_SPAN_NS = 0.5
 DISABLE_STEPS = 100
+DISABLE_LEAST_STEP_NS = 5e-4
 DISABLE_LEAST_A = 1e-6
 
 # A session spends about 0.1 s loading the cell's models and 0.1 to 0.5 s on a transient, so a
@@ -853,7 +855,7 @@ def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: 
     for position, output in enumerate(cell.outputs):
         alters += [f"  if o = {position}", f"    set node = {output.lower()}", "  end"]
     ramps = [slew * header.slew_derate / conditions.SLEW_SPAN for _, slew, _ in requests]
-    steps = [min(ramp, DISABLE_STEP_SPAN_NS) / DISABLE_STEPS for ramp in ramps]
+    steps = [max(min(ramp, DISABLE_STEP_SPAN_NS) / DISABLE_STEPS, DISABLE_LEAST_STEP_NS) for ramp in ramps]
     stops = [ramp + DISABLE_TAIL_NS for ramp in ramps]
     return Template(DISABLE_DECK.read_text()).substitute(
         cell=cell.name, corner=corner.name, point_count=len(requests), share=f"{DISABLE_SHARE:g}",

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -733,3 +734,31 @@ def test_disable_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
     last = np.nonzero(share >= 0.5)[0][-1]
     crossing = np.interp(0.5, [share[last + 1], share[last]], [time[last + 1], time[last]])
     assert ours == pytest.approx((crossing - middle) * 1e9, abs=3e-4)
+
+
+def test_disable_steps_by_ramp(tt):
+    # a hundredth of the ramp, of 0.5 ns at most and 0.5 ps at least
+    header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
+
+    def steps(slews):
+        deck = timing.disable_deck(EBUFN, tt, [(DISABLE, slew, "rise") for slew in slews], NETLIST, header)
+        return [float(v) for v in re.search(r"^compose step values (.*)$", deck, re.M).group(1).split()][:-1]
+    assert steps([0.01, 0.1, 1.5]) == pytest.approx([5e-13, 0.1 / 0.6 / 100 * 1e-9, 5e-12])
+    # just either side of each limit, in ramps of 0.05 and 0.5 ns
+    assert steps([0.0299, 0.0301]) == pytest.approx([5e-13, 0.0301 / 0.6 / 100 * 1e-9])
+    assert steps([0.2994, 0.3006]) == pytest.approx([0.2994 / 0.6 / 100 * 1e-9, 5e-12])
+
+
+def test_disable_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
+    from pincap import cells
+
+    ebufn = cells.load_cell("uf_ebufn_2")
+    slews = [0.0419, 0.358, 1.5]
+    found = {}
+    for tag, steps in (("ours", timing.DISABLE_STEPS), ("finer", 10 * timing.DISABLE_STEPS)):
+        monkeypatch.setattr(timing, "DISABLE_STEPS", steps)
+        sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / tag, 1)
+        found[tag] = sessions.disable(DISABLE, slews)
+    worst = max(abs(found["ours"][s][t] - found["finer"][s][t]) / timing.bound_ns(found["finer"][s][t])
+                for s in slews for t in ("cell_rise", "cell_fall"))
+    assert worst <= 0.05
