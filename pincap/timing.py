@@ -30,6 +30,7 @@ from . import conditions, kit, ngspice
 DECK = kit.ROOT / "decks" / "arc_delay.sp"
 DISABLE_DECK = kit.ROOT / "decks" / "arc_disable.sp"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+HALVES = ("rise", "fall")
 
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
@@ -44,11 +45,30 @@ SECANT_TOLERANCE = 0.01
 PROBE_LOADS_FF = (0.5, 100.0, 400.0)
 
 # time step and settling
-STEPS_PER_EDGE = 20
+# The step is the estimate's output transition over STEPS_PER_EDGE, and a ramp longer than one step
+# gets RAMP_STEPS. Against runs with a tenth of the step, at the corners of the index and at the
+# heavy load between 0.04 and 0.36 ns, every delay and transition of uf_clkinv_4, uf_nor3_1,
+# uf_mux2i_1 S, uf_buf_8 and uf_ebufn_2 A and TE_B stays within a tenth of the arc bound, at worst
+# 0.094 of it (uf_ebufn_2 TE_B falling at 0.01 ns into 138 fF).
+STEPS_PER_EDGE = 16
+RAMP_STEPS = 8
 STEPS_ACCEPTED = 10
 MIN_STEP_NS = 5e-5
-SETTLE_FRACTION = 0.01
 RETRIES = 2
+
+# A run is one output edge from the DC state before it. It must end with the output within
+# SETTLE_FRACTION of the rail, past both slew thresholds, and ngspice stops it at STOP_FRACTION,
+# because nothing after the last threshold enters a measurement. The stop level lies inside the
+# band, since ngspice ends the run at a time point on either side of it.
+SETTLE_FRACTION = 0.15
+STOP_FRACTION = 0.1
+
+# The stop time is only an upper bound: STOP_SPREAD times the estimate of the delay plus
+# SETTLE_TRANSITIONS output transitions after the ramp, because the estimate's settling time is
+# short by up to 2.8 times inside the index.
+SETTLE_TRANSITIONS = 3.0
+STOP_SPREAD = 3.0
+LEAD_NS = 0.001
 
 # three-state disable: the driver lets go once its current into an output held at the threshold
 # falls to half. Below about 10 percent the current is the stack node behind the driver draining
@@ -63,9 +83,9 @@ DISABLE_STEPS = 100
 DISABLE_LEAST_STEP_NS = 5e-4
 DISABLE_LEAST_A = 1e-6
 
-# A session spends about 0.1 s loading the cell's models and 0.1 to 0.5 s on a transient, so a
-# batch is split between workers only where each share still holds 40 or more transients.
-MIN_SESSION_POINTS = 40
+# A session spends about 0.1 s loading the cell's models and 10 to 30 ms on a run, so a batch is
+# split between workers only where each share still holds 100 or more runs.
+MIN_SESSION_POINTS = 100
 MAX_SESSION_POINTS = 400
 
 # the kit's file of every FET model, of which a session loads only the cell's own subcircuits, and
@@ -78,7 +98,7 @@ _INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 _CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{', re.MULTILINE)
 _BRACE = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
 _TIME_UNIT = re.compile(r"\s*([0-9.]+)\s*(ps|ns|us)\s*")
-_POINT_FIELDS = ("delay_a", "slew_a", "settled_a", "delay_b", "slew_b", "settled_b")
+_POINT_FIELDS = ("delay", "slew", "settled")
 
 
 class TimingError(RuntimeError):
@@ -462,24 +482,28 @@ def enable_side(cell, arc: Arc, edge: str) -> tuple[dict[str, int], int]:
 @dataclass(frozen=True)
 class Run:
     """One transient of a session: each pin's level before and after its edge, the measured output,
-    which way that output moves first, and a level to hold it at until the edge, if any."""
+    whether it falls, and a level to hold it at until the edge, if any."""
     levels: dict
     output: str
     falls: bool
     hold: float | None = None
-    single: bool = False
 
 
-def run_of(cell, arc: Arc, half: str | None, vdd: float) -> Run:
-    side = dict(arc.side)
-    if half is None:
-        levels = {pin: (0.0, vdd) if pin == arc.related_pin else (vdd * side.get(pin, 0),) * 2 for pin in cell.inputs}
-        return Run(levels, arc.output, arc.timing_sense == "negative_unate")
-    # an enabling edge alone, its output held at the other rail until then
+def run_of(cell, arc: Arc, half: str, vdd: float) -> Run:
+    """The run of arc whose output edge is half (rise or fall), from the DC state before the edge."""
+    if half not in HALVES:
+        raise TimingError(f"{arc.name}: no output edge {half!r}")
+    if arc.timing_type == "combinational":
+        side = dict(arc.side)
+        rising_pin = (half == "rise") == (arc.timing_sense == "positive_unate")
+        edge = (0.0, vdd) if rising_pin else (vdd, 0.0)
+        levels = {pin: edge if pin == arc.related_pin else (vdd * side.get(pin, 0),) * 2 for pin in cell.inputs}
+        return Run(levels, arc.output, half == "fall")
+    # an enabling edge, its output held at the other rail until then
     side, enabling = enable_side(cell, arc, half)
     levels = {pin: (vdd * (1 - enabling), vdd * enabling) if pin == arc.related_pin else (vdd * side[pin],) * 2
               for pin in cell.inputs}
-    return Run(levels, arc.output, half == "fall", hold=vdd if half == "fall" else 0.0, single=True)
+    return Run(levels, arc.output, half == "fall", hold=vdd if half == "fall" else 0.0)
 
 
 # models
@@ -555,27 +579,59 @@ def model_library(process: str, netlist: Path, folder: Path, library: Path | Non
 
 # deck
 
-@dataclass
-class Estimate:
-    """Output transition and delay at the fastest slew, used only to size the time step and window."""
-    intrinsic_ns: float
-    per_ff_ns: float
+@dataclass(frozen=True)
+class Edge:
+    """One output edge's transition and delay, linear in load and input slew, used only to size its runs."""
+    transition_ns: float
+    transition_per_ff: float
+    transition_per_slew: float
     delay_ns: float
+    delay_per_ff: float
+
+    def transition(self, slew_ns: float, load_ff: float) -> float:
+        return self.transition_ns + self.transition_per_ff * load_ff + self.transition_per_slew * slew_ns
+
+    def delay(self, load_ff: float) -> float:
+        return self.delay_ns + self.delay_per_ff * load_ff
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """Each output edge of an arc, and how far it may be off: the step is spread times shorter and
+    the stop time spread times later than the edge alone would ask."""
+    edges: dict
     spread: float
 
-    def plan(self, slew_ns: float, load_ff: float, header: Header) -> dict:
-        nominal = self.intrinsic_ns + self.per_ff_ns * load_ff
-        low = max(nominal / self.spread, 0.03 * slew_ns)
-        high = self.spread * (nominal + 0.1 * slew_ns)
+    def plan(self, slew_ns: float, load_ff: float, header: Header, half: str) -> dict:
+        edge = self.edges[half]
+        transition = max(edge.transition(slew_ns, load_ff), MIN_STEP_NS * STEPS_PER_EDGE)
+        ramp = slew_ns * header.slew_derate / conditions.SLEW_SPAN
+        settle = max(edge.delay(load_ff), 0.0) + SETTLE_TRANSITIONS * transition
+        step = transition / (self.spread * STEPS_PER_EDGE)
+        if ramp > step:
+            step = min(step, ramp / RAMP_STEPS)
         return {
-            "ramp": slew_ns * header.slew_derate / conditions.SLEW_SPAN,
-            "width": self.spread * abs(self.delay_ns) + 6 * high,
-            "step": max(low / STEPS_PER_EDGE, MIN_STEP_NS),
+            "ramp": ramp,
+            "step": max(step, MIN_STEP_NS),
+            "stop": LEAD_NS + ramp + STOP_SPREAD * self.spread * settle,
         }
 
 
+def _both(edge: Edge) -> dict:
+    return {half: edge for half in HALVES}
+
+
 # wide enough for any twin at any corner until the probes have run
-PRIOR = Estimate(intrinsic_ns=0.02, per_ff_ns=0.006, delay_ns=0.05, spread=6.0)
+PRIOR = Estimate(_both(Edge(0.02, 0.006, 0.0, 0.05, 0.006)), spread=6.0)
+
+# From the fastest to the slowest slew the output transition of the twins at tt grows by 0.004 to
+# 0.13 of the input slew. The run that finds an arc's own share sizes the others only, and its
+# value is not kept.
+SLEW_SHARE_PRIOR = 0.02
+
+# Inside the index the fitted estimate's transition is at most 1.17 times the measured one, so its
+# step is cut by this much more to keep the run from coming back coarse.
+FITTED_SPREAD = 1.25
 
 
 def _vector(values, scale: float) -> str:
@@ -599,21 +655,21 @@ def _cell_nodes(cell) -> list[str]:
 
 
 def deck_text(cell, corner, requests: list[tuple], netlist: Path, header: Header, models: Path | None = None) -> str:
-    """One session over (arc, point, plan) or (arc, point, plan, half) requests, any arcs of one cell."""
+    """One session over (arc, point, plan, half) requests, any arcs of one cell."""
     vdd = corner.vdd
     nodes = _cell_nodes(cell)
-    runs = [run_of(cell, request[0], request[3] if len(request) > 3 else None, vdd) for request in requests]
+    runs = [run_of(cell, arc, half, vdd) for arc, _, _, half in requests]
     plans = [request[2] for request in requests]
 
-    # pin sources and their levels per point
+    # pin sources and their levels per run
     sources, vectors, alters = [], [], []
     for pin in cell.inputs:
         name = pin.lower()
-        sources.append(f"vpin_{name} {name} 0 pulse(0 0 1p 10p 10p 1n 1)")
+        sources.append(f"vpin_{name} {name} 0 pulse(0 0 1p 10p 10p 1n 2)")
         vectors += [f"compose low_{name} values {_vector((run.levels[pin][0] for run in runs), 1.0)}",
                     f"compose high_{name} values {_vector((run.levels[pin][1] for run in runs), 1.0)}"]
         alters += [f"  let low = low_{name}[k]", f"  let high = high_{name}[k]",
-                   f"  alter @vpin_{name}[pulse] = [ $&low $&high $&lead $&r $&r $&w 1 ]"]
+                   f"  alter @vpin_{name}[pulse] = [ $&low $&high $&lead $&r $&r $&w 2 ]"]
 
     # output loads, holds and the measured node
     loads, holds = [], []
@@ -634,6 +690,8 @@ def deck_text(cell, corner, requests: list[tuple], netlist: Path, header: Header
     if holds:
         # open, the switch leaks 1e-15 S, far under the devices' own leakage
         holds.append(".model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15")
+    if not SETTLE_FRACTION < min(header.slew_low, 1 - header.slew_high):
+        raise TimingError(f"settling band {SETTLE_FRACTION} does not lie past the slew thresholds")
     vectors.append(f"compose load values {_vector((request[1][1] for request in requests), 1e-15)}")
     vectors.append("compose output values " + _vector((cell.outputs.index(run.output) for run in runs), 1.0))
     alters.insert(0, "  let c = load[k]")
@@ -641,19 +699,18 @@ def deck_text(cell, corner, requests: list[tuple], netlist: Path, header: Header
     for position, output in enumerate(cell.outputs):
         alters += [f"  if o = {position}", f"    set node = {output.lower()}", "  end"]
 
-    stops = [p["ramp"] * 2 + p["width"] * 2 + 1e-3 for p in plans]
     return Template(DECK.read_text()).substitute(
         cell=cell.name, corner=corner.name, point_count=len(requests),
         models=models or kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
         pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_loads="\n".join(loads),
-        output_holds="\n".join(holds),
-        ramps=_vector((p["ramp"] for p in plans), 1e-9), widths=_vector((p["width"] for p in plans), 1e-9),
-        stops=_vector(stops, 1e-9), steps=_vector((p["step"] for p in plans), 1e-9),
+        output_holds="\n".join(holds), saved=" ".join(f"v({output.lower()})" for output in cell.outputs),
+        ramps=_vector((p["ramp"] for p in plans), 1e-9), stops=_vector((p["stop"] for p in plans), 1e-9),
+        steps=_vector((p["step"] for p in plans), 1e-9),
         falls=_vector((1.0 if run.falls else 0.0 for run in runs), 1.0),
-        singles=_vector((1.0 if run.single else 0.0 for run in runs), 1.0),
         vectors="\n".join(vectors), alters="\n".join(alters),
         half=f"{header.threshold * vdd:.6g}", low=f"{header.slew_low * vdd:.6g}",
         high=f"{header.slew_high * vdd:.6g}",
+        lead=f"{LEAD_NS * 1e-9:.6g}", settled_low=f"{STOP_FRACTION * vdd:.6g}", settled_high=f"{(1 - STOP_FRACTION) * vdd:.6g}",
     )
 
 
@@ -677,42 +734,23 @@ def parse_points(output: str, count: int, tag: str = "arc_point", names: tuple =
     return points
 
 
-def tables_of(point: dict, arc: Arc, header: Header, half: str | None = None) -> dict[str, float]:
-    """Liberty table entries in ns from one point's measurements in seconds.
-
-    half names the output edge of an enabling run, which gives that edge's two entries alone.
-    """
-    delay_a, slew_a = point["delay_a"] * 1e9, point["slew_a"] * 1e9 / header.slew_derate
-    delay_b, slew_b = point["delay_b"] * 1e9, point["slew_b"] * 1e9 / header.slew_derate
-    if half is not None:
-        return {f"cell_{half}": delay_a, f"{half}_transition": slew_a}
-    if arc.timing_sense == "negative_unate":
-        return {"cell_fall": delay_a, "fall_transition": slew_a, "cell_rise": delay_b, "rise_transition": slew_b}
-    return {"cell_rise": delay_a, "rise_transition": slew_a, "cell_fall": delay_b, "fall_transition": slew_b}
+def tables_of(point: dict, header: Header, half: str) -> dict[str, float]:
+    """The two Liberty table entries in ns of one output edge, from its run's measurements in seconds."""
+    return {f"cell_{half}": point["delay"] * 1e9, f"{half}_transition": point["slew"] * 1e9 / header.slew_derate}
 
 
-def point_problem(point: dict, arc: Arc, plan: dict, vdd: float, half: str | None = None) -> str | None:
-    """Why a point's waveform cannot be trusted, or None."""
-    if half is not None:
-        targets = {"settled_a": vdd if half == "rise" else 0.0}
-        shortest = point["slew_a"] * 1e9
-    else:
-        falls_first = arc.timing_sense == "negative_unate"
-        targets = {"settled_a": 0.0 if falls_first else vdd, "settled_b": vdd if falls_first else 0.0}
-        shortest = min(point["slew_a"], point["slew_b"]) * 1e9
-    for name, target in targets.items():
-        if abs(point[name] - target) > SETTLE_FRACTION * vdd:
-            return f"output at {point[name]:.4f} V, not settled to {target} V ({name})"
+def point_problem(point: dict, plan: dict, vdd: float, half: str) -> str | None:
+    """Why a run's waveform cannot be trusted, or None."""
+    target = vdd if half == "rise" else 0.0
+    if abs(point["settled"] - target) > SETTLE_FRACTION * vdd:
+        return f"output at {point['settled']:.4f} V, not settled to {target} V ({half})"
+    shortest = point["slew"] * 1e9
     if shortest <= 0:
-        return f"output transition {shortest} ns"
+        return f"output transition {shortest} ns ({half})"
     if shortest < STEPS_ACCEPTED * plan["step"]:
-        return f"output transition {shortest * 1e3:.3f} ps under {STEPS_ACCEPTED} steps of {plan['step'] * 1e3:.3f} ps"
+        return (f"output transition {shortest * 1e3:.3f} ps under {STEPS_ACCEPTED} steps "
+                f"of {plan['step'] * 1e3:.3f} ps ({half})")
     return None
-
-
-def halves(arc: Arc) -> tuple:
-    """Runs that one point of arc takes: the whole arc, or an enable arc's two output edges apart."""
-    return ("rise", "fall") if arc.timing_type == "three_state_enable" else (None,)
 
 
 def _session(job: dict) -> tuple[str, float]:
@@ -748,23 +786,21 @@ class Sessions:
         share = math.ceil(len(requests) / pieces) if pieces else 0
         return [requests[start:start + share] for start in range(0, len(requests), share or 1)]
 
-    def _run(self, arcs: dict, requests: list) -> dict:
-        """requests: (key, point, plan); returns {key: {point: {half: measured values}}}."""
-        runs = [(key, point, plan, half) for key, point, plan in requests for half in halves(arcs[key])]
-        chunks = self._chunks(runs)
+    def _run(self, arcs: dict, requests: list) -> list[dict]:
+        """requests: (key, point, half, plan); returns each run's measured values, in order."""
+        chunks = self._chunks(requests)
         jobs = []
         for chunk in chunks:
             self.sessions += 1
-            deck = deck_text(self.cell, self.corner, [(arcs[key], point, plan, half) for key, point, plan, half in chunk],
+            deck = deck_text(self.cell, self.corner, [(arcs[key], point, plan, half) for key, point, half, plan in chunk],
                              self.netlist, self.header, self.models)
             jobs.append({"deck": deck, "folder": str(self.folder / f"session{self.sessions:04d}")})
         done = ngspice.run_all(_session, jobs, self.count, label="timing")
-        measured = {}
+        measured = []
         for chunk, (output, cpu) in zip(chunks, done):
             self.cpu_seconds += cpu
             self.runs += len(chunk)
-            for (key, point, _, half), values in zip(chunk, parse_points(output, len(chunk))):
-                measured.setdefault(key, {}).setdefault(point, {})[half] = values
+            measured += parse_points(output, len(chunk))
         return measured
 
     def disable(self, arc: Arc, slews: list[float]) -> dict:
@@ -785,34 +821,30 @@ class Sessions:
         return found
 
     def measure(self, arcs: dict, wanted: dict) -> dict:
-        """{key: [(slew, load)]} -> {key: {(slew, load): {table: value}}}, retrying unsettled or coarse points."""
-        plans = {key: {p: self.estimates.get(arcs[key], PRIOR).plan(*p, self.header) for p in points}
-                 for key, points in wanted.items()}
-        pending = {key: list(points) for key, points in wanted.items() if points}
-        results = {key: {} for key in wanted}
+        """{key: [(slew, load)]} -> {key: {(slew, load): {table: value}}}, one run an output edge.
+
+        A run that did not settle is run again with three times its time after the ramp, and one whose
+        output edge took fewer than STEPS_ACCEPTED steps again with a step from that edge.
+        """
+        pending = [(key, point, half, self.estimates.get(arcs[key], PRIOR).plan(*point, self.header, half))
+                   for key, points in wanted.items() for point in points for half in HALVES]
+        results = {key: {point: {} for point in points} for key, points in wanted.items()}
         for attempt in range(RETRIES + 1):
-            measured = self._run(arcs, [(key, point, plans[key][point])
-                                        for key, points in pending.items() for point in points])
-            retry = {}
-            for key, found in measured.items():
-                for point, runs in found.items():
-                    plan = plans[key][point]
-                    problems = {half: point_problem(values, arcs[key], plan, self.corner.vdd, half)
-                                for half, values in runs.items()}
-                    if not any(problems.values()):
-                        results[key][point] = {}
-                        for half, values in runs.items():
-                            results[key][point] |= tables_of(values, arcs[key], self.header, half)
-                        continue
-                    problem = "; ".join(p for p in problems.values() if p)
-                    if attempt == RETRIES:
-                        raise TimingError(f"{self.cell.name} {self.corner.name} {arcs[key].name} at slew "
-                                          f"{point[0]:.4g} ns, load {point[1]:.4g} fF: {problem}")
-                    shortest = min(min(v["slew_a"], v["slew_b"]) for v in runs.values()) * 1e9
-                    if shortest > 0:
-                        plan["step"] = min(plan["step"], max(shortest / STEPS_PER_EDGE, MIN_STEP_NS))
-                    plan["width"] *= 3
-                    retry.setdefault(key, []).append(point)
+            retry = []
+            for (key, point, half, plan), values in zip(pending, self._run(arcs, pending)):
+                problem = point_problem(values, plan, self.corner.vdd, half)
+                if problem is None:
+                    results[key][point] |= tables_of(values, self.header, half)
+                    continue
+                if attempt == RETRIES:
+                    raise TimingError(f"{self.cell.name} {self.corner.name} {arcs[key].name} at slew "
+                                      f"{point[0]:.4g} ns, load {point[1]:.4g} fF: {problem}")
+                plan = dict(plan)
+                shortest = values["slew"] * 1e9
+                if shortest > 0:
+                    plan["step"] = min(plan["step"], max(shortest / STEPS_PER_EDGE, MIN_STEP_NS))
+                plan["stop"] = plan["stop"] + 2 * (plan["stop"] - LEAD_NS - plan["ramp"])
+                retry.append((key, point, half, plan))
             if not retry:
                 break
             pending = retry
@@ -914,27 +946,65 @@ def drive_fit(loads_ff, transitions_ns) -> tuple[float, float]:
     return float(fit.params["intercept"].value), float(fit.params["slope"].value)
 
 
-def _fit_estimate(history) -> Estimate:
-    light = min(history, key=lambda h: h[0])
-    # the transition is linear in load once the load dwarfs the cell's own output capacitance
-    heavy = [h for h in history if h is not light]
-    values = light[2]
-    per_ff = drive_fit([h[0] for h in heavy], [h[1] for h in heavy])[1]
-    intrinsic = min(values["rise_transition"], values["fall_transition"])
-    delay = max(abs(values["cell_rise"]), abs(values["cell_fall"]))
-    return Estimate(intrinsic_ns=intrinsic, per_ff_ns=per_ff, delay_ns=delay, spread=2.0)
+def fit_estimate(slew_ns: float, runs: dict, slew_share: float = SLEW_SHARE_PRIOR) -> Estimate:
+    """An arc's estimate from its tables at one fast slew and three or more loads, {load: tables}."""
+    loads = sorted(runs)
+    if len(loads) < 3:
+        raise TimingError(f"an estimate needs three loads, not {len(loads)}")
+    light, heavy = loads[0], loads[1:]
+    edges = {}
+    for half in HALVES:
+        # the transition is linear in load once the load dwarfs the cell's own output capacitance
+        per_ff = drive_fit(heavy, [runs[c][f"{half}_transition"] for c in heavy])[1]
+        delay_per_ff = drive_fit(heavy, [runs[c][f"cell_{half}"] for c in heavy])[1]
+        edges[half] = Edge(
+            transition_ns=runs[light][f"{half}_transition"] - per_ff * light - slew_share * slew_ns,
+            transition_per_ff=per_ff, transition_per_slew=slew_share,
+            delay_ns=runs[light][f"cell_{half}"] - delay_per_ff * light, delay_per_ff=delay_per_ff)
+    return Estimate(edges, FITTED_SPREAD)
+
+
+def with_slew_share(estimate: Estimate, slew_ns: float, load_ff: float, tables: dict) -> Estimate:
+    """estimate with each edge's growth of transition with input slew taken from one slow run."""
+    edges = {}
+    for half, edge in estimate.edges.items():
+        fast = edge.transition_ns + edge.transition_per_ff * load_ff
+        share = max((tables[f"{half}_transition"] - fast) / slew_ns, 0.0)
+        edges[half] = Edge(edge.transition_ns, edge.transition_per_ff, share, edge.delay_ns, edge.delay_per_ff)
+    return Estimate(edges, estimate.spread)
 
 
 def _max_capacitance(sessions: Sessions, arcs: list[Arc]) -> tuple[float, float]:
     keys = dict(enumerate(arcs))
     slew = conditions.SLEW_RANGE_NS[0]
     target = sessions.header.max_transition_ns
-    found = drive({key: _secant(slew, target) for key in keys},
-                  lambda wanted: sessions.measure(keys, wanted))
-    for key, (_, _, history) in found.items():
-        sessions.estimates[keys[key]] = _fit_estimate(history)
+    runs = {key: {} for key in keys}
+
+    # the probes' estimates size the secant's own runs
+    def measure(wanted):
+        found = sessions.measure(keys, wanted)
+        for key, values in found.items():
+            runs[key].update({load: tables for (_, load), tables in values.items()})
+            sessions.estimates[keys[key]] = fit_estimate(slew, runs[key])
+        return found
+
+    found = drive({key: _secant(slew, target) for key in keys}, measure)
     load, transition, _ = min(found.values(), key=lambda f: f[0])
     return load, transition
+
+
+def size_runs(sessions: Sessions, arcs: list[Arc], combinational: list[Arc], slow: tuple[float, float]) -> None:
+    """Estimates of arcs after the secant: its fit at the fastest slew, with each edge's growth with
+    slew from one run at slow, the slowest and lightest point of the index."""
+    # an enabling edge turns on the same output stage, so its runs start from that stage's estimate
+    for arc in arcs:
+        driving = [known for known in combinational if known.output == arc.output and known in sessions.estimates]
+        if arc not in sessions.estimates and driving:
+            sessions.estimates[arc] = sessions.estimates[driving[0]]
+    keys = dict(enumerate(arcs))
+    found = sessions.measure(keys, {key: [slow] for key in keys})
+    for key, arc in keys.items():
+        sessions.estimates[arc] = with_slew_share(sessions.estimates.get(arc, PRIOR), *slow, found[key][slow])
 
 
 def _netlist(cell) -> Path:
@@ -1115,13 +1185,9 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
 
     max_load, max_load_transition = _max_capacitance(sessions, combinational)
     arcs = combinational + [arc for arc in listed if arc.timing_type == "three_state_enable"]
-    # an enabling edge turns on the same output stage, so its time step and window start from that stage's
-    for arc in arcs[len(combinational):]:
-        driving = [known for known in combinational if known.output == arc.output and known in sessions.estimates]
-        if driving:
-            sessions.estimates[arc] = sessions.estimates[driving[0]]
     base_slews = conditions.base_slews()
     base_loads = conditions.base_loads(max_load)
+    size_runs(sessions, arcs, combinational, (base_slews[-1], base_loads[0]))
     keys = dict(enumerate(arcs))
     # several states of one sense share a group whose table is refined on their slowest values
     groups = {}

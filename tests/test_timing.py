@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -191,22 +192,24 @@ def test_secant_gives_up_after_its_step_limit():
 
 # measure lines
 
-GOOD = ("arc_point 0 1.2E-11 4.7E-12 1E-08 1.1E-11 5.4E-12 1.8\n"
+GOOD = ("arc_point 0 1.2E-11 4.7E-12 1E-08\n"
         "note\n"
-        "arc_point 1 1.4E-10 1.7E-10 2E-06 1.3E-10 1.8E-10 1.79999\n")
+        "arc_point 1 1.4E-10 1.7E-10 1.79999\n")
 
 
 def test_parse_points_reads_every_field():
     points = timing.parse_points(GOOD, 2)
-    assert points[1]["slew_a"] == pytest.approx(1.7e-10)
-    assert points[0]["settled_b"] == pytest.approx(1.8)
+    assert points[1]["slew"] == pytest.approx(1.7e-10)
+    assert points[1]["settled"] == pytest.approx(1.79999)
+    assert points[0]["delay"] == pytest.approx(1.2e-11)
 
 
 @pytest.mark.parametrize("text", [
     GOOD.replace("arc_point 1 1.4E-10 1.7E-10", "arc_point 1 1.4E-10 "),
-    GOOD.replace("1.3E-10", "1.3E-1O"),
+    GOOD.replace("1.7E-10", "1.7E-1O"),
     GOOD.replace("arc_point 1", "arc_point 2"),
-    GOOD.replace("5.4E-12", "nan"),
+    GOOD.replace("4.7E-12", "nan"),
+    GOOD.replace("1.79999", "1.79999 0.5"),
     GOOD.splitlines()[0],
 ])
 def test_parse_points_rejects_missing_or_garbled_lines(text):
@@ -216,69 +219,111 @@ def test_parse_points_rejects_missing_or_garbled_lines(text):
 
 ARC = timing.Arc("Y", "A", (), "negative_unate", "")
 PLAN = {"step": 1e-4}
+HEADER = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
 
 
 def test_point_problem_flags_an_unsettled_output():
-    point = {"delay_a": 1e-11, "slew_a": 5e-12, "settled_a": 0.0, "delay_b": 1e-11, "slew_b": 5e-12, "settled_b": 1.8}
-    assert timing.point_problem(point, ARC, PLAN, 1.8) is None
-    assert "settled_b" in timing.point_problem({**point, "settled_b": 1.78}, ARC, PLAN, 1.8)
-    assert timing.point_problem({**point, "settled_a": 0.017}, ARC, PLAN, 1.8) is None
-    assert "settled_a" in timing.point_problem({**point, "settled_a": 0.019}, ARC, PLAN, 1.8)
-    rising_first = timing.Arc("X", "A", (), "positive_unate", "")
-    assert "settled_a" in timing.point_problem(point, rising_first, PLAN, 1.8)
-    assert "steps" in timing.point_problem(point, ARC, {"step": 6e-4}, 1.8)
+    # the band is 15 percent of 1.8 V, so 0.27 V from the rail
+    rising = {"delay": 1e-11, "slew": 5e-12, "settled": 1.8}
+    assert timing.point_problem(rising, PLAN, 1.8, "rise") is None
+    assert timing.point_problem({**rising, "settled": 1.531}, PLAN, 1.8, "rise") is None
+    assert "not settled" in timing.point_problem({**rising, "settled": 1.529}, PLAN, 1.8, "rise")
+    falling = {"delay": 1e-11, "slew": 5e-12, "settled": 0.269}
+    assert timing.point_problem(falling, PLAN, 1.8, "fall") is None
+    assert "not settled" in timing.point_problem({**falling, "settled": 0.271}, PLAN, 1.8, "fall")
+    # a rising run must end high and a falling one low
+    assert "not settled" in timing.point_problem(rising, PLAN, 1.8, "fall")
+    assert "not settled" in timing.point_problem(falling, PLAN, 1.8, "rise")
+
+
+def test_point_problem_flags_a_coarse_edge():
+    # 5 ps in ten steps of 0.5 ps passes, ten steps of just over 0.5 ps do not
+    point = {"delay": 1e-11, "slew": 5e-12, "settled": 0.0}
+    assert timing.point_problem(point, {"step": 4.99e-4}, 1.8, "fall") is None
+    assert "steps" in timing.point_problem(point, {"step": 5.01e-4}, 1.8, "fall")
+    assert "transition" in timing.point_problem({**point, "slew": -1e-12}, PLAN, 1.8, "fall")
+
+
+def test_stop_level_lies_inside_the_band_and_past_the_thresholds():
+    assert 0 < timing.STOP_FRACTION < timing.SETTLE_FRACTION < HEADER.slew_low
+    assert timing.SETTLE_FRACTION < 1 - HEADER.slew_high
 
 
 def scripted_sessions(tt, replies):
-    """Sessions whose ngspice is replaced by a list of settled_b values, one a run."""
-    sessions = timing.Sessions(CLKINV_4, tt, timing.Header(1.5, 1.0, 0.2, 0.8, 0.5), NETLIST, Path("unused"), 1)
-    widths = []
+    """Sessions whose ngspice is replaced by a list of settled values, one a run, falling edges ending at 0 V."""
+    sessions = timing.Sessions(CLKINV_4, tt, HEADER, NETLIST, Path("unused"), 1)
+    plans = []
 
     def run(arcs, requests):
-        settled = replies.pop(0)
-        widths.append(requests[0][2]["width"])
+        plans.append([plan for _, _, _, plan in requests])
         sessions.runs += len(requests)
-        return {key: {point: {None: {"delay_a": 1e-11, "slew_a": 5e-12, "settled_a": 0.0, "delay_b": 1e-11,
-                                     "slew_b": 5e-12, "settled_b": settled}}} for key, point, _ in requests}
+        found = []
+        for _, _, half, _ in requests:
+            settled = replies.pop(0)
+            found.append({"delay": 1e-11, "slew": 5e-12, "settled": settled if half == "rise" else 0.0})
+        return found
     sessions._run = run
-    return sessions, widths
+    return sessions, plans
 
 
-def test_measure_retries_an_unsettled_point_with_a_wider_window(tt):
-    sessions, widths = scripted_sessions(tt, [1.7, 1.8])
+def test_measure_runs_each_output_edge_and_retries_an_unsettled_one_longer(tt):
+    sessions, plans = scripted_sessions(tt, [1.5, 1.8, 1.8])
     found = sessions.measure({0: ARC}, {0: [(0.01, 1.0)]})
-    assert found[0][(0.01, 1.0)]["cell_rise"] == pytest.approx(0.01)
-    assert sessions.runs == 2 and widths[1] == pytest.approx(3 * widths[0])
+    assert found[0][(0.01, 1.0)] == pytest.approx(
+        {"cell_rise": 0.01, "rise_transition": 0.005, "cell_fall": 0.01, "fall_transition": 0.005})
+    assert sessions.runs == 3 and [len(batch) for batch in plans] == [2, 1]
+    first, again = plans[0][0], plans[1][0]
+    # three times the time after the ramp, the same step
+    lead = timing.LEAD_NS + first["ramp"]
+    assert again["stop"] - lead == pytest.approx(3 * (first["stop"] - lead))
+    assert again["step"] == first["step"]
+
+
+def test_measure_retries_a_coarse_edge_with_a_step_from_it(tt):
+    sessions, plans = scripted_sessions(tt, [1.8, 1.8, 1.8])
+    coarse = {"delay": 1e-11, "slew": 5e-12, "settled": 0.0}
+    calls = []
+
+    def run(arcs, requests):
+        calls.append([plan for _, _, _, plan in requests])
+        sessions.runs += len(requests)
+        # 5 ps in steps of one picosecond the first time, within the step the second
+        return [dict(coarse, settled=1.8 if half == "rise" else 0.0) for _, _, half, _ in requests]
+    sessions._run = run
+    sessions.estimates[ARC] = timing.Estimate(timing._both(timing.Edge(0.025, 0.0, 0.0, 0.01, 0.0)), 1.0)
+    found = sessions.measure({0: ARC}, {0: [(0.01, 1.0)]})
+    assert calls[0][0]["step"] == pytest.approx(0.025 / timing.STEPS_PER_EDGE)
+    assert [plan["step"] for plan in calls[1]] == pytest.approx([0.005 / timing.STEPS_PER_EDGE] * 2)
+    assert found[0][(0.01, 1.0)]["fall_transition"] == pytest.approx(0.005)
 
 
 def test_measure_raises_after_its_retry_limit(tt):
-    sessions, _ = scripted_sessions(tt, [1.7] * (timing.RETRIES + 1))
+    sessions, _ = scripted_sessions(tt, [1.5] * (2 * (timing.RETRIES + 1)))
     with pytest.raises(TimingError, match="not settled"):
         sessions.measure({0: ARC}, {0: [(0.01, 1.0)]})
-    assert sessions.runs == timing.RETRIES + 1
+    assert sessions.runs == 2 + timing.RETRIES
 
 
-def test_tables_follow_the_sense():
-    point = {"delay_a": 1e-11, "slew_a": 2e-11, "delay_b": 3e-11, "slew_b": 4e-11}
-    header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
-    inverting = timing.tables_of(point, ARC, header)
-    assert (inverting["cell_fall"], inverting["fall_transition"]) == pytest.approx((0.01, 0.02))
-    assert (inverting["cell_rise"], inverting["rise_transition"]) == pytest.approx((0.03, 0.04))
-    following = timing.tables_of(point, timing.Arc("X", "A", (), "positive_unate", ""), header)
-    assert (following["cell_rise"], following["cell_fall"]) == pytest.approx((0.01, 0.03))
+def test_tables_of_one_output_edge():
+    point = {"delay": 1e-11, "slew": 2e-11, "settled": 1.8}
+    assert timing.tables_of(point, HEADER, "rise") == pytest.approx({"cell_rise": 0.01, "rise_transition": 0.02})
+    assert timing.tables_of(point, HEADER, "fall") == pytest.approx({"cell_fall": 0.01, "fall_transition": 0.02})
+    derated = timing.Header(1.5, 0.5, 0.2, 0.8, 0.5)
+    assert timing.tables_of(point, derated, "fall")["fall_transition"] == pytest.approx(0.04)
 
 
-def test_enabling_half_gives_its_own_edge_only():
-    point = {"delay_a": 1e-11, "slew_a": 2e-11, "settled_a": 1.8, "delay_b": 1e-11, "slew_b": 2e-11, "settled_b": 1.8}
-    header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
-    enable = timing.Arc("Z", "TE_B", (), "negative_unate", "", "three_state_enable")
-    assert timing.tables_of(point, enable, header, "rise") == pytest.approx({"cell_rise": 0.01, "rise_transition": 0.02})
-    assert timing.tables_of(point, enable, header, "fall") == pytest.approx({"cell_fall": 0.01, "fall_transition": 0.02})
-    # a rising half must end high and a falling one low; the second edge is not judged
-    assert timing.point_problem(point, enable, PLAN, 1.8, "rise") is None
-    assert "settled_a" in timing.point_problem(point, enable, PLAN, 1.8, "fall")
-    assert timing.point_problem({**point, "settled_a": 0.0}, enable, PLAN, 1.8, "fall") is None
-    assert timing.halves(enable) == ("rise", "fall") and timing.halves(ARC) == (None,)
+def test_runs_of_a_combinational_arc_follow_its_sense():
+    nor3 = SimpleNamespace(inputs=["A", "B", "C"], outputs=["Y"])
+    inverting = timing.Arc("Y", "B", (("A", 0), ("C", 0)), "negative_unate", "")
+    rising = timing.run_of(nor3, inverting, "rise", 1.8)
+    assert rising.levels == {"A": (0.0, 0.0), "B": (1.8, 0.0), "C": (0.0, 0.0)}
+    assert (rising.falls, rising.hold) == (False, None)
+    assert timing.run_of(nor3, inverting, "fall", 1.8).levels["B"] == (0.0, 1.8)
+    following = timing.Arc("Y", "B", (("A", 1), ("C", 0)), "positive_unate", "")
+    falling = timing.run_of(nor3, following, "fall", 1.8)
+    assert falling.levels == {"A": (1.8, 1.8), "B": (1.8, 0.0), "C": (0.0, 0.0)} and falling.falls
+    with pytest.raises(TimingError, match="no output edge"):
+        timing.run_of(nor3, following, None, 1.8)
 
 
 EBUFN = SimpleNamespace(
@@ -293,7 +338,7 @@ def test_enable_runs_hold_the_output_at_the_other_rail():
     rising = timing.run_of(EBUFN, ENABLE, "rise", 1.8)
     # TE_B falls from its disabling level, A is high, and Z waits low
     assert rising.levels == {"A": (1.8, 1.8), "TE_B": (1.8, 0.0)}
-    assert (rising.hold, rising.falls, rising.single) == (0.0, False, True)
+    assert (rising.hold, rising.falls) == (0.0, False)
     falling = timing.run_of(EBUFN, ENABLE, "fall", 1.8)
     assert falling.levels == {"A": (0.0, 0.0), "TE_B": (1.8, 0.0)}
     assert (falling.hold, falling.falls) == (1.8, True)
@@ -307,15 +352,17 @@ def test_enable_runs_hold_the_output_at_the_other_rail():
 
 
 def test_deck_holds_and_releases_a_three_state_output(tt):
-    header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
-    plan = {"ramp": 1e-2, "width": 0.5, "step": 1e-4}
+    plan = {"ramp": 1e-2, "stop": 0.5, "step": 1e-4}
     deck = timing.deck_text(EBUFN, tt, [(ENABLE, (0.01, 1.0), plan, "rise"), (ENABLE, (0.01, 1.0), plan, "fall")],
-                            NETLIST, header)
+                            NETLIST, HEADER)
     assert "shold_z z hold_z gate_z 0 hold_switch" in deck
     assert "compose hold_z values 0 1.8 1.8" in deck
     assert "compose gate_z values 1 1 1" in deck
-    assert "compose single values 1 1 1" in deck
     assert "compose falls values 0 1 1" in deck
+    assert "compose stop values 5e-10 5e-10 5e-10" in deck
+    # the run stops inside the band, 10 percent of 1.8 V from the rail
+    assert "stop when v($node) < 0.18" in deck and "stop when v($node) > 1.62" in deck
+    assert "save v(reference) v(z)" in deck
     assert "compose low_te_b values 1.8 1.8 1.8" in deck and "compose high_te_b values 0 0 0" in deck
     # the switch opens as the pin's ramp starts
     assert "alter @vgate_z[pulse] = [ $&gate 0 $&lead 1p 1p 1 2 ]" in deck
@@ -630,14 +677,76 @@ def test_model_library_refuses_a_missing_model_section_or_end(tmp_path):
 def test_model_library_runs_exactly_as_the_whole_kit(tmp_path, tt):
     # the same two runs with every model of the kit and with the cell's own: the same printed values
     header = timing.header_of()
-    estimate = timing.Estimate(0.005, 0.0018, 0.01, 2.0)
-    requests = [(ARC, point, estimate.plan(*point, header)) for point in ((0.05, 5.0), (0.5, 50.0))]
+    estimate = timing.Estimate(timing._both(timing.Edge(0.005, 0.0018, 0.07, 0.01, 0.0018)), 1.25)
+    requests = [(ARC, (0.05, 5.0), estimate.plan(0.05, 5.0, header, half), half) for half in timing.HALVES]
     lines = []
     for models in (None, timing.model_library("tt", NETLIST, tmp_path / "models")):
         deck = timing.deck_text(CLKINV_4, tt, requests, NETLIST.resolve(), header, models)
         output = ngspice.run(deck, tmp_path / ("kit" if models is None else "cell"))
         lines.append([line for line in output.splitlines() if line.startswith("arc_point")])
     assert len(lines[0]) == 2 and lines[0] == lines[1]
+
+
+# run plans
+
+EDGE = timing.Edge(transition_ns=0.02, transition_per_ff=0.002, transition_per_slew=0.1, delay_ns=0.03,
+                   delay_per_ff=0.004)
+
+
+def test_plan_takes_its_step_from_the_edge_and_its_ramp():
+    estimate = timing.Estimate(timing._both(EDGE), 1.25)
+    # 0.02 + 0.002 * 10 + 0.1 * 0.01 = 0.041 ns, 20 steps of it; the ramp is shorter than a step
+    plan = estimate.plan(0.01, 10.0, HEADER, "rise")
+    assert plan["ramp"] == pytest.approx(0.01 / 0.6)
+    assert plan["step"] == pytest.approx(0.041 / (1.25 * timing.STEPS_PER_EDGE))
+    settle = 0.03 + 0.004 * 10 + timing.SETTLE_TRANSITIONS * 0.041
+    assert plan["stop"] == pytest.approx(timing.LEAD_NS + 0.01 / 0.6 + timing.STOP_SPREAD * 1.25 * settle)
+
+    # a ramp just over one step gets RAMP_STEPS of them, one just under keeps the edge's step
+    heavy = timing.Estimate(timing._both(timing.Edge(1.0, 0.0, 0.0, 0.5, 0.0)), 1.0)
+    step = 1.0 / timing.STEPS_PER_EDGE
+    over = heavy.plan(1.01 * step * 0.6, 0.0, HEADER, "fall")
+    assert over["step"] == pytest.approx(over["ramp"] / timing.RAMP_STEPS)
+    under = heavy.plan(0.99 * step * 0.6, 0.0, HEADER, "fall")
+    assert under["step"] == pytest.approx(step)
+
+
+def test_plan_never_steps_under_the_least_step():
+    estimate = timing.Estimate(timing._both(timing.Edge(1e-6, 0.0, 0.0, 0.0, 0.0)), 6.0)
+    assert estimate.plan(0.01, 0.5, HEADER, "fall")["step"] == timing.MIN_STEP_NS
+
+
+def tables(rise, fall, rise_delay, fall_delay):
+    return {"rise_transition": rise, "fall_transition": fall, "cell_rise": rise_delay, "cell_fall": fall_delay}
+
+
+def test_fit_estimate_by_hand():
+    # rise: 0.01 + 0.002 C at the fastest slew, fall twice as fast; delays 0.02 + 0.001 C and 0.01 + 0.0005 C
+    runs = {c: tables(0.01 + 0.002 * c, 0.005 + 0.001 * c, 0.02 + 0.001 * c, 0.01 + 0.0005 * c) for c in (0.5, 100, 400)}
+    estimate = timing.fit_estimate(0.01, runs, slew_share=0.02)
+    rise, fall = estimate.edges["rise"], estimate.edges["fall"]
+    assert (rise.transition_per_ff, fall.transition_per_ff) == pytest.approx((0.002, 0.001))
+    assert rise.transition(0.01, 0.5) == pytest.approx(0.011)
+    assert fall.transition(0.01, 400) == pytest.approx(0.405)
+    assert (rise.delay(0.5), fall.delay(100)) == pytest.approx((0.0205, 0.06))
+    assert estimate.spread == timing.FITTED_SPREAD
+    with pytest.raises(TimingError, match="three loads"):
+        timing.fit_estimate(0.01, {0.5: runs[0.5], 100: runs[100]})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slew_share_of_each_edge_from_the_slow_run(order):
+    # the rise grows by 0.09 ns over 1.5 ns of input slew, the fall by 0.03 ns, whichever comes first
+    runs = {c: tables(0.01 + 0.002 * c, 0.005 + 0.001 * c, 0.02, 0.01) for c in (0.5, 100, 400)}
+    estimate = timing.fit_estimate(0.01, runs, slew_share=0.0)
+    slow = tables(0.011 + 0.09, 0.0055 + 0.03, 0.1, 0.05)
+    if order:
+        slow = {key: slow[key] for key in reversed(list(slow))}
+    shared = timing.with_slew_share(estimate, 1.5, 0.5, slow)
+    assert shared.edges["rise"].transition_per_slew == pytest.approx(0.06)
+    assert shared.edges["fall"].transition_per_slew == pytest.approx(0.02)
+    # a slow run faster than the fast estimate shares nothing
+    assert timing.with_slew_share(estimate, 1.5, 0.5, tables(0.001, 0.001, 0, 0)).edges["rise"].transition_per_slew == 0
 
 
 # clkinv_4 in ngspice
@@ -687,7 +796,7 @@ def test_clkinv_4_point_against_a_plain_deck(tmp_path, tt):
     slew, load = 0.3, 20.0
     sessions = timing.Sessions(CLKINV_4, tt, timing.read_header(), NETLIST, tmp_path / "sweep", 1)
     arc = timing.cell_arcs(CLKINV_4)[0][0]
-    sessions.estimates[arc] = timing.Estimate(0.005, 0.0018, 0.01, 2.0)
+    sessions.estimates[arc] = timing.Estimate(timing._both(timing.Edge(0.005, 0.0018, 0.07, 0.01, 0.0018)), 1.25)
     found = sessions.measure({0: arc}, {0: [(slew, load)]})[0][(slew, load)]
 
     fall_delay, fall_slew = single_edge(tmp_path / "fall", True, slew, load)
@@ -698,7 +807,7 @@ def test_clkinv_4_point_against_a_plain_deck(tmp_path, tt):
     assert found["cell_rise"] == pytest.approx(rise_delay, rel=0.005, abs=2e-4)
     assert found["fall_transition"] == pytest.approx(fall_slew, rel=0.005)
     assert found["rise_transition"] == pytest.approx(rise_slew, rel=0.005)
-    assert sessions.runs == 1 and sessions.sessions == 1
+    assert sessions.runs == 2 and sessions.sessions == 1
 
 
 def test_drive_fit_by_hand():
@@ -762,3 +871,52 @@ def test_disable_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
     worst = max(abs(found["ours"][s][t] - found["finer"][s][t]) / timing.bound_ns(found["finer"][s][t])
                 for s in slews for t in ("cell_rise", "cell_fall"))
     assert worst <= 0.05
+
+
+# runs against a ten times finer step
+
+@dataclasses.dataclass(frozen=True)
+class Finer(timing.Estimate):
+    """The plan of an estimate with a tenth of its step."""
+
+    def plan(self, slew_ns, load_ff, header, half):
+        plan = super().plan(slew_ns, load_ff, header, half)
+        return plan | {"step": plan["step"] / 10}
+
+
+# The production step must stay well inside the arc bound of the finer run's value; the worst
+# measured at these points is 0.093 of it (uf_ebufn_2 TE_B falling at 0.01 ns into 138 fF).
+REFERENCE_SHARE = 0.15
+
+
+@pytest.mark.parametrize("name, wanted", [
+    ("uf_clkinv_4", [("A", "combinational")]),
+    ("uf_nor3_1", [("A", "combinational")]),
+    ("uf_ebufn_2", [("A", "combinational"), ("TE_B", "three_state_enable")]),
+])
+def test_runs_against_a_ten_times_finer_step(name, wanted, tmp_path, tt, monkeypatch):
+    from pincap import cells, conditions
+
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    cell = cells.load_cell(name)
+    header = timing.header_of()
+    combinational, listed = timing.cell_arcs(cell)
+    sessions = timing.Sessions(cell, tt, header, cells.CELLS / f"{name}.spice", tmp_path / "ours", 1)
+    max_load, _ = timing._max_capacitance(sessions, combinational)
+    arcs = {k: next(a for a in combinational + listed if (a.related_pin, a.timing_type) == pin)
+            for k, pin in enumerate(wanted)}
+    timing.size_runs(sessions, list(arcs.values()), combinational, (conditions.SLEW_RANGE_NS[1], conditions.LOAD_MIN_FF))
+
+    # the corners of the index, and the heavy load at a ramp of a few steps
+    points = [(0.01, 0.5), (0.01, max_load), (1.5, 0.5), (1.5, max_load), (0.175, max_load)]
+    ours = sessions.measure(arcs, {k: points for k in arcs})
+    finer = timing.Sessions(cell, tt, header, cells.CELLS / f"{name}.spice", tmp_path / "finer", 1)
+    finer.estimates = {arc: Finer(sessions.estimates[arc].edges, sessions.estimates[arc].spread) for arc in arcs.values()}
+    # and it runs on to half a percent of the rail, as the runs once did
+    with monkeypatch.context() as patch:
+        patch.setattr(timing, "STOP_FRACTION", 0.005)
+        reference = finer.measure(arcs, {k: points for k in arcs})
+
+    worst = max((abs(ours[k][p][t] - reference[k][p][t]) / timing.bound_ns(reference[k][p][t]), k, p, t)
+                for k in arcs for p in points for t in TABLES)
+    assert worst[0] <= REFERENCE_SHARE, worst
