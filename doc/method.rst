@@ -186,6 +186,33 @@ capacitance is ours too, the load at which the slower output transition at the f
 the header's 1.5 ns. Every grid cell is checked at its midpoint against a transient, and where the
 table misses 5 percent or 2 ps a slew or load is added, up to four rounds.
 
+Every table entry comes from one transient of one output edge. The run starts from the DC
+operating point with the related pin at its level before the edge, ramps the pin, and ngspice
+stops it once the output has come within 10 percent of its rail, past both slew thresholds, so
+nothing that a measurement reads is cut off. The time step is fixed over the run. It is the
+estimated 20 to 80 percent transition of that edge over 20 steps, and a ramp longer than one step
+gets at least 8 steps. A run whose edge took fewer than 10 steps, or whose output ended more than
+15 percent from its rail, is run again with a finer step or a later stop time.
+
+The estimate of each edge is linear in load and input slew. The secant's runs at the fastest slew
+give the transition and the delay against load, and one run at the slowest slew and lightest load
+gives the growth with slew. Inside the tt index the estimated transition is at most 1.17 times the
+measured one. Against runs with a tenth of the step, at the corners of the index and at the
+heaviest load between 0.04 and 0.36 ns, every delay and transition of the tested arcs stays within
+0.094 of the arc bound (uf_ebufn_2 TE_B falling at 0.01 ns into 138 fF).
+
+Starting each edge from DC makes it independent of what came before. The two edges of a point used
+to share one transient, the second starting from the state that the first left behind. For
+uf_nor3_1 A at 0.01 ns and 0.5 fF that cell_rise read 81.8, 83.2 and 84.2 ps after one, two and
+four times the usual wait, and from DC it reads 88.9 ps. The node between the A and B pfets
+(n193_297) drains slowly once Y is low. It is still at 0.84 V 2 ns after A rose, against 0.52 V at
+DC, and the less of it there is to charge again, the faster Y rises.
+
+A session loads a copy of the kit's section for the corner's process that holds its parameter
+files, its global models and, verbatim, only the FET subcircuits that the cell instantiates. The
+copy prints the same values as the whole section, and ngspice loads it in 0.1 s of CPU instead of
+about 8 s.
+
 Each sensitizing side state of an arc gets its own tables and midpoint runs. Where several states
 of one sense sensitize an arc, their slowest values are refined as a table of their own: at each
 point every state is run once, and each output edge takes its delay and its transition from the
