@@ -73,7 +73,7 @@ def test_select_overshoot_is_ngspice_own_and_on_the_grid(vdd, tmp_path):
     ramp = conditions.ramp_time(conditions.SLEW_RANGE_NS[0]) * 1e-9
     start = 20e-12
     deck = Template((CASES / "mux2i_1_select_overshoot.sp").read_text()).substitute(
-        models=kit.models_lib(), netlist=cells.CELLS / "uf_mux2i_1.spice", vdd=vdd, start=start,
+        models=kit.models_text("tt"), netlist=cells.CELLS / "uf_mux2i_1.spice", vdd=vdd, start=start,
         stop=start + ramp, end=start + ramp + 100e-12, step=ramp / 400, load=f"{conditions.LOAD_MIN_FF}f")
     output = ngspice.run(deck, tmp_path)
     found = {line.split()[1]: float(line.split()[2]) for line in output.splitlines() if line.startswith("overshoot ")}

@@ -753,7 +753,7 @@ def test_slew_share_of_each_edge_from_the_slow_run(order):
 
 CHECK_DECK = """\
 * clkinv_4 single edge check
-.lib "{models}" tt
+{models}
 .temp 25
 .include "{netlist}"
 vsupply vdd 0 1.8
@@ -773,7 +773,7 @@ echo "check $&delay $&slew"
 def single_edge(folder, rising_input, slew_ns, load_ff, step="0.2p", stop="3n"):
     ramp_ps = slew_ns / 0.6 * 1000
     deck = CHECK_DECK.format(
-        models=kit.models_lib(), netlist=NETLIST.resolve(), load=load_ff, step=step, stop=stop,
+        models=kit.models_text("tt"), netlist=NETLIST.resolve(), load=load_ff, step=step, stop=stop,
         start=0 if rising_input else 1.8, end=1.8 if rising_input else 0, end_ramp=f"{20 + ramp_ps}p",
         edge_in="rise" if rising_input else "fall", edge_out="fall" if rising_input else "rise",
         first=1.44 if rising_input else 0.36, second=0.36 if rising_input else 1.44)
@@ -833,7 +833,7 @@ def test_disable_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
 
     ramp, start = slew / 0.6 * 1e-9, 20e-12
     deck = Template((CASES / "ebufn_2_disable_by_hand.sp").read_text()).substitute(
-        models=kit.models_lib(), netlist=cells.CELLS / "uf_ebufn_2.spice", a=1.8 * a, start=start,
+        models=kit.models_text("tt"), netlist=cells.CELLS / "uf_ebufn_2.spice", a=1.8 * a, start=start,
         stop=start + ramp, step=ramp / 1000, end=start + ramp + 0.5e-9, table=tmp_path / "hand.txt")
     ngspice.run(deck, tmp_path / "hand")
     data = np.loadtxt(tmp_path / "hand.txt")

@@ -1,6 +1,6 @@
 * ebufn_2 disable with Z held at half the rail, written without the timing code; the waveform is
 * written out and the delay is read from it in the test
-.lib "${models}" tt
+${models}
 .include "${netlist}"
 .temp 25
 

@@ -1,6 +1,6 @@
 * mux2i_1 S rising with A0=1 A1=0 at the fastest slew into the lightest load: ngspice's own
 * overshoot of the inner node n27_297, which the device tables must reach
-.lib "${models}" tt
+${models}
 .include "${netlist}"
 .temp 25
 
