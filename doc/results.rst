@@ -518,9 +518,63 @@ to spare on inverter_chain, 2.2 on stack_paths and mapped_logic, and 6.7 on sele
 Device tables
 -------------
 
-Each table holds 50,760 bias points (60 Vgs by 47 Vds by 18 Vbs), 30 percent more than the
-second slice's 39,150, because the grid now reaches 2.8 V and +0.75 V. The CI runs build the six
-geometries of all six twins, and no point failed.
+Each table holds 50,760 bias points (60 Vgs by 47 Vds by 18 Vbs). The CI runs build the six
+geometries of the six twins at tt and 25 C in six sessions, and no point failed. The temperature
+loop was also run at ss for uf_clkinv_4's three geometries at -55, 25 and 125 C (nine tables in
+three sessions, with an earlier form of the deck that had three copies a gate value), and no point
+failed there either.
+
+``make geometry`` builds the W by L loop, tables of each device at W 0.42 and 2.0 um by L 0.15 and
+0.5 um at tt and 25 C, in one session a device. Its report compares a table scaled by W with a
+fresh table of the other width, over the biases the twins work in (Vgs 0 to 1.8 V, Vds 0.05 to
+1.8 V, Vbs -1.8 to 0 V) at every point where the fresh value is at least a thousandth of its
+largest. The figures below scale 0.42 um up to 2.0 um, from the run at commit b5c1b07 (the deck
+since then differs only in how the same model files are included, and builds bit-identical tables).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, L
+     - id, median (95th percentile)
+     - gm
+     - cgg
+     - cdd
+   * - nfet_01v8, 0.15 um
+     - 20.0 % (57 %)
+     - 14.5 % (64 %)
+     - 1.5 % (7.0 %)
+     - 0.2 % (4.0 %)
+   * - nfet_01v8, 0.5 um
+     - 5.1 % (28 %)
+     - 6.6 % (39 %)
+     - 0.8 % (8.3 %)
+     - 0.3 % (5.4 %)
+   * - pfet_01v8, 0.15 um
+     - 5.4 % (55 %)
+     - 6.0 % (61 %)
+     - 3.6 % (15 %)
+     - 14.1 % (24 %)
+   * - pfet_01v8, 0.5 um
+     - 63 % (372 %)
+     - 35 % (431 %)
+     - 5.8 % (30 %)
+     - 0.3 % (28 %)
+   * - pfet_01v8_hvt, 0.15 um
+     - 4.4 % (53 %)
+     - 5.4 % (61 %)
+     - 1.4 % (9.5 %)
+     - 0.1 % (9.8 %)
+   * - pfet_01v8_hvt, 0.5 um
+     - 67 % (341 %)
+     - 41 % (398 %)
+     - 6.1 % (18 %)
+     - 0.8 % (19 %)
+
+The two widths fall in different model bins, and the threshold voltage and the subcircuit's own
+width terms move with W, so the currents miss by tens of percent near and below threshold. The
+capacitances scale better, within a few percent at the median, but their 95th percentiles reach 4
+to 30 percent. A table therefore cannot stand in for another width, and later twins with other
+geometries (hdll) need tables of their own.
 
 Run time
 --------

@@ -276,7 +276,7 @@ def ngspice_cost(job: tuple) -> float:
     script = reference.Script(bench)
     for row in rows:
         script.transient(state, row["edge"], reference.Condition(row["vdd"], row["slew_ns"], row["load_ff"]), row["side"])
-    session = TimedSession(bench.deck(corner, []), kit.BUILD / "run" / "cost" / corner_name / cell.name)
+    session = TimedSession(bench.deck(corner, [], script.copies), kit.BUILD / "run" / "cost" / corner_name / cell.name)
     try:
         output, spent = session.run(script.lines)
     finally:
