@@ -2,11 +2,13 @@ Results
 =======
 
 The figures below come from the flow on the six twins at tt_025C_1v80 (process tt, 1.80 V,
-25 C). They are from two runs of ``.ci/run`` on fresh clones of commit cd241b9, made at the same
-time with ``taskset``: one held to six of the machine's eight cores, the other to the remaining
-two. Every step is deterministic, so both gave the same accuracy figures, and the times of each
-are given below. uf_ebufn_2 is characterised and gated, but it is left out of the written library
-(see Three-state output).
+25 C). The gates, timed paths, device tables and run times are from the CI runs of commit 3fec888
+on fresh clones, one on all eight cores of the machine and one held to two cores with ``taskset``,
+which gave the same accuracy figures. The per-pin tables of the next two sections are from commit
+cd241b9. The new tables, the geometric drain current and the new timing index moved every nominal
+value by at most 0.004 fF and every range end by at most 0.006 fF since then (clkinv_4 A rising,
+8.767 to 8.763 fF and 8.004 to 7.998 fF). uf_ebufn_2 is characterised and gated, but it is left
+out of the written library (see Three-state output).
 
 Pin capacitance
 ---------------
@@ -366,12 +368,11 @@ error. OpenSTA adds the capacitance of every three-state pin on a net to the net
 driving Z's own as well, while our tables already hold the driver's own devices, because they are
 measured as signoff simulates them (and as the kit's own tables are indexed). On designs/shared_bus.v,
 two uf_ebufn_2 on one net with 5 fF on z, OpenSTA drives 10.78 fF, and its rising paths came out
-11.65 to 12.90 percent slower than ngspice (a, b and en rising to z rising), while the falling ones
-were within +3.0 to +4.4 percent. At 7.89 fF, the load without the driver's own pin, the A to Z
-table gives 153.1 ps against ngspice's 156.7 ps. These figures come from a run with the cell
-written, before it was left out. In that run signoff's arcs passed 17 of the cell's 18 items. The
-TE_B enable rise_transition between 0.73 and 1.5 ns missed, 151.9 ps against signoff's 161.3 ps,
-where our own transient at that point gives 153.2 ps.
+11.60 to 12.86 percent slower than ngspice (a, b and en rising to z rising). At 7.89 fF, the load
+without the driver's own pin, the A to Z table gave 153.1 ps against ngspice's 156.7 ps (cd241b9).
+These figures come from a run of 3fec888 with the cell written. In that run signoff's arcs passed
+172 of 173 items. The TE_B enable rise_transition at a 1.117 ns slew and 1.803 fF missed, 152 ps
+against signoff's 161.3 ps, where our own transient near that point gave 153.2 ps (cd241b9).
 
 The disable arcs hold Z at 0.9 V. At the nominal slew 0 to Z takes 37.6 ps and 1 to Z -17.5 ps,
 Over the slews of the table (0.01 to 1.5 ns) 0 to Z rises from 19.6 to 50.0 ps at 0.36 ns and
@@ -389,37 +390,35 @@ Accuracy gates
      - measured
    * - written values (121 values read back from the merged Liberty)
      - 5 % or 0.2 fF
-     - worst +0.053 fF (+0.72 %), clkinv_4 A's fall range at its lower end; on mux2i_1
-       +0.014 fF (+0.41 %, S's fall range at its lower end)
+     - worst +0.050 fF (+0.69 %), clkinv_4 A's fall range at its lower end
    * - three-state output (32 driver-off values of ebufn_2 Z, 8 slews)
      - 5 % or 0.2 fF
-     - worst +0.018 fF (+0.76 %); the held AC is reported beside it, 1.3 to 1.5 fF under the ramp
+     - worst +0.016 fF (+1.28 %), Z rising with A high at 0.01 ns; the held AC is reported beside
+       it, 1.3 to 1.5 fF under the ramp
    * - unseen points (80 values)
      - 5 % or 0.2 fF
-     - worst +0.011 fF (+0.14 %, clkinv_4 A falling at 1.62 V); on the new cells +0.005 fF
-       (+0.17 %, ebufn_2 TE_B falling)
+     - worst +0.008 fF (+0.11 %, clkinv_4 A falling at 1.62 V)
    * - Miller share (80 values)
      - 5 % or 0.2 fF
-     - worst +0.014 fF; on the new cells +0.009 fF (ebufn_2 TE_B falling)
+     - worst -0.016 fF (clkinv_4 A rising at 1.62 V)
    * - small-signal IAM (285 values, five DC levels at three rails)
      - 5 % or 0.2 fF
-     - worst -0.087 fF (-0.84 %), clkinv_4 at its switching point; on the new cells -0.025 fF
-       (mux2i_1 S)
+     - worst -0.087 fF (-0.84 %), clkinv_4 at its switching point at 1.71 V
    * - DC threshold (14 inverting pin states)
      - 5 mV
-     - worst -1.89 mV (nor3_1 B, 776.55 against 778.44 mV); mux2i_1 -1.01 mV (A0, A1) and
-       -0.55 mV (S)
+     - worst +0.58 mV (nor3_1 B), against -1.89 mV before the drain current was interpolated
+       geometrically along Vgs
    * - kit capacitance
      - median 25 %
      - median 20.5 % of 22 values of the five written cells, every one below the kit (-13.7 to
-       -26.4 %); 20.9 % of 26 with ebufn_2's model values
+       -26.4 %)
    * - kit timing
      - median 25 %
      - median 10.1 % of 3276 delay and slew entries inside the kit's range; disable arcs are not
        compared
    * - timed paths (72 paths of four designs)
      - worst 10 %
-     - worst +9.78 % (inverter_chain a fall to z rise); select_paths +3.28 %
+     - worst +9.78 % (inverter_chain a fall to z rise); select_paths +3.27 %
 
 uf_ebufn_2's model meets every gate above. Its own Liberty is not written, so its values enter
 neither the written-values gate nor the kit medians.
@@ -494,21 +493,20 @@ timed on a copy of the library without the capacitance ranges, and the share is 
      - mux2i_1, nor3_1 (C held low)
      - 18
      - s rise to y fall
-     - +3.28 %
+     - +3.27 %
      - +0.54 %
      - 0.0 to +2.7 points
    * - shared_bus (instantiated)
      - ebufn_2, clkinv_4
      - skipped
-     - b rise to z rise, in the run with ebufn_2 written
-     - +12.90 %
-     - +12.90 %
+     - b rise to z rise, in a run of 3fec888 with ebufn_2 written
+     - +12.86 %
+     - +12.86 %
      - 0
 
 select_paths times S through both of its states, rising and falling into y and through nor3_1
 into q. Without the ranges every path of the four timed designs lies within -3.1 to +2.9 % of
-ngspice. What
-is left above that is OpenSTA loading each net with the upper end of rise_capacitance_range and
+ngspice. What is left above that is OpenSTA loading each net with the upper end of rise_capacitance_range and
 fall_capacitance_range in a max-delay analysis. On inverter_chain those ends (9.95 and 9.76 fF)
 sit well above the nominal 8.8 fF that the paths' own conditions give. On the new designs the
 upper ends lie 0.19 to 0.64 fF above the written values on the nor3_1 and a21oi_1 pins, and 0.87
@@ -579,59 +577,146 @@ geometries (hdll) need tables of their own.
 Run time
 --------
 
-Measured wall and CPU time of each part in the two CI runs of commit cd241b9. The plan's budget is
-for all six twins at nine corners, and this slice builds six twins at one corner.
+Measured wall and CPU time of each part in the CI runs of commit 3fec888 on fresh clones, one on
+all eight cores and one held to two cores with ``taskset`` (run one after the other), beside the
+two runs of commit cd241b9 before this work, which shared the machine six cores to two. CPU time
+on this machine grows with the load on it: one table took 17.5 s of CPU alone and 29 s in CI.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - wall, six cores
-     - wall, two cores
-     - CPU
-     - budget (CPU-min, whole library)
+     - before (cd241b9): wall, six cores / two cores, CPU
+     - 3fec888, eight cores: wall, CPU
+     - 3fec888, two cores: wall, CPU
    * - tables (6 geometries, 50,760 points each)
-     - 319 s
-     - 828 s
-     - 1621 to 1699 s
-     - 15
-   * - timing (2953 transients, disable runs included, six cells)
-     - 598 s
-     - 754 s
-     - 1145 to 1342 s
-     - 25
+     - 319 s / 828 s, 1621 to 1699 s
+     - 37 s, 179 s
+     - 106 s, 203 s
+   * - timing (six cells)
+     - 598 s / 754 s, 1145 to 1342 s
+     - 56 s, 121 s
+     - 82 s, 115 s
    * - capacitance model
-     - 230 s
-     - 244 s
-     - 236 to 244 s
-     - 5
-   * - reference runs (5881 analyses)
-     - 363 s
-     - 335 s
-     - 325 to 364 s
-     - 10
-   * - pytest (289 tests)
-     - 319 s
-     - 315 s
-     - 345 to 358 s
-     - 5, with gates and paths
+     - 230 s / 244 s, 236 to 244 s
+     - 23 s, 20 s
+     - 24 s, 21 s
+   * - reference runs
+     - 363 s / 335 s, 325 to 364 s
+     - 21 s, 61 s
+     - 29 s, 54 s
+   * - pytest
+     - 319 s / 315 s, 345 to 358 s
+     - 98 s, 99 s
+     - 96 s, 97 s
    * - gates and timed paths
-     - 160 s
-     - 348 s
-     - 643 to 670 s
-     -
+     - 160 s / 348 s, 643 to 670 s
+     - 55 s, 180 s
+     - 98 s, 161 s
+   * - cost step
+     - not run
+     - 5 s, 5 s
+     - 4 s, 4 s
    * - signoff run with five faults
-     - 127 s
-     - 217 s
-     - 288 to 312 s
-     - 15
-   * - all, with the venv and cells
-     - 2178 s
-     - 3110 s
-     -
-     - 60 min wall on two cores
+     - 127 s / 217 s, 288 to 312 s
+     - 72 s, 227 s
+     - 120 s, 202 s
+   * - all, with the venv, cells and Liberty
+     - 2178 s / 3110 s
+     - 419 s
+     - 613 s
 
-The two runs shared the machine, so each part's wall time on six cores is longer than it would be
-alone. The tables and the timing are the largest parts, then the timed paths and the reference
-runs, which make runs one cell at a time. Scaled to six twins at nine corners neither the tables
-nor the timing would fit, as design review rows C1, D7 and E1 say, and issue 8 takes that up.
+The tables cost 9 times less CPU than before, the timing 10 times, the capacitance model 12 times
+and the reference runs 6 times less. doc/method.rst gives where the time went in each, and the changes are listed
+in doc/plan_changes.rst under "Cost of the whole library".
+
+The projection below multiplies each part at tt by the corners that it will run: nine for the
+tables (54 tables in 18 sessions), timing, capacitance model, reference runs and gates, three for
+the timed paths, and one for pytest and the cost step. The signoff run adds about 6 s of wall time a
+corner for its arcs, logic and rebuilt checks, and its faults run once. A part that make runs one
+cell at a time (timing, capacitance model) or one corner at a time keeps its measured wall time
+per call.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - CPU at nine corners
+     - plan's budget (CPU-min)
+     - wall, eight cores
+     - wall, two cores
+   * - tables
+     - 1611 s (26.9 min)
+     - 15
+     - about 270 s
+     - about 914 s
+   * - timing
+     - 1089 s (18.2 min)
+     - 25
+     - 504 s
+     - 738 s
+   * - capacitance model
+     - 180 s (3.0 min)
+     - 5
+     - 207 s
+     - 216 s
+   * - reference runs
+     - 549 s (9.2 min)
+     - 10
+     - 189 s
+     - 261 s
+   * - gates, timed paths and pytest
+     - 783 s (13.1 min)
+     - 5
+     - 413 s
+     - 534 s
+   * - signoff run and cost step
+     - about 360 s (6 min)
+     - 15
+     - 125 s
+     - 204 s
+   * - venv, cells and Liberty
+     - about 100 s
+     - 2
+     - 52 s
+     - 54 s
+   * - all
+     - about 4670 s (78 min)
+     -
+     - about 1760 s (29 min)
+     - about 2920 s (49 min)
+
+So the whole library at nine corners projects to 29 minutes on eight cores and 49 minutes on two,
+inside the specification's 60 minutes. The tables miss their budget by 80 percent, and the gates,
+paths and pytest by 160 percent, mostly the timed paths at three corners. Both stand against the
+plan's budget table rather than the specification, and the tables stand in signoff/pending. On
+eight cores about half of the wall time is the timing, capacitance model and gates running one
+cell or one corner at a time, which a run of those calls side by side would shorten.
+
+The cost step (``python -m pincap cost``) marches the caps step's own batch of uf_clkinv_4 and
+uf_nor3_1 and runs the reference step's transient for 16 conditions of pin A in ngspice, after the
+models load. Over three runs (the two CI runs above and one on the build of commit c41a65c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - batched march, a condition
+     - one condition alone
+     - ngspice, a transient
+     - ngspice over batched march
+   * - uf_clkinv_4 A (222 conditions)
+     - 2.67 to 2.93 ms
+     - 184 to 210 ms
+     - 18.8 to 31.9 ms
+     - 6.6 to 10.9
+   * - uf_nor3_1 A (498 conditions)
+     - 2.58 to 3.32 ms
+     - 160 to 255 ms
+     - 16.3 to 25.0 ms
+     - 5.1 to 8.4
+
+The batched march was 36 ms a condition before, against about 50 ms for the transient. The
+reference transients got cheaper in the same work (one copy of the cell a deck, a shorter stop), so
+the ratio stays under the 10 asked for, and signoff/pending lists it.
+
