@@ -288,8 +288,8 @@ The rows below give what was shown and what the slice did about it.
      - The reach was cut back to what the reviewer's runs need (Vds and Vgs to 2.8 V, Vgs down to
        -2.4 V, Vbs to +0.75 V), 50,760 points a table, 30 percent above the second slice's grid.
        The budget itself is issue 8's, with the temperature and W, L loops.
-     - signoff/pending row pincap-tables:temperature_and_geometry_loops, and the run times in
-       doc/results.rst
+     - the run times and the nine-corner projection in doc/results.rst, and the signoff/pending
+       row pincap-cost:tables_budget
    * - E2
      - The three_state_disable delays are far from the kit's (0 to Z: 19.6 to 3.1 ps against 46.7 to
        157 ps, median -55 percent), the kit median leaves them out, and no second simulation would
