@@ -17,12 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-# numpy's OpenBLAS would start a spinning thread a core on import, about 0.8 s of CPU a process,
-# for arrays of a few values
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-import numpy as np  # noqa: E402
-from lmfit.models import LinearModel  # noqa: E402
+import numpy as np
+from lmfit.models import LinearModel
 
 from . import cells as cellmod
 from . import conditions, kit, ngspice
