@@ -135,8 +135,8 @@ def driver_off(model, cell, vdd: float, base: dict) -> dict:
     """Capacitance of each three-state output with its driver off, by a ramp on the output itself.
 
     Every state of the inputs that turns the driver off is marched at every base slew. The written
-    value of an edge is the largest state at the nominal slew. Each state keeps its value at every
-    slew too, because the charge that reaches the stack behind the driver grows with the slew.
+    value of an edge is the largest state at the nominal slew, and its range spans every state and
+    slew, because the charge that reaches the stack behind the driver grows with the slew.
     """
     slews = list(base["slew_ns"])
     nominal = conditions.NOMINAL_POSITION
@@ -150,10 +150,13 @@ def driver_off(model, cell, vdd: float, base: dict) -> dict:
             outputs.setdefault(output, {}).setdefault(edge, {"states": []})["states"].append(found)
     for edges in outputs.values():
         for edge, data in edges.items():
-            totals = [state["total_ff"] for state in data["states"]]
             largest = max(data["states"], key=lambda state: state["total_ff"])
+            points = [(point["total_ff"], point["slew_ns"], state["side"])
+                      for state in data["states"] for point in state["by_slew"]]
+            least, greatest = min(points, key=lambda point: point[0]), max(points, key=lambda point: point[0])
             data |= {name: largest[name] for name in PARTS} | {
-                "side": largest["side"], "slew_ns": slews[nominal], "range_ff": [min(totals), max(totals)]}
+                "side": largest["side"], "slew_ns": slews[nominal], "range_ff": [least[0], greatest[0]],
+                "min_at": {"slew_ns": least[1], "side": least[2]}, "max_at": {"slew_ns": greatest[1], "side": greatest[2]}}
     return outputs
 
 

@@ -96,6 +96,10 @@ class Header:
     def voltage(self, volts: float) -> str:
         return number(volts / self.voltage_v)
 
+    def read_ff(self, text: str) -> float:
+        """fF of a capacitance as written, so a shift equals the value that a reader sees."""
+        return float(text) * self.capacitance_f / 1e-15
+
 
 def _scale(text: str, base: str, what: str) -> float:
     match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([fpnumk]?)" + base + r"\s*", text)
@@ -498,11 +502,14 @@ def _values_lines(table: list[list[float]], header: Header) -> list[str]:
 
 
 def _timing_lines(arc: dict, timing: dict, inputs: list[str], templates: Templates, header: Header,
-                  where: str) -> list[str]:
+                  where: str, shift_ff: dict | None = None) -> list[str]:
+    """One timing group. shift_ff moves index_2 of the rise tables by its "rise" value and of the fall
+    tables by its "fall" value, so that the index is the net capacitance that OpenSTA loads the
+    output with, the output's own pin capacitance included."""
     index = timing["index"]
     slews = _axis(arc.get("slew_ns", index["slew_ns"]), f"{where}/slew_ns")
     loads = _axis(arc.get("load_ff", index["load_ff"]), f"{where}/load_ff")
-    template = templates.name(slews, loads)
+    shift_ff = shift_ff or {"rise": 0.0, "fall": 0.0}
 
     lines = [
         "timing () {",
@@ -523,10 +530,12 @@ def _timing_lines(arc: dict, timing: dict, inputs: list[str], templates: Templat
             lines += indent([f'{kind} ("scalar") {{', '  values ("0");', "}"])
             continue
         table = _table(_field(arc, kind, where), len(slews), len(loads), f"{where}/{kind}")
+        edge = "rise" if kind in ("cell_rise", "rise_transition") else "fall"
+        net_loads = [load + shift_ff[edge] for load in loads]
         lines += indent([
-            f"{kind} ({quoted(template)}) {{",
+            f"{kind} ({quoted(templates.name(slews, net_loads))}) {{",
             f"  index_1 ({quoted(', '.join(header.time(s) for s in slews))});",
-            f"  index_2 ({quoted(', '.join(header.capacitance(c) for c in loads))});",
+            f"  index_2 ({quoted(', '.join(header.capacitance(c) for c in net_loads))});",
             *indent(_values_lines(table, header)),
             "}",
         ])
@@ -540,12 +549,22 @@ def _output_lines(pin: str, entry: dict, caps: dict, timing: dict, arcs: list[di
     outputs = caps.get("outputs") or {}
 
     lines = [f"pin ({quoted(pin)}) {{", "  direction : output;", f"  function : {quoted(function)};"]
+    shift_ff = None
     if enable:
         lines.append(f"  three_state : {quoted(enable)};")
         caps_pin = _field(outputs, pin, f"{caps_path}: outputs")
-        rise = _edge(caps_pin, "rise", f"{caps_path}: outputs/{pin}")[0]
-        fall = _edge(caps_pin, "fall", f"{caps_path}: outputs/{pin}")[0]
-        lines.append(f"  capacitance : {header.capacitance(max(rise, fall))};")
+        rise, rise_low, rise_high = _edge(caps_pin, "rise", f"{caps_path}: outputs/{pin}")
+        fall, fall_low, fall_high = _edge(caps_pin, "fall", f"{caps_path}: outputs/{pin}")
+        lines += [f"  capacitance : {header.capacitance(max(rise, fall))};",
+                  f"  rise_capacitance : {header.capacitance(rise)};",
+                  f"  fall_capacitance : {header.capacitance(fall)};",
+                  f"  rise_capacitance_range ({header.capacitance(rise_low)}, {header.capacitance(rise_high)});",
+                  f"  fall_capacitance_range ({header.capacitance(fall_low)}, {header.capacitance(fall_high)});"]
+        # A late analysis loads the driving output with the upper end of its range, so the tables
+        # move by exactly that. An early analysis loads it with the lower end and reads the tables
+        # below the bench's capacitor, which gives the shorter delay that a min analysis wants.
+        shift_ff = {"rise": header.read_ff(header.capacitance(rise_high)),
+                    "fall": header.read_ff(header.capacitance(fall_high))}
     elif pin in outputs:
         raise LibertyError(f"{caps_path}: gives a capacitance for {pin}, which is not a three-state output")
 
@@ -560,7 +579,7 @@ def _output_lines(pin: str, entry: dict, caps: dict, timing: dict, arcs: list[di
     for arc in arcs:
         if arc["output"] == pin:
             where = f"{timing_path}: {arc['related_pin']}->{pin}"
-            lines += indent(_timing_lines(arc, timing, entry["inputs"], templates, header, where))
+            lines += indent(_timing_lines(arc, timing, entry["inputs"], templates, header, where, shift_ff))
     return lines + ["}"]
 
 

@@ -151,13 +151,73 @@ def test_ranges_from_own_edge_fall_above_rise(build):
 
 def test_three_state_output_takes_larger_edge(build):
     path = liberty.write_cell("ebufn_2", CORNER)
-    assert liberty.read_back(path)["uf_ebufn_2"]["Z"] == {"capacitance": pytest.approx(2.6)}
+    assert liberty.read_back(path)["uf_ebufn_2"]["Z"] == {
+        "capacitance": pytest.approx(2.6), "rise_capacitance": pytest.approx(2.6), "fall_capacitance": pytest.approx(2.5),
+        "rise_capacitance_range": pytest.approx((2.4, 2.8)), "fall_capacitance_range": pytest.approx((2.3, 2.7))}
     assert 'three_state : "TE_B";' in path.read_text()
 
     edit(build, "caps", "ebufn_2", lambda data: data["outputs"]["Z"]["fall"].update(
         total_ff=2.7, range_ff=[2.3, 2.8]))
     path = liberty.write_cell("ebufn_2", CORNER)
     assert liberty.read_back(path)["uf_ebufn_2"]["Z"]["capacitance"] == pytest.approx(2.7)
+
+
+RISE_TABLES = ("cell_rise", "rise_transition")
+
+
+def _bench_arc(timing_json: dict, group) -> dict:
+    kind = plain(group["timing_type"]) if group["timing_type"] is not None else "combinational"
+    sense = plain(group["timing_sense"])
+    found = [arc for arc in timing_json["arcs"] if arc["related_pin"] == related(group)
+             and arc["timing_type"] == kind and arc["timing_sense"] == sense]
+    when = plain(group["when"]) if group["when"] is not None else ""
+    (arc,) = [arc for arc in found if arc["when"] == when] if when else (
+        found if len(found) == 1 else [arc for arc in found if arc["slowest"]])
+    return arc
+
+
+@pytest.mark.parametrize("rise, fall", [(2.6, 2.5), (2.4, 2.9)])
+def test_output_tables_indexed_by_net_capacitance(build, rise, fall):
+    # every table of Z holds the bench's values at the bench's capacitor plus the upper end of Z's
+    # written range of that table's edge, and never another edge's or the nominal value
+    edit(build, "caps", "ebufn_2", lambda data: (
+        data["outputs"]["Z"]["rise"].update(total_ff=rise, range_ff=[rise - 0.3, rise + 0.2]),
+        data["outputs"]["Z"]["fall"].update(total_ff=fall, range_ff=[fall - 0.3, fall + 0.2])))
+    path = liberty.write_cell("ebufn_2", CORNER)
+    written = liberty.read_back(path)["uf_ebufn_2"]["Z"]
+    assert (written["rise_capacitance"], written["fall_capacitance"]) == pytest.approx((rise, fall), rel=1e-12)
+    assert (written["rise_capacitance_range"][1], written["fall_capacitance_range"][1]) == pytest.approx(
+        (rise + 0.2, fall + 0.2), rel=1e-12)
+    bench = json.loads((build / "timing" / CORNER / "ebufn_2.json").read_text())
+    loads = bench["index"]["load_ff"]
+
+    checked = set()
+    for group in timing_groups(path, "uf_ebufn_2", "Z"):
+        arc = _bench_arc(bench, group)
+        for kind in liberty.TABLES:
+            (table,) = group.get_groups(kind)
+            if plain(table.args[0]).strip('"') == "scalar":
+                continue
+            shift = written["rise_capacitance_range" if kind in RISE_TABLES else "fall_capacitance_range"][1]
+            index_2 = [float(c) * 1e3 for c in table.get_array("index_2")[0]]
+            assert [c - shift for c in index_2] == pytest.approx(loads, rel=1e-9, abs=1e-9)
+            assert index_2[0] >= shift
+            values = [[float(v) for v in row] for row in table.get_array("values")]
+            assert [v for row in values for v in row] == pytest.approx([v for row in arc[kind] for v in row], rel=1e-9)
+            checked.add((related(group), plain(group["timing_type"] or "combinational"), kind))
+    assert ("A", "combinational", "cell_rise") in checked
+    assert ("TE_B", "three_state_enable", "fall_transition") in checked
+    assert ("TE_B", "three_state_disable", "cell_fall") in checked
+
+
+def test_plain_outputs_keep_the_bench_index(build):
+    path = liberty.write_cell("clkinv_4", CORNER)
+    bench = json.loads((build / "timing" / CORNER / "clkinv_4.json").read_text())
+    for group in timing_groups(path, "uf_clkinv_4", "Y"):
+        for kind in liberty.TABLES:
+            (table,) = group.get_groups(kind)
+            index_2 = [float(c) * 1e3 for c in table.get_array("index_2")[0]]
+            assert index_2 == pytest.approx(bench["index"]["load_ff"], rel=1e-12)
 
 
 def test_disable_arc_transitions_are_scalar_zero(build):
@@ -375,7 +435,8 @@ def test_merge_holds_header_once(build):
     assert plain(library.args[0]) == "pincap_tt_025C_1v80"
     assert sorted(plain(cell.args[0]) for cell in library.get_groups("cell")) == [
         "uf_a21oi_1", "uf_clkinv_4", "uf_ebufn_2"]
-    assert len(library.get_groups("lu_table_template")) == 4
+    # ebufn_2's rise and fall tables of Z move by different capacitances, so they take two templates
+    assert len(library.get_groups("lu_table_template")) == 5
 
 
 def test_merge_of_mixed_headers_fails(build, monkeypatch):
