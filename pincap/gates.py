@@ -199,19 +199,46 @@ def three_state_output(corner, caps: dict, reference: dict, written: dict | None
             gate.rows.append(row | compare_ff(at[0]["total_ff"], entry["total_ff"]))
         if written is None:
             continue
-        value = (written.get(cell) or {}).get(output, {}).get("capacitance")
-        if value is None:
-            gate.problems.append(f"{cell}/{output} has no capacitance in the written library")
-            continue
+        values = (written.get(cell) or {}).get(output, {})
         slew = next((data.get("slew_ns") for data in model.values() if data.get("slew_ns")), None)
         nominal = [entry for entry in measured if slew and math.isclose(entry["slew_ns"], slew, rel_tol=MATCH)]
         if not nominal:
             gate.problems.append(f"no ramp of {output} at the nominal slew")
             continue
-        largest = max(entry["total_ff"] for entry in nominal)
-        gate.rows.append({"cell": cell, "pin": output, "value": "capacitance, against the largest ramp"}
-                         | compare_ff(value, largest))
+        # each edge's range also moves the index of that edge's tables, so every value is held to
+        # its own edge's ramps
+        for name, edges in (("capacitance", ("rise", "fall")), ("rise_capacitance", ("rise",)),
+                            ("fall_capacitance", ("fall",))):
+            ramps = [entry["total_ff"] for entry in nominal if entry["edge"] in edges]
+            if values.get(name) is None or not ramps:
+                gate.problems.append(f"{cell}/{output} has no {name} in the written library, or no ramp to hold it to")
+                continue
+            gate.rows.append({"cell": cell, "pin": output, "value": f"{name}, against the largest ramp"}
+                             | compare_ff(values[name], max(ramps)))
+        for edge in ("rise", "fall"):
+            gate.problems += _ramps_missing(output, edge, model, measured)
+            ramps = [entry["total_ff"] for entry in measured if entry["edge"] == edge and entry.get("total_ff") is not None]
+            written_range = values.get(f"{edge}_capacitance_range")
+            if written_range is None or not ramps:
+                gate.problems.append(f"{cell}/{output} has no {edge}_capacitance_range, or no {edge} ramp to hold it to")
+                continue
+            for end, truth, which in ((written_range[0], min(ramps), "least"), (written_range[1], max(ramps), "greatest")):
+                gate.rows.append({"cell": cell, "pin": output,
+                                  "value": f"{edge}_capacitance_range {'min' if which == 'least' else 'max'}, "
+                                           f"against the {which} ramp"} | compare_ff(end, truth))
     return _finish(gate)
+
+
+def _ramps_missing(output: str, edge: str, model: dict, measured: list[dict]) -> list[str]:
+    """A range end is held to the least and greatest ramp only where every state has a ramp at every slew."""
+    problems = []
+    for state in (model.get(edge) or {}).get("states", []):
+        for point in state.get("by_slew", []):
+            if not any(entry["edge"] == edge and entry["side"] == state["side"]
+                       and math.isclose(entry["slew_ns"], point["slew_ns"], rel_tol=MATCH) for entry in measured):
+                problems.append(f"no {edge} ramp of {output} in {state['side']} at {point['slew_ns']} ns, so the "
+                                "least and greatest ramps are not known")
+    return problems
 
 
 def _seen(point: dict, index: dict) -> list[str]:

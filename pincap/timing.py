@@ -1280,6 +1280,25 @@ def _kit_groups(cell_group, arc: dict, where) -> list:
 NOT_COMPARED = {"three_state_disable": "the kit's disable tables follow a definition that it does not state"}
 
 
+def kit_output_shift_ff(cell_group, output: str, load_scale: float, where) -> float:
+    """What the kit's index_2 of an output's tables holds beyond the capacitor outside the cell.
+
+    The kit indexes a three-state output's timing tables by the net capacitance, its own pin's
+    included (ebufn_2 Z starts at 0.0032537 pF, its power tables at 0.0005 pF, and Z carries
+    0.002754 pF), as we do. Our bench index is the outside capacitor, so comparing at the same
+    outside capacitor takes that pin capacitance off the kit's index.
+    """
+    pins = cell_group.get_groups("pin", output)
+    if len(pins) != 1:
+        raise TimingError(f"{where}: kit cell has {len(pins)} pins named {output}")
+    if pins[0].get("three_state") is None:
+        return 0.0
+    value = pins[0].get("capacitance")
+    if value is None:
+        raise TimingError(f"{where}: the kit's three-state {output} has no capacitance")
+    return float(value) * load_scale
+
+
 def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
     """(table, slew ns, load fF, ours, kit, error %) at our index points inside the kit's index range."""
     timing = timing_json if isinstance(timing_json, dict) else json.loads(Path(timing_json).read_text())
@@ -1293,6 +1312,7 @@ def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
         if arc["missed"] or arc["timing_type"] in NOT_COMPARED:
             continue
         where = f"{kit_liberty_path}: {kit_cell} {arc['related_pin']}->{arc['output']}"
+        own_ff = kit_output_shift_ff(cell_group, arc["output"], load_scale, where)
         groups = _kit_groups(cell_group, arc, where)
         if not groups:
             continue
@@ -1304,7 +1324,7 @@ def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
                 raise TimingError(f"{where}: kit has {len(tables)} {name} tables")
             try:
                 kit_slews = [float(s) * time_scale for s in tables[0].get_array("index_1")[0]]
-                kit_loads = [float(c) * load_scale for c in tables[0].get_array("index_2")[0]]
+                kit_loads = [float(c) * load_scale - own_ff for c in tables[0].get_array("index_2")[0]]
                 kit_values = [[float(v) * time_scale for v in row] for row in tables[0].get_array("values")]
             except (KeyError, ValueError, IndexError) as error:
                 raise TimingError(f"{where}: {name} does not read: {error}") from None

@@ -197,20 +197,31 @@ def test_nothing_to_judge_is_no_pass():
 SLOW = 1.5
 
 
-def _driver_off(rise_a0, rise_a1, slow=3.2):
-    def state(a, total):
+def _driver_off(rise_a0, rise_a1, slow=3.2, fall=None):
+    def state(a, total, slow_total):
         return {"side": {"A": a, "TE_B": 1}, "total_ff": total, "slew_ns": 0.0856,
-                "by_slew": [{"slew_ns": 0.0856, "total_ff": total}, {"slew_ns": SLOW, "total_ff": slow}]}
-    states = [state(0, rise_a0), state(1, rise_a1)]
-    return {"cell": "uf_buf", "outputs": {"Z": {"rise": {"total_ff": max(rise_a0, rise_a1), "slew_ns": 0.0856,
-                                                       "states": states}}}}
+                "by_slew": [{"slew_ns": 0.0856, "total_ff": total}, {"slew_ns": SLOW, "total_ff": slow_total}]}
+    outputs = {"rise": {"total_ff": max(rise_a0, rise_a1), "slew_ns": 0.0856,
+                        "states": [state(0, rise_a0, slow), state(1, rise_a1, slow)]}}
+    if fall:
+        outputs["fall"] = {"total_ff": max(fall), "slew_ns": 0.0856,
+                           "states": [state(0, fall[0], fall[0]), state(1, fall[1], fall[1])]}
+    return {"cell": "uf_buf", "outputs": {"Z": outputs}}
 
 
-def _ramps():
-    return {"three_state": [
+def _ramps(fall=None):
+    ramps = [
         {"pin": "Z", "edge": "rise", "side": {"A": 0, "TE_B": 1}, "slew_ns": 0.0856, "total_ff": 2.7, "held_ac_ff": 1.4},
         {"pin": "Z", "edge": "rise", "side": {"A": 1, "TE_B": 1}, "slew_ns": 0.0856, "total_ff": 2.3, "held_ac_ff": 1.3},
-        {"pin": "Z", "edge": "rise", "side": {"A": 1, "TE_B": 1}, "slew_ns": SLOW, "total_ff": 3.3, "held_ac_ff": None}]}
+        {"pin": "Z", "edge": "rise", "side": {"A": 1, "TE_B": 1}, "slew_ns": SLOW, "total_ff": 3.3, "held_ac_ff": None}]
+    if fall:
+        ramps.append({"pin": "Z", "edge": "rise", "side": {"A": 0, "TE_B": 1}, "slew_ns": SLOW, "total_ff": 3.2,
+                      "held_ac_ff": None})
+    for a, total in enumerate(fall or ()):
+        for slew in (0.0856, SLOW):
+            ramps.append({"pin": "Z", "edge": "fall", "side": {"A": a, "TE_B": 1}, "slew_ns": slew, "total_ff": total,
+                          "held_ac_ff": None})
+    return {"three_state": ramps}
 
 
 def test_three_state_output_state_by_state():
@@ -231,15 +242,42 @@ def test_three_state_output_state_by_state():
     assert not gates.three_state_output(TT, _driver_off(2.6, 2.4), reference).passed
 
 
+def _written(capacitance, rise, fall, rise_range=(2.3, 3.3), fall_range=None):
+    return {"uf_buf": {"Z": {"capacitance": capacitance, "rise_capacitance": rise, "fall_capacitance": fall,
+                             "rise_capacitance_range": rise_range, "fall_capacitance_range": fall_range or (2.5, 3.2)}}}
+
+
 def test_three_state_output_written_value_and_missing_parts():
+    reference = _ramps(fall=(2.5, 3.2))
+    caps = _driver_off(2.6, 2.4, fall=(2.5, 3.1))
+    # each written value is held to the largest ramp of its own edges at the nominal slew, in either
+    # order of the states
+    assert gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2)).passed
+    reference["three_state"].reverse()
+    assert gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2)).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(2.7, 2.7, 3.2)).passed
+    # rise and fall swapped, in both orders of the two edges
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 3.2, 2.7)).passed
+    swapped = _ramps(fall=(2.1, 2.3))
+    low = _driver_off(2.6, 2.4, fall=(2.1, 2.3))
+    assert gates.three_state_output(TT, low, swapped, _written(2.7, 2.7, 2.3, fall_range=(2.1, 2.3))).passed
+    assert not gates.three_state_output(TT, low, swapped, _written(2.7, 2.3, 2.7, fall_range=(2.1, 2.3))).passed
+    # just past the bound on the fall value alone
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.41)).passed
+    # range ends against the least and greatest ramp of their own edge, over every state and slew
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.09, 3.3))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.3, 3.51))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, fall_range=(3.2, 2.5))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.5, 3.2),
+                                                                      fall_range=(2.3, 3.3))).passed
+    missing = _ramps(fall=(2.5, 3.2))
+    missing["three_state"] = [r for r in missing["three_state"] if not (r["edge"] == "fall" and r["slew_ns"] == SLOW
+                                                                        and r["side"]["A"] == 0)]
+    assert not gates.three_state_output(TT, caps, missing, _written(3.2, 2.7, 3.2)).passed
+    assert not gates.three_state_output(TT, caps, reference, {"uf_buf": {"Z": {"capacitance": 3.2}}}).passed
+    assert not gates.three_state_output(TT, caps, reference, {"uf_buf": {"Z": {}}}).passed
     reference = _ramps()
     caps = _driver_off(2.6, 2.4)
-    # the written value is held to the largest ramp at the nominal slew, in either order of the states
-    assert gates.three_state_output(TT, caps, reference, {"uf_buf": {"Z": {"capacitance": 2.6}}}).passed
-    reference["three_state"].reverse()
-    assert gates.three_state_output(TT, caps, reference, {"uf_buf": {"Z": {"capacitance": 2.6}}}).passed
-    assert not gates.three_state_output(TT, caps, reference, {"uf_buf": {"Z": {"capacitance": 2.3}}}).passed
-    assert not gates.three_state_output(TT, caps, reference, {"uf_buf": {"Z": {}}}).passed
     assert not gates.three_state_output(TT, caps, {"three_state": []}).passed
     assert not gates.three_state_output(TT, {"cell": "uf_buf"}, reference).passed
     reference["three_state"][0]["slew_ns"] = 0.5

@@ -568,6 +568,24 @@ def test_kit_comparison_pairs_each_sense_with_its_own_kit_group():
     assert len(rows) == 2 * 4 * 4
 
 
+def test_kit_comparison_of_a_three_state_output_at_the_same_outside_capacitor(tmp_path):
+    # the kit's index_2 of Z starts at 3 fF, its own 2 fF pin and a 1 fF capacitor outside it
+    arc = ours([[0.03, 0.1, 9.0], [0.05, 0.1, 9.0], [9.0, 9.0, 9.0]])["arcs"][0]
+    arc.update(output="Z", timing_sense="positive_unate")
+    rows = timing.kit_comparison({"arcs": [arc]}, KIT_SAMPLE, "sample_tristate")
+    found = {(r[0], r[1], r[2]): r for r in rows}
+    assert set(c for _, _, c in found) == {1.0, 6.0}
+    assert found[("cell_rise", 0.01, 1.0)][3:5] == pytest.approx((0.03, 0.02))
+    assert found[("cell_rise", 0.06, 6.0)][4] == pytest.approx(0.085)
+
+    # a three-state output without its capacitance cannot be compared
+    text = KIT_SAMPLE.read_text().replace("capacitance : 0.0020000000;", "")
+    bare = tmp_path / "bare.lib"
+    bare.write_text(text)
+    with pytest.raises(TimingError, match="no capacitance"):
+        timing.kit_comparison({"arcs": [arc]}, bare, "sample_tristate")
+
+
 def test_kit_comparison_median():
     rows = [("cell_rise", 0.01, 1.0, 0, 0, e) for e in (-30.0, 10.0, 20.0)]
     assert timing.median_error(rows) == pytest.approx(20.0)
@@ -808,6 +826,42 @@ def test_clkinv_4_point_against_a_plain_deck(tmp_path, tt):
     assert found["fall_transition"] == pytest.approx(fall_slew, rel=0.005)
     assert found["rise_transition"] == pytest.approx(rise_slew, rel=0.005)
     assert sessions.runs == 2 and sessions.sessions == 1
+
+
+def test_three_state_table_between_points_against_the_bench(tmp_path, tt):
+    # Z's written index is the net capacitance, so a point in the last interval of both axes is run
+    # with the capacitor outside the cell at that index less the upper end of Z's range of the edge
+    from liberty.parser import parse_liberty
+
+    from pincap import cells, liberty
+
+    path = liberty.merged_path(tt.name)
+    cell_group = parse_liberty(path.read_text()).get_group("cell", "uf_ebufn_2")
+    (group,) = [g for g in cell_group.get_group("pin", "Z").get_groups("timing") if str(g["related_pin"]).strip('"') == "A"]
+    written = liberty.read_back(path)["uf_ebufn_2"]["Z"]
+    ebufn = cells.load_cell("uf_ebufn_2")
+    (arc,) = [a for a in timing.cell_arcs(ebufn)[0] if a.related_pin == "A"]
+
+    predicted, wanted = {}, []
+    for kind in TABLES:
+        (table,) = group.get_groups(kind)
+        slews = [float(v) for v in table.get_array("index_1")[0]]
+        loads = [float(v) * 1e3 for v in table.get_array("index_2")[0]]
+        values = [[float(v) for v in row] for row in table.get_array("values")]
+        slew = slews[-2] + 0.4 * (slews[-1] - slews[-2])
+        load = loads[-2] + 0.6 * (loads[-1] - loads[-2])
+        outside = load - written["rise_capacitance_range" if kind in ("cell_rise", "rise_transition")
+                                 else "fall_capacitance_range"][1]
+        predicted[kind] = (slew, outside, bilinear(slews, loads, values, slew, load))
+        if (slew, outside) not in wanted:
+            wanted.append((slew, outside))
+    assert len(wanted) == 2
+
+    sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / "bench", 1)
+    found = sessions.measure({0: arc}, {0: wanted})[0]
+    for kind, (slew, outside, value) in predicted.items():
+        measured = found[(slew, outside)][kind]
+        assert abs(value - measured) <= timing.bound_ns(measured), (kind, slew, outside, value, measured)
 
 
 def test_drive_fit_by_hand():

@@ -123,4 +123,47 @@ library ("sample_tt") {
             direction : "input";
         }
     }
+    cell ("sample_tristate") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            capacitance : 0.0020000000;
+            function : "(A)";
+            three_state : "(TE_B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_2_2") {
+                    index_1("0.0100000000, 0.1100000000");
+                    index_2("0.0030000000, 0.0130000000");
+                    values("0.0200000000, 0.1200000000", \
+                        "0.0400000000, 0.1600000000");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.0100000000, 0.1100000000");
+                    index_2("0.0030000000, 0.0130000000");
+                    values("0.0100000000, 0.1000000000", \
+                        "0.0300000000, 0.1200000000");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.0100000000, 0.1100000000");
+                    index_2("0.0030000000, 0.0130000000");
+                    values("0.0100000000, 0.2000000000", \
+                        "0.0200000000, 0.2200000000");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.0100000000, 0.1100000000");
+                    index_2("0.0030000000, 0.0130000000");
+                    values("0.0100000000, 0.1000000000", \
+                        "0.0200000000, 0.1200000000");
+                }
+            }
+        }
+    }
 }
