@@ -10,6 +10,7 @@ import numpy as np
 
 from . import cells as cellmod
 from . import conditions, iam, kit, ngspice, reference, tables
+from .built import caps_path, netlist_path
 
 PARTS = ("total_ff", "gate_ff", "overlap_ff", "miller_ff", "conducted_ff", "gain")
 
@@ -174,10 +175,6 @@ def characterise(cell_name: str, corner_name: str) -> dict:
     }
 
 
-def caps_path(cell_name: str, corner_name: str):
-    return kit.BUILD / "caps" / corner_name / f"{cell_name}.json"
-
-
 def main_caps(corners: list[str], cells: list[str]) -> None:
     for corner_name in corners:
         for cell_name in cells:
@@ -271,8 +268,8 @@ def ngspice_cost(job: tuple) -> float:
     cell_name, pin, corner_name, rows = job
     corner = kit.corner(corner_name)
     cell = cellmod.load_cell(cell_name)
-    bench = reference.Bench(cell, reference.read_subckt(reference.netlist_path(cell.name).read_text()))
-    state = next(s for s in reference.pin_states(cell) if s.pin == pin)
+    bench = reference.Bench(cell, reference.read_subckt(netlist_path(cell.name).read_text()))
+    state = next(s for s in conditions.pin_states(cell) if s.pin == pin)
     script = reference.Script(bench)
     for row in rows:
         script.transient(state, row["edge"], reference.Condition(row["vdd"], row["slew_ns"], row["load_ff"]), row["side"])

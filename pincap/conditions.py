@@ -3,11 +3,11 @@
 import itertools
 import json
 import re
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit
+from .built import index_path
 
 SLEW_RANGE_NS = (0.01, 1.5)
 LOAD_MIN_FF = 0.5
@@ -62,11 +62,6 @@ def ramp_time(slew_ns: float) -> float:
 
 class IndexFileError(RuntimeError):
     pass
-
-
-def index_path(cell_name: str, corner_name: str) -> Path:
-    """The timing step's result of one cell and corner, which holds both indexes."""
-    return kit.BUILD / "timing" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
 
 
 def _read_index_file(cell_name: str, corner_name: str) -> dict:
@@ -206,6 +201,35 @@ def edge_sides(cell, pin: str, edge: str) -> list[dict[str, int]]:
     """Side states of one edge of pin, over every state in which pin moves an output."""
     return [start for output, side, kind in pin_sides(cell, pin)
             for start in starting_sides(cell, output, pin, side, kind, edge)]
+
+
+@dataclass
+class PinState:
+    pin: str
+    side: dict
+    output: str
+    sense: str
+
+
+def pin_states(cell) -> list[PinState]:
+    """Every (pin, side state) that moves an output: through its function, or by switching its driver."""
+    states = []
+    for pin in cell.inputs:
+        found = [PinState(pin, side, output, sense) for output, side, sense in pin_sides(cell, pin)]
+        if not found:
+            raise ValueError(f"{cell.name}: no side state lets {pin} move an output")
+        seen = set()
+        for state in found:
+            key = (state.pin, tuple(sorted(state.side.items())))
+            if key not in seen:
+                seen.add(key)
+                states.append(state)
+    return states
+
+
+def state_sides(cell, state: PinState, edge: str) -> list[dict[str, int]]:
+    """Side states of one edge of one pin state."""
+    return starting_sides(cell, state.output, state.pin, state.side, state.sense, edge)
 
 
 def driver_off_states(cell) -> list[tuple[str, dict[str, int]]]:

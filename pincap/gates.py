@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
+from .built import caps_path, merged_path, reference_path, timing_path
 from .timing import NOT_COMPARED
 
 RELATIVE = 0.05
@@ -394,7 +395,7 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
     from . import liberty, timing
 
     corner = kit.corner(corner_name)
-    lib_path = kit.BUILD / "lib" / f"pincap_{corner_name}.lib"
+    lib_path = merged_path(corner_name)
     if not lib_path.is_file():
         raise GateError(f"missing {lib_path}")
     written = liberty.read_back(lib_path)
@@ -407,8 +408,8 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
         is_written = cell_name in written
         if not is_written and liberty.cell_key(cell_name, corner_name) not in keys:
             raise GateError(f"{cell_name} is not in {lib_path}, and no row of signoff/pending leaves it out")
-        caps = load_json(capsmod.caps_path(cell_name, corner_name))
-        reference = load_json(kit.BUILD / "reference" / corner_name / f"{cell_name}.json")
+        caps = load_json(caps_path(cell_name, corner_name))
+        reference = load_json(reference_path(cell_name, corner_name))
         cell = cellmod.load_cell(cell_name)
         model = capsmod.model_for(cell, corner)
         gates += [
@@ -422,7 +423,7 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
         ]
         kit_lib = kit.kit_liberty(corner_name)
         if kit_lib is not None and is_written:
-            kit_rows += timing.kit_comparison(load_json(timing.timing_path(cell_name, corner_name)), kit_lib,
+            kit_rows += timing.kit_comparison(load_json(timing_path(cell_name, corner_name)), kit_lib,
                                               kit.kit_name(cell_name.removeprefix("uf_")))
     kit_lib = kit.kit_liberty(corner_name)
     if kit_lib is not None:

@@ -11,6 +11,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import kit
+from .built import cell_path, merged_path
 
 CELLS_TOML = kit.ROOT / "cells" / "cells.toml"
 PENDING = kit.ROOT / "signoff" / "pending"
@@ -600,14 +601,6 @@ def library_text(corner_name: str, header_part: list[str], bodies: list[list[str
         lines += indent(body)
     lines.append("}")
     return "\n".join(lines) + "\n"
-
-
-def cell_path(twin: str, corner_name: str) -> Path:
-    return kit.BUILD / "lib" / corner_name / f"{twin}.lib"
-
-
-def merged_path(corner_name: str) -> Path:
-    return kit.BUILD / "lib" / f"pincap_{corner_name}.lib"
 
 
 def write_cell(cell_name: str, corner_name: str) -> Path:

@@ -12,6 +12,7 @@ from pathlib import Path
 from string import Template
 
 from . import conditions, kit, ngspice
+from .built import library_path
 from .cells import CellError, load_cell
 from .reference import GROUND, POWER, MeasurementError, parse_results
 
@@ -808,10 +809,6 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
               "paths": rows}
     report.write_text(json.dumps(result, indent=1) + "\n")
     return result
-
-
-def library_path(corner_name: str) -> Path:
-    return kit.BUILD / "lib" / f"pincap_{corner_name}.lib"
 
 
 def timed_paths_gate(corner_name: str, designs_dir=DESIGNS) -> dict:

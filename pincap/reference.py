@@ -10,9 +10,9 @@ from pathlib import Path
 from string import Template
 
 from . import conditions, kit, ngspice
+from .built import caps_path, netlist_path, reference_path
 
 DECK = kit.ROOT / "decks" / "pin_charge.sp"
-CELLS = kit.ROOT / "cells"
 
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
@@ -117,40 +117,6 @@ def read_subckt(text: str) -> Netlist:
     if not elements:
         raise MeasurementError(f"subckt {name} is empty")
     return Netlist(name, ports, elements, text)
-
-
-# pin states
-
-@dataclass
-class PinState:
-    pin: str
-    side: dict
-    output: str
-    sense: str
-
-
-def pin_states(cell) -> list[PinState]:
-    """Every (pin, side state) that moves an output: through its function, or by switching its driver."""
-    states = []
-    for pin in cell.inputs:
-        found = [PinState(pin, side, output, sense) for output, side, sense in conditions.pin_sides(cell, pin)]
-        if not found:
-            raise MeasurementError(f"{cell.name}: no side state lets {pin} move an output")
-        seen = set()
-        for state in found:
-            key = (state.pin, tuple(sorted(state.side.items())))
-            if key not in seen:
-                seen.add(key)
-                states.append(state)
-    return states
-
-
-def edge_sides(cell, state: PinState, edge: str) -> list[dict]:
-    return conditions.starting_sides(cell, state.output, state.pin, state.side, state.sense, edge)
-
-
-def driver_off_states(cell) -> list[tuple[str, dict]]:
-    return conditions.driver_off_states(cell)
 
 
 # conditions
@@ -490,7 +456,7 @@ class Script:
             self.echo(f"{key}.h{k}.y", "y")
             self.lines.append("destroy all")
 
-    def transient(self, state: PinState, edge: str, condition: Condition, side: dict | None = None) -> dict:
+    def transient(self, state: conditions.PinState, edge: str, condition: Condition, side: dict | None = None) -> dict:
         key = self.key("t")
         side = state.side if side is None else side
         ramp = Ramp(edge, condition.vdd, condition.slew_ns)
@@ -506,7 +472,7 @@ class Script:
                 "entry": {"pin": state.pin, "edge": edge, "side": side, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns, "load_ff": condition.load_ff}}
 
-    def small_signal(self, state: PinState, condition: Condition, fraction: float) -> dict:
+    def small_signal(self, state: conditions.PinState, condition: Condition, fraction: float) -> dict:
         key = self.key("s")
         level = fraction * condition.vdd
         self.drive("d", condition.vdd, state.side, ac=state.pin)
@@ -525,7 +491,7 @@ class Script:
                 "entry": {"pin": state.pin, "side": state.side, "vdd": condition.vdd,
                           "load_ff": condition.load_ff, "vin": level}}
 
-    def threshold(self, state: PinState, vdd: float) -> dict:
+    def threshold(self, state: conditions.PinState, vdd: float) -> dict:
         """Where the output of an inverting pin state meets its input."""
         if state.sense != "negative_unate":
             raise MeasurementError(f"{state.pin} {state.side} is {state.sense}, and only inverting states have a threshold")
@@ -629,13 +595,13 @@ def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> d
     The held AC runs last, at the net voltages that the first two sessions echo.
     """
     bench = Bench(cell, read_subckt(netlist_text))
-    states = pin_states(cell)
+    states = conditions.pin_states(cell)
     own = set(test_plan.own)
     cell_script = Script(bench, ("d",))
     records = []
     for state in states:
         for edge in EDGES:
-            for side in edge_sides(cell, state, edge):
+            for side in conditions.state_sides(cell, state, edge):
                 own.discard(side_key(state.pin, edge, side))
                 records += [cell_script.transient(state, edge, condition, side)
                             for condition in test_plan.conditions(state.pin, edge, side)]
@@ -650,7 +616,7 @@ def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> d
     scripts = [("cell", cell_script)]
 
     off_script = Script(bench, ("o",))
-    for output, values in driver_off_states(cell):
+    for output, values in conditions.driver_off_states(cell):
         for edge in EDGES:
             records += [off_script.driver_off(output, values, edge, condition) for condition in test_plan.three_state]
     if off_script.lines:
@@ -684,17 +650,7 @@ def measure(cell, netlist_text: str, corner, test_plan: Plan, folder: Path) -> d
 
 # entry points
 
-def netlist_path(cell_name: str) -> Path:
-    return CELLS / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.spice"
-
-
-def reference_path(cell_name: str, corner_name: str) -> Path:
-    return kit.BUILD / "reference" / corner_name / f"{kit.twin_name(cell_name.removeprefix('uf_'))}.json"
-
-
 def load_caps(cell_name: str, corner_name: str) -> dict:
-    from .caps import caps_path
-
     path = caps_path(cell_name, corner_name)
     if not path.is_file():
         raise MeasurementError(f"no capacitance model at {path}; the reference runs at the model's own "

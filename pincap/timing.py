@@ -22,6 +22,7 @@ from lmfit.models import LinearModel
 
 from . import cells as cellmod
 from . import conditions, kit, ngspice
+from .built import timing_path
 
 DECK = kit.ROOT / "decks" / "arc_delay.sp"
 DISABLE_DECK = kit.ROOT / "decks" / "arc_disable.sp"
@@ -1162,10 +1163,6 @@ def _disable_outcome(sessions: Sessions, arc: Arc, slews, loads) -> Outcome:
                 for slew, load in points}
 
     return refine(evaluate, slews, loads)
-
-
-def timing_path(cell_name: str, corner_name: str) -> Path:
-    return conditions.index_path(cell_name, corner_name)
 
 
 def characterise(cell_name: str, corner_name: str, count: int | None = None, cell=None,

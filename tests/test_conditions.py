@@ -3,11 +3,12 @@ from types import SimpleNamespace
 import pytest
 
 from pincap import conditions, kit
+from pincap.built import index_path
 
 
 def test_load_index_reads_back_both_indexes(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "BUILD", tmp_path)
-    path = conditions.index_path("clkinv_4", "tt_025C_1v80")
+    path = index_path("clkinv_4", "tt_025C_1v80")
     path.parent.mkdir(parents=True)
     path.write_text('{"index": {"slew_ns": [0.01, 0.05, 1.5], "load_ff": [0.5, 2, 800]},'
                     ' "base_index": {"slew_ns": [0.01, 1.5], "load_ff": [0.5, 800]}}')
@@ -19,7 +20,7 @@ def test_load_index_reads_back_both_indexes(tmp_path, monkeypatch):
                                   '{"index": {"slew_ns": [0.05, 0.01], "load_ff": [0.5, 2]}}'])
 def test_load_index_rejects_a_missing_or_garbled_file(tmp_path, monkeypatch, text):
     monkeypatch.setattr(kit, "BUILD", tmp_path)
-    path = conditions.index_path("clkinv_4", "tt_025C_1v80")
+    path = index_path("clkinv_4", "tt_025C_1v80")
     if text is not None:
         path.parent.mkdir(parents=True)
         path.write_text(text)

@@ -199,13 +199,11 @@ def test_solve_jacobian_is_the_slope_of_the_table_currents(tt):
 
 
 def test_dc_solve_converges_at_every_rail_for_every_pin_state(tt):
-    from pincap import reference
-
     rails = np.round(np.arange(1.6, 2.0 + 1e-9, 0.005), 4)
     for short in kit.TWINS:
         cell = cells.load_cell(short)
         model = caps.model_for(cell, tt)
-        for state in reference.pin_states(cell):
+        for state in conditions.pin_states(cell):
             for start in (0, 1):
                 levels = {n: rails for n in iam.RAIL_HIGH} | {n: 0 * rails for n in iam.RAIL_LOW}
                 levels |= {n: bit * rails for n, bit in state.side.items()} | {state.pin: start * rails}

@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from pincap import kit, liberty
+from pincap.built import merged_path
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = "tt_025C_1v80"
@@ -236,7 +237,7 @@ def test_main_lib_reports_missed_arcs_and_merges(build, capsys):
     edit(build, "timing", "clkinv_4", miss)
     assert liberty.main_lib([CORNER], ["clkinv_4", "ebufn_2"]) == 1
     assert "uf_clkinv_4/tt_025C_1v80/A->Y" in capsys.readouterr().err
-    assert set(liberty.read_back(liberty.merged_path(CORNER))) == {"uf_clkinv_4", "uf_ebufn_2"}
+    assert set(liberty.read_back(merged_path(CORNER))) == {"uf_clkinv_4", "uf_ebufn_2"}
 
 
 def b1_groups(path):

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import require_tool
 from pincap import kit, ngspice, paths
+from pincap.built import library_path
 from pincap.paths import PathError
 
 CASES = Path(__file__).parent / "cases"
@@ -259,7 +260,7 @@ def test_garbled_library_fails(tmp_path):
 def test_design_the_library_cannot_hold_is_skipped(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
     (tmp_path / "build" / "lib").mkdir(parents=True)
-    shutil.copy(LIBRARY, paths.library_path("tt_025C_1v80"))
+    shutil.copy(LIBRARY, library_path("tt_025C_1v80"))
     designs = tmp_path / "designs"
     designs.mkdir()
     shutil.copy(CASES / "paths_needs_nor3.v", designs)
@@ -309,7 +310,7 @@ def test_design_that_cannot_map_fails(tmp_path, monkeypatch):
     require_tool("yosys")
     monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
     (tmp_path / "build" / "lib").mkdir(parents=True)
-    shutil.copy(LIBRARY, paths.library_path("tt_025C_1v80"))
+    shutil.copy(LIBRARY, library_path("tt_025C_1v80"))
     designs = tmp_path / "designs"
     designs.mkdir()
     text = (CASES / "paths_one_inverter.v").read_text()

@@ -1,6 +1,8 @@
+import ast
 import re
 import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -60,3 +62,67 @@ def test_no_accuracy_gate_on_the_pending_list():
 def test_pending_rows_have_reasons():
     for key, reason in gates.pending_rows():
         assert reason, key
+
+
+# imports among the package's own modules
+
+def imported_modules(path: Path, package: str, modules: set[str]) -> set[str]:
+    """Own modules that one file imports, at module level or inside a function."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        if isinstance(node, ast.Import):
+            names = [alias.name.split(".") for alias in node.names]
+            found |= {parts[1] for parts in names if parts[0] == package and len(parts) > 1}
+        elif isinstance(node, ast.ImportFrom):
+            parts = node.module.split(".") if node.module else []
+            if node.level == 0:
+                if not parts or parts[0] != package:
+                    continue
+                parts = parts[1:]
+            if parts:
+                found.add(parts[0])
+            else:
+                found |= {alias.name for alias in node.names if alias.name in modules}
+    return found & modules
+
+
+def import_cycle(folder: Path) -> list[str] | None:
+    """The first circle of imports among the modules of a package folder, as module names, or None."""
+    modules = {path.stem for path in folder.glob("*.py")}
+    graph = {path.stem: sorted(imported_modules(path, folder.name, modules) - {path.stem})
+             for path in folder.glob("*.py")}
+    done, trail = set(), []
+
+    def visit(module):
+        if module in trail:
+            return trail[trail.index(module):] + [module]
+        if module in done:
+            return None
+        trail.append(module)
+        for target in graph[module]:
+            cycle = visit(target)
+            if cycle:
+                return cycle
+        trail.pop()
+        done.add(module)
+        return None
+
+    for module in sorted(graph):
+        cycle = visit(module)
+        if cycle:
+            return cycle
+    return None
+
+
+def test_package_imports_form_no_cycle():
+    cycle = import_cycle(ROOT / "pincap")
+    assert cycle is None, "pincap modules import each other in a circle: " + " -> ".join(cycle)
+
+
+def test_import_cycle_is_found(tmp_path):
+    package = tmp_path / "loop"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    (package / "first.py").write_text("from . import second\n")
+    (package / "second.py").write_text("def back():\n    from loop.first import back\n")
+    assert import_cycle(package) == ["first", "second", "first"]

@@ -8,9 +8,10 @@ import pytest
 
 from pincap import conditions, gates, kit, ngspice
 from pincap import reference as reference_module
+from pincap.conditions import driver_off_states, pin_states
 from pincap.reference import (
-    Bench, Condition, MeasurementError, Plan, Ramp, Script, border, driver_off_states, main_reference, measure,
-    model_extremes, parse_results, pin_states, plan, read_subckt, reference,
+    Bench, Condition, MeasurementError, Plan, Ramp, Script, border, main_reference, measure, model_extremes,
+    parse_results, plan, read_subckt, reference,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -218,7 +219,7 @@ def test_states_of_a_three_state_buffer():
 def test_pin_that_moves_nothing_fails():
     cell = SimpleNamespace(name="stuck", inputs=["A", "B"], outputs=["Y"], function={"Y": "!A"},
                            three_state={"Y": ""})
-    with pytest.raises(MeasurementError, match="B"):
+    with pytest.raises(ValueError, match="B"):
         pin_states(cell)
 
 
