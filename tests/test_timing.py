@@ -834,8 +834,9 @@ def test_three_state_table_between_points_against_the_bench(tmp_path, tt):
     from liberty.parser import parse_liberty
 
     from pincap import cells, liberty
+    from pincap.built import merged_path
 
-    path = liberty.merged_path(tt.name)
+    path = merged_path(tt.name)
     cell_group = parse_liberty(path.read_text()).get_group("cell", "uf_ebufn_2")
     (group,) = [g for g in cell_group.get_group("pin", "Z").get_groups("timing") if str(g["related_pin"]).strip('"') == "A"]
     written = liberty.read_back(path)["uf_ebufn_2"]["Z"]
