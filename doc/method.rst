@@ -273,7 +273,53 @@ is the largest. Most of the difference from the held AC is the conducted part, b
 Z charges the stack node behind it through the devices that conduct. At the nominal slew the model
 gives 2.31 to 2.89 fF, of which 0.86 to 1.23 fF is conducted, while the held AC forces that node
 and reads 1.3 to 1.5 fF. The three-state output gate holds the model to the ramp and reports the
-held AC beside it.
+held AC beside it. Z is written with capacitance (the larger edge), rise_capacitance,
+fall_capacitance and a range for each edge, which spans every state of A at every base slew
+(1.29 to 3.22 fF rising and 1.31 to 2.94 fF falling at tt), as the input pins' ranges do. The gate
+holds each range end to the least and greatest driver-off ramp of its edge.
+
+Z's tables and its own capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA loads a driver with the Liberty capacitance of every pin on its net, and the driving Z's
+own pin is one of them. Our benches put a capacitor outside the cell, and the cell's own devices
+already load Z there. A table indexed by that capacitor would count the driver's own Z twice in
+OpenSTA (on designs/shared_bus.v this made the rising paths up to 12.9 percent slow). So every
+table whose output is Z (A to Z, the enable arcs and the disable arcs) is written with index_2
+equal to the bench's capacitor plus the capacitance that OpenSTA adds for the driving Z on that
+table's edge. The values are the bench's own, unchanged. The kit's ebufn_2 tables are indexed the
+same way (its Z timing index starts at 0.0032537 pF, its 0.0005 pF power index plus the
+0.002754 pF on Z).
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - shift of index_2 (tt_025C_1v80)
+   * - cell_rise, rise_transition (and the disable arc's cell_rise, 0 to Z)
+     - upper end of rise_capacitance_range, 3.219 fF
+   * - cell_fall, fall_transition (and the disable arc's cell_fall, 1 to Z)
+     - upper end of fall_capacitance_range, 2.940 fF
+
+A late (max) analysis in OpenSTA loads every pin with the upper end of its range, so the driving Z
+adds exactly the shift and the table is read at the bench's own capacitor, for any number of
+drivers on the net. The other drivers on a bus are loaded with their upper ends too, which is the
+safe side for a late analysis. It is also closer to ngspice than the nominal value. A disabled
+uf_ebufn_2 with A low conducts from Z into n392_47 until Z nears VDD minus a threshold, so its
+charge to the 50 percent point is more than its 20 to 80 percent value says. On shared_bus the
+worst path (en falling to z rising) was -11.6 percent with Z written without a range and the tables
+moved by the nominal values, and it is -8.5 percent with the upper ends (doc/results.rst). An early (min) analysis loads the
+driving Z with the lower end of its range and so reads each table 1.93 fF (rise) or 1.63 fF (fall)
+below the bench's capacitor, which gives a shorter delay, the safe side for a min analysis. Near
+the lightest load the early analysis reads below the first index point, and OpenSTA extrapolates
+there. The timed-path gate reports both analyses on the paths through Z.
+
+signoff's arcs check loads Z with index_2 as a capacitor outside the cell, so it simulates every Z
+point with the shift added and misses on 11 of its 16 Z items. Those items stand in one row of
+signoff/pending whose reason starts with 'tool:'. Three checks of our own stand in for them: a
+test that every written Z table holds the bench's values with index_2 moved by exactly the upper
+end of its own edge's range (with unequal rise and fall in both orders), one bench run in the last
+interval of both axes of A to Z at the index less the shift, and the timed paths through Z.
 
 TE_B moves Z by turning the driver on and off. On the enabling edge (TE_B falling) Z starts
 floating, and its charge depends on where Z starts. The model and the reference both hold Z at a
@@ -281,9 +327,18 @@ rail until the ramp starts and then release it, each rail in turn, and the writt
 larger. In the model the held level enters the DC solve only, and in ngspice a switch of 1 ohm
 (1e15 ohm open) ties Z to a source until the ramp starts. On the disabling edge Z starts driven.
 
-The enable arcs are measured the same way, with Z held at the other rail until TE_B starts to fall,
-as signoff simulates them. Each point takes two runs: A high with Z held low gives cell_rise and
-rise_transition, and A low with Z held high gives cell_fall and fall_transition.
+The enable arcs are measured the same way, with Z held at the other rail until TE_B starts to fall.
+Each point takes two runs: A high with Z held low gives cell_rise and rise_transition, and A low
+with Z held high gives cell_fall and fall_transition. Each run starts from the DC point with Z
+held, so the stack node behind the inner devices has settled. With A high and Z at 0 V,
+n320_309 sits at 0.479 V, where the off outer pfets' leakage meets the subthreshold current of X4
+and X8. signoff starts its enable runs differently. It solves its DC point with Z free (Z and
+n320_309 at 1.34 V), pulls Z low through about 6 kOhm for 1.5 ns and lets it go 1 ns before the
+edge, which leaves n320_309 at 0.74 V and still falling. At a 1.117 ns slew and 1.803 fF that
+made its rise_transition 161.3 ps against our 153.2 ps, and its own deck gives 154.8 ps once its
+pull is on from the DC point. We keep the settled start, because a driver that is enabled onto a
+bus held by another driver has had its stack node settle in the same way, and signoff's figure
+follows the length of its pull. That item stands in its own 'tool:' row.
 
 signoff does not simulate disable arcs, so that measurement is ours. Z is held at the 50 percent
 threshold by a source, as by a driver that contends with it, and the delay runs from TE_B's

@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make lib     # sets up build/venv and builds the default corner's library (tt_025C_1v80)
     make test    # builds what the tests need, runs pytest, the accuracy gates, the cost step and signoff run
 
-`make lib` characterises all six twins (uf_clkinv_4, uf_nor3_1, uf_a21oi_1, uf_mux2i_1, uf_ebufn_2 and uf_buf_8) and leaves the merged library in build/lib/pincap_tt_025C_1v80.lib. A cell that signoff/pending leaves out, at present uf_ebufn_2, is characterised and gated but not written. Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80 --cells uf_nor3_1`. The long steps (tables, timing, reference) print a line as each ngspice job finishes, with the count done so far.
+`make lib` characterises all six twins (uf_clkinv_4, uf_nor3_1, uf_a21oi_1, uf_mux2i_1, uf_ebufn_2 and uf_buf_8) and leaves the merged library in build/lib/pincap_tt_025C_1v80.lib. A cell that signoff/pending leaves out is characterised and gated but not written (none at present). Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80 --cells uf_nor3_1`. The long steps (tables, timing, reference) print a line as each ngspice job finishes, with the count done so far.
 
 `make geometry` builds the W by L tables of the three devices (W 0.42 and 2.0 um by L 0.15 and 0.5 um at tt and 25 C) and reports how far a table scaled by W misses a fresh one. CI does not run it.
 
