@@ -8,6 +8,9 @@ vpower vpwr 0 ${vdd}
 vin ${input_node} 0 pwl(${input_wave})
 ${side_sources}
 
+* held starts
+${holds}
+
 * mapped netlist
 ${instances}
 

@@ -26,18 +26,21 @@ GATE_CELLS = {"NOR": "uf_nor3_1", "AOI3": "uf_a21oi_1", "NMUX": "uf_mux2i_1"}
 STA_SCRIPT = Path(__file__).with_name("sta_paths.tcl")
 
 # designs timed as they are written, with the reason that Yosys does not map them
-INSTANTIATED = {"shared_bus": "Yosys warns on a net with two drivers, and ABC maps no three-state driver"}
+INSTANTIATED = {"shared_bus": "Yosys warns on a net with two drivers, and ABC maps no three-state driver",
+                "enable_path": "ABC maps no three-state driver"}
 
 GATE_NAME = "timed_paths"
 BOUND_PCT = 10.0
 INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_FF = 5.0
 EDGES = ("rise", "fall")
+ANALYSES = ("max", "min")
 
 # the input rests this long before its first edge, and every edge gets SETTLE_NS to ripple through
 LEAD_NS = 0.1
 SETTLE_NS = 2.0
 RAMP_STEPS = 200
+HOLD_RELEASE_NS = 0.001
 SETTLED_FRACTION = 0.01
 MAX_SIDE_STATES = 64
 
@@ -57,7 +60,10 @@ _DECLARATIONS = ("input", "output", "wire")
 _POINT = re.compile(r"^\s*((?:[-+]?\d+\.\d+\s+)+)([\^v])\s+(.+?)\s*$")
 _ARRIVAL = re.compile(r"^\s*([-+]?\d+\.\d+)\s+data arrival time\s*$")
 _MARK = "pincap_path"
+_ANALYSIS_MARK = "pincap_analysis"
+_CELL_PIN = re.compile(r"^(.+)/([^/\s]+) \(([^()\s]+)\)$")
 _UNSETTLED = object()
+_OFF = object()
 
 
 class PathError(RuntimeError):
@@ -304,11 +310,24 @@ def read_mapped(text: str, where: str = "mapped netlist") -> Netlist:
 
 @dataclass
 class Stimulus:
-    """One input that switches while the others are held, and the edge that each output makes on its rise."""
+    """One input that switches while the others are held, and the edge that each output makes.
+
+    With edge None the input rises and then falls, and moves gives each output's edge on the rise.
+    With edge set, only that edge of the input is driven, every net in held is held at its level
+    until the edge, and moves gives each output's edge on it.
+    """
 
     input: str
     side: dict
     moves: dict
+    edge: str | None = None
+    held: dict = field(default_factory=dict)
+
+    def paths(self) -> list[tuple]:
+        if self.edge is None:
+            return [(self.input, from_edge, output, edge if from_edge == "rise" else opposite(edge))
+                    for output, edge in self.moves.items() for from_edge in EDGES]
+        return [(self.input, self.edge, output, edge) for output, edge in self.moves.items()]
 
 
 def twins_of(netlist: Netlist, cells_dir) -> dict:
@@ -323,8 +342,17 @@ def twins_of(netlist: Netlist, cells_dir) -> dict:
     return found
 
 
-def evaluate(netlist: Netlist, twins: dict, values: dict) -> dict:
-    """Logic level of every node for the given input levels, None where a node floats."""
+def _support(function: str) -> set:
+    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function))
+
+
+def settle(netlist: Netlist, twins: dict, values: dict, held: dict | None = None) -> tuple[dict, set]:
+    """Logic level of every node, and the nodes whose every driver is off.
+
+    A node floats (None) while every driver is off, unless held gives it a level. A node is also
+    None where some input of its driver is unknown.
+    """
+    held = held or {}
     levels = {netlist.node(CONSTANT_LOW): False, netlist.node(CONSTANT_HIGH): True}
     for name, value in values.items():
         levels[netlist.node(name)] = bool(value)
@@ -340,7 +368,11 @@ def evaluate(netlist: Netlist, twins: dict, values: dict) -> dict:
         if len(found) > 1 and not all(three_state for _, three_state in found):
             names = ", ".join(name for name, _ in found)
             raise PathError(f"{netlist.top}: {names} drive one net, and not all of them are three-state")
+    stray = sorted(set(held) - set(drivers))
+    if stray:
+        raise PathError(f"{netlist.top}: {', '.join(stray)} can be held only where a cell drives it")
     driven: dict = {}
+    floating = set()
 
     pending = list(netlist.instances)
     while pending:
@@ -351,12 +383,14 @@ def evaluate(netlist: Netlist, twins: dict, values: dict) -> dict:
             if any(value is _UNSETTLED for value in inputs.values()):
                 waiting.append(instance)
                 continue
+            known = {pin: value for pin, value in inputs.items() if value is not None}
             for output in twin.outputs:
                 if output not in instance.pins:
                     continue
-                if None in inputs.values():
-                    level = None
-                elif twin.three_state[output] and conditions.evaluate(twin.three_state[output], inputs):
+                enable = twin.three_state.get(output, "")
+                if enable and _support(enable) <= set(known) and conditions.evaluate(enable, known):
+                    level = _OFF
+                elif None in inputs.values():
                     level = None
                 else:
                     level = conditions.evaluate(twin.function[output], inputs)
@@ -364,19 +398,50 @@ def evaluate(netlist: Netlist, twins: dict, values: dict) -> dict:
                 driven.setdefault(node, []).append(level)
                 if len(driven[node]) < len(drivers[node]):
                     continue
-                known = {value for value in driven[node] if value is not None}
-                if len(known) > 1:
+                known_levels = {value for value in driven[node] if value is not None and value is not _OFF}
+                if len(known_levels) > 1:
                     raise PathError(f"{netlist.top}: the drivers of {instance.pins[output]} fight")
-                levels[node] = known.pop() if known else None
+                if all(value is _OFF for value in driven[node]):
+                    floating.add(node)
+                    levels[node] = held.get(node)
+                    continue
+                if node in held:
+                    raise PathError(f"{netlist.top}: {instance.pins[output]} is held while a driver is on")
+                levels[node] = known_levels.pop() if known_levels else None
         if len(waiting) == len(pending):
             names = ", ".join(instance.name for instance in waiting[:4])
             raise PathError(f"{netlist.top}: {names} never settle, a loop or an undriven net")
         pending = waiting
-    return levels
+    return levels, floating
+
+
+def evaluate(netlist: Netlist, twins: dict, values: dict, held: dict | None = None) -> dict:
+    """Logic level of every node for the given input levels, None where a node floats or is unknown."""
+    return settle(netlist, twins, values, held)[0]
+
+
+def held_start(netlist: Netlist, twins: dict, before: dict, after: dict) -> dict:
+    """Nets that float before an edge and are driven after it, each at the level opposite to its driven one.
+
+    Holding one net can switch on a driver further down, so the search repeats until nothing new floats.
+    """
+    driven_after = evaluate(netlist, twins, after)
+    held: dict = {}
+    while True:
+        _, floating = settle(netlist, twins, before, held)
+        new = {node: not driven_after[node] for node in sorted(floating - set(held))
+               if driven_after.get(node) is not None}
+        if not new:
+            return held
+        held |= new
 
 
 def stimuli(netlist: Netlist, twins: dict) -> list[Stimulus]:
-    """Every input and side state under which some output follows that input."""
+    """Every input and side state under which some output follows that input.
+
+    An edge that switches a three-state driver on is also taken alone, with the nets that float
+    before it held at a level, so that the outputs downstream start from a known level.
+    """
     found = []
     for pin in netlist.inputs:
         sides = [name for name in netlist.inputs if name != pin]
@@ -393,16 +458,28 @@ def stimuli(netlist: Netlist, twins: dict) -> list[Stimulus]:
                     moves[output] = "rise" if after else "fall"
             if moves:
                 found.append(Stimulus(pin, side, moves))
+
+            # enabling edges
+            for edge, start, end in (("rise", low, high), ("fall", high, low)):
+                start_level = 0 if edge == "rise" else 1
+                held = held_start(netlist, twins, side | {pin: start_level}, side | {pin: 1 - start_level})
+                if not held:
+                    continue
+                before = evaluate(netlist, twins, side | {pin: start_level}, held)
+                moves = {}
+                for output in netlist.outputs:
+                    node = netlist.node(output)
+                    if start.get(node) is not None or None in (before.get(node), end.get(node)):
+                        continue
+                    if before[node] != end[node]:
+                        moves[output] = "rise" if end[node] else "fall"
+                if moves:
+                    found.append(Stimulus(pin, side, moves, edge, {node: int(level) for node, level in held.items()}))
     return found
 
 
 def logic_paths(found: list[Stimulus]) -> set:
-    keys = set()
-    for stimulus in found:
-        for output, edge in stimulus.moves.items():
-            keys.add((stimulus.input, "rise", output, edge))
-            keys.add((stimulus.input, "fall", output, opposite(edge)))
-    return keys
+    return {path for stimulus in found for path in stimulus.paths()}
 
 
 # ngspice deck
@@ -417,12 +494,15 @@ def _seconds(value_ns: float) -> str:
 
 @dataclass
 class Bench:
-    """An ngspice deck for one stimulus, the keys it echoes and the levels each output must settle to."""
+    """An ngspice deck for one stimulus, the keys it echoes, the levels to check and the delays to read.
+
+    checks holds (key, output, volts) and delays holds (key, output, input edge).
+    """
 
     deck: str
     keys: list
-    outputs: list
-    levels: dict
+    checks: list
+    delays: list
     vdd: float
 
 
@@ -475,49 +555,90 @@ def path_bench(netlist: Netlist, twins: dict, stimulus: Stimulus, corner, thresh
     nodes = spice_nodes(netlist)
     rise_ns = thresholds.ramp_ns(slew_ns, "rise")
     fall_ns = thresholds.ramp_ns(slew_ns, "fall")
-    second_ns = LEAD_NS + rise_ns + SETTLE_NS
-    stop_ns = second_ns + fall_ns + SETTLE_NS
-    wave = [(0.0, 0.0), (LEAD_NS, 0.0), (LEAD_NS + rise_ns, vdd), (second_ns, vdd), (second_ns + fall_ns, 0.0)]
+    if stimulus.edge is None:
+        second_ns = LEAD_NS + rise_ns + SETTLE_NS
+        stop_ns = second_ns + fall_ns + SETTLE_NS
+        wave = [(0.0, 0.0), (LEAD_NS, 0.0), (LEAD_NS + rise_ns, vdd), (second_ns, vdd), (second_ns + fall_ns, 0.0)]
+    else:
+        start, end = (0.0, vdd) if stimulus.edge == "rise" else (vdd, 0.0)
+        ramp_ns = rise_ns if stimulus.edge == "rise" else fall_ns
+        stop_ns = LEAD_NS + ramp_ns + SETTLE_NS
+        wave = [(0.0, start), (LEAD_NS, start), (LEAD_NS + ramp_ns, end)]
     source = nodes[stimulus.input]
+
+    step_ns = min(rise_ns, fall_ns) / RAMP_STEPS
 
     sides = []
     for position, (name, level) in enumerate(sorted(stimulus.side.items())):
         sides.append(f"vside{position} {nodes[name]} 0 {vdd if level else 0:g}")
 
+    # The switch lets go as the input's ramp starts, so the net keeps its held charge until its
+    # driver turns on. Open, it leaks 1e-15 S, far under the devices' own leakage.
+    holds = []
+    release = f"{_seconds(LEAD_NS)} 1 {_seconds(LEAD_NS + HOLD_RELEASE_NS)} 0"
+    for position, (node, level) in enumerate(sorted(stimulus.held.items())):
+        holds += [f"shold{position} {nodes[node]} hold{position} gate{position} 0 hold_switch",
+                  f"vhold{position} hold{position} 0 {vdd if level else 0:g}",
+                  f"vgate{position} gate{position} 0 pwl(0 1 {release})"]
+    if holds:
+        holds.append(".model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15")
+
     loads = [f"cload{position} {nodes[output]} 0 {load_ff:g}f" for position, output in enumerate(netlist.outputs)]
 
-    measures, keys, outputs, levels = [], [], [], {}
-    second, stop = _seconds(second_ns), _seconds(stop_ns)
+    measures, keys, checks, delays = [], [], [], []
+    stop = _seconds(stop_ns)
     for position, output in enumerate(sorted(stimulus.moves)):
         edge = stimulus.moves[output]
         probe = f"v({nodes[output]})"
-        keys += [f"rise{position}", f"fall{position}", f"start{position}", f"middle{position}", f"end{position}"]
-        outputs.append(output)
-        levels[output] = (0.0 if edge == "rise" else vdd, vdd if edge == "rise" else 0.0)
-        back = opposite(edge)
-        measures += [
-            f"* {output}",
-            f"meas tran rise{position} trig v({source}) val={thresholds.input['rise'] * vdd:.6g} rise=1 "
-            f"targ {probe} val={thresholds.output[edge] * vdd:.6g} {edge}=1",
-            f"meas tran fall{position} trig v({source}) val={thresholds.input['fall'] * vdd:.6g} fall=1 td={second} "
-            f"targ {probe} val={thresholds.output[back] * vdd:.6g} {back}=1 td={second}",
-            f"meas tran start{position} find {probe} at={_seconds(LEAD_NS)}",
-            f"meas tran middle{position} find {probe} at={second}",
-            f"meas tran end{position} find {probe} at={stop}",
-        ]
+        first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        measures.append(f"* {output}")
+        if stimulus.edge is None:
+            second = _seconds(second_ns)
+            back = opposite(edge)
+            keys += [f"rise{position}", f"fall{position}", f"start{position}", f"middle{position}", f"end{position}"]
+            checks += [(f"start{position}", output, first), (f"middle{position}", output, last),
+                       (f"end{position}", output, first)]
+            delays += [(f"rise{position}", output, "rise"), (f"fall{position}", output, "fall")]
+            measures += [
+                f"meas tran rise{position} trig v({source}) val={thresholds.input['rise'] * vdd:.6g} rise=1 "
+                f"targ {probe} val={thresholds.output[edge] * vdd:.6g} {edge}=1",
+                f"meas tran fall{position} trig v({source}) val={thresholds.input['fall'] * vdd:.6g} fall=1 td={second} "
+                f"targ {probe} val={thresholds.output[back] * vdd:.6g} {back}=1 td={second}",
+                f"meas tran start{position} find {probe} at={_seconds(LEAD_NS)}",
+                f"meas tran middle{position} find {probe} at={second}",
+                f"meas tran end{position} find {probe} at={stop}",
+            ]
+        else:
+            from_edge = stimulus.edge
+            keys += [f"{from_edge}{position}", f"start{position}", f"end{position}"]
+            checks += [(f"start{position}", output, first), (f"end{position}", output, last)]
+            delays.append((f"{from_edge}{position}", output, from_edge))
+            measures += [
+                f"meas tran {from_edge}{position} trig v({source}) val={thresholds.input[from_edge] * vdd:.6g} "
+                f"{from_edge}=1 targ {probe} val={thresholds.output[edge] * vdd:.6g} {edge}=1",
+                f"meas tran start{position} find {probe} at={_seconds(LEAD_NS)}",
+                f"meas tran end{position} find {probe} at={stop}",
+            ]
     measures += [f'echo "result {key} $&{key}"' for key in keys]
 
     includes = [f'.include "{Path(cells_dir).resolve() / (name + ".spice")}"' for name in sorted(twins)]
     side_text = ", ".join(f"{name}={level}" for name, level in sorted(stimulus.side.items())) or "none"
+    if stimulus.edge is not None:
+        side_text += f", {stimulus.edge} only"
+    if stimulus.held:
+        side_text += ", held " + ", ".join(f"{node}={level}" for node, level in sorted(stimulus.held.items()))
+    # The run goes one step past the end check, because the printed stop time can round to just
+    # below the check's and ngspice then finds no value there.
     deck = Template(DECK.read_text()).substitute(
         design=netlist.top, input=stimulus.input, corner=corner.name, side_text=side_text,
         models=kit.models_text(corner.process), process=corner.process, temp=f"{corner.temp:g}", includes="\n".join(includes),
         vdd=f"{vdd:g}", input_node=source, input_wave=" ".join(f"{_seconds(t)} {v:g}" for t, v in wave),
-        side_sources="\n".join(sides), instances="\n".join(instance_lines(netlist, twins, nodes)),
-        loads="\n".join(loads), step=_seconds(min(rise_ns, fall_ns) / RAMP_STEPS), stop=stop,
+        side_sources="\n".join(sides), holds="\n".join(holds),
+        instances="\n".join(instance_lines(netlist, twins, nodes)),
+        loads="\n".join(loads), step=_seconds(step_ns), stop=_seconds(stop_ns + step_ns),
         measures="\n".join(measures),
     )
-    return Bench(deck, keys, outputs, levels, vdd)
+    return Bench(deck, keys, checks, delays, vdd)
 
 
 def read_bench(bench: Bench, output: str) -> dict:
@@ -526,13 +647,12 @@ def read_bench(bench: Bench, output: str) -> dict:
         values = parse_results(output, bench.keys)
     except MeasurementError as error:
         raise PathError(str(error)) from None
-    delays = {}
-    for position, name in enumerate(bench.outputs):
-        low_in, high_in = bench.levels[name]
-        for key, expected in ((f"start{position}", low_in), (f"middle{position}", high_in), (f"end{position}", low_in)):
-            if abs(values[key] - expected) > SETTLED_FRACTION * bench.vdd:
-                raise PathError(f"{name} sits at {values[key]:.4f} V, not {expected:g} V ({key}), so it never settled")
-        delays[name] = {"rise": values[f"rise{position}"] * 1e9, "fall": values[f"fall{position}"] * 1e9}
+    for key, name, expected in bench.checks:
+        if abs(values[key] - expected) > SETTLED_FRACTION * bench.vdd:
+            raise PathError(f"{name} sits at {values[key]:.4f} V, not {expected:g} V ({key}), so it never settled")
+    delays: dict = {}
+    for key, name, edge in bench.delays:
+        delays.setdefault(name, {})[edge] = values[key] * 1e9
     return delays
 
 
@@ -604,6 +724,14 @@ def check_mapped(netlist: Netlist, library: Library) -> None:
 
 # OpenSTA
 
+@dataclass(frozen=True)
+class TimedPath:
+    """One path as OpenSTA reports it: the delay and every cell pin it passes, as (instance, pin, cell, edge)."""
+
+    delay_ns: float
+    points: tuple = ()
+
+
 def run_sta(library: Library, mapped: Path, netlist: Netlist, folder: Path,
             slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF) -> dict:
     output = run_tool(["sta", "-no_init", "-exit", str(STA_SCRIPT)],
@@ -613,14 +741,15 @@ def run_sta(library: Library, mapped: Path, netlist: Netlist, folder: Path,
                       folder, "sta.log")
     found = parse_sta_report(output)
     expected = {(i, a, o, b) for i in netlist.inputs for o in netlist.outputs for a in EDGES for b in EDGES}
-    if set(found) != expected:
-        raise PathError(f"OpenSTA answered {len(found)} of the {len(expected)} path queries")
+    for analysis in ANALYSES:
+        if set(found[analysis]) != expected:
+            raise PathError(f"OpenSTA answered {len(found[analysis])} of the {len(expected)} {analysis} path queries")
     return found
 
 
-def _path_delay(lines: list[str], key: tuple) -> float | None:
+def _timed_path(lines: list[str], key: tuple, analysis: str) -> TimedPath | None:
     source, from_edge, sink, to_edge = key
-    where = f"OpenSTA report for {source} {from_edge} to {sink} {to_edge}"
+    where = f"OpenSTA {analysis} report for {source} {from_edge} to {sink} {to_edge}"
     text = [line for line in lines if line.strip()]
     if [line.strip() for line in text] == ["No paths found."]:
         return None
@@ -628,13 +757,20 @@ def _path_delay(lines: list[str], key: tuple) -> float | None:
         raise PathError(f"{where}: no startpoint {source}")
     if not any(line.strip() == f"Endpoint: {sink} (output port)" for line in text):
         raise PathError(f"{where}: no endpoint {sink}")
+    types = [line.strip() for line in text if line.strip().startswith("Path Type:")]
+    if types != [f"Path Type: {analysis}"]:
+        raise PathError(f"{where}: path type {types}, not {analysis}")
     points = {}
+    cells = []
     arrivals = []
     for line in text:
         match = _POINT.match(line)
         if match:
             time = float(match.group(1).split()[-1])
             points.setdefault(match.group(3), []).append((match.group(2), time))
+            pin = _CELL_PIN.match(match.group(3))
+            if pin:
+                cells.append(pin.groups() + ({"^": "rise", "v": "fall"}[match.group(2)],))
         match = _ARRIVAL.match(line)
         if match:
             arrivals.append(float(match.group(1)))
@@ -646,11 +782,11 @@ def _path_delay(lines: list[str], key: tuple) -> float | None:
         raise PathError(f"{where}: the report's edges {start[0][0]} and {end[0][0]} are not the ones asked for")
     if abs(arrivals[0] - end[0][1]) > 1e-9:
         raise PathError(f"{where}: arrival {arrivals[0]} differs from the output point's time {end[0][1]}")
-    return end[0][1] - start[0][1]
+    return TimedPath(end[0][1] - start[0][1], tuple(cells))
 
 
 def parse_sta_report(text: str) -> dict:
-    """Path delay in ns by (input, input edge, output, output edge), None where OpenSTA finds no path."""
+    """Paths by analysis (max, min) and by (input, input edge, output, output edge), None where OpenSTA finds none."""
     lines = text.splitlines()
     complaints = [line.strip() for line in lines if _COMPLAINT.match(line)]
     if complaints:
@@ -664,20 +800,81 @@ def parse_sta_report(text: str) -> dict:
     if not {"time 1ns", "capacitance 1fF"} <= unit_lines:
         raise PathError(f"OpenSTA reports in units {sorted(unit_lines)}, not ns and fF")
 
-    sections = {}
-    key = None
+    sections: dict = {}
+    analysis = key = None
     for line in lines[units + 1:end]:
-        if line.startswith(_MARK + " "):
+        if line.startswith(_ANALYSIS_MARK + " "):
             words = line.split()
+            if len(words) != 2 or words[1] not in ANALYSES or words[1] in sections:
+                raise PathError(f"cannot read the analysis marker {line!r}")
+            analysis, key = words[1], None
+            sections[analysis] = {}
+        elif line.startswith(_MARK + " "):
+            words = line.split()
+            if analysis is None:
+                raise PathError(f"the path marker {line!r} comes before any analysis marker")
             if len(words) != 5 or words[2] not in EDGES or words[4] not in EDGES:
                 raise PathError(f"cannot read the marker {line!r}")
             key = tuple(words[1:])
-            if key in sections:
-                raise PathError(f"the report answers {key} twice")
-            sections[key] = []
+            if key in sections[analysis]:
+                raise PathError(f"the {analysis} report answers {key} twice")
+            sections[analysis][key] = []
         elif key is not None:
-            sections[key].append(line)
-    return {key: _path_delay(body, key) for key, body in sections.items()}
+            sections[analysis][key].append(line)
+    missing = [name for name in ANALYSES if name not in sections]
+    if missing:
+        raise PathError(f"the OpenSTA report has no {' or '.join(missing)} section")
+    if set(sections["max"]) != set(sections["min"]):
+        raise PathError("the max and min sections of the OpenSTA report answer different queries")
+    return {name: {key: _timed_path(body, key, name) for key, body in sections[name].items()} for name in ANALYSES}
+
+
+def _turns_off(twin, output: str, pin: str, edge: str) -> bool:
+    """Whether this edge of pin switches output's driver off (a three_state_disable arc)."""
+    enable = twin.three_state.get(output, "")
+    others = [name for name in twin.inputs if name != pin]
+    start = 0 if edge == "rise" else 1
+    off = on = False
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        before = conditions.driven(enable, side | {pin: start})
+        after = conditions.driven(enable, side | {pin: 1 - start})
+        off = off or (before and not after)
+        on = on or (after and not before)
+    if off and on:
+        raise PathError(f"{twin.name}: {pin} {edge} switches {output} on in one state and off in another")
+    return off
+
+
+def disable_arc(path: TimedPath, twins: dict) -> str | None:
+    """The first three_state_disable arc on an OpenSTA path, as 'instance PIN edge to OUTPUT'."""
+    for (instance, pin, cell, edge), (next_instance, output, _, _) in zip(path.points, path.points[1:]):
+        if instance != next_instance:
+            continue
+        if cell not in twins:
+            raise PathError(f"OpenSTA passes {instance}, a {cell}, which the netlist does not hold")
+        twin = twins[cell]
+        enable = twin.three_state.get(output, "")
+        if pin in twin.inputs and enable and pin in _support(enable) and _turns_off(twin, output, pin, edge):
+            return f"{instance} {pin} {edge} to {output}"
+    return None
+
+
+def disable_only(sta: dict, measured: dict, twins: dict) -> dict:
+    """Paths that OpenSTA times but no stimulus measures, where both analyses pass a disable arc, with the arc.
+
+    Such an edge lets a net float and moves no voltage that ngspice could time, so the path is
+    listed beside the gate. Any other unmeasured path stays out of this list and fails the gate.
+    """
+    listed = {}
+    for key in sorted(set(sta["max"]) - set(measured)):
+        timed = [sta[analysis][key] for analysis in ANALYSES if sta[analysis].get(key) is not None]
+        if not timed:
+            continue
+        arcs = [disable_arc(path, twins) for path in timed]
+        if all(arcs):
+            listed[key] = arcs[0]
+    return listed
 
 
 # the gate
@@ -691,45 +888,115 @@ def path_error_pct(sta_ns, ngspice_ns) -> float:
     return 100 * (sta_ns - ngspice_ns) / ngspice_ns
 
 
-def worst_path(rows: list) -> dict | None:
+def worst_path(rows: list, error: str = "error_pct") -> dict | None:
     """The path with the largest error by magnitude, whatever its sign."""
-    return max(rows, key=lambda row: abs(row["error_pct"])) if rows else None
+    return max(rows, key=lambda row: abs(row[error])) if rows else None
+
+
+def path_name(row: dict) -> str:
+    return f"{row['design']} {row['input']} {row['input_edge']} to {row['output']} {row['output_edge']}"
 
 
 def judge(rows: list, bound_pct: float = BOUND_PCT) -> tuple[bool, str]:
     worst = worst_path(rows)
     if worst is None:
         return False, "no timed paths"
-    figure = (f"worst {worst['error_pct']:+.2f} % ({worst['design']} {worst['input']} {worst['input_edge']} to "
-              f"{worst['output']} {worst['output_edge']}) of {len(rows)} paths, bound {bound_pct:g} %")
+    figure = f"worst {worst['error_pct']:+.2f} % ({path_name(worst)}) of {len(rows)} paths, bound {bound_pct:g} %"
     return abs(worst["error_pct"]) <= bound_pct, figure
 
 
-def path_rows(design: str, sta: dict, measured: dict, without_ranges: dict | None = None) -> list[dict]:
-    """One row a path that both OpenSTA and the logic of the netlist find.
+def early_figure(rows: list) -> str:
+    worst = worst_path(rows, "early_error_pct")
+    if worst is None:
+        return "no timed paths"
+    figure = f"worst {worst['early_error_pct']:+.2f} % ({path_name(worst)}"
+    if worst["early_disable_arc"]:
+        figure += f", OpenSTA through the disable arc {worst['early_disable_arc']}"
+    figure += f") of {len(rows)} paths, not gated"
+    plain = [row for row in rows if not row["early_disable_arc"]]
+    if len(plain) < len(rows):
+        plain_worst = worst_path(plain, "early_error_pct")
+        figure += f"; {len(plain)} paths pass no disable arc"
+        if plain_worst is not None:
+            figure += f", worst {plain_worst['early_error_pct']:+.2f} % ({path_name(plain_worst)})"
+    return figure
 
-    With without_ranges, the OpenSTA delays on the library stripped of its capacitance ranges, each
-    row also gives that error and the share of the error that the ranges make.
+
+@dataclass(frozen=True)
+class SideState:
+    ns: float
+    side: dict
+    held: dict
+
+
+def side_states(measurements) -> dict:
+    """The slowest and the fastest side state of each path, from (path, ns, side, held) in any order."""
+    found: dict = {}
+    for key, value, side, held in measurements:
+        state = SideState(value, dict(side), dict(held))
+        if key not in found:
+            found[key] = {"slowest": state, "fastest": state}
+            continue
+        if value > found[key]["slowest"].ns:
+            found[key]["slowest"] = state
+        if value < found[key]["fastest"].ns:
+            found[key]["fastest"] = state
+    return found
+
+
+def _timed(paths: dict) -> set:
+    return {key for key, path in paths.items() if path is not None}
+
+
+def path_rows(design: str, sta: dict, measured: dict, twins: dict, without_ranges: dict | None = None) -> list[dict]:
+    """One row a path that both OpenSTA and the logic of the netlist find, late and early.
+
+    Late compares OpenSTA's max analysis with the slowest side state, early its min analysis with
+    the fastest. A path that OpenSTA times only through a disable arc has no row (disable_only).
+    With without_ranges, the max analysis on the library stripped of its capacitance ranges, each
+    row also gives that error and the share of the late error that the ranges make.
     """
-    timed = {key for key, value in sta.items() if value is not None}
-    if timed != set(measured):
-        raise PathError(f"{design}: OpenSTA times {sorted(timed - set(measured))} that no input state moves, "
-                        f"and misses {sorted(set(measured) - timed)}")
-    if without_ranges is not None and {key for key, value in without_ranges.items() if value is not None} != timed:
+    timed = _timed(sta["max"])
+    if _timed(sta["min"]) != timed:
+        raise PathError(f"{design}: OpenSTA's max and min analyses time different paths")
+    listed = disable_only(sta, measured, twins)
+    gated = timed - set(listed)
+    if gated != set(measured):
+        raise PathError(f"{design}: OpenSTA times {sorted(gated - set(measured))} that no input state moves, "
+                        f"and misses {sorted(set(measured) - gated)}")
+    if without_ranges is not None and _timed(without_ranges) != timed:
         raise PathError(f"{design}: OpenSTA times other paths once the capacitance ranges are taken out")
     rows = []
-    for key in sorted(timed):
+    for key in sorted(gated):
         source, from_edge, sink, to_edge = key
-        ngspice_ns, side = measured[key]
-        error = path_error_pct(sta[key], ngspice_ns)
+        late, early = sta["max"][key], sta["min"][key]
+        slowest, fastest = measured[key]["slowest"], measured[key]["fastest"]
+        error = path_error_pct(late.delay_ns, slowest.ns)
+        early_error = path_error_pct(early.delay_ns, fastest.ns)
         row = {"design": design, "input": source, "input_edge": from_edge, "output": sink,
-               "output_edge": to_edge, "side": side, "sta_ns": round(sta[key], 6),
-               "ngspice_ns": round(ngspice_ns, 6), "error_pct": round(error, 4), "ok": abs(error) <= BOUND_PCT}
+               "output_edge": to_edge, "side": slowest.side, "held": slowest.held, "sta_ns": round(late.delay_ns, 6),
+               "ngspice_ns": round(slowest.ns, 6), "error_pct": round(error, 4), "ok": abs(error) <= BOUND_PCT,
+               "late_disable_arc": disable_arc(late, twins),
+               "sta_min_ns": round(early.delay_ns, 6), "ngspice_fastest_ns": round(fastest.ns, 6),
+               "fastest_side": fastest.side, "fastest_held": fastest.held,
+               "early_error_pct": round(early_error, 4), "early_disable_arc": disable_arc(early, twins)}
         if without_ranges is not None:
-            bare = path_error_pct(without_ranges[key], ngspice_ns)
-            row |= {"sta_without_ranges_ns": round(without_ranges[key], 6), "error_without_ranges_pct": round(bare, 4),
-                    "range_share_pct": round(error - bare, 4)}
+            bare = path_error_pct(without_ranges[key].delay_ns, slowest.ns)
+            row |= {"sta_without_ranges_ns": round(without_ranges[key].delay_ns, 6),
+                    "error_without_ranges_pct": round(bare, 4), "range_share_pct": round(error - bare, 4)}
         rows.append(row)
+    return rows
+
+
+def listed_rows(design: str, sta: dict, listed: dict) -> list[dict]:
+    rows = []
+    for key, arc in sorted(listed.items()):
+        source, from_edge, sink, to_edge = key
+        rows.append({"design": design, "input": source, "input_edge": from_edge, "output": sink,
+                     "output_edge": to_edge, "sta_ns": round(sta["max"][key].delay_ns, 6),
+                     "sta_min_ns": round(sta["min"][key].delay_ns, 6), "disable_arc": arc,
+                     "reason": f"OpenSTA times it only through the three_state_disable arc {arc}, an edge that "
+                               "lets the net float and moves no voltage that ngspice could time"})
     return rows
 
 
@@ -752,22 +1019,20 @@ def without_ranges(library: Library, folder: Path) -> tuple[Library, int]:
 
 def simulate_paths(netlist: Netlist, twins: dict, corner, thresholds: Thresholds, folder: Path,
                    slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, cells_dir=CELLS) -> dict:
-    """ngspice delay in ns and its side state by path, the slowest over the side states that sensitize it."""
+    """The slowest and the fastest ngspice delay of each path, over the side states that sensitize it."""
     found = stimuli(netlist, twins)
     if not found:
         raise PathError(f"{netlist.top}: no input moves an output")
     benches = [path_bench(netlist, twins, s, corner, thresholds, slew_ns, load_ff, cells_dir) for s in found]
     jobs = [(bench.deck, folder / f"stimulus{position}") for position, bench in enumerate(benches)]
     outputs = ngspice.run_all(_simulate, jobs, label="paths")
-    measured = {}
+    measurements = []
     for stimulus, bench, output in zip(found, benches, outputs):
         delays = read_bench(bench, output)
-        for sink, edge in stimulus.moves.items():
-            for from_edge, to_edge in (("rise", edge), ("fall", opposite(edge))):
-                key = (stimulus.input, from_edge, sink, to_edge)
-                value = delays[sink][from_edge]
-                if key not in measured or value > measured[key][0]:
-                    measured[key] = (value, dict(stimulus.side))
+        for key in stimulus.paths():
+            _, from_edge, sink, _ = key
+            measurements.append((key, delays[sink][from_edge], stimulus.side, stimulus.held))
+    measured = side_states(measurements)
     if set(measured) != logic_paths(found):
         raise PathError(f"{netlist.top}: measured paths differ from the paths that the logic moves")
     return measured
@@ -797,7 +1062,8 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
     bare, ranges = without_ranges(library, folder / "without_ranges")
     sta_bare = run_sta(bare, mapped, netlist, folder / "without_ranges", slew_ns, load_ff)
     measured = simulate_paths(netlist, twins, corner, library.thresholds, folder, slew_ns, load_ff, cells_dir)
-    rows = path_rows(top, sta, measured, sta_bare)
+    rows = path_rows(top, sta, measured, twins, sta_bare["max"])
+    listed = listed_rows(top, sta, disable_only(sta, measured, twins))
     passed, figure = judge(rows)
     worst = worst_path(rows)
     result = {"design": top, "corner": corner.name, "library": str(library.path), "input_slew_ns": slew_ns,
@@ -805,7 +1071,8 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
               "bound_pct": BOUND_PCT, "worst_error_pct": worst["error_pct"], "passed": passed, "figure": figure,
               "range_lines_taken_out": ranges, "worst_error_without_ranges_pct": worst_path(
                   [{"error_pct": row["error_without_ranges_pct"]} for row in rows])["error_pct"],
-              "paths": rows}
+              "early_worst_error_pct": worst_path(rows, "early_error_pct")["early_error_pct"],
+              "early_figure": early_figure(rows), "paths": rows, "disable_only": listed}
     report.write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -815,9 +1082,12 @@ def library_path(corner_name: str) -> Path:
 
 
 def timed_paths_gate(corner_name: str, designs_dir=DESIGNS) -> dict:
-    """OpenSTA against ngspice over every design whose cells the corner's merged library holds."""
-    gate = {"name": GATE_NAME, "corner": corner_name, "passed": False, "figure": "", "rows": [],
-            "problems": [], "skipped": []}
+    """OpenSTA against ngspice over every design whose cells the corner's merged library holds.
+
+    The late figure gates. The early figure and the disable-only paths are reported beside it.
+    """
+    gate = {"name": GATE_NAME, "corner": corner_name, "passed": False, "figure": "", "early_figure": "",
+            "rows": [], "disable_only": [], "problems": [], "skipped": []}
     try:
         corner = kit.corner(corner_name)
         library = read_library(library_path(corner_name))
@@ -845,13 +1115,19 @@ def timed_paths_gate(corner_name: str, designs_dir=DESIGNS) -> dict:
             (out_dir / f"{design.stem}.json").write_text(json.dumps(failure, indent=1) + "\n")
             continue
         gate["rows"] += result["paths"]
+        gate["disable_only"] += result["disable_only"]
 
     passed, figure = judge(gate["rows"])
     gate["figure"] = figure
-    gate["problems"] += [f"missed: {row['design']} {row['input']} {row['input_edge']} to {row['output']} "
-                         f"{row['output_edge']}, {row['error_pct']:+.2f} %" for row in gate["rows"] if not row["ok"]]
+    gate["early_figure"] = early_figure(gate["rows"])
+    gate["problems"] += [f"missed: {path_name(row)}, {row['error_pct']:+.2f} %"
+                         for row in gate["rows"] if not row["ok"]]
     gate["passed"] = passed and not gate["problems"]
     return gate
+
+
+def _held_text(held: dict) -> str:
+    return ", ".join(f"{node} held {'high' if level else 'low'}" for node, level in sorted(held.items()))
 
 
 def main_paths(corners: list[str]) -> int:
@@ -859,12 +1135,28 @@ def main_paths(corners: list[str]) -> int:
     for corner_name in corners:
         gate = timed_paths_gate(corner_name)
         for row in gate["rows"]:
-            print(f"paths {corner_name} {row['design']} {row['input']} {row['input_edge']} -> {row['output']} "
-                  f"{row['output_edge']}: OpenSTA {row['sta_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_ns'] * 1e3:.2f} ps, "
-                  f"{row['error_pct']:+.2f} % ({row['error_without_ranges_pct']:+.2f} % without the capacitance ranges)")
+            line = (f"paths {corner_name} {row['design']} {row['input']} {row['input_edge']} -> {row['output']} "
+                    f"{row['output_edge']}: late OpenSTA {row['sta_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_ns'] * 1e3:.2f} ps, "
+                    f"{row['error_pct']:+.2f} % ({row['error_without_ranges_pct']:+.2f} % without the capacitance ranges); "
+                    f"early OpenSTA {row['sta_min_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_fastest_ns'] * 1e3:.2f} ps, "
+                    f"{row['early_error_pct']:+.2f} %")
+            notes = [f"max through the disable arc {row['late_disable_arc']}"] if row["late_disable_arc"] else []
+            if row["early_disable_arc"]:
+                notes.append(f"min through the disable arc {row['early_disable_arc']}")
+            if row["held"] == row["fastest_held"] and row["held"]:
+                notes.append(_held_text(row["held"]) + " until the edge")
+            elif row["held"] != row["fastest_held"]:
+                notes.append(f"slowest with {_held_text(row['held']) or 'nothing held'}, "
+                             f"fastest with {_held_text(row['fastest_held']) or 'nothing held'}")
+            print(line + (f" ({'; '.join(notes)})" if notes else ""))
+        for row in gate["disable_only"]:
+            print(f"paths {corner_name} listed, not gated: {row['design']} {row['input']} {row['input_edge']} -> "
+                  f"{row['output']} {row['output_edge']}: OpenSTA {row['sta_ns'] * 1e3:.2f} ps late, "
+                  f"{row['sta_min_ns'] * 1e3:.2f} ps early; {row['reason']}")
         for note in gate["skipped"]:
             print(f"paths {corner_name} skipped {note}")
-        print(f"paths {corner_name}: {'pass' if gate['passed'] else 'FAIL'}, {gate['figure']}")
+        print(f"paths {corner_name}: {'pass' if gate['passed'] else 'FAIL'}, late {gate['figure']}")
+        print(f"paths {corner_name}: early, not gated yet, {gate['early_figure']}")
         for problem in gate["problems"]:
             print(f"  {problem}")
         failed = failed or not gate["passed"]

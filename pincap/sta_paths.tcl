@@ -1,4 +1,4 @@
-# input-to-output path delays of a mapped design
+# input-to-output path delays of a mapped design, late (max) and early (min)
 read_liberty $::env(PINCAP_LIBERTY)
 set_cmd_units -time ns -capacitance fF
 read_verilog $::env(PINCAP_NETLIST)
@@ -10,13 +10,17 @@ set_load $::env(PINCAP_LOAD_FF) [all_outputs]
 puts "pincap_units"
 report_units
 
-foreach input $::env(PINCAP_INPUTS) {
-  foreach output $::env(PINCAP_OUTPUTS) {
-    foreach from {rise fall} {
-      foreach to {rise fall} {
-        puts "pincap_path $input $from $output $to"
-        report_checks -unconstrained -${from}_from [get_ports $input] -${to}_to [get_ports $output] \
-          -format full -digits 5 -fields {slew cap}
+# input pins are reported too, so that a three-state disable arc can be told from the cell's others
+foreach analysis {max min} {
+  puts "pincap_analysis $analysis"
+  foreach input $::env(PINCAP_INPUTS) {
+    foreach output $::env(PINCAP_OUTPUTS) {
+      foreach from {rise fall} {
+        foreach to {rise fall} {
+          puts "pincap_path $input $from $output $to"
+          report_checks -unconstrained -path_delay $analysis -${from}_from [get_ports $input] \
+            -${to}_to [get_ports $output] -format full -digits 5 -fields {slew cap input_pins}
+        }
       }
     }
   }

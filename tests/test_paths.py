@@ -11,11 +11,27 @@ from pincap.paths import PathError
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "paths_inverter.lib"
 CELLS = kit.ROOT / "cells"
+ENABLE_REPORT = CASES / "paths_sta_enable_path.txt"
 
 
-def row(error_pct, output="y"):
+def row(error_pct, output="y", early_pct=0.0):
     return {"design": "d", "input": "a", "input_edge": "rise", "output": output, "output_edge": "fall",
-            "error_pct": error_pct}
+            "error_pct": error_pct, "early_error_pct": early_pct, "early_disable_arc": None}
+
+
+def both(delays: dict) -> dict:
+    """The same delays in the max and the min analysis, none of them through a cell pin."""
+    timed = {key: None if value is None else paths.TimedPath(value) for key, value in delays.items()}
+    return {"max": timed, "min": dict(timed)}
+
+
+def states(delays: dict) -> dict:
+    return paths.side_states((key, value, {}, {}) for key, value in delays.items())
+
+
+def enable_path():
+    netlist = paths.read_mapped((kit.ROOT / "designs" / "enable_path.v").read_text())
+    return netlist, paths.twins_of(netlist, CELLS)
 
 
 # mapped netlist to SPICE
@@ -96,25 +112,47 @@ def test_cell_outside_the_library_fails():
 # OpenSTA report
 
 def test_captured_report_parses():
-    found = paths.parse_sta_report((CASES / "paths_sta_report.txt").read_text())
-    assert len(found) == 12
-    assert found[("a", "rise", "y", "fall")] == pytest.approx(0.13211, abs=1e-9)
-    assert found[("a", "fall", "z", "rise")] == pytest.approx(0.09381, abs=1e-9)
-    assert found[("a", "fall", "w", "fall")] == pytest.approx(0.11186, abs=1e-9)
-    assert found[("a", "rise", "y", "rise")] is None
-    assert sum(value is not None for value in found.values()) == 6
+    found = paths.parse_sta_report(ENABLE_REPORT.read_text())
+    assert sorted(found) == ["max", "min"] and len(found["max"]) == len(found["min"]) == 8
+    late, early = found["max"][("a", "rise", "y", "fall")], found["min"][("a", "rise", "y", "fall")]
+    assert late.delay_ns == pytest.approx(0.23990, abs=1e-9)
+    assert early.delay_ns == pytest.approx(0.19377, abs=1e-9)
+    assert late.points == (("driver", "A", "uf_ebufn_2", "rise"), ("driver", "Z", "uf_ebufn_2", "rise"),
+                           ("receiver", "A", "uf_clkinv_4", "rise"), ("receiver", "Y", "uf_clkinv_4", "fall"))
+    assert found["min"][("te_b", "rise", "y", "rise")].delay_ns == pytest.approx(-0.00918, abs=1e-9)
+    assert found["max"][("a", "rise", "y", "rise")] is None and found["min"][("a", "rise", "y", "rise")] is None
+    assert sum(path is not None for path in found["min"].values()) == 6
 
 
 def test_garbled_reports_fail():
-    text = (CASES / "paths_sta_report.txt").read_text()
-    with pytest.raises(PathError):
-        paths.parse_sta_report((CASES / "paths_sta_garbled.txt").read_text())
-    for broken in (text.replace("0.13211   data arrival time", "0.13212   data arrival time"),
-                   text.replace("0.13211 v y (out)", "0.13211 ^ y (out)"),
+    text = ENABLE_REPORT.read_text()
+    for broken in ((CASES / "paths_sta_garbled.txt").read_text(),
+                   text.replace("0.23990   data arrival time", "0.23991   data arrival time"),
+                   text.replace("0.23990 v y (out)", "0.23990 ^ y (out)"),
                    text.replace("capacitance 1fF", "capacitance 1pF"),
                    text.replace("pincap_end", ""),
                    text.replace("No paths found.", "Warning 101: sta.tcl line 1, object 'q' not found.", 1)):
         with pytest.raises(PathError):
+            paths.parse_sta_report(broken)
+
+
+def test_missing_or_garbled_min_section_fails():
+    text = ENABLE_REPORT.read_text()
+    max_part, min_part = text.split("pincap_analysis min\n")
+    first_min = min_part.index("pincap_path a rise y fall")
+    for broken, reason in (
+            (max_part + "pincap_end\n", "no min section"),
+            # a report captured before the early analysis
+            ((CASES / "paths_sta_report.txt").read_text(), "before any analysis marker"),
+            (max_part + "pincap_analysis min\n" + min_part.replace("Path Type: min", "Path Type: max", 1), "path type"),
+            (max_part + "pincap_analysis min\n" + min_part.replace("0.19377   data arrival time\n", "", 1),
+             "one arrival time"),
+            (max_part + "pincap_analysis min\n" + min_part[first_min:], "different queries"),
+            (max_part + "pincap_analysis min\n" + min_part.replace("pincap_path a fall y rise", "pincap_path a rise y fall"),
+             "twice"),
+            (max_part + "pincap_analysis min\npincap_analysis min\n" + min_part, "analysis marker"),
+            (max_part + "pincap_analysis early\n" + min_part, "analysis marker")):
+        with pytest.raises(PathError, match=reason):
             paths.parse_sta_report(broken)
 
 
@@ -135,9 +173,10 @@ def test_sta_delay_is_the_table_value(tmp_path):
 
     # 0.1 ns and 5 fF are index points, so the path is one table entry (in pF there it would be off the table)
     found = paths.run_sta(library, mapped, netlist, tmp_path, slew_ns=0.1, load_ff=5.0)
-    assert found[("a", "rise", "y", "fall")] == pytest.approx(0.0284, abs=1e-9)
-    assert found[("a", "fall", "y", "rise")] == pytest.approx(0.0345, abs=1e-9)
-    assert found[("a", "rise", "y", "rise")] is None and found[("a", "fall", "y", "fall")] is None
+    for analysis in paths.ANALYSES:
+        assert found[analysis][("a", "rise", "y", "fall")].delay_ns == pytest.approx(0.0284, abs=1e-9)
+        assert found[analysis][("a", "fall", "y", "rise")].delay_ns == pytest.approx(0.0345, abs=1e-9)
+        assert found[analysis][("a", "rise", "y", "rise")] is None and found[analysis][("a", "fall", "y", "fall")] is None
 
 
 # what the capacitance ranges add
@@ -183,24 +222,29 @@ def test_range_share_by_hand(tmp_path):
     def cell_rise(load_ff):
         return 0.0345 + (load_ff - 5) / 15 * (0.0702 - 0.0345)
 
-    assert plain[("a", "rise", "z", "fall")] == pytest.approx(cell_fall(9.5), abs=1e-5)
-    assert ranged[("a", "rise", "z", "fall")] == pytest.approx(cell_fall(14.0), abs=1e-5)
-    assert plain[("a", "fall", "z", "rise")] == pytest.approx(cell_rise(9.7), abs=1e-5)
-    assert ranged[("a", "fall", "z", "rise")] == pytest.approx(cell_rise(14.5), abs=1e-5)
+    assert plain["max"][("a", "rise", "z", "fall")].delay_ns == pytest.approx(cell_fall(9.5), abs=1e-5)
+    assert ranged["max"][("a", "rise", "z", "fall")].delay_ns == pytest.approx(cell_fall(14.0), abs=1e-5)
+    assert plain["max"][("a", "fall", "z", "rise")].delay_ns == pytest.approx(cell_rise(9.7), abs=1e-5)
+    assert ranged["max"][("a", "fall", "z", "rise")].delay_ns == pytest.approx(cell_rise(14.5), abs=1e-5)
 
-    rows = paths.path_rows("pair", ranged, {("a", "rise", "z", "fall"): (0.04, {}), ("a", "fall", "z", "rise"): (0.05, {}),
-                                            ("a", "rise", "y", "rise"): (0.08, {}), ("a", "fall", "y", "fall"): (0.08, {})},
-                           plain)
+    # the min analysis takes the lower end of each range, here the written rise and fall values
+    assert ranged["min"][("a", "rise", "z", "fall")].delay_ns == pytest.approx(cell_fall(9.5), abs=1e-5)
+    assert ranged["min"][("a", "fall", "z", "rise")].delay_ns == pytest.approx(cell_rise(9.7), abs=1e-5)
+
+    rows = paths.path_rows("pair", ranged, states({("a", "rise", "z", "fall"): 0.04, ("a", "fall", "z", "rise"): 0.05,
+                                                   ("a", "rise", "y", "rise"): 0.08, ("a", "fall", "y", "fall"): 0.08}),
+                           paths.twins_of(netlist, CELLS), plain["max"])
     share = {(r["input_edge"], r["output"]): r["range_share_pct"] for r in rows}
     assert share[("rise", "z")] == pytest.approx(100 * (cell_fall(14.0) - cell_fall(9.5)) / 0.04, abs=0.03)
     assert share[("fall", "z")] == pytest.approx(100 * (cell_rise(14.5) - cell_rise(9.7)) / 0.05, abs=0.03)
 
 
 def test_range_share_needs_the_same_paths():
-    sta = {("a", "rise", "y", "fall"): 0.03, ("a", "fall", "y", "rise"): 0.04}
-    measured = {key: (0.03, {}) for key in sta}
+    sta = both({("a", "rise", "y", "fall"): 0.03, ("a", "fall", "y", "rise"): 0.04})
+    measured = states({key: 0.03 for key in sta["max"]})
+    bare = both({("a", "rise", "y", "fall"): 0.03, ("a", "fall", "y", "rise"): None})["max"]
     with pytest.raises(PathError, match="ranges are taken out"):
-        paths.path_rows("d", sta, measured, {("a", "rise", "y", "fall"): 0.03, ("a", "fall", "y", "rise"): None})
+        paths.path_rows("d", sta, measured, {}, bare)
 
 
 # the gate
@@ -229,13 +273,17 @@ def test_error_sign_and_bad_numbers():
 
 
 def test_paths_must_agree_between_sta_and_logic():
-    sta = {("a", "rise", "y", "fall"): 0.1, ("a", "fall", "y", "rise"): 0.1, ("a", "rise", "y", "rise"): None}
-    measured = {("a", "rise", "y", "fall"): (0.1, {}), ("a", "fall", "y", "rise"): (0.1, {})}
-    assert len(paths.path_rows("d", sta, measured)) == 2
-    with pytest.raises(PathError):
-        paths.path_rows("d", sta | {("a", "rise", "y", "rise"): 0.1}, measured)
-    with pytest.raises(PathError):
-        paths.path_rows("d", sta | {("a", "rise", "y", "fall"): None}, measured)
+    delays = {("a", "rise", "y", "fall"): 0.1, ("a", "fall", "y", "rise"): 0.1, ("a", "rise", "y", "rise"): None}
+    measured = states({("a", "rise", "y", "fall"): 0.1, ("a", "fall", "y", "rise"): 0.1})
+    assert len(paths.path_rows("d", both(delays), measured, {})) == 2
+    with pytest.raises(PathError, match="no input state moves"):
+        paths.path_rows("d", both(delays | {("a", "rise", "y", "rise"): 0.1}), measured, {})
+    with pytest.raises(PathError, match="misses"):
+        paths.path_rows("d", both(delays | {("a", "rise", "y", "fall"): None}), measured, {})
+    uneven = both(delays)
+    uneven["min"][("a", "rise", "y", "fall")] = None
+    with pytest.raises(PathError, match="max and min"):
+        paths.path_rows("d", uneven, measured, {})
 
 
 def test_missing_library_fails(tmp_path, monkeypatch, capsys):
@@ -362,3 +410,85 @@ def test_logic_that_no_cell_can_take_fails(tmp_path):
     design.write_text("module needs_a_gate (a, b, y);\n  input a, b;\n  output y;\n  assign y = ~(a | b);\nendmodule\n")
     with pytest.raises(PathError, match="no cell for the"):
         paths.map_design(design, paths.read_library(LIBRARY), tmp_path / "mapped.v", tmp_path)
+
+
+# three-state enables and the early analysis
+
+def test_enabling_edge_starts_from_a_held_net():
+    netlist, twins = enable_path()
+    found = [s for s in paths.stimuli(netlist, twins) if s.input == "te_b"]
+    assert [(s.side, s.edge, s.held, s.moves) for s in found] == [({"a": 0}, "fall", {"z": 1}, {"y": "rise"}),
+                                                                  ({"a": 1}, "fall", {"z": 0}, {"y": "fall"})]
+    assert paths.logic_paths(found) == {("te_b", "fall", "y", "rise"), ("te_b", "fall", "y", "fall")}
+    assert paths.evaluate(netlist, twins, {"a": 0, "te_b": 1})[netlist.node("y")] is None
+    assert paths.evaluate(netlist, twins, {"a": 0, "te_b": 1}, {"z": True})[netlist.node("y")] is False
+    with pytest.raises(PathError, match="held while a driver is on"):
+        paths.evaluate(netlist, twins, {"a": 0, "te_b": 0}, {"z": True})
+
+
+def test_bench_holds_the_net_until_the_edge(tt):
+    netlist, twins = enable_path()
+    (stimulus,) = [s for s in paths.stimuli(netlist, twins) if s.held == {"z": 1}]
+    bench = paths.path_bench(netlist, twins, stimulus, tt, paths.read_library(LIBRARY).thresholds)
+    lines = bench.deck.splitlines()
+
+    # te_b falls once, from 0.1 ns, and the switch on z opens as the ramp starts
+    assert "vin net_te_b 0 pwl(0 1.8 1e-10 1.8 2.66666667e-10 0)" in lines
+    assert "shold0 net_z hold0 gate0 0 hold_switch" in lines
+    assert "vhold0 hold0 0 1.8" in lines
+    assert "vgate0 gate0 0 pwl(0 1 1e-10 1 1.01e-10 0)" in lines
+    assert ".model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15" in lines
+    assert [line for line in lines if line.startswith("meas tran fall0")] == [
+        "meas tran fall0 trig v(net_te_b) val=0.9 fall=1 targ v(net_y) val=0.9 rise=1"]
+    assert not any(line.startswith("meas tran rise") for line in lines)
+    assert bench.keys == ["fall0", "start0", "end0"]
+    assert paths.read_bench(bench, "result fall0 1.5e-10\nresult start0 0.0\nresult end0 1.8\n") == {"y": {"fall": 0.15}}
+    with pytest.raises(PathError, match="never settled"):
+        paths.read_bench(bench, "result fall0 1.5e-10\nresult start0 0.9\nresult end0 1.8\n")
+
+
+def test_disable_only_path_is_listed_with_its_reason():
+    netlist, twins = enable_path()
+    sta = paths.parse_sta_report(ENABLE_REPORT.read_text())
+    measured = states({key: 0.2 for key in paths.logic_paths(paths.stimuli(netlist, twins))})
+    listed = paths.disable_only(sta, measured, twins)
+    assert listed == {("te_b", "rise", "y", "rise"): "driver TE_B rise to Z",
+                      ("te_b", "rise", "y", "fall"): "driver TE_B rise to Z"}
+    rows = paths.listed_rows("enable_path", sta, listed)
+    assert [r["sta_min_ns"] for r in rows] == [0.05493, -0.00918]
+    assert all("three_state_disable" in r["reason"] for r in rows)
+
+    rows = paths.path_rows("enable_path", sta, measured, twins)
+    assert len(rows) == 4 and not any(r["late_disable_arc"] or r["early_disable_arc"] for r in rows)
+
+    # a plain path with no ngspice partner still fails
+    del measured[("a", "rise", "y", "fall")]
+    with pytest.raises(PathError, match="no input state moves"):
+        paths.path_rows("enable_path", sta, measured, twins)
+
+
+def test_slowest_and_fastest_side_states():
+    key = ("a", "rise", "y", "fall")
+    slow = (key, 0.30, {"b": 1}, {"z": 0})
+    fast = (key, 0.20, {"b": 0}, {})
+    for order in ([slow, fast], [fast, slow]):
+        found = paths.side_states(order)[key]
+        assert (found["slowest"].ns, found["slowest"].side, found["slowest"].held) == (0.30, {"b": 1}, {"z": 0})
+        assert (found["fastest"].ns, found["fastest"].side, found["fastest"].held) == (0.20, {"b": 0}, {})
+
+
+def test_early_error_takes_min_against_fastest():
+    key = ("a", "rise", "y", "fall")
+    sta = {"max": {key: paths.TimedPath(0.33)}, "min": {key: paths.TimedPath(0.18)}}
+    measured = paths.side_states([(key, 0.30, {"b": 1}, {}), (key, 0.20, {"b": 0}, {})])
+    (found,) = paths.path_rows("d", sta, measured, {})
+    assert found["error_pct"] == pytest.approx(10.0) and found["side"] == {"b": 1}
+    assert found["early_error_pct"] == pytest.approx(-10.0) and found["fastest_side"] == {"b": 0}
+
+
+def test_early_worst_either_order_and_sign():
+    for rows in ([row(1.0, early_pct=4.0), row(1.0, "z", -7.0)], [row(1.0, "z", -7.0), row(1.0, early_pct=4.0)]):
+        assert paths.worst_path(rows, "early_error_pct")["early_error_pct"] == -7.0
+    for rows in ([row(1.0, early_pct=7.0), row(1.0, "z", -4.0)], [row(1.0, "z", -4.0), row(1.0, early_pct=7.0)]):
+        assert paths.worst_path(rows, "early_error_pct")["early_error_pct"] == 7.0
+    assert "not gated" in paths.early_figure([row(1.0, early_pct=7.0)])
