@@ -418,15 +418,45 @@ Timed paths
 
 The timed-path gate maps each design in designs/ onto the merged library with Yosys, times every
 input-to-output path with OpenSTA (0.1 ns input slew, 5 fF on every output) and runs the same
-mapped netlist of twins in ngspice, taking the slowest side state of each path. ABC's Liberty
-mapper cannot use our library, because its genlib reader needs a two-input gate and none of the six
-twins is one. Yosys therefore maps generic logic with `abc -g` onto its own NOR and AOI3 gates,
-which techmap replaces by uf_nor3_1 (with C held low), uf_a21oi_1 and uf_clkinv_4
-(pincap/yosys_gates.v), and a select onto its NMUX gate, which becomes uf_mux2i_1. ABC maps no
-three-state driver, so designs/select_paths.v instantiates two uf_ebufn_2 on one net, enabled at
-opposite levels of en. A buffer has no logic to map, so uf_buf_8 is instantiated, and
-designs/stack_paths.v instantiates a uf_nor3_1 so that all three inputs of its stack switch.
-OpenSTA loads a net with the upper end of rise_capacitance_range or fall_capacitance_range in a
-max-delay analysis, so the gate also times each design on a scratch copy of the library without
-the ranges and reports what the ranges add to each path. The gate judges the library as written.
+mapped netlist of twins in ngspice. ABC's Liberty mapper cannot use our library, because its
+genlib reader needs a two-input gate and none of the six twins is one. Yosys therefore maps generic
+logic with `abc -g` onto its own NOR and AOI3 gates, which techmap replaces by uf_nor3_1 (with C
+held low), uf_a21oi_1 and uf_clkinv_4 (pincap/yosys_gates.v), and a select onto its NMUX gate,
+which becomes uf_mux2i_1. ABC maps no three-state driver, so two designs are timed as they are
+written. designs/shared_bus.v has two uf_ebufn_2 on one net, enabled at opposite levels of en, and
+designs/enable_path.v has one uf_ebufn_2 driving a uf_clkinv_4. A buffer has no logic to map, so
+uf_buf_8 is instantiated, and designs/stack_paths.v instantiates a uf_nor3_1 so that all three
+inputs of its stack switch.
+
+Every path is timed late and early. The late analysis (``report_checks -path_delay max``) is
+compared with the slowest side state of the path in ngspice, and the early one (``-path_delay
+min``) with the fastest. Only the late error is gated, and it must stay within 10 percent. The
+early error is printed and written to each design's JSON with its worst path, but it is not gated
+yet. Note that OpenSTA takes the upper end of each rise_capacitance_range and
+fall_capacitance_range in the late analysis and the lower end in the early one. The gate
+therefore also times each design on a scratch copy of the library without the ranges and reports
+what the ranges add to each late path. The gate judges the library as written. OpenSTA also loads
+a net with the driving pin's own capacitance, so every uf_ebufn_2 Z on a net adds its written
+capacitance to the load of the one that drives.
+
+In an early analysis OpenSTA takes the smallest slew of all arcs into a pin, and the
+three_state_disable arcs of uf_ebufn_2 carry scalar transitions of 0. The cell after a Z is then
+timed with a 0 ns input slew. Where one driver turns off as another turns on (en in shared_bus),
+the early analysis also takes the disable arc of the driver that turns off, because it is faster
+than the enable arc of the other. Such a row names the arc (early_disable_arc), and its early
+error compares a driver turning off with the one that turns on.
+
+A three-state net floats while all its drivers are off, so an output behind it has no known level
+before an enabling edge. For such an edge the logic finds every net that floats before the edge and
+is driven after it, and holds it at the level opposite to its driven one. The testbench holds the
+net through a switch of 1 ohm (1e15 ohm open), as the timing step does for its enable arcs, and
+releases it as the input's ramp starts. Only the enabling edge is driven in such a testbench. For
+example, in enable_path with a low, z is held high until te_b falls, the driver then pulls z low
+and y rises (te_b fall to y rise).
+
+The edge that turns a driver off lets its net float and moves no voltage that ngspice could time.
+OpenSTA reports the input pins of each path, so we can see which arc it takes through a cell. A
+path that OpenSTA times only through a three_state_disable arc (te_b rise to y in enable_path) is
+listed beside the gate with that reason and is not gated. Every other path that OpenSTA times must
+have an ngspice partner, or the gate fails.
 
