@@ -262,3 +262,52 @@ rows change the plan's device tables and job control.
      - A session loads the process section's parameter files and global models and only the FET
        subcircuits that the cell instantiates, copied verbatim at run time, and a test shows the
        same printed values as the whole section.
+
+Three-state driver in the library
+---------------------------------
+
+Issue 14 put uf_ebufn_2 into the written library at tt_025C_1v80. These rows replace the row on
+three-state output in timed paths above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - plan
+     - as built, and why
+   * - Z's timing index
+     - index_2 is the bench's capacitor plus the capacitance written for Z on that edge
+     - The shift is the upper end of Z's own range on that table's edge (3.219 fF rise, 2.940 fF
+       fall at tt), not the nominal value.
+       OpenSTA loads a driver with every pin on its net, the driving Z's own included, and takes
+       the upper end of each range in a late analysis, so the table is read at the bench's own
+       capacitor for any number of drivers. The kit's ebufn_2 timing tables are indexed the same
+       way (0.0005 pF plus its 0.002754 pF Z). signoff's arcs check loads Z with index_2 as an
+       outside capacitor and stands in a 'tool:' row for its Z items.
+   * - Z's capacitance
+     - capacitance with the driver off, the larger prediction
+     - capacitance (the larger edge), rise_capacitance, fall_capacitance and a range for each edge
+       over every state of A and every base slew. The three-state output gate holds every written
+       value and both range ends to the driver-off ramps of the same edge.
+   * - enable arc start
+     - Z held at the other rail until the edge, as signoff simulates it
+     - Held by a 1 ohm switch from the DC point, so the stack node behind the inner devices starts
+       settled (n320_309 at 0.479 V with A high). signoff pulls Z from a free DC point for 1.5 ns
+       and leaves n320_309 at 0.74 V, and its one item that misses on that (TE_B enable
+       rise_transition at 1.117 ns) stands in its own 'tool:' row.
+   * - kit timing gate
+     - our tables against the kit's at the same index
+     - Z's tables are compared at the same capacitor outside the cell: the kit's Z index less the
+       kit's Z capacitance against our bench's capacitor.
+   * - timed paths
+     - late analysis against the slowest side state
+     - Early analysis beside it, against the fastest side state, printed and not gated. A net that
+       floats before an enabling edge is held at the other level until the edge, so enable paths
+       of a single driver are timed (designs/enable_path.v). A path that OpenSTA times only through
+       a disable arc is listed beside the gate with its reason.
+   * - built files and pin states
+     - each step's module names its own output paths
+     - One low module (pincap/built.py) holds the paths of built files, and the choice of pin
+       states lives in conditions.py, so no module of the package imports another in a circle. A
+       test reads the package's imports and fails on any cycle.
