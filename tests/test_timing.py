@@ -853,16 +853,16 @@ def test_three_state_table_between_points_against_the_bench(tmp_path, tt):
         load = loads[-2] + 0.6 * (loads[-1] - loads[-2])
         outside = load - written["rise_capacitance_range" if kind in ("cell_rise", "rise_transition")
                                  else "fall_capacitance_range"][1]
-        predicted[kind] = (slew, outside, bilinear(slews, loads, values, slew, load))
-        if (slew, outside) not in wanted:
-            wanted.append((slew, outside))
-    assert len(wanted) == 2
+        predicted[kind] = bilinear(slews, loads, values, slew, load)
+        wanted.append((slew, outside))
+    # each edge's index moves by its own shift, so all four tables stand for one outside capacitor
+    assert max(c for _, c in wanted) - min(c for _, c in wanted) < 1e-6
+    point = wanted[0]
 
     sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / "bench", 1)
-    found = sessions.measure({0: arc}, {0: wanted})[0]
-    for kind, (slew, outside, value) in predicted.items():
-        measured = found[(slew, outside)][kind]
-        assert abs(value - measured) <= timing.bound_ns(measured), (kind, slew, outside, value, measured)
+    found = sessions.measure({0: arc}, {0: [point]})[0][point]
+    for kind, value in predicted.items():
+        assert abs(value - found[kind]) <= timing.bound_ns(found[kind]), (kind, point, value, found[kind])
 
 
 def test_drive_fit_by_hand():
