@@ -117,7 +117,11 @@ def test_driver_off_writes_the_larger_state_in_both_orders(low, high):
     nominal = BASE["slew_ns"][conditions.NOMINAL_POSITION]
     assert found["rise"]["total_ff"] == pytest.approx(max(low, high) + 0.1 * nominal)
     assert found["rise"]["side"] == {"A": 0 if low > high else 1, "TE_B": 1}
-    assert found["rise"]["range_ff"] == pytest.approx([min(low, high) + 0.1 * nominal, max(low, high) + 0.1 * nominal])
+    # the range spans every state at every base slew, and names where its ends lie
+    first, last = BASE["slew_ns"][0], BASE["slew_ns"][-1]
+    assert found["rise"]["range_ff"] == pytest.approx([min(low, high) + 0.1 * first, max(low, high) + 0.1 * last])
+    assert found["rise"]["min_at"] == {"slew_ns": first, "side": {"A": 1 if low > high else 0, "TE_B": 1}}
+    assert found["rise"]["max_at"] == {"slew_ns": last, "side": {"A": 0 if low > high else 1, "TE_B": 1}}
     assert [state["side"]["A"] for state in found["rise"]["states"]] == [0, 1]
     assert found["fall"]["total_ff"] == pytest.approx(2.9 + 0.1 * nominal)
     # every base slew is kept for the gate
