@@ -25,8 +25,11 @@ from . import conditions, kit, ngspice
 
 DECK = kit.ROOT / "decks" / "arc_delay.sp"
 DISABLE_DECK = kit.ROOT / "decks" / "arc_disable.sp"
+HELD_DECK = kit.ROOT / "decks" / "arc_disable_held.sp"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 HALVES = ("rise", "fall")
+# what each output edge of a three_state_disable arc stands for
+EDGE_NAMES = {"rise": "0 to Z", "fall": "1 to Z"}
 
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
@@ -66,18 +69,48 @@ SETTLE_TRANSITIONS = 3.0
 STOP_SPREAD = 3.0
 LEAD_NS = 0.001
 
-# three-state disable: the driver lets go once its current into an output held at the threshold
-# falls to half. Below about 10 percent the current is the stack node behind the driver draining
-# through it, with a shoulder near 10 percent that moved the crossing by 5 ps between neighbouring
-# slews. The run goes on this long past the ramp, in steps of a hundredth of the ramp or of 0.5 ns,
-# whichever is shorter, and never under 0.5 ps. At the eight base slews these steps stay within
-# 0.012 of the arc bound of a step ten times finer.
-DISABLE_SHARE = 0.5
-DISABLE_TAIL_NS = 0.5
-DISABLE_STEP_SPAN_NS = 0.5
-DISABLE_STEPS = 100
-DISABLE_LEAST_STEP_NS = 5e-4
-DISABLE_LEAST_A = 1e-6
+# three-state disable
+# A resistor to the other rail pulls the disabled output away from its driven level (a pull-up for
+# 0 to Z, a pull-down for 1 to Z) beside the table's load, and the delay runs until the output has
+# moved DISABLE_SHARE of VDD. Before the edge the driven level must lie within DISABLE_LEVEL_LIMIT
+# of VDD from its rail, and the resistor is the round value that keeps it there at every corner
+# with room to spare. uf_ebufn_2 pulls Z up through about 4.5 kohm, so 1 Mohm leaves the high level
+# 0.43 percent low at tt and 0.50 percent at ss_125C, the worst of the nine corners, where 500 kohm
+# already sits on the limit (1.00 percent).
+DISABLE_RESISTOR_OHM = 1e6
+DISABLE_SHARE = 0.1
+DISABLE_LEVEL_LIMIT = 0.01
+
+# The step is the longer of the ramp and DISABLE_SHARE of the resistor's time constant, over
+# DISABLE_STEPS, and the ramp gets DISABLE_RAMP_STEPS at least. Into 138 fF the output crosses the
+# move at about 12 mV/ns, so a few mV of charge that the edge couples in shifts the delay by
+# hundreds of ps, and a ramp of one or two steps moved it by up to 0.35 of the arc bound. The
+# time constant counts DISABLE_OWN_FF of the cell's own, under the 2.3 to 2.9 fF of Z alone, so
+# the step errs fine. Against runs with a tenth of the step at the eight base slews, at 0.5, 5.6
+# and 138 fF, the delays stay within 0.038 of the arc bound.
+# The run stops past the ramp once the output is DISABLE_STOP_SHARE of VDD from its rail, which
+# lies past the move from any driven level inside the limit. Otherwise it stops one time constant
+# after the ramp, counting DISABLE_STOP_OWN_FF of the cell's own, where an RC load would have moved
+# 63 percent. A run that has not made the move by then raises.
+DISABLE_STEPS = 200
+DISABLE_RAMP_STEPS = 8
+DISABLE_OWN_FF = 2.0
+DISABLE_STOP_SHARE = 0.2
+DISABLE_STOP_OWN_FF = 20.0
+
+# The held definition stays in the timing result as a reported figure. The output is held at the
+# threshold, and the delay runs until the driver's current into that source falls to half. Below
+# about 10 percent the current is the stack node behind the driver draining through it, with a
+# shoulder near 10 percent that moved the crossing by 5 ps between neighbouring slews. The run
+# goes on this long past the ramp, in steps of a hundredth of the ramp or of 0.5 ns, whichever is
+# shorter, and never under 0.5 ps. At the eight base slews these steps stay within 0.012 of the
+# arc bound of a step ten times finer.
+HELD_SHARE = 0.5
+HELD_TAIL_NS = 0.5
+HELD_STEP_SPAN_NS = 0.5
+HELD_STEPS = 100
+HELD_LEAST_STEP_NS = 5e-4
+HELD_LEAST_A = 1e-6
 
 # A session spends about 0.1 s loading the cell's models and 10 to 30 ms on a run, so a batch is
 # split between workers only where each share still holds 100 or more runs.
@@ -767,6 +800,7 @@ class Sessions:
         self.runs = 0
         self.sessions = 0
         self.cpu_seconds = 0.0
+        self.levels: dict = {}
         self._models = None
 
     @property
@@ -799,21 +833,47 @@ class Sessions:
             measured += parse_points(output, len(chunk))
         return measured
 
-    def disable(self, arc: Arc, slews: list[float]) -> dict:
-        """{slew: {"cell_rise": ns, "cell_fall": ns}} of one three_state_disable arc, 0 to Z and 1 to Z."""
-        requests = [(arc, slew, half) for slew in slews for half in ("rise", "fall")]
+    def held(self, arc: Arc, slews: list[float]) -> dict:
+        """{slew: {"cell_rise": ns, "cell_fall": ns}} of one disable arc by the held definition, 0 to Z and 1 to Z."""
+        requests = [(arc, slew, half) for slew in slews for half in HALVES]
         self.sessions += 1
-        deck = disable_deck(self.cell, self.corner, requests, self.netlist, self.header, self.models)
+        deck = held_deck(self.cell, self.corner, requests, self.netlist, self.header, self.models)
         output, cpu = _session({"deck": deck, "folder": str(self.folder / f"session{self.sessions:04d}")})
         self.cpu_seconds += cpu
         self.runs += len(requests)
         found = {}
-        for (_, slew, half), point in zip(requests, parse_disable(output, len(requests))):
-            problem = disable_problem(point)
+        for (_, slew, half), point in zip(requests, parse_held(output, len(requests))):
+            problem = held_problem(point)
             if problem:
                 raise TimingError(f"{self.cell.name} {self.corner.name} {arc.name} at slew {slew:.4g} ns, "
-                                  f"{'0' if half == 'rise' else '1'} to Z: {problem}")
+                                  f"{EDGE_NAMES[half]}: {problem}")
             found.setdefault(slew, {})[f"cell_{half}"] = point["delay"] * 1e9
+        return found
+
+    def disable(self, arc: Arc, points: list[tuple[float, float]]) -> dict:
+        """{(slew, load): {"cell_rise": ns, "cell_fall": ns}} of one disable arc, 0 to Z and 1 to Z.
+
+        Each run's driven level before the edge, as a share of VDD off its rail, is kept in levels.
+        """
+        requests = [(arc, point, half) for point in points for half in HALVES]
+        chunks = self._chunks(requests)
+        jobs = []
+        for chunk in chunks:
+            self.sessions += 1
+            jobs.append({"deck": disable_deck(self.cell, self.corner, chunk, self.netlist, self.header, self.models),
+                         "folder": str(self.folder / f"session{self.sessions:04d}")})
+        done = ngspice.run_all(_session, jobs, self.count, label="disable")
+        found = {}
+        for chunk, (output, cpu) in zip(chunks, done):
+            self.cpu_seconds += cpu
+            self.runs += len(chunk)
+            for (_, point, half), values in zip(chunk, parse_disable(output, len(chunk))):
+                problem = disable_problem(values, self.corner.vdd, half)
+                if problem:
+                    raise TimingError(f"{self.cell.name} {self.corner.name} {arc.name} at slew {point[0]:.4g} ns, "
+                                      f"load {point[1]:.4g} fF: {problem}")
+                found.setdefault(point, {})[f"cell_{half}"] = values["delay"] * 1e9
+                self.levels.setdefault(arc, []).append((half, driven_offset(values, self.corner.vdd, half), point))
         return found
 
     def measure(self, arcs: dict, wanted: dict) -> dict:
@@ -856,9 +916,131 @@ def disable_side(cell, arc: Arc, half: str) -> tuple[dict[str, int], int]:
     return side, enabling
 
 
-def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Path, header: Header,
+def disable_plan(slew_ns: float, load_ff: float, header: Header) -> dict:
+    """Ramp, step and stop time in ns of one disable run."""
+    ramp = slew_ns * header.slew_derate / conditions.SLEW_SPAN
+    # 1 ohm times 1 fF is 1e-6 ns
+    own = DISABLE_RESISTOR_OHM * (load_ff + DISABLE_OWN_FF) * 1e-6
+    step = min(max(ramp, DISABLE_SHARE * own) / DISABLE_STEPS, ramp / DISABLE_RAMP_STEPS)
+    return {
+        "ramp": ramp,
+        "step": step,
+        "stop": LEAD_NS + ramp + DISABLE_RESISTOR_OHM * (load_ff + DISABLE_STOP_OWN_FF) * 1e-6,
+    }
+
+
+def disable_deck(cell, corner, requests: list[tuple[Arc, tuple[float, float], str]], netlist: Path, header: Header,
                  models: Path | None = None) -> str:
-    """One session over (arc, slew, half) requests of three_state_disable arcs."""
+    """One session over (arc, (slew, load), half) requests of three_state_disable arcs."""
+    vdd = corner.vdd
+    if not DISABLE_STOP_SHARE > DISABLE_SHARE + DISABLE_LEVEL_LIMIT:
+        raise TimingError(f"stop level {DISABLE_STOP_SHARE} does not lie past the move from every accepted driven level")
+    nodes = _cell_nodes(cell)
+    settings = [disable_side(cell, arc, half) for arc, _, half in requests]
+
+    # pin sources and their levels per run
+    sources, vectors, alters = [], [], []
+    for pin in cell.inputs:
+        name = pin.lower()
+        lows, highs = [], []
+        for (arc, _, _), (side, enabling) in zip(requests, settings):
+            if pin == arc.related_pin:
+                lows.append(vdd * enabling)
+                highs.append(vdd * (1 - enabling))
+            else:
+                lows.append(vdd * side[pin])
+                highs.append(vdd * side[pin])
+        sources.append(f"vpin_{name} {name} 0 pulse(0 0 1p 10p 10p 1n 2)")
+        vectors += [f"compose low_{name} values {_vector(lows, 1.0)}", f"compose high_{name} values {_vector(highs, 1.0)}"]
+        alters += [f"  let low = low_{name}[k]", f"  let high = high_{name}[k]",
+                   f"  alter @vpin_{name}[pulse] = [ $&low $&high $&lead $&r $&r $&w 2 ]"]
+
+    # the load and the resistor to the rail that the output leaves
+    loads = []
+    for output in cell.outputs:
+        name = output.lower()
+        loads += [f"cload_{name} {name} 0 1f", f"rpull_{name} {name} rail_{name} {DISABLE_RESISTOR_OHM:g}",
+                  f"vrail_{name} rail_{name} 0 dc 0"]
+        rails = [vdd if arc.output == output and half == "rise" else 0.0 for arc, _, half in requests]
+        vectors.append(f"compose rail_{name} values {_vector(rails, 1.0)}")
+        alters += [f"  alter cload_{name} = $&c", f"  let rail = rail_{name}[k]", f"  alter vrail_{name} dc = $&rail"]
+    vectors.append(f"compose load values {_vector((point[1] for _, point, _ in requests), 1e-15)}")
+    vectors.append("compose output values " + _vector((cell.outputs.index(arc.output) for arc, _, _ in requests), 1.0))
+    alters.insert(0, "  let c = load[k]")
+    alters.append("  let o = output[k]")
+    for position, output in enumerate(cell.outputs):
+        alters += [f"  if o = {position}", f"    set node = {output.lower()}", "  end"]
+
+    plans = [disable_plan(*point, header) for _, point, _ in requests]
+    return Template(DISABLE_DECK.read_text()).substitute(
+        cell=cell.name, corner=corner.name, point_count=len(requests),
+        models=models or kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
+        pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_loads="\n".join(loads),
+        saved=" ".join(f"v({output.lower()})" for output in cell.outputs),
+        ramps=_vector((p["ramp"] for p in plans), 1e-9), stops=_vector((p["stop"] for p in plans), 1e-9),
+        steps=_vector((p["step"] for p in plans), 1e-9),
+        rising=_vector((1.0 if half == "rise" else 0.0 for _, _, half in requests), 1.0),
+        vectors="\n".join(vectors), alters="\n".join(alters),
+        half=f"{header.threshold * vdd:.6g}", moved=f"{DISABLE_SHARE * vdd:.6g}", lead=f"{LEAD_NS * 1e-9:.6g}",
+        stop_high=f"{DISABLE_STOP_SHARE * vdd:.6g}", stop_low=f"{(1 - DISABLE_STOP_SHARE) * vdd:.6g}",
+    )
+
+
+def parse_disable(output: str, count: int) -> list[dict]:
+    """Each disable run's driven level and last level in V and its delay in s, None where the
+    output never moved far enough; anything missing or garbled raises."""
+    tag = "disable_point"
+    lines = [line.split() for line in output.splitlines() if line.startswith(tag)]
+    if len(lines) != count:
+        raise TimingError(f"expected {count} {tag} lines, found {len(lines)}")
+    points = []
+    for k, fields in enumerate(lines):
+        text = " ".join(fields)
+        if len(fields) != 5:
+            raise TimingError(f"{tag} {k}: expected 3 values in {text!r}")
+        try:
+            position = int(float(fields[1]))
+            values = [float(field) for field in fields[2:4]]
+            delay = None if fields[4] == "none" else float(fields[4])
+        except ValueError:
+            raise TimingError(f"{tag} {k}: garbled line {text!r}") from None
+        if position != k or not all(math.isfinite(v) for v in values + [delay or 0.0]):
+            raise TimingError(f"{tag} {k}: garbled line {text!r}")
+        points.append({"before": values[0], "last": values[1], "delay": delay})
+    return points
+
+
+def driven_offset(point: dict, vdd: float, half: str) -> float:
+    """How far the driven level before the edge lies from its rail, as a share of VDD."""
+    return abs(point["before"] - (0.0 if half == "rise" else vdd)) / vdd
+
+
+def disable_problem(point: dict, vdd: float, half: str) -> str | None:
+    """Why a disable run cannot be trusted: a driven level off its rail, or an output that never made the move."""
+    offset = driven_offset(point, vdd, half)
+    if offset > DISABLE_LEVEL_LIMIT:
+        return (f"the driven level before the edge is {point['before']:.4f} V, {100 * offset:.2f} % of VDD "
+                f"from its rail, over {100 * DISABLE_LEVEL_LIMIT:g} % ({EDGE_NAMES[half]})")
+    travel = (point["last"] - point["before"]) * (1 if half == "rise" else -1)
+    if travel < DISABLE_SHARE * vdd:
+        return f"the output moved {travel:.4f} V, under {DISABLE_SHARE * vdd:.4g} V ({EDGE_NAMES[half]})"
+    if point["delay"] is None:
+        return f"the output moved {travel:.4f} V but no delay was measured ({EDGE_NAMES[half]})"
+    return None
+
+
+def worst_level(levels: list[tuple[str, float, tuple]]) -> dict:
+    """{half: {"offset_pct", "at"}}, the driven level furthest from its rail of each output edge."""
+    worst = {}
+    for half, offset, point in levels:
+        if half not in worst or offset > worst[half]["offset_pct"] / 100:
+            worst[half] = {"offset_pct": 100 * offset, "at": list(point)}
+    return worst
+
+
+def held_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Path, header: Header,
+              models: Path | None = None) -> str:
+    """One session over (arc, slew, half) requests of disable arcs by the held definition."""
     vdd = corner.vdd
     nodes = _cell_nodes(cell)
     sources, vectors, alters = [], [], []
@@ -883,10 +1065,10 @@ def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: 
     for position, output in enumerate(cell.outputs):
         alters += [f"  if o = {position}", f"    set node = {output.lower()}", "  end"]
     ramps = [slew * header.slew_derate / conditions.SLEW_SPAN for _, slew, _ in requests]
-    steps = [max(min(ramp, DISABLE_STEP_SPAN_NS) / DISABLE_STEPS, DISABLE_LEAST_STEP_NS) for ramp in ramps]
-    stops = [ramp + DISABLE_TAIL_NS for ramp in ramps]
-    return Template(DISABLE_DECK.read_text()).substitute(
-        cell=cell.name, corner=corner.name, point_count=len(requests), share=f"{DISABLE_SHARE:g}",
+    steps = [max(min(ramp, HELD_STEP_SPAN_NS) / HELD_STEPS, HELD_LEAST_STEP_NS) for ramp in ramps]
+    stops = [ramp + HELD_TAIL_NS for ramp in ramps]
+    return Template(HELD_DECK.read_text()).substitute(
+        cell=cell.name, corner=corner.name, point_count=len(requests), share=f"{HELD_SHARE:g}",
         models=models or kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
         pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_holds="\n".join(holds),
         ramps=_vector(ramps, 1e-9), stops=_vector(stops, 1e-9), steps=_vector(steps, 1e-9),
@@ -894,15 +1076,15 @@ def disable_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: 
     )
 
 
-def parse_disable(output: str, count: int) -> list[dict]:
+def parse_held(output: str, count: int) -> list[dict]:
     return parse_points(output, count, "disable_point", ("delay", "before", "after"))
 
 
-def disable_problem(point: dict) -> str | None:
-    """Why a disable run cannot be trusted: no current to lose, or current still flowing at the end."""
-    if abs(point["before"]) < DISABLE_LEAST_A:
+def held_problem(point: dict) -> str | None:
+    """Why a held run cannot be trusted: no current to lose, or current still flowing at the end."""
+    if abs(point["before"]) < HELD_LEAST_A:
         return f"the driver carries {point['before']:.3g} A into the held output before the edge"
-    if abs(point["after"]) > DISABLE_SHARE * abs(point["before"]):
+    if abs(point["after"]) > HELD_SHARE * abs(point["before"]):
         return f"the driver still carries {point['after']:.3g} A of {point['before']:.3g} A at the end"
     return None
 
@@ -1150,18 +1332,27 @@ def split_states(entries: list[dict]) -> None:
 
 
 def _disable_outcome(sessions: Sessions, arc: Arc, slews, loads) -> Outcome:
-    """A disable arc's table, refined along the slews. Its output is held, so no load enters it and
-    each slew is run once for every load."""
+    """A disable arc's table, refined like any other. Its output floats, so the transitions are 0."""
     known: dict = {}
 
     def evaluate(points):
-        missing = sorted({slew for slew, _ in points} - set(known))
+        missing = sorted(set(points) - set(known))
         if missing:
             known.update(sessions.disable(arc, missing))
-        return {(slew, load): known[slew] | {"rise_transition": 0.0, "fall_transition": 0.0}
-                for slew, load in points}
+        return {point: known[point] | {"rise_transition": 0.0, "fall_transition": 0.0} for point in points}
 
     return refine(evaluate, slews, loads)
+
+
+def held_figure(sessions: Sessions, arc: Arc, slews) -> dict:
+    """The held definition at each slew, kept beside the written tables and not written to Liberty."""
+    found = sessions.held(arc, list(slews))
+    return {
+        "definition": (f"output held at the threshold by a source; from the input's threshold crossing until the "
+                       f"driver's current into it falls for the last time through {HELD_SHARE:g} of its value"),
+        "slew_ns": list(slews),
+        **{f"cell_{half}": [found[slew][f"cell_{half}"] for slew in slews] for half in HALVES},
+    }
 
 
 def timing_path(cell_name: str, corner_name: str) -> Path:
@@ -1228,6 +1419,11 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
             "timing_sense": arc.timing_sense, "when": "", "side": {}, "slowest": True, "own_group": False,
             "slew_ns": outcome.slews, "load_ff": outcome.loads, **outcome.tables,
             "transition": "none: the output is left floating, so the transitions are written as 0",
+            "definition": (f"a {DISABLE_RESISTOR_OHM:g} ohm resistor to the other rail beside the load; from the "
+                           f"input's threshold crossing until the output has moved {DISABLE_SHARE:g} of VDD"),
+            "resistor_ohm": DISABLE_RESISTOR_OHM, "share": DISABLE_SHARE, "level_limit": DISABLE_LEVEL_LIMIT,
+            "driven_level": worst_level(sessions.levels[arc]),
+            "held_threshold": held_figure(sessions, arc, outcome.slews),
             "midpoint_worst": outcome.worst, "midpoint_rounds": outcome.history, "rounds": outcome.rounds,
             "missed": outcome.missed,
         })
@@ -1275,9 +1471,27 @@ def _kit_groups(cell_group, arc: dict, where) -> list:
     return []
 
 
-# Our disable delay is the time for the driver's current into a threshold-held output to halve.
-# The kit does not say how it measured its own, so its disable tables are no reference for ours.
-NOT_COMPARED = {"three_state_disable": "the kit's disable tables follow a definition that it does not state"}
+# The kit does not say how it measured its disable tables, and they hardly move along the load
+# axis while ours grow with the resistor's time constant, so they stay out of the kit median and
+# disable_comparison sets them beside both of our definitions.
+NOT_COMPARED = {"three_state_disable": "the kit's disable tables follow a definition that it does not state; "
+                                       "they are compared on their own"}
+
+
+def _kit_table(group, name: str, time_scale: float, load_scale: float, where) -> tuple[list, list, list]:
+    """Slews in ns, loads in fF and values in ns of one kit table."""
+    tables = group.get_groups(name)
+    if len(tables) != 1:
+        raise TimingError(f"{where}: kit has {len(tables)} {name} tables")
+    try:
+        slews = [float(s) * time_scale for s in tables[0].get_array("index_1")[0]]
+        loads = [float(c) * load_scale for c in tables[0].get_array("index_2")[0]]
+        values = [[float(v) * time_scale for v in row] for row in tables[0].get_array("values")]
+    except (KeyError, ValueError, IndexError, TypeError) as error:
+        raise TimingError(f"{where}: {name} does not read: {error}") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise TimingError(f"{where}: {name} values do not fit the index")
+    return slews, loads, values
 
 
 def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
@@ -1299,17 +1513,7 @@ def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
         if len(groups) > 1:
             raise TimingError(f"{where}: {len(groups)} kit timing groups match")
         for name in TABLES:
-            tables = groups[0].get_groups(name)
-            if len(tables) != 1:
-                raise TimingError(f"{where}: kit has {len(tables)} {name} tables")
-            try:
-                kit_slews = [float(s) * time_scale for s in tables[0].get_array("index_1")[0]]
-                kit_loads = [float(c) * load_scale for c in tables[0].get_array("index_2")[0]]
-                kit_values = [[float(v) * time_scale for v in row] for row in tables[0].get_array("values")]
-            except (KeyError, ValueError, IndexError) as error:
-                raise TimingError(f"{where}: {name} does not read: {error}") from None
-            if len(kit_values) != len(kit_slews) or any(len(row) != len(kit_loads) for row in kit_values):
-                raise TimingError(f"{where}: {name} values do not fit the index")
+            kit_slews, kit_loads, kit_values = _kit_table(groups[0], name, time_scale, load_scale, where)
             for i, slew in enumerate(arc["slew_ns"]):
                 for j, load in enumerate(arc["load_ff"]):
                     if not (kit_slews[0] <= slew <= kit_slews[-1] and kit_loads[0] <= load <= kit_loads[-1]):
@@ -1330,7 +1534,90 @@ def median_error(rows: list[tuple]) -> float:
     return statistics.median(abs(row[5]) for row in rows)
 
 
+def disable_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[dict]:
+    """Both of our definitions of each disable arc beside the kit's, at our index points inside its index.
+
+    The kit's index_2 counts the output's own capacitance besides the load outside the cell (its
+    first point is 0.0005 pF plus 0.002754 pF for ebufn_2 Z), while ours is the outside load only,
+    so the kit's axis is read less the capacitance of its output pin.
+    """
+    timing = timing_json if isinstance(timing_json, dict) else json.loads(Path(timing_json).read_text())
+    library = liberty_group(kit_liberty_path, kit_cell)
+    time_scale = time_scale_ns(library, kit_liberty_path)
+    load_scale = load_scale_ff(library, kit_liberty_path)
+    cell_group = library.get_groups("cell")[0]
+
+    rows = []
+    for arc in timing["arcs"]:
+        if arc["timing_type"] != "three_state_disable":
+            continue
+        where = f"{kit_liberty_path}: {kit_cell} {arc['related_pin']}->{arc['output']} three_state_disable"
+        groups = _kit_groups(cell_group, arc, where)
+        if len(groups) != 1:
+            raise TimingError(f"{where}: {len(groups)} kit timing groups match")
+        own = _number(cell_group.get_groups("pin", arc["output"])[0], "capacitance", where) * load_scale
+        held = arc["held_threshold"]
+        if held["slew_ns"] != arc["slew_ns"]:
+            raise TimingError(f"{where}: the held figure was run at other slews than the table")
+        for name in ("cell_rise", "cell_fall"):
+            kit_slews, kit_loads, kit_values = _kit_table(groups[0], name, time_scale, load_scale, where)
+            outside = [load - own for load in kit_loads]
+            for i, slew in enumerate(arc["slew_ns"]):
+                for j, load in enumerate(arc["load_ff"]):
+                    if not (kit_slews[0] <= slew <= kit_slews[-1] and outside[0] <= load <= outside[-1]):
+                        continue
+                    rows.append({"table": name, "edge": EDGE_NAMES[name.removeprefix("cell_")], "slew_ns": slew,
+                                 "load_ff": load, "written_ns": arc[name][i][j], "held_ns": held[name][i],
+                                 "kit_ns": bilinear(kit_slews, outside, kit_values, slew, load)})
+    if not rows:
+        raise TimingError(f"{kit_liberty_path}: no {kit_cell} disable table point to compare")
+    return rows
+
+
+def disable_medians(rows: list[dict]) -> dict:
+    """{table: medians in ns of the kit, of each definition and of its difference from the kit}."""
+    found = {}
+    for name in sorted({row["table"] for row in rows}):
+        picked = [row for row in rows if row["table"] == name]
+        found[name] = {"points": len(picked), "kit_ns": statistics.median(r["kit_ns"] for r in picked)}
+        for definition in ("written", "held"):
+            found[name][f"{definition}_ns"] = statistics.median(r[f"{definition}_ns"] for r in picked)
+            found[name][f"{definition}_minus_kit_ns"] = statistics.median(
+                r[f"{definition}_ns"] - r["kit_ns"] for r in picked)
+    return found
+
+
+def disable_at(arc: dict, slew_ns: float, load_ff: float) -> dict:
+    """Both definitions of one disable arc at a slew and load inside its index, in ns."""
+    held = arc["held_threshold"]
+    return {
+        "written": {name: bilinear(arc["slew_ns"], arc["load_ff"], arc[name], slew_ns, load_ff)
+                    for name in ("cell_rise", "cell_fall")},
+        "held": {name: float(np.interp(slew_ns, held["slew_ns"], held[name])) for name in ("cell_rise", "cell_fall")},
+    }
+
+
 # command line
+
+def _print_disable(result: dict, corner_name: str) -> None:
+    """Both definitions at the timed-path gate's slew and load, and their medians against the kit."""
+    from .paths import INPUT_SLEW_NS, OUTPUT_LOAD_FF
+
+    arcs = [arc for arc in result["arcs"] if arc["timing_type"] == "three_state_disable"]
+    for arc in arcs:
+        found = disable_at(arc, INPUT_SLEW_NS, OUTPUT_LOAD_FF)
+        print(f"disable {result['cell']} {arc['related_pin']}->{arc['output']} at {INPUT_SLEW_NS:g} ns, "
+              f"{OUTPUT_LOAD_FF:g} fF: " + "; ".join(
+                  f"{EDGE_NAMES[half]} {1000 * found['written'][f'cell_{half}']:.1f} ps written, "
+                  f"{1000 * found['held'][f'cell_{half}']:.1f} ps held" for half in HALVES))
+    kit_lib = kit.kit_liberty(corner_name)
+    if arcs and kit_lib is not None:
+        medians = disable_medians(disable_comparison(result, kit_lib, kit.kit_name(result["cell"].removeprefix("uf_"))))
+        for name, found in medians.items():
+            print(f"disable {result['cell']} {name} against the kit, medians of {found['points']} points: "
+                  f"kit {1000 * found['kit_ns']:.1f} ps, written {1000 * found['written_ns']:.1f} ps, "
+                  f"held {1000 * found['held_ns']:.1f} ps")
+
 
 def main_timing(corners: list[str], cells: list[str], count: int | None = None) -> int:
     missed = []
@@ -1343,6 +1630,7 @@ def main_timing(corners: list[str], cells: list[str], count: int | None = None) 
             print(f"timing {corner_name} {result['cell']}: max load {result['max_capacitance_ff']:.1f} fF, "
                   f"{sizes}; {result['runs']} transients, {result['cpu_seconds']} s CPU, "
                   f"{result['wall_seconds']} s wall")
+            _print_disable(result, corner_name)
             for arc in result["arcs"]:
                 if arc["missed"]:
                     name = Arc(arc["output"], arc["related_pin"], (), arc["timing_sense"], arc["when"],

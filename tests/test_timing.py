@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import re
+import statistics
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -368,30 +369,168 @@ def test_deck_holds_and_releases_a_three_state_output(tt):
     assert "alter @vgate_z[pulse] = [ $&gate 0 $&lead 1p 1p 1 2 ]" in deck
 
 
-DISABLE_GOOD = "disable_point 0 3.1E-11 -3.2E-4 1.0E-8\ndisable_point 1 -1.2E-11 1.1E-4 2.0E-9\n"
+HELD_GOOD = "disable_point 0 3.1E-11 -3.2E-4 1.0E-8\ndisable_point 1 -1.2E-11 1.1E-4 2.0E-9\n"
 
 
-def test_parse_disable_and_its_problems():
-    points = timing.parse_disable(DISABLE_GOOD, 2)
+def test_parse_held_and_its_problems():
+    points = timing.parse_held(HELD_GOOD, 2)
     assert points[0] == pytest.approx({"delay": 3.1e-11, "before": -3.2e-4, "after": 1e-8})
     assert points[1]["delay"] == pytest.approx(-1.2e-11)
-    assert timing.disable_problem(points[0]) is None
+    assert timing.held_problem(points[0]) is None
     # just past each limit: too little current to lose, and too much left at the end
-    assert "carries" in timing.disable_problem({"delay": 1e-11, "before": 0.99e-6, "after": 0.0})
-    assert timing.disable_problem({"delay": 1e-11, "before": 1.01e-6, "after": 0.0}) is None
-    assert "still" in timing.disable_problem({"delay": 1e-11, "before": 1e-4, "after": 0.51e-4})
-    assert timing.disable_problem({"delay": 1e-11, "before": 1e-4, "after": -0.49e-4}) is None
+    assert "carries" in timing.held_problem({"delay": 1e-11, "before": 0.99e-6, "after": 0.0})
+    assert timing.held_problem({"delay": 1e-11, "before": 1.01e-6, "after": 0.0}) is None
+    assert "still" in timing.held_problem({"delay": 1e-11, "before": 1e-4, "after": 0.51e-4})
+    assert timing.held_problem({"delay": 1e-11, "before": 1e-4, "after": -0.49e-4}) is None
+
+
+@pytest.mark.parametrize("text", [
+    HELD_GOOD.replace("disable_point 1", "disable_point 2"),
+    HELD_GOOD.replace("-1.2E-11", "-1.2E-1l"),
+    HELD_GOOD.replace(" 2.0E-9", ""),
+    HELD_GOOD.splitlines()[0],
+])
+def test_parse_held_rejects_missing_or_garbled_lines(text):
+    with pytest.raises(TimingError):
+        timing.parse_held(text, 2)
+
+
+# disable into a resistor: driven level, last level, delay
+DISABLE_GOOD = "disable_point 0 0.0025 0.3601 7.985E-10\nnote\ndisable_point 1 1.7922 1.4399 1.1625E-9\n"
+
+
+def test_parse_disable_reads_every_field():
+    points = timing.parse_disable(DISABLE_GOOD, 2)
+    assert points[0] == pytest.approx({"before": 0.0025, "last": 0.3601, "delay": 7.985e-10})
+    assert points[1]["delay"] == pytest.approx(1.1625e-9)
+    unmoved = timing.parse_disable(DISABLE_GOOD.replace("1.1625E-9", "none"), 2)[1]
+    assert unmoved["delay"] is None and unmoved["last"] == pytest.approx(1.4399)
 
 
 @pytest.mark.parametrize("text", [
     DISABLE_GOOD.replace("disable_point 1", "disable_point 2"),
-    DISABLE_GOOD.replace("-1.2E-11", "-1.2E-1l"),
-    DISABLE_GOOD.replace(" 2.0E-9", ""),
+    DISABLE_GOOD.replace("0.3601", "0.36O1"),
+    DISABLE_GOOD.replace(" 1.1625E-9", ""),
+    DISABLE_GOOD.replace("1.1625E-9", "1.1625E-9 0.1"),
+    DISABLE_GOOD.replace("1.1625E-9", "nan"),
+    DISABLE_GOOD.replace("0.0025", "none"),
     DISABLE_GOOD.splitlines()[0],
+    "",
 ])
 def test_parse_disable_rejects_missing_or_garbled_lines(text):
     with pytest.raises(TimingError):
         timing.parse_disable(text, 2)
+
+
+def test_disable_problem_just_either_side_of_the_level_limit():
+    # 1 percent of 1.8 V is 18 mV from the rail that the output is driven to
+    low = {"before": 0.0179, "last": 0.36, "delay": 1e-9}
+    assert timing.disable_problem(low, 1.8, "rise") is None
+    assert "driven level" in timing.disable_problem({**low, "before": 0.0181}, 1.8, "rise")
+    high = {"before": 1.7821, "last": 1.44, "delay": 1e-9}
+    assert timing.disable_problem(high, 1.8, "fall") is None
+    assert "driven level" in timing.disable_problem({**high, "before": 1.7819}, 1.8, "fall")
+    # a run of the other edge is far off its rail
+    assert "driven level" in timing.disable_problem(low, 1.8, "fall")
+
+
+def test_disable_problem_just_either_side_of_the_move():
+    # 10 percent of 1.8 V is 0.18 V, counted from the driven level in the edge's own direction
+    rising = {"before": 0.002, "last": 0.1821, "delay": 1e-9}
+    assert timing.disable_problem(rising, 1.8, "rise") is None
+    assert "moved" in timing.disable_problem({**rising, "last": 0.1819, "delay": None}, 1.8, "rise")
+    falling = {"before": 1.798, "last": 1.6179, "delay": 1e-9}
+    assert timing.disable_problem(falling, 1.8, "fall") is None
+    assert "moved" in timing.disable_problem({**falling, "last": 1.6181, "delay": None}, 1.8, "fall")
+    # a move the wrong way, and a move without its delay, fail too
+    assert "moved" in timing.disable_problem({**rising, "last": -0.2}, 1.8, "rise")
+    assert "no delay" in timing.disable_problem({**rising, "delay": None}, 1.8, "rise")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_level_of_each_edge_in_both_orders(order):
+    levels = [("rise", 0.0014, (0.01, 0.5)), ("rise", 0.0021, (1.5, 0.5)),
+              ("fall", 0.0043, (0.01, 138.0)), ("fall", 0.0042, (0.1, 5.0))][::order]
+    worst = timing.worst_level(levels)
+    assert worst["rise"] == {"offset_pct": pytest.approx(0.21), "at": [1.5, 0.5]}
+    assert worst["fall"] == {"offset_pct": pytest.approx(0.43), "at": [0.01, 138.0]}
+
+
+def test_disable_plan_steps_the_ramp_and_the_move():
+    header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
+    own = timing.DISABLE_RESISTOR_OHM * 1e-6
+    # a slow ramp at a light load: a two-hundredth of the ramp
+    slow = timing.disable_plan(1.5, 0.5, header)
+    assert slow["step"] == pytest.approx(2.5 / timing.DISABLE_STEPS)
+    # a fast ramp into a heavy load: the move sets the step, and the ramp still gets its steps
+    fast = timing.disable_plan(0.03, 100.0, header)
+    move = timing.DISABLE_SHARE * own * (100.0 + timing.DISABLE_OWN_FF)
+    assert move / timing.DISABLE_STEPS > 0.05 / timing.DISABLE_RAMP_STEPS
+    assert fast["step"] == pytest.approx(0.05 / timing.DISABLE_RAMP_STEPS)
+    middle = timing.disable_plan(0.6, 100.0, header)
+    assert middle["step"] == pytest.approx(move / timing.DISABLE_STEPS)
+    # the stop time is a full time constant past the ramp
+    assert fast["stop"] == pytest.approx(timing.LEAD_NS + 0.05 + own * (100.0 + timing.DISABLE_STOP_OWN_FF))
+
+
+def test_disable_deck_pulls_each_edge_towards_the_other_rail(tt):
+    deck = timing.disable_deck(EBUFN, tt, [(DISABLE, (0.01, 0.5), "rise"), (DISABLE, (0.1, 5.0), "fall")],
+                               NETLIST, HEADER)
+    assert f"rpull_z z rail_z {timing.DISABLE_RESISTOR_OHM:g}" in deck
+    assert "compose rail_z values 1.8 0 0" in deck
+    assert "compose rising values 1 0 0" in deck
+    assert "compose load values 5e-16 5e-15 5e-15" in deck
+    assert "compose low_a values 0 1.8 1.8" in deck and "compose low_te_b values 0 0 0" in deck
+    # the move is 0.18 V, and a run stops past the ramp once 0.36 V from its rail
+    assert "let target = before + way * 0.18" in deck
+    assert "stop when time > $&ramped when v($node) > 0.36" in deck
+    assert "stop when time > $&ramped when v($node) < 1.44" in deck
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(timing, "DISABLE_STOP_SHARE", timing.DISABLE_SHARE + timing.DISABLE_LEVEL_LIMIT)
+        with pytest.raises(TimingError, match="stop level"):
+            timing.disable_deck(EBUFN, tt, [(DISABLE, (0.01, 0.5), "rise")], NETLIST, HEADER)
+
+
+def disable_entry():
+    slews, loads = [0.01, 0.11], [2.0, 11.0]
+    return {"output": "Z", "related_pin": "TE_B", "timing_type": "three_state_disable",
+            "timing_sense": "positive_unate", "when": "", "slowest": True, "missed": False,
+            "slew_ns": slews, "load_ff": loads,
+            "cell_rise": [[0.8, 1.8], [0.9, 1.9]], "cell_fall": [[1.2, 2.2], [1.0, 2.0]],
+            "held_threshold": {"slew_ns": slews, "cell_rise": [0.02, 0.04], "cell_fall": [0.01, -0.02]}}
+
+
+def test_disable_comparison_reads_the_kit_less_its_pin_capacitance():
+    rows = timing.disable_comparison({"arcs": [disable_entry()]}, KIT_SAMPLE, "sample_tristate")
+    assert len(rows) == 2 * 4
+    found = {(r["table"], r["slew_ns"], r["load_ff"]): r for r in rows}
+    # the kit's 3 fF and 13 fF hold its own 2 fF, so our 2 fF lies a tenth along its load axis
+    first = found[("cell_rise", 0.01, 2.0)]
+    assert first["kit_ns"] == pytest.approx(0.04 + 0.1 * 0.02)
+    assert (first["written_ns"], first["held_ns"], first["edge"]) == pytest.approx((0.8, 0.02, "0 to Z"))
+    last = found[("cell_fall", 0.11, 11.0)]
+    assert last["kit_ns"] == pytest.approx(-0.01)
+    assert (last["written_ns"], last["held_ns"], last["edge"]) == pytest.approx((2.0, -0.02, "1 to Z"))
+    medians = timing.disable_medians(rows)
+    assert medians["cell_rise"]["points"] == 4
+    assert medians["cell_fall"]["held_ns"] == pytest.approx(-0.005)
+    assert medians["cell_rise"]["written_minus_kit_ns"] == pytest.approx(statistics.median(
+        [r["written_ns"] - r["kit_ns"] for r in rows if r["table"] == "cell_rise"]))
+
+
+def test_disable_comparison_without_a_kit_group_or_a_shared_slew_fails():
+    with pytest.raises(TimingError):
+        timing.disable_comparison({"arcs": [disable_entry()]}, KIT_SAMPLE, "sample_inv")
+    entry = disable_entry()
+    entry["held_threshold"]["slew_ns"] = [0.01, 0.2]
+    with pytest.raises(TimingError, match="other slews"):
+        timing.disable_comparison({"arcs": [entry]}, KIT_SAMPLE, "sample_tristate")
+
+
+def test_disable_at_both_definitions():
+    found = timing.disable_at(disable_entry(), 0.06, 6.5)
+    assert found["written"]["cell_rise"] == pytest.approx((0.8 + 1.8 + 0.9 + 1.9) / 4)
+    assert found["held"]["cell_fall"] == pytest.approx(-0.005)
 
 
 # arcs and slowest state
@@ -819,7 +958,7 @@ def test_drive_fit_by_hand():
 
 
 @pytest.mark.parametrize("a, half", [(0, "rise"), (1, "fall")])
-def test_disable_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
+def test_held_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
     # 0 to Z (A low) is cell_rise and 1 to Z (A high) cell_fall, about 38 and -18 ps apart here
     import numpy as np
     from string import Template
@@ -829,7 +968,7 @@ def test_disable_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
     slew = 0.0856
     ebufn = cells.load_cell("uf_ebufn_2")
     sessions = timing.Sessions(ebufn, tt, timing.read_header(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / "ours", 1)
-    ours = sessions.disable(DISABLE, [slew])[slew][f"cell_{half}"]
+    ours = sessions.held(DISABLE, [slew])[slew][f"cell_{half}"]
 
     ramp, start = slew / 0.6 * 1e-9, 20e-12
     deck = Template((CASES / "ebufn_2_disable_by_hand.sp").read_text()).substitute(
@@ -845,12 +984,12 @@ def test_disable_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
     assert ours == pytest.approx((crossing - middle) * 1e9, abs=3e-4)
 
 
-def test_disable_steps_by_ramp(tt):
+def test_held_steps_by_ramp(tt):
     # a hundredth of the ramp, of 0.5 ns at most and 0.5 ps at least
     header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
 
     def steps(slews):
-        deck = timing.disable_deck(EBUFN, tt, [(DISABLE, slew, "rise") for slew in slews], NETLIST, header)
+        deck = timing.held_deck(EBUFN, tt, [(DISABLE, slew, "rise") for slew in slews], NETLIST, header)
         return [float(v) for v in re.search(r"^compose step values (.*)$", deck, re.M).group(1).split()][:-1]
     assert steps([0.01, 0.1, 1.5]) == pytest.approx([5e-13, 0.1 / 0.6 / 100 * 1e-9, 5e-12])
     # just either side of each limit, in ramps of 0.05 and 0.5 ns
@@ -858,19 +997,69 @@ def test_disable_steps_by_ramp(tt):
     assert steps([0.2994, 0.3006]) == pytest.approx([0.2994 / 0.6 / 100 * 1e-9, 5e-12])
 
 
-def test_disable_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
+def test_held_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
     from pincap import cells
 
     ebufn = cells.load_cell("uf_ebufn_2")
     slews = [0.0419, 0.358, 1.5]
     found = {}
-    for tag, steps in (("ours", timing.DISABLE_STEPS), ("finer", 10 * timing.DISABLE_STEPS)):
-        monkeypatch.setattr(timing, "DISABLE_STEPS", steps)
+    for tag, steps in (("ours", timing.HELD_STEPS), ("finer", 10 * timing.HELD_STEPS)):
+        monkeypatch.setattr(timing, "HELD_STEPS", steps)
         sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / tag, 1)
-        found[tag] = sessions.disable(DISABLE, slews)
+        found[tag] = sessions.held(DISABLE, slews)
     worst = max(abs(found["ours"][s][t] - found["finer"][s][t]) / timing.bound_ns(found["finer"][s][t])
                 for s in slews for t in ("cell_rise", "cell_fall"))
     assert worst <= 0.05
+
+
+def test_disable_both_edges_against_a_deck_by_hand(tt, tmp_path):
+    from string import Template
+
+    from pincap import cells
+
+    # the deck's ramp, load and resistor, written out in it
+    slew, load = 0.03, 1.0
+    assert timing.DISABLE_RESISTOR_OHM == 1e6 and timing.DISABLE_SHARE == pytest.approx(0.1)
+    ebufn = cells.load_cell("uf_ebufn_2")
+    sessions = timing.Sessions(ebufn, tt, timing.read_header(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / "ours", 1)
+    ours = sessions.disable(DISABLE, [(slew, load)])[(slew, load)]
+
+    deck = Template((CASES / "ebufn_2_disable_resistor_by_hand.sp").read_text()).substitute(
+        models=kit.models_text("tt"), netlist=cells.CELLS / "uf_ebufn_2.spice")
+    output = ngspice.run(deck, tmp_path / "hand")
+    line = [text.split() for text in output.splitlines() if text.startswith("by_hand ")]
+    assert len(line) == 1 and len(line[0]) == 6, output[-2000:]
+    middle, low_before, low_moved, high_before, high_moved = (float(v) for v in line[0][1:])
+    rise, fall = (low_moved - middle) * 1e9, (high_moved - middle) * 1e9
+    assert low_before < 0.018 and high_before > 1.782
+
+    # the two edges lie about 25 percent apart, far outside the tolerance, so a swap cannot pass
+    assert abs(fall - rise) > 0.1 * rise
+    assert ours["cell_rise"] == pytest.approx(rise, rel=0.005)
+    assert ours["cell_fall"] == pytest.approx(fall, rel=0.005)
+
+
+# The step must stay well inside the arc bound of the finer run's value; the worst measured over
+# the eight base slews at the lightest, middle and heaviest loads is 0.038 of it.
+DISABLE_REFERENCE_SHARE = 0.1
+
+
+def test_disable_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
+    from pincap import cells
+
+    ebufn = cells.load_cell("uf_ebufn_2")
+    # the corners of the index, and a ramp of a few steps into a heavy load
+    points = [(0.01, 0.5), (0.01, 137.9), (1.5, 0.5), (1.5, 137.9), (0.0419, 5.56), (0.358, 137.9)]
+    found = {}
+    steps, ramp_steps = timing.DISABLE_STEPS, timing.DISABLE_RAMP_STEPS
+    for tag, finer in (("ours", 1), ("finer", 10)):
+        monkeypatch.setattr(timing, "DISABLE_STEPS", finer * steps)
+        monkeypatch.setattr(timing, "DISABLE_RAMP_STEPS", finer * ramp_steps)
+        sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / tag, 1)
+        found[tag] = sessions.disable(DISABLE, points)
+    worst = max((abs(found["ours"][p][t] - found["finer"][p][t]) / timing.bound_ns(found["finer"][p][t]), p, t)
+                for p in points for t in ("cell_rise", "cell_fall"))
+    assert worst[0] <= DISABLE_REFERENCE_SHARE, worst
 
 
 # runs against a ten times finer step

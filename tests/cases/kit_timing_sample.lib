@@ -118,6 +118,43 @@ library ("sample_tt") {
             }
         }
     }
+    cell ("sample_tristate") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            capacitance : 0.0020000000;
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                cell_rise ("del_2_2") {
+                    index_1("0.0100000000, 0.1100000000");
+                    index_2("0.0030000000, 0.0130000000");
+                    values("0.0400000000, 0.0600000000", \
+                        "0.0800000000, 0.1000000000");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.0100000000, 0.1100000000");
+                    index_2("0.0030000000, 0.0130000000");
+                    values("0.0300000000, 0.0300000000", \
+                        "-0.0100000000, -0.0100000000");
+                }
+                rise_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                fall_transition ("scalar") {
+                    values("0.0000000000");
+                }
+            }
+        }
+    }
     cell ("sample_other") {
         pin ("A") {
             direction : "input";
