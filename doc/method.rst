@@ -285,16 +285,106 @@ The enable arcs are measured the same way, with Z held at the other rail until T
 as signoff simulates them. Each point takes two runs: A high with Z held low gives cell_rise and
 rise_transition, and A low with Z held high gives cell_fall and fall_transition.
 
-signoff does not simulate disable arcs, so that measurement is ours. Z is held at the 50 percent
-threshold by a source, as by a driver that contends with it, and the delay runs from TE_B's
-50 percent crossing until the driver's current into that source falls for the last time through
-half its value before the edge. cell_rise is 0 to Z (A low), cell_fall is 1 to Z (A high), and the
-transitions are the scalar 0, because Z floats instead of moving. Nothing loads a held output, so a
-table is constant along its load axis. At the nominal slew 0 to Z takes 37.6 ps and 1 to Z
--17.5 ps. The second is negative because X6 and X10 halve their current before TE_B reaches
-0.9 V. A 10 percent crossing was tried first, and it falls where n320_309 drains through X4 and X8,
-on a shoulder that moved it by 5 ps between neighbouring slews. The kit timing median leaves the
-disable arcs out, because the kit does not state how it measured its own.
+signoff does not simulate disable arcs, so that measurement is ours. We load a disabled Z the way
+characterisers usually do, with a resistor to the other rail beside the table's load capacitor: a
+pull-up for 0 to Z (A low) and a pull-down for 1 to Z (A high). The delay runs from TE_B's
+50 percent crossing until Z has moved 10 percent of VDD away from its driven level. cell_rise is
+0 to Z, cell_fall is 1 to Z, and the transitions are the scalar 0, because Z floats once the
+driver is off. The table is refined over slew and load like any other. A run stops past the ramp
+once Z is 20 percent of VDD from its rail. Its step is a two-hundredth of the longer of the ramp
+and a tenth of the resistor's time constant, and the ramp gets 8 steps at least, because charge
+that the edge couples into Z shifts a slow move a long way. Against a tenth of that step the
+delays stay within 0.038 of the arc bound.
+
+The resistor is 1 Mohm. Before the edge the driven level must lie within 1 percent of VDD of its
+rail, and a run that misses this, or whose Z never makes the 10 percent move, raises. The driver
+holds Z low through about 1.4 kohm and high through about 4.5 kohm, so the high level sets the
+resistor. In DC operating points of the cell against the resistor, with each corner's models and
+temperature, the high level sits this far below VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - tt_025C
+     - worst of the nine corners (ss_125C)
+   * - 100 kohm
+     - 4.29 %
+     - 4.97 %
+   * - 300 kohm
+     - 1.43 %
+     - 1.67 %
+   * - 500 kohm
+     - 0.86 %
+     - 1.00 %
+   * - 1 Mohm
+     - 0.43 %
+     - 0.50 %
+
+Once the resistor meets the limit, the delay is mostly the resistor's own time constant, about
+ln(1/0.9) R (C + 7 fF), where the 7 fF is Z with the stack node that it stays joined to. At 1 Mohm
+the tables grow by 106 ps per fF of load and hardly move with slew, and at 0.1 ns and 5 fF they
+read 1.37 ns for 0 to Z and 1.50 ns for 1 to Z. Runs of the same commit with the resistor changed
+(and the level limit lifted for the smaller ones) give 0.44 and 0.45 ns at 300 kohm, 0.17 and
+0.14 ns at 100 kohm and 2.69 and 2.99 ns at 2 Mohm. So the tables are late, never early, which is
+the safe side for a bus hand-over, but they say more about the test load than about the driver.
+
+The delay we wrote before is still run at every slew of the table and kept in the timing result
+under ``held_threshold``. Z is held at the 50 percent threshold by a source, and the delay runs
+until the driver's current into that source falls for the last time through half its value. It is
+the moment at which the driver still carries half its current, so it is early by construction,
+and 1 to Z goes negative at slow slews (-531 ps at 1.5 ns) because X6 and X10 halve their current
+before TE_B reaches 0.9 V.
+
+The kit does not say how it measured its disable tables. Its index_2 counts Z's own 2.754 fF, so
+we read it at our outside load plus that capacitance. These are the values at 0.5 fF outside the
+cell, from ``pincap timing`` at commit 4616867:
+
+.. list-table::
+   :header-rows: 1
+
+   * - slew
+     - 0 to Z kit
+     - 0 to Z ours
+     - 0 to Z held
+     - 1 to Z kit
+     - 1 to Z ours
+     - 1 to Z held
+   * - 0.01 ns
+     - 46.7 ps
+     - 798.3 ps
+     - 19.6 ps
+     - 37.4 ps
+     - 1162.7 ps
+     - 11.5 ps
+   * - 0.0856 ns
+     - 72.8 ps
+     - 829.5 ps
+     - 37.6 ps
+     - 31.8 ps
+     - 970.4 ps
+     - -17.5 ps
+   * - 0.358 ns
+     - 114.3 ps
+     - 797.8 ps
+     - 50.0 ps
+     - 4.6 ps
+     - 841.6 ps
+     - -116.4 ps
+   * - 1.5 ns
+     - 157.1 ps
+     - 743.1 ps
+     - 3.1 ps
+     - -103.7 ps
+     - 765.8 ps
+     - -531.1 ps
+
+Over the 56 points of our index inside the kit's (8 slews, 0.5 to 61.8 fF), the medians are
+82.3 ps for the kit, 1418 ps for ours and 33.8 ps held for 0 to Z, and 31.1, 1540 and -33.7 ps for
+1 to Z. The kit's tables are nearly flat along the load axis, which a resistor's move is not, and
+its 1 to Z goes negative at slow slews as our held figure does. The kit timing median leaves the
+disable arcs out, and ``pincap timing`` prints this comparison and both definitions at 0.1 ns and
+5 fF.
 
 References and timing
 ---------------------

@@ -374,10 +374,18 @@ These figures come from a run of 3fec888 with the cell written. In that run sign
 172 of 173 items. The TE_B enable rise_transition at a 1.117 ns slew and 1.803 fF missed, 152 ps
 against signoff's 161.3 ps, where our own transient near that point gave 153.2 ps (cd241b9).
 
-The disable arcs hold Z at 0.9 V. At the nominal slew 0 to Z takes 37.6 ps and 1 to Z -17.5 ps,
-Over the slews of the table (0.01 to 1.5 ns) 0 to Z rises from 19.6 to 50.0 ps at 0.36 ns and
-falls back to 3.2 ps, and 1 to Z falls from 11.5 to -531 ps. A negative delay means that the
-driver's current has halved before TE_B reaches 0.9 V.
+The disable arcs are timed into a 1 Mohm resistor to the other rail (doc/method.rst). At the
+nominal slew and 0.5 fF, 0 to Z takes 829.5 ps and 1 to Z 970.4 ps, and every entry grows by about
+106 ps per fF of load, to 15.5 and 15.7 ns at 137.9 fF. The held figure beside them reads 37.6 and
+-17.5 ps at that slew. At the timed-path gate's 0.1 ns and 5 fF the tables give 1370.7 ps (0 to Z)
+and 1501.5 ps (1 to Z), and the held figure 38.9 and -22.7 ps (4616867).
+
+In OpenSTA the disable arc of the driver that turns off now sets the arrival on a shared net. On
+designs/shared_bus.v at 0.1 ns and 5 fF, en to z arrives at 2.02 to 2.28 ns through the disabling
+driver, where the same Liberty with the held figure in the disable tables gives 0.13 to 0.16 ns
+through the enable arc of the other driver. The Liberty came from 4616867's timing result, with
+uf_ebufn_2's pending row left out for that run only, and the held version was written from a copy
+of that result.
 
 Accuracy gates
 --------------
