@@ -473,6 +473,19 @@ def test_disable_plan_steps_the_ramp_and_the_move():
     assert fast["stop"] == pytest.approx(timing.LEAD_NS + 0.05 + own * (100.0 + timing.DISABLE_STOP_OWN_FF))
 
 
+@pytest.mark.parametrize("reply, message", [
+    ("disable_point 0 0.0025 0.3601 7.985E-10\ndisable_point 1 1.7922 1.5 none\n", "moved"),
+    ("disable_point 0 0.0190 0.3601 7.985E-10\ndisable_point 1 1.7922 1.4399 1.1625E-9\n", "driven level"),
+    ("disable_point 0 0.0025 0.3601 7.985E-10\n", "expected 2"),
+])
+def test_disable_session_raises_on_a_bad_run(reply, message, tt, monkeypatch):
+    sessions = timing.Sessions(EBUFN, tt, HEADER, NETLIST, Path("unused"), 1)
+    sessions._models = Path("unused.lib")
+    monkeypatch.setattr(timing.ngspice, "run_all", lambda function, jobs, count, label: [(reply, 0.0)] * len(jobs))
+    with pytest.raises(TimingError, match=message):
+        sessions.disable(DISABLE, [(0.01, 0.5)])
+
+
 def test_disable_deck_pulls_each_edge_towards_the_other_rail(tt):
     deck = timing.disable_deck(EBUFN, tt, [(DISABLE, (0.01, 0.5), "rise"), (DISABLE, (0.1, 5.0), "fall")],
                                NETLIST, HEADER)
