@@ -1,8 +1,8 @@
 * three-state disable sweep: ${cell} at ${corner}, ${point_count} points
 * The output is held at the threshold by a source, as by a driver it contends with. The disable
 * delay runs from the input's threshold crossing until the current into that source falls for the
-* last time through ${share} of its value before the edge. The edge couples into the stack and
-* first lifts that current a little.
+* last time through ${share} of its value before the edge, and the reported one until it falls
+* through ${reported_share}. The edge couples into the stack and first lifts that current a little.
 
 .lib "${models}" ${process}
 .temp ${temp}
@@ -37,7 +37,9 @@ ${alters}
   let last = s - m
   meas tran after find drawn at=$$&last
   meas tran delay trig v(reference) val=${half} rise=1 targ drawn val=$$&target cross=LAST
-  echo "disable_point $$&k $$&delay $$&before $$&after"
+  let reported_target = ${reported_share} * before
+  meas tran reported trig v(reference) val=${half} rise=1 targ drawn val=$$&reported_target cross=LAST
+  echo "disable_point $$&k $$&delay $$&reported $$&before $$&after"
   destroy all
   let k = k + 1
 end

@@ -340,106 +340,67 @@ pull is on from the DC point. We keep the settled start, because a driver that i
 bus held by another driver has had its stack node settle in the same way, and signoff's figure
 follows the length of its pull. That item stands in its own 'tool:' row.
 
-signoff does not simulate disable arcs, so that measurement is ours. We load a disabled Z the way
-characterisers usually do, with a resistor to the other rail beside the table's load capacitor: a
-pull-up for 0 to Z (A low) and a pull-down for 1 to Z (A high). The delay runs from TE_B's
-50 percent crossing until Z has moved 10 percent of VDD away from its driven level. cell_rise is
-0 to Z, cell_fall is 1 to Z, and the transitions are the scalar 0, because Z floats once the
-driver is off. The table is refined over slew and load like any other. A run stops past the ramp
-once Z is 20 percent of VDD from its rail. Its step is a two-hundredth of the longer of the ramp
-and a tenth of the resistor's time constant, and the ramp gets 8 steps at least, because charge
-that the edge couples into Z shifts a slow move a long way. Against a tenth of that step the
-delays stay within 0.038 of the arc bound.
+signoff does not simulate disable arcs, so that measurement is ours. Z is held at the 50 percent
+threshold by a source, as by the driver that takes the bus over, and the delay runs from TE_B's
+50 percent crossing until the driver's current into that source falls for the last time through
+10 percent of its value before the edge. Past that point the driver has let go, and what is left
+is the stack node behind X4 and X8 (or X1 and X11) draining into Z. cell_rise is 0 to Z (A low),
+cell_fall is 1 to Z (A high), and the transitions are the scalar 0, because Z floats once the
+driver is off. Nothing loads a held output, so a table is constant along its load axis, and it is
+refined along the slews like any other table. The crossing runs onto the stack node's shoulder
+between 0.032 and 0.034 ns (1 to Z moves from 35.4 to 30.8 ps), and the midpoint runs add four
+slews there. A run steps a two-hundredth of its ramp (0.5 ps to 2.5 ps) and goes on 0.5 ns past
+it. Against a tenth of that step the delays stay within 0.013 of the arc bound. A run whose
+driver carries under 1 uA before the edge, or still carries more than 10 percent of it at the
+end, raises.
 
-The resistor is 1 Mohm. Before the edge the driven level must lie within 1 percent of VDD of its
-rail, and a run that misses this, or whose Z never makes the 10 percent move, raises. The driver
-holds Z low through about 1.4 kohm and high through about 4.5 kohm, so the high level sets the
-resistor. In DC operating points of the cell against the resistor, with each corner's models and
-temperature, the high level sits this far below VDD:
+The delay is negative at slow slews for 1 to Z (-108.5 ps at 1.5 ns). X6 and X10 are pfets whose
+gate is TE_B itself, so their current falls all along the ramp and is down to a tenth before TE_B
+reaches 0.9 V. That is when the driver really lets go, so a hand-over that relies on it is free of
+contention from this driver. The kit's own 1 to Z tables go negative in the same way.
 
-.. list-table::
-   :header-rows: 1
+Two other definitions run beside it, and the timing result keeps both. Our earlier one is the
+same run read at half the current (``held_half``). It marks a driver that still carries half its
+current, so it is early by construction, 10 to 53 ps before the written one for 0 to Z and 23 to
+423 ps before it for 1 to Z over the base slews. The usual characteriser's one (``resistor``) loads Z with a
+resistor to the other rail beside the load and times a move of 10 percent of VDD from the driven
+level. The driver holds Z low through about 1.4 kohm and high through about 4.5 kohm, so a
+resistor that keeps the driven level within 1 percent of its rail at every corner is 1 Mohm
+(500 kohm leaves ss_125C 1.00 percent low). The move then takes about ln(1/0.9) R (C + 7 fF), where
+the 7 fF is Z with the stack node that it stays joined to, so the delay grows by 106 ps per fF and
+in proportion to the resistor. At 10 kohm the driven high level already sits 43 percent below
+VDD, and at 100 kohm 1 to Z still goes negative at 1.5 ns (-157 ps at 0.5 fF). It is run at every
+slew of the table at the lightest and the nominal load only. It tells more about the test load
+than about the driver, and in OpenSTA its 1.4 ns made the disable arc set the arrival of every en
+path on designs/shared_bus.v.
 
-   * - resistor
-     - tt_025C
-     - worst of the nine corners (ss_125C)
-   * - 100 kohm
-     - 4.29 %
-     - 4.97 %
-   * - 300 kohm
-     - 1.43 %
-     - 1.67 %
-   * - 500 kohm
-     - 0.86 %
-     - 1.00 %
-   * - 1 Mohm
-     - 0.43 %
-     - 0.50 %
-
-Once the resistor meets the limit, the delay is mostly the resistor's own time constant, about
-ln(1/0.9) R (C + 7 fF), where the 7 fF is Z with the stack node that it stays joined to. At 1 Mohm
-the tables grow by 106 ps per fF of load and hardly move with slew, and at 0.1 ns and 5 fF they
-read 1.37 ns for 0 to Z and 1.50 ns for 1 to Z. Runs of the same commit with the resistor changed
-(and the level limit lifted for the smaller ones) give 0.44 and 0.45 ns at 300 kohm, 0.17 and
-0.14 ns at 100 kohm and 2.69 and 2.99 ns at 2 Mohm. So the tables are late, never early, which is
-the safe side for a bus hand-over, but they say more about the test load than about the driver.
-
-The delay we wrote before is still run at every slew of the table and kept in the timing result
-under ``held_threshold``. Z is held at the 50 percent threshold by a source, and the delay runs
-until the driver's current into that source falls for the last time through half its value. It is
-the moment at which the driver still carries half its current, so it is early by construction,
-and 1 to Z goes negative at slow slews (-531 ps at 1.5 ns) because X6 and X10 halve their current
-before TE_B reaches 0.9 V.
-
-The kit does not say how it measured its disable tables. Its index_2 counts Z's own 2.754 fF, so
-we read it at our outside load plus that capacitance. These are the values at 0.5 fF outside the
-cell, from ``pincap timing`` at commit 4616867:
+The kit does not say how it measured its disable tables, and they are nearly flat along the load
+axis. We read them at our outside load plus Z's own 2.754 fF, as for every Z table. At 0.5 fF
+outside the cell (``pincap timing`` at tt, the build of the commit that doc/results.rst names):
 
 .. list-table::
    :header-rows: 1
 
    * - slew
-     - 0 to Z kit
-     - 0 to Z ours
-     - 0 to Z held
-     - 1 to Z kit
-     - 1 to Z ours
-     - 1 to Z held
+     - 0 to Z: kit, written, held_half, resistor
+     - 1 to Z: kit, written, held_half, resistor
    * - 0.01 ns
-     - 46.7 ps
-     - 798.3 ps
-     - 19.6 ps
-     - 37.4 ps
-     - 1162.7 ps
-     - 11.5 ps
+     - 46.7, 29.6, 19.6, 798 ps
+     - 37.4, 34.5, 11.5, 1163 ps
    * - 0.0856 ns
-     - 72.8 ps
-     - 829.5 ps
-     - 37.6 ps
-     - 31.8 ps
-     - 970.4 ps
-     - -17.5 ps
+     - 72.8, 51.8, 37.6, 830 ps
+     - 31.8, 23.8, -17.5, 970 ps
    * - 0.358 ns
-     - 114.3 ps
-     - 797.8 ps
-     - 50.0 ps
-     - 4.6 ps
-     - 841.6 ps
-     - -116.4 ps
+     - 114.3, 72.5, 50.0, 798 ps
+     - 4.6, -5.1, -116.4, 842 ps
    * - 1.5 ns
-     - 157.1 ps
-     - 743.1 ps
-     - 3.1 ps
-     - -103.7 ps
-     - 765.8 ps
-     - -531.1 ps
+     - 157.1, 56.1, 3.1, 743 ps
+     - -103.7, -108.5, -531.1, 766 ps
 
-Over the 56 points of our index inside the kit's (8 slews, 0.5 to 61.8 fF), the medians are
-82.3 ps for the kit, 1418 ps for ours and 33.8 ps held for 0 to Z, and 31.1, 1540 and -33.7 ps for
-1 to Z. The kit's tables are nearly flat along the load axis, which a resistor's move is not, and
-its 1 to Z goes negative at slow slews as our held figure does. The kit timing median leaves the
-disable arcs out, and ``pincap timing`` prints this comparison and both definitions at 0.1 ns and
-5 fF.
+The written definition follows the kit's 1 to Z within 10 ps at every slew. Its 0 to Z lies 17 to
+101 ps under the kit's, most at slow slews, where the kit's grows and ours falls back. The kit
+timing median leaves the disable arcs out, and ``pincap timing`` prints the three definitions at
+0.1 ns and 5 fF and their medians against the kit.
 
 References and timing
 ---------------------

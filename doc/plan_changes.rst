@@ -141,15 +141,15 @@ uf_mux2i_1 and uf_ebufn_2 at tt_025C_1v80 changed the plan in these rows.
        the larger. The enable arcs hold the output at the other rail in the same way.
    * - three_state_disable arcs
      - listed in Liberty, no measurement named
-     - signoff does not simulate disable arcs, so the measurement is ours. A 1 Mohm resistor pulls
-       the output towards the other rail beside the table's load, and the delay runs from the
-       input's 50 percent crossing until the output has moved 10 percent of VDD from its driven
-       level, which must lie within 1 percent of VDD of its rail. cell_rise is 0 to Z (the output
-       driven low before), cell_fall is 1 to Z, and the transitions are the scalar 0 because the
-       output floats. The earlier definition, the time for the driver's current into an output held
-       at the threshold to halve, is kept in the timing result as a reported figure. The kit timing
-       median leaves the disable arcs out, because the kit does not state how it measured its own,
-       and they are compared with the kit on their own.
+     - signoff does not simulate disable arcs, so the measurement is ours. The output is held at
+       the threshold by a source, and the delay runs from the input's 50 percent crossing until the
+       driver's current into that source falls for the last time through 10 percent of its value
+       before the edge. cell_rise is 0 to Z (the output driven low before), cell_fall is 1 to Z,
+       and the transitions are the scalar 0 because the output floats. The same run read at half
+       the current (our earlier definition) and a 1 Mohm resistor to the other rail timed to a
+       10 percent move are kept in the timing result as reported figures. The kit timing median
+       leaves the disable arcs out, because the kit does not state how it measured its own, and
+       they are compared with the kit on their own.
    * - enable arcs in timing
      - TE_B to Z three_state_enable
      - Each point is two runs, one for each output edge: A high with Z held low, then A low with Z

@@ -71,13 +71,30 @@ STOP_SPREAD = 3.0
 LEAD_NS = 0.001
 
 # three-state disable
+# The written delay holds the output at the threshold by a source, as a driver that takes the bus
+# over would, and runs until the driver's current into that source falls for the last time through
+# HELD_SHARE of its value before the edge, when the driver has let go. The crossing at
+# HELD_REPORTED_SHARE, our earlier definition, is kept beside it as a reported figure. The run
+# goes on this long past the ramp, in steps of a two-hundredth of the ramp or of 0.5 ns, whichever
+# is shorter, and never under 0.5 ps. At the eight base slews these steps stay within 0.013 of the
+# arc bound of a step ten times finer, where a hundredth had reached 0.10 at 0.358 ns.
+HELD_SHARE = 0.1
+HELD_REPORTED_SHARE = 0.5
+HELD_TAIL_NS = 0.5
+HELD_STEP_SPAN_NS = 0.5
+HELD_STEPS = 200
+HELD_LEAST_STEP_NS = 5e-4
+HELD_LEAST_A = 1e-6
+
 # A resistor to the other rail pulls the disabled output away from its driven level (a pull-up for
-# 0 to Z, a pull-down for 1 to Z) beside the table's load, and the delay runs until the output has
-# moved DISABLE_SHARE of VDD. Before the edge the driven level must lie within DISABLE_LEVEL_LIMIT
-# of VDD from its rail, and the resistor is the round value that keeps it there at every corner
-# with room to spare. uf_ebufn_2 pulls Z up through about 4.5 kohm, so 1 Mohm leaves the high level
-# 0.43 percent low at tt and 0.50 percent at ss_125C, the worst of the nine corners, where 500 kohm
-# already sits on the limit (1.00 percent).
+# 0 to Z, a pull-down for 1 to Z) beside a load, and the delay runs until the output has moved
+# DISABLE_SHARE of VDD. This is reported beside the written tables at two loads. Before the edge
+# the driven level must lie within DISABLE_LEVEL_LIMIT of VDD from its rail, and the resistor is
+# the round value that keeps it there at every corner with room to spare. uf_ebufn_2 pulls Z up
+# through about 4.5 kohm, so 1 Mohm leaves the high level 0.43 percent low at tt and 0.50 percent
+# at ss_125C, the worst of the nine corners, where 500 kohm already sits on the limit (1.00 percent).
+# Above about 300 kohm the delay grows in proportion to the resistor, so this figure mostly
+# measures the resistor and the load.
 DISABLE_RESISTOR_OHM = 1e6
 DISABLE_SHARE = 0.1
 DISABLE_LEVEL_LIMIT = 0.01
@@ -99,19 +116,6 @@ DISABLE_OWN_FF = 2.0
 DISABLE_STOP_SHARE = 0.2
 DISABLE_STOP_OWN_FF = 20.0
 
-# The held definition stays in the timing result as a reported figure. The output is held at the
-# threshold, and the delay runs until the driver's current into that source falls to half. Below
-# about 10 percent the current is the stack node behind the driver draining through it, with a
-# shoulder near 10 percent that moved the crossing by 5 ps between neighbouring slews. The run
-# goes on this long past the ramp, in steps of a hundredth of the ramp or of 0.5 ns, whichever is
-# shorter, and never under 0.5 ps. At the eight base slews these steps stay within 0.012 of the
-# arc bound of a step ten times finer.
-HELD_SHARE = 0.5
-HELD_TAIL_NS = 0.5
-HELD_STEP_SPAN_NS = 0.5
-HELD_STEPS = 100
-HELD_LEAST_STEP_NS = 5e-4
-HELD_LEAST_A = 1e-6
 
 # A session spends about 0.1 s loading the cell's models and 10 to 30 ms on a run, so a batch is
 # split between workers only where each share still holds 100 or more runs.
@@ -835,7 +839,8 @@ class Sessions:
         return measured
 
     def held(self, arc: Arc, slews: list[float]) -> dict:
-        """{slew: {"cell_rise": ns, "cell_fall": ns}} of one disable arc by the held definition, 0 to Z and 1 to Z."""
+        """{slew: {"cell_rise": ns, "cell_fall": ns, "reported_rise": ns, "reported_fall": ns}} of one disable
+        arc held at the threshold, 0 to Z and 1 to Z, at HELD_SHARE and at HELD_REPORTED_SHARE."""
         requests = [(arc, slew, half) for slew in slews for half in HALVES]
         self.sessions += 1
         deck = held_deck(self.cell, self.corner, requests, self.netlist, self.header, self.models)
@@ -848,7 +853,8 @@ class Sessions:
             if problem:
                 raise TimingError(f"{self.cell.name} {self.corner.name} {arc.name} at slew {slew:.4g} ns, "
                                   f"{EDGE_NAMES[half]}: {problem}")
-            found.setdefault(slew, {})[f"cell_{half}"] = point["delay"] * 1e9
+            found.setdefault(slew, {}).update({f"cell_{half}": point["delay"] * 1e9,
+                                               f"reported_{half}": point["reported"] * 1e9})
         return found
 
     def disable(self, arc: Arc, points: list[tuple[float, float]]) -> dict:
@@ -1070,6 +1076,7 @@ def held_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Pat
     stops = [ramp + HELD_TAIL_NS for ramp in ramps]
     return Template(HELD_DECK.read_text()).substitute(
         cell=cell.name, corner=corner.name, point_count=len(requests), share=f"{HELD_SHARE:g}",
+        reported_share=f"{HELD_REPORTED_SHARE:g}",
         models=models or kit.models_lib(), process=corner.process, temp=corner.temp, netlist=netlist, vdd=vdd,
         pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_holds="\n".join(holds),
         ramps=_vector(ramps, 1e-9), stops=_vector(stops, 1e-9), steps=_vector(steps, 1e-9),
@@ -1078,7 +1085,7 @@ def held_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Pat
 
 
 def parse_held(output: str, count: int) -> list[dict]:
-    return parse_points(output, count, "disable_point", ("delay", "before", "after"))
+    return parse_points(output, count, "disable_point", ("delay", "reported", "before", "after"))
 
 
 def held_problem(point: dict) -> str | None:
@@ -1332,27 +1339,43 @@ def split_states(entries: list[dict]) -> None:
                                      f"{found['slower']['ratio']:.2f} times the bound ({found['slower']})")
 
 
-def _disable_outcome(sessions: Sessions, arc: Arc, slews, loads) -> Outcome:
-    """A disable arc's table, refined like any other. Its output floats, so the transitions are 0."""
+def _disable_outcome(sessions: Sessions, arc: Arc, slews, loads) -> tuple[Outcome, dict]:
+    """A disable arc's table, refined along the slews, and the held runs by slew. Its output is held,
+    so no load enters it and each slew is run once for every load. The output floats afterwards, so
+    the transitions are 0."""
     known: dict = {}
 
     def evaluate(points):
-        missing = sorted(set(points) - set(known))
+        missing = sorted({slew for slew, _ in points} - set(known))
         if missing:
-            known.update(sessions.disable(arc, missing))
-        return {point: known[point] | {"rise_transition": 0.0, "fall_transition": 0.0} for point in points}
+            known.update(sessions.held(arc, missing))
+        return {(slew, load): {name: known[slew][name] for name in ("cell_rise", "cell_fall")}
+                | {"rise_transition": 0.0, "fall_transition": 0.0} for slew, load in points}
 
-    return refine(evaluate, slews, loads)
+    return refine(evaluate, slews, loads), known
 
 
-def held_figure(sessions: Sessions, arc: Arc, slews) -> dict:
-    """The held definition at each slew, kept beside the written tables and not written to Liberty."""
-    found = sessions.held(arc, list(slews))
+def held_definition(share: float) -> str:
+    return ("output held at the threshold by a source; from the input's threshold crossing until the driver's "
+            f"current into it falls for the last time through {share:g} of its value before the edge")
+
+
+def reported_figures(sessions: Sessions, arc: Arc, slews, loads, held: dict) -> dict:
+    """The earlier held definition at each slew and the resistor definition at the first and the
+    nominal load, kept beside the written tables and not written to Liberty."""
+    points = [(slew, load) for slew in slews for load in loads]
+    found = sessions.disable(arc, points)
     return {
-        "definition": (f"output held at the threshold by a source; from the input's threshold crossing until the "
-                       f"driver's current into it falls for the last time through {HELD_SHARE:g} of its value"),
-        "slew_ns": list(slews),
-        **{f"cell_{half}": [found[slew][f"cell_{half}"] for slew in slews] for half in HALVES},
+        "held_half": {
+            "definition": held_definition(HELD_REPORTED_SHARE), "share": HELD_REPORTED_SHARE, "slew_ns": list(slews),
+            **{f"cell_{half}": [held[slew][f"reported_{half}"] for slew in slews] for half in HALVES}},
+        "resistor": {
+            "definition": (f"a {DISABLE_RESISTOR_OHM:g} ohm resistor to the other rail beside the load; from the "
+                           f"input's threshold crossing until the output has moved {DISABLE_SHARE:g} of VDD"),
+            "resistor_ohm": DISABLE_RESISTOR_OHM, "share": DISABLE_SHARE, "level_limit": DISABLE_LEVEL_LIMIT,
+            "driven_level": worst_level(sessions.levels[arc]), "slew_ns": list(slews), "load_ff": list(loads),
+            **{f"cell_{half}": [[found[(slew, load)][f"cell_{half}"] for load in loads] for slew in slews]
+               for half in HALVES}},
     }
 
 
@@ -1410,17 +1433,15 @@ def characterise(cell_name: str, corner_name: str, count: int | None = None, cel
     for arc in listed:
         if arc.timing_type != "three_state_disable":
             continue
-        outcome = _disable_outcome(sessions, arc, base_slews, base_loads)
+        outcome, held = _disable_outcome(sessions, arc, base_slews, base_loads)
         entries.append({
             "output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
             "timing_sense": arc.timing_sense, "when": "", "side": {}, "slowest": True, "own_group": False,
             "slew_ns": outcome.slews, "load_ff": outcome.loads, **outcome.tables,
             "transition": "none: the output is left floating, so the transitions are written as 0",
-            "definition": (f"a {DISABLE_RESISTOR_OHM:g} ohm resistor to the other rail beside the load; from the "
-                           f"input's threshold crossing until the output has moved {DISABLE_SHARE:g} of VDD"),
-            "resistor_ohm": DISABLE_RESISTOR_OHM, "share": DISABLE_SHARE, "level_limit": DISABLE_LEVEL_LIMIT,
-            "driven_level": worst_level(sessions.levels[arc]),
-            "held_threshold": held_figure(sessions, arc, outcome.slews),
+            "definition": held_definition(HELD_SHARE), "share": HELD_SHARE,
+            **reported_figures(sessions, arc, outcome.slews,
+                               [base_loads[0], base_loads[conditions.NOMINAL_POSITION]], held),
             "midpoint_worst": outcome.worst, "midpoint_rounds": outcome.history, "rounds": outcome.rounds,
             "missed": outcome.missed,
         })
@@ -1468,9 +1489,8 @@ def _kit_groups(cell_group, arc: dict, where) -> list:
     return []
 
 
-# The kit does not say how it measured its disable tables, and they hardly move along the load
-# axis while ours grow with the resistor's time constant, so they stay out of the kit median and
-# disable_comparison sets them beside both of our definitions.
+# The kit does not say how it measured its disable tables, so they stay out of the kit median and
+# disable_comparison sets them beside each of our definitions.
 NOT_COMPARED = {"three_state_disable": "the kit's disable tables follow a definition that it does not state; "
                                        "they are compared on their own"}
 
@@ -1552,13 +1572,27 @@ def median_error(rows: list[tuple]) -> float:
     return statistics.median(abs(row[5]) for row in rows)
 
 
-def disable_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[dict]:
-    """Both of our definitions of each disable arc beside the kit's, at our index points inside its index.
+DISABLE_DEFINITIONS = ("written", "held_half", "resistor")
 
-    The kit's index_2 counts the output's own capacitance besides the load outside the cell (its
-    first point is 0.0005 pF plus 0.002754 pF for ebufn_2 Z), while ours is the outside load only,
-    so the kit's axis is read less the capacitance of its output pin.
-    """
+
+def _reported_value(arc: dict, definition: str, name: str, slew: float, load: float) -> float | None:
+    """One definition's value at a slew and load, or None outside its own points."""
+    if definition == "written":
+        return bilinear(arc["slew_ns"], arc["load_ff"], arc[name], slew, load)
+    figure = arc[definition]
+    if not figure["slew_ns"][0] <= slew <= figure["slew_ns"][-1]:
+        return None
+    if definition == "held_half":
+        return float(np.interp(slew, figure["slew_ns"], figure[name]))
+    if not figure["load_ff"][0] <= load <= figure["load_ff"][-1]:
+        return None
+    return bilinear(figure["slew_ns"], figure["load_ff"], figure[name], slew, load)
+
+
+def disable_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[dict]:
+    """Every definition of each disable arc beside the kit's, at our index points inside its index,
+    the kit's index less its output's own capacitance (kit_output_shift_ff). A definition run at
+    fewer points than the table gives None elsewhere."""
     timing = timing_json if isinstance(timing_json, dict) else json.loads(Path(timing_json).read_text())
     library = liberty_group(kit_liberty_path, kit_cell)
     time_scale = time_scale_ns(library, kit_liberty_path)
@@ -1573,68 +1607,72 @@ def disable_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[dic
         groups = _kit_groups(cell_group, arc, where)
         if len(groups) != 1:
             raise TimingError(f"{where}: {len(groups)} kit timing groups match")
-        own = _number(cell_group.get_groups("pin", arc["output"])[0], "capacitance", where) * load_scale
-        held = arc["held_threshold"]
-        if held["slew_ns"] != arc["slew_ns"]:
-            raise TimingError(f"{where}: the held figure was run at other slews than the table")
+        own = kit_output_shift_ff(cell_group, arc["output"], load_scale, where)
+        for definition in DISABLE_DEFINITIONS[1:]:
+            if definition not in arc:
+                raise TimingError(f"{where}: no {definition} figure beside the written tables")
         for name in ("cell_rise", "cell_fall"):
             kit_slews, kit_loads, kit_values = _kit_table(groups[0], name, time_scale, load_scale, where)
             outside = [load - own for load in kit_loads]
-            for i, slew in enumerate(arc["slew_ns"]):
-                for j, load in enumerate(arc["load_ff"]):
+            for slew in arc["slew_ns"]:
+                for load in arc["load_ff"]:
                     if not (kit_slews[0] <= slew <= kit_slews[-1] and outside[0] <= load <= outside[-1]):
                         continue
-                    rows.append({"table": name, "edge": EDGE_NAMES[name.removeprefix("cell_")], "slew_ns": slew,
-                                 "load_ff": load, "written_ns": arc[name][i][j], "held_ns": held[name][i],
-                                 "kit_ns": bilinear(kit_slews, outside, kit_values, slew, load)})
+                    row = {"table": name, "edge": EDGE_NAMES[name.removeprefix("cell_")], "slew_ns": slew,
+                           "load_ff": load, "kit_ns": bilinear(kit_slews, outside, kit_values, slew, load)}
+                    row |= {f"{definition}_ns": _reported_value(arc, definition, name, slew, load)
+                            for definition in DISABLE_DEFINITIONS}
+                    rows.append(row)
     if not rows:
         raise TimingError(f"{kit_liberty_path}: no {kit_cell} disable table point to compare")
     return rows
 
 
 def disable_medians(rows: list[dict]) -> dict:
-    """{table: medians in ns of the kit, of each definition and of its difference from the kit}."""
+    """{table: {definition: medians in ns of the kit and of the definition over its own points, and of their difference}}."""
     found = {}
     for name in sorted({row["table"] for row in rows}):
-        picked = [row for row in rows if row["table"] == name]
-        found[name] = {"points": len(picked), "kit_ns": statistics.median(r["kit_ns"] for r in picked)}
-        for definition in ("written", "held"):
-            found[name][f"{definition}_ns"] = statistics.median(r[f"{definition}_ns"] for r in picked)
-            found[name][f"{definition}_minus_kit_ns"] = statistics.median(
-                r[f"{definition}_ns"] - r["kit_ns"] for r in picked)
+        found[name] = {}
+        for definition in DISABLE_DEFINITIONS:
+            picked = [row for row in rows if row["table"] == name and row[f"{definition}_ns"] is not None]
+            if not picked:
+                raise TimingError(f"no point of {definition} {name} lies inside the kit's index")
+            found[name][definition] = {
+                "points": len(picked), "kit_ns": statistics.median(r["kit_ns"] for r in picked),
+                "ours_ns": statistics.median(r[f"{definition}_ns"] for r in picked),
+                "minus_kit_ns": statistics.median(r[f"{definition}_ns"] - r["kit_ns"] for r in picked)}
     return found
 
 
 def disable_at(arc: dict, slew_ns: float, load_ff: float) -> dict:
-    """Both definitions of one disable arc at a slew and load inside its index, in ns."""
-    held = arc["held_threshold"]
-    return {
-        "written": {name: bilinear(arc["slew_ns"], arc["load_ff"], arc[name], slew_ns, load_ff)
-                    for name in ("cell_rise", "cell_fall")},
-        "held": {name: float(np.interp(slew_ns, held["slew_ns"], held[name])) for name in ("cell_rise", "cell_fall")},
-    }
+    """Every definition of one disable arc at a slew and load, in ns, None outside its own points."""
+    return {definition: {name: _reported_value(arc, definition, name, slew_ns, load_ff)
+                         for name in ("cell_rise", "cell_fall")} for definition in DISABLE_DEFINITIONS}
 
 
 # command line
 
 def _print_disable(result: dict, corner_name: str) -> None:
-    """Both definitions at the timed-path gate's slew and load, and their medians against the kit."""
+    """Every definition at the timed-path gate's slew and load, and their medians against the kit."""
     from .paths import INPUT_SLEW_NS, OUTPUT_LOAD_FF
+
+    def ps(value):
+        return "outside its points" if value is None else f"{1000 * value:.1f} ps"
 
     arcs = [arc for arc in result["arcs"] if arc["timing_type"] == "three_state_disable"]
     for arc in arcs:
         found = disable_at(arc, INPUT_SLEW_NS, OUTPUT_LOAD_FF)
-        print(f"disable {result['cell']} {arc['related_pin']}->{arc['output']} at {INPUT_SLEW_NS:g} ns, "
-              f"{OUTPUT_LOAD_FF:g} fF: " + "; ".join(
-                  f"{EDGE_NAMES[half]} {1000 * found['written'][f'cell_{half}']:.1f} ps written, "
-                  f"{1000 * found['held'][f'cell_{half}']:.1f} ps held" for half in HALVES))
+        for half in HALVES:
+            print(f"disable {result['cell']} {arc['related_pin']}->{arc['output']} {EDGE_NAMES[half]} at "
+                  f"{INPUT_SLEW_NS:g} ns, {OUTPUT_LOAD_FF:g} fF: " + ", ".join(
+                      f"{definition} {ps(found[definition][f'cell_{half}'])}" for definition in DISABLE_DEFINITIONS))
     kit_lib = kit.kit_liberty(corner_name)
     if arcs and kit_lib is not None:
         medians = disable_medians(disable_comparison(result, kit_lib, kit.kit_name(result["cell"].removeprefix("uf_"))))
-        for name, found in medians.items():
-            print(f"disable {result['cell']} {name} against the kit, medians of {found['points']} points: "
-                  f"kit {1000 * found['kit_ns']:.1f} ps, written {1000 * found['written_ns']:.1f} ps, "
-                  f"held {1000 * found['held_ns']:.1f} ps")
+        for name, definitions in medians.items():
+            print(f"disable {result['cell']} {name} against the kit, medians: " + "; ".join(
+                f"{definition} {1000 * found['ours_ns']:.1f} ps against the kit's {1000 * found['kit_ns']:.1f} ps "
+                f"over {found['points']} points" for definition, found in definitions.items()))
 
 
 def main_timing(corners: list[str], cells: list[str], count: int | None = None) -> int:

@@ -369,25 +369,27 @@ def test_deck_holds_and_releases_a_three_state_output(tt):
     assert "alter @vgate_z[pulse] = [ $&gate 0 $&lead 1p 1p 1 2 ]" in deck
 
 
-HELD_GOOD = "disable_point 0 3.1E-11 -3.2E-4 1.0E-8\ndisable_point 1 -1.2E-11 1.1E-4 2.0E-9\n"
+HELD_GOOD = ("disable_point 0 5.2E-11 3.1E-11 -3.2E-4 1.0E-8\n"
+             "disable_point 1 2.3E-11 -1.2E-11 1.1E-4 2.0E-9\n")
 
 
 def test_parse_held_and_its_problems():
     points = timing.parse_held(HELD_GOOD, 2)
-    assert points[0] == pytest.approx({"delay": 3.1e-11, "before": -3.2e-4, "after": 1e-8})
-    assert points[1]["delay"] == pytest.approx(-1.2e-11)
+    assert points[0] == pytest.approx({"delay": 5.2e-11, "reported": 3.1e-11, "before": -3.2e-4, "after": 1e-8})
+    assert (points[1]["delay"], points[1]["reported"]) == pytest.approx((2.3e-11, -1.2e-11))
     assert timing.held_problem(points[0]) is None
-    # just past each limit: too little current to lose, and too much left at the end
+    # just past each limit: too little current to lose, and more than the written share left at the end
     assert "carries" in timing.held_problem({"delay": 1e-11, "before": 0.99e-6, "after": 0.0})
     assert timing.held_problem({"delay": 1e-11, "before": 1.01e-6, "after": 0.0}) is None
-    assert "still" in timing.held_problem({"delay": 1e-11, "before": 1e-4, "after": 0.51e-4})
-    assert timing.held_problem({"delay": 1e-11, "before": 1e-4, "after": -0.49e-4}) is None
+    assert "still" in timing.held_problem({"delay": 1e-11, "before": 1e-4, "after": 0.11e-4})
+    assert timing.held_problem({"delay": 1e-11, "before": 1e-4, "after": -0.09e-4}) is None
 
 
 @pytest.mark.parametrize("text", [
     HELD_GOOD.replace("disable_point 1", "disable_point 2"),
     HELD_GOOD.replace("-1.2E-11", "-1.2E-1l"),
     HELD_GOOD.replace(" 2.0E-9", ""),
+    HELD_GOOD.replace("5.2E-11 ", ""),
     HELD_GOOD.splitlines()[0],
 ])
 def test_parse_held_rejects_missing_or_garbled_lines(text):
@@ -509,8 +511,10 @@ def disable_entry():
     return {"output": "Z", "related_pin": "TE_B", "timing_type": "three_state_disable",
             "timing_sense": "positive_unate", "when": "", "slowest": True, "missed": False,
             "slew_ns": slews, "load_ff": loads,
-            "cell_rise": [[0.8, 1.8], [0.9, 1.9]], "cell_fall": [[1.2, 2.2], [1.0, 2.0]],
-            "held_threshold": {"slew_ns": slews, "cell_rise": [0.02, 0.04], "cell_fall": [0.01, -0.02]}}
+            "cell_rise": [[0.05, 0.05], [0.07, 0.07]], "cell_fall": [[0.03, 0.03], [-0.01, -0.01]],
+            "held_half": {"slew_ns": slews, "cell_rise": [0.02, 0.04], "cell_fall": [0.01, -0.02]},
+            "resistor": {"slew_ns": slews, "load_ff": [2.0, 6.0],
+                         "cell_rise": [[0.8, 1.2], [0.9, 1.3]], "cell_fall": [[1.1, 1.5], [1.0, 1.4]]}}
 
 
 def test_disable_comparison_reads_the_kit_less_its_pin_capacitance():
@@ -520,30 +524,36 @@ def test_disable_comparison_reads_the_kit_less_its_pin_capacitance():
     # the kit's 3 fF and 13 fF hold its own 2 fF, so our 2 fF lies a tenth along its load axis
     first = found[("cell_rise", 0.01, 2.0)]
     assert first["kit_ns"] == pytest.approx(0.04 + 0.1 * 0.02)
-    assert (first["written_ns"], first["held_ns"], first["edge"]) == pytest.approx((0.8, 0.02, "0 to Z"))
+    assert (first["written_ns"], first["held_half_ns"], first["resistor_ns"], first["edge"]) == pytest.approx(
+        (0.05, 0.02, 0.8, "0 to Z"))
+    # the resistor was run at fewer loads than the table
     last = found[("cell_fall", 0.11, 11.0)]
     assert last["kit_ns"] == pytest.approx(-0.01)
-    assert (last["written_ns"], last["held_ns"], last["edge"]) == pytest.approx((2.0, -0.02, "1 to Z"))
+    assert (last["written_ns"], last["held_half_ns"], last["resistor_ns"], last["edge"]) == pytest.approx(
+        (-0.01, -0.02, None, "1 to Z"))
     medians = timing.disable_medians(rows)
-    assert medians["cell_rise"]["points"] == 4
-    assert medians["cell_fall"]["held_ns"] == pytest.approx(-0.005)
-    assert medians["cell_rise"]["written_minus_kit_ns"] == pytest.approx(statistics.median(
+    assert medians["cell_rise"]["written"]["points"] == 4 and medians["cell_rise"]["resistor"]["points"] == 2
+    assert medians["cell_fall"]["held_half"]["ours_ns"] == pytest.approx(-0.005)
+    assert medians["cell_rise"]["written"]["minus_kit_ns"] == pytest.approx(statistics.median(
         [r["written_ns"] - r["kit_ns"] for r in rows if r["table"] == "cell_rise"]))
 
 
-def test_disable_comparison_without_a_kit_group_or_a_shared_slew_fails():
+def test_disable_comparison_without_a_kit_group_or_a_figure_fails():
     with pytest.raises(TimingError):
         timing.disable_comparison({"arcs": [disable_entry()]}, KIT_SAMPLE, "sample_inv")
-    entry = disable_entry()
-    entry["held_threshold"]["slew_ns"] = [0.01, 0.2]
-    with pytest.raises(TimingError, match="other slews"):
-        timing.disable_comparison({"arcs": [entry]}, KIT_SAMPLE, "sample_tristate")
+    for figure in ("held_half", "resistor"):
+        entry = disable_entry()
+        entry.pop(figure)
+        with pytest.raises(TimingError, match=figure):
+            timing.disable_comparison({"arcs": [entry]}, KIT_SAMPLE, "sample_tristate")
 
 
-def test_disable_at_both_definitions():
+def test_disable_at_every_definition():
     found = timing.disable_at(disable_entry(), 0.06, 6.5)
-    assert found["written"]["cell_rise"] == pytest.approx((0.8 + 1.8 + 0.9 + 1.9) / 4)
-    assert found["held"]["cell_fall"] == pytest.approx(-0.005)
+    assert found["written"]["cell_rise"] == pytest.approx(0.06)
+    assert found["held_half"]["cell_fall"] == pytest.approx(-0.005)
+    assert found["resistor"]["cell_rise"] is None
+    assert timing.disable_at(disable_entry(), 0.06, 4.0)["resistor"]["cell_rise"] == pytest.approx(1.05)
 
 
 # arcs and slowest state
@@ -1027,7 +1037,8 @@ def test_drive_fit_by_hand():
 
 @pytest.mark.parametrize("a, half", [(0, "rise"), (1, "fall")])
 def test_held_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
-    # 0 to Z (A low) is cell_rise and 1 to Z (A high) cell_fall, about 38 and -18 ps apart here
+    # 0 to Z (A low) is cell_rise and 1 to Z (A high) cell_fall, 52 and 24 ps at the written share,
+    # 38 and -18 ps at the reported one
     import numpy as np
     from string import Template
 
@@ -1036,7 +1047,7 @@ def test_held_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
     slew = 0.0856
     ebufn = cells.load_cell("uf_ebufn_2")
     sessions = timing.Sessions(ebufn, tt, timing.read_header(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / "ours", 1)
-    ours = sessions.held(DISABLE, [slew])[slew][f"cell_{half}"]
+    ours = sessions.held(DISABLE, [slew])[slew]
 
     ramp, start = slew / 0.6 * 1e-9, 20e-12
     deck = Template((CASES / "ebufn_2_disable_by_hand.sp").read_text()).substitute(
@@ -1047,22 +1058,24 @@ def test_held_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
     time, current, pin = data[:, 0], data[:, 1], data[:, 3]
     middle = np.interp(0.9, pin[time <= start + ramp], time[time <= start + ramp])
     share = np.abs(current) / abs(current[0])
-    last = np.nonzero(share >= 0.5)[0][-1]
-    crossing = np.interp(0.5, [share[last + 1], share[last]], [time[last + 1], time[last]])
-    assert ours == pytest.approx((crossing - middle) * 1e9, abs=3e-4)
+    for name, fraction in ((f"cell_{half}", 0.1), (f"reported_{half}", 0.5)):
+        last = np.nonzero(share >= fraction)[0][-1]
+        crossing = np.interp(fraction, [share[last + 1], share[last]], [time[last + 1], time[last]])
+        assert ours[name] == pytest.approx((crossing - middle) * 1e9, abs=3e-4), name
+    assert (timing.HELD_SHARE, timing.HELD_REPORTED_SHARE) == (0.1, 0.5)
 
 
 def test_held_steps_by_ramp(tt):
-    # a hundredth of the ramp, of 0.5 ns at most and 0.5 ps at least
+    # a two-hundredth of the ramp, of 0.5 ns at most and 0.5 ps at least
     header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
 
     def steps(slews):
         deck = timing.held_deck(EBUFN, tt, [(DISABLE, slew, "rise") for slew in slews], NETLIST, header)
         return [float(v) for v in re.search(r"^compose step values (.*)$", deck, re.M).group(1).split()][:-1]
-    assert steps([0.01, 0.1, 1.5]) == pytest.approx([5e-13, 0.1 / 0.6 / 100 * 1e-9, 5e-12])
-    # just either side of each limit, in ramps of 0.05 and 0.5 ns
-    assert steps([0.0299, 0.0301]) == pytest.approx([5e-13, 0.0301 / 0.6 / 100 * 1e-9])
-    assert steps([0.2994, 0.3006]) == pytest.approx([0.2994 / 0.6 / 100 * 1e-9, 5e-12])
+    assert steps([0.01, 0.1, 1.5]) == pytest.approx([5e-13, 0.1 / 0.6 / 200 * 1e-9, 2.5e-12])
+    # just either side of each limit, in ramps of 0.1 and 0.5 ns
+    assert steps([0.0599, 0.0601]) == pytest.approx([5e-13, 0.0601 / 0.6 / 200 * 1e-9])
+    assert steps([0.2994, 0.3006]) == pytest.approx([0.2994 / 0.6 / 200 * 1e-9, 2.5e-12])
 
 
 def test_held_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
@@ -1076,7 +1089,7 @@ def test_held_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
         sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path / tag, 1)
         found[tag] = sessions.held(DISABLE, slews)
     worst = max(abs(found["ours"][s][t] - found["finer"][s][t]) / timing.bound_ns(found["finer"][s][t])
-                for s in slews for t in ("cell_rise", "cell_fall"))
+                for s in slews for t in ("cell_rise", "cell_fall", "reported_rise", "reported_fall"))
     assert worst <= 0.05
 
 
@@ -1116,8 +1129,8 @@ def test_disable_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):
     from pincap import cells
 
     ebufn = cells.load_cell("uf_ebufn_2")
-    # the corners of the index, and a ramp of a few steps into a heavy load
-    points = [(0.01, 0.5), (0.01, 137.9), (1.5, 0.5), (1.5, 137.9), (0.0419, 5.56), (0.358, 137.9)]
+    # the resistor runs at the lightest and the nominal load, at the fastest and slowest slews
+    points = [(0.01, 0.5), (0.01, 5.56), (1.5, 0.5), (1.5, 5.56), (0.0419, 5.56)]
     found = {}
     steps, ramp_steps = timing.DISABLE_STEPS, timing.DISABLE_RAMP_STEPS
     for tag, finer in (("ours", 1), ("finer", 10)):
