@@ -2,13 +2,12 @@ Results
 =======
 
 The figures below come from the flow on the six twins at tt_025C_1v80 (process tt, 1.80 V,
-25 C). The gates, timed paths, device tables and run times are from the CI runs of commit 3fec888
-on fresh clones, one on all eight cores of the machine and one held to two cores with ``taskset``,
-which gave the same accuracy figures. The per-pin tables of the next two sections are from commit
-cd241b9. The new tables, the geometric drain current and the new timing index moved every nominal
-value by at most 0.004 fF and every range end by at most 0.006 fF since then (clkinv_4 A rising,
-8.767 to 8.763 fF and 8.004 to 7.998 fF). uf_ebufn_2 is characterised and gated, but it is left
-out of the written library (see Three-state output).
+25 C). The gates, timed paths, three-state figures and signoff items are from ``make test`` on the
+build of commit 30f6443, and the run times from the CI runs named under Run time. The per-pin
+tables of the next two sections are from commit cd241b9. The new tables, the geometric drain
+current and the new timing index moved every nominal value by at most 0.004 fF and every range end
+by at most 0.006 fF since then (clkinv_4 A rising, 8.767 to 8.763 fF and 8.004 to 7.998 fF).
+All six twins are written, uf_ebufn_2 since commit 30f6443.
 
 Pin capacitance
 ---------------
@@ -363,29 +362,116 @@ all 32 values, worst +0.018 fF. The written capacitance would be 2.889 fF (A hig
      - 2.887
      - 1.484
 
-uf_ebufn_2 is left out of the written library, and signoff/pending names it with its measured
-error. OpenSTA adds the capacitance of every three-state pin on a net to the net's load, the
-driving Z's own as well, while our tables already hold the driver's own devices, because they are
-measured as signoff simulates them (and as the kit's own tables are indexed). On designs/shared_bus.v,
-two uf_ebufn_2 on one net with 5 fF on z, OpenSTA drives 10.78 fF, and its rising paths came out
-11.60 to 12.86 percent slower than ngspice (a, b and en rising to z rising). At 7.89 fF, the load
-without the driver's own pin, the A to Z table gave 153.1 ps against ngspice's 156.7 ps (cd241b9).
-These figures come from a run of 3fec888 with the cell written. In that run signoff's arcs passed
-172 of 173 items. The TE_B enable rise_transition at a 1.117 ns slew and 1.803 fF missed, 152 ps
-against signoff's 161.3 ps, where our own transient near that point gave 153.2 ps (cd241b9).
+Z is written with rise_capacitance 2.646 fF, fall_capacitance 2.884 fF (capacitance, the larger,
+2.884 fF), rise_capacitance_range 1.293 to 3.219 fF and fall_capacitance_range 1.308 to 2.940 fF.
+The ranges span both states of A at every base slew. The gate holds all seven values to the
+driver-off ramps, worst +0.016 fF at the lower end of the rise range (1.293 against 1.277 fF).
 
-The disable arcs are timed into a 1 Mohm resistor to the other rail (doc/method.rst). At the
-nominal slew and 0.5 fF, 0 to Z takes 829.5 ps and 1 to Z 970.4 ps, and every entry grows by about
-106 ps per fF of load, to 15.5 and 15.7 ns at 137.9 fF. The held figure beside them reads 37.6 and
--17.5 ps at that slew. At the timed-path gate's 0.1 ns and 5 fF the tables give 1370.7 ps (0 to Z)
-and 1501.5 ps (1 to Z), and the held figure 38.9 and -22.7 ps (4616867).
+Every table of Z is indexed by the net capacitance, the bench's capacitor plus the upper end of
+Z's range on the table's edge (3.219 fF on cell_rise and rise_transition, 2.940 fF on cell_fall and
+fall_transition), as doc/method.rst explains. The shift test holds every written Z table to the
+bench's values with exactly that shift. One bench run in the last interval of both axes of A to Z
+(1.040 ns, 107.46 fF outside the cell) gives cell_rise 1029.7 ps and cell_fall 728.5 ps against the
+table's 1026.0 ps (-0.36 %) and 722.4 ps (-0.83 %), and transitions of 1173.7 and 396.2 ps against
+1174.2 and 397.1 ps.
 
-In OpenSTA the disable arc of the driver that turns off now sets the arrival on a shared net. On
-designs/shared_bus.v at 0.1 ns and 5 fF, en to z arrives at 2.02 to 2.28 ns through the disabling
-driver, where the same Liberty with the held figure in the disable tables gives 0.13 to 0.16 ns
-through the enable arc of the other driver. The Liberty came from 4616867's timing result, with
-uf_ebufn_2's pending row left out for that run only, and the held version was written from a copy
-of that result.
+signoff's arcs check simulates Z points with index_2 as a capacitor outside the cell. With the
+index not moved (a run of this work with uf_ebufn_2 written) it passed 172 of 173 items. The TE_B
+enable rise_transition at a 1.117 ns slew and 1.803 fF missed, 152 ps against 161.3 ps, and our
+transient at that point gives 153.2 ps. signoff's deck solves its DC point with Z free (Z and
+n320_309 at 1.34 V), pulls Z to 0 V through about 6 kOhm from 0.46 to 1.93 ns and releases it about
+1 ns before the edge, which leaves the stack node n320_309 at 0.74 V. Ours starts from the DC point
+with Z held at 0 V, where n320_309 sits at 0.479 V. signoff's own deck with its pull on from the DC
+point gives 154.8 ps, and releasing its pull at the edge instead of 1 ns before moves that by
+0.1 ps. So the difference is the stack node's start, and we keep the settled one (doc/method.rst).
+That item stands in its own 'tool:' row of signoff/pending.
+
+With the index moved, 162 of 173 items pass. The 11 that miss all end at Z, and signoff ran each
+with the shift added to its capacitor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item (uf_ebufn_2/tt_025C_1v80/...)
+     - table
+     - signoff
+     - error
+   * - slew/A-Z/fall
+     - 40.04 ps
+     - 49.33 ps
+     - -18.8 %
+   * - slew/A-Z/fall/between
+     - 69.61 ps
+     - 78.6 ps
+     - -11.4 %
+   * - delay/A-Z/rise/between
+     - 154.1 ps
+     - 182.6 ps
+     - -15.6 %
+   * - slew/A-Z/rise/between
+     - 63.59 ps
+     - 97.83 ps
+     - -35.0 %
+   * - delay/TE_B-Z~neg/fall
+     - 119.5 ps
+     - 130.7 ps
+     - -8.6 %
+   * - slew/TE_B-Z~neg/fall
+     - 13.46 ps
+     - 25.62 ps
+     - -47.5 %
+   * - slew/TE_B-Z~neg/fall/between
+     - 175.9 ps
+     - 185.6 ps
+     - -5.2 %
+   * - delay/TE_B-Z~neg/rise
+     - 249.9 ps
+     - 273.9 ps
+     - -8.8 %
+   * - slew/TE_B-Z~neg/rise
+     - 316.9 ps
+     - 352 ps
+     - -10.0 %
+   * - delay/TE_B-Z~neg/rise/between
+     - 249.5 ps
+     - 335.6 ps
+     - -25.7 %
+   * - slew/TE_B-Z~neg/rise/between
+     - 152 ps
+     - 202 ps
+     - -24.8 %
+
+The other five Z items (the A to Z rise delay and slew at 64.4 fF, both A to Z fall delays and
+the TE_B enable fall delay between points) pass, because their loads are heavy enough that the
+shift stays inside the bound. All 11 stand in one 'tool:' row.
+
+The disable arcs are written from the run that holds Z at 0.9 V, at the moment the driver's
+current falls through a tenth of its value. At the timed-path gate's 0.1 ns and 5 fF, 0 to Z takes
+53.4 ps and 1 to Z 22.0 ps. The same run read at half the current gives 38.9 and -22.7 ps, and a
+1 Mohm resistor to the other rail gives 1369.3 and 1500.1 ps. Over the points of our index inside
+the kit's, the medians are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - definition
+     - 0 to Z (cell_rise)
+     - 1 to Z (cell_fall)
+   * - kit
+     - 58.2 ps
+     - 37.0 ps
+   * - written, a tenth of the current
+     - 40.1 ps
+     - 30.0 ps
+   * - half the current
+     - 28.2 ps
+     - -0.4 ps
+   * - 1 Mohm resistor, 10 percent move (lightest and nominal load only)
+     - 943.7 ps
+     - 1137.9 ps
+
+doc/method.rst gives the values slew by slew. The written tables follow the kit's 1 to Z within
+10 ps at every slew and lie 17 to 101 ps under its 0 to Z.
 
 Accuracy gates
 --------------
@@ -396,10 +482,11 @@ Accuracy gates
    * - gate
      - bound
      - measured
-   * - written values (121 values read back from the merged Liberty)
+   * - written values (143 values read back from the merged Liberty)
      - 5 % or 0.2 fF
      - worst +0.050 fF (+0.69 %), clkinv_4 A's fall range at its lower end
-   * - three-state output (32 driver-off values of ebufn_2 Z, 8 slews)
+   * - three-state output (32 driver-off values of ebufn_2 Z at 8 slews, and the 7 written values
+       of Z)
      - 5 % or 0.2 fF
      - worst +0.016 fF (+1.28 %), Z rising with A high at 0.01 ns; the held AC is reported beside
        it, 1.3 to 1.5 fF under the ramp
@@ -418,33 +505,26 @@ Accuracy gates
        geometrically along Vgs
    * - kit capacitance
      - median 25 %
-     - median 20.5 % of 22 values of the five written cells, every one below the kit (-13.7 to
-       -26.4 %)
+     - median 20.9 % of 26 values of the six cells, every one below the kit (-13.7 to -33.4 %)
    * - kit timing
      - median 25 %
-     - median 10.1 % of 3276 delay and slew entries inside the kit's range; disable arcs are not
-       compared
-   * - timed paths (72 paths of four designs)
+     - median 10.9 % of 3724 delay and slew entries inside the kit's range, Z's tables at the same
+       capacitor outside the cell; disable arcs are compared on their own
+   * - timed paths (84 paths of six designs, late analysis)
      - worst 10 %
-     - worst +9.78 % (inverter_chain a fall to z rise); select_paths +3.27 %
-
-uf_ebufn_2's model meets every gate above. Its own Liberty is not written, so its values enter
-neither the written-values gate nor the kit medians.
+     - worst +9.78 % (inverter_chain a fall to z rise); shared_bus -8.52 %, enable_path +6.18 %
 
 The kit's capacitances are larger than ours because its netlists carry wiring that our plain twins
-lack. The kit capacitance histogram of the five written cells, ours against the kit's
-rise_capacitance and fall_capacitance of the same pin:
+lack. The kit capacitance histogram of the six cells, ours against the kit's rise_capacitance and
+fall_capacitance of the same pin:
 
 .. code-block:: text
 
-   -30 to -25 % | ### 3        (a21oi_1 A1 rise, nor3_1 A rise, nor3_1 C fall)
+   -40 to -30 % | ## 2         (ebufn_2 A rise and fall, -32.5 and -33.4 %)
+   -30 to -25 % | #### 4
    -25 to -20 % | ######### 9
-   -20 to -10 % | ########## 10
+   -20 to -10 % | ########### 11
    elsewhere    |  0
-
-With uf_ebufn_2's four values (A -32.4 and -33.4 %, TE_B -25.5 % rising and -17.9 % falling
-against the kit's 1.893, 1.744, 4.410 and 3.755 fF) the median of all six cells would be 20.9 % of
-26 values.
 
 Side states
 -----------
@@ -458,13 +538,16 @@ mux2i_1's A0 and A1 each have two states. The group without `when` takes its ris
 the state with the other data pin high and its falling values from the state with it low, at all
 64 points, and both states keep their own groups, up to 25.4 times the bound away from it. S has a
 group for each state, positive unate with A0 high and A1 low, and negative unate the other way.
-signoff's arcs check passed every group, 155 items in all for the five written cells.
+signoff's arcs check passed every group of the five cells without a three-state output, and
+162 of 173 items in all (see Three-state output for the 11 of uf_ebufn_2).
 
 Timed paths
 -----------
 
-The gate drives every input with a 0.1 ns ramp and loads every output with 5 fF. Each path is also
-timed on a copy of the library without the capacitance ranges, and the share is the difference.
+The gate drives every input with a 0.1 ns ramp and loads every output with 5 fF. Every path is
+timed late (against the slowest side state in ngspice) and early (against the fastest), and the
+late one is gated. Each path is also timed late on a copy of the library without the capacitance
+ranges.
 
 .. list-table::
    :header-rows: 1
@@ -472,54 +555,137 @@ timed on a copy of the library without the capacitance ranges, and the share is 
    * - design
      - cells
      - paths
-     - worst path
-     - error
-     - without ranges
-     - share of the ranges, over all paths
+     - late worst
+     - late without ranges
+     - early worst (not gated)
    * - inverter_chain
      - clkinv_4
      - 6
-     - a fall to z rise
-     - +9.78 %
-     - +0.64 %
-     - +8.1 to +10.1 points
+     - +9.78 % (a fall to z rise)
+     - -3.10 %
+     - -7.67 % (a rise to y fall)
    * - stack_paths (instantiated)
      - a21oi_1, nor3_1, buf_8, clkinv_4
      - 26
-     - e rise to y rise
-     - +7.84 %
-     - +2.93 %
-     - +2.3 to +6.5 points
+     - +7.84 % (e rise to y rise)
+     - +2.92 %
+     - -8.09 % (b fall to y rise)
    * - mapped_logic (mapped by Yosys)
      - a21oi_1, nor3_1 (C held low), buf_8, clkinv_4
      - 22
-     - d rise to y rise
-     - +7.43 %
-     - +2.71 %
-     - +2.3 to +6.0 points
+     - +7.42 % (d rise to y rise)
+     - +2.70 %
+     - -7.86 % (a fall to y rise)
    * - select_paths (mapped by Yosys)
      - mux2i_1, nor3_1 (C held low)
      - 18
-     - s rise to y fall
-     - +3.27 %
-     - +0.54 %
-     - 0.0 to +2.7 points
+     - +3.27 % (s rise to y fall)
+     - -1.91 %
+     - -2.88 % (a rise to q rise)
    * - shared_bus (instantiated)
      - ebufn_2, clkinv_4
-     - skipped
-     - b rise to z rise, in a run of 3fec888 with ebufn_2 written
-     - +12.86 %
-     - +12.86 %
-     - 0
+     - 8
+     - -8.52 % (en fall to z rise)
+     - -14.67 %
+     - -82.23 % (en rise to z fall, through a disable arc)
+   * - enable_path (instantiated)
+     - ebufn_2, clkinv_4
+     - 4, and 2 listed
+     - +6.18 % (te_b fall to y rise)
+     - -6.29 %
+     - -28.38 % (te_b fall to y fall)
 
-select_paths times S through both of its states, rising and falling into y and through nor3_1
-into q. Without the ranges every path of the four timed designs lies within -3.1 to +2.9 % of
-ngspice. What is left above that is OpenSTA loading each net with the upper end of rise_capacitance_range and
-fall_capacitance_range in a max-delay analysis. On inverter_chain those ends (9.95 and 9.76 fF)
-sit well above the nominal 8.8 fF that the paths' own conditions give. On the new designs the
-upper ends lie 0.19 to 0.64 fF above the written values on the nor3_1 and a21oi_1 pins, and 0.87
-(rise) and 1.40 fF (fall) above them on buf_8 A. The bound is met on every timed path, with 0.2 points
-to spare on inverter_chain, 2.2 on stack_paths and mapped_logic, and 6.7 on select_paths.
+Without the ranges the four designs without a three-state net lie within -3.1 to +2.9 % of
+ngspice. What is left above that is OpenSTA loading each net with the upper end of
+rise_capacitance_range and fall_capacitance_range in a late analysis. On inverter_chain those ends
+(9.95 and 9.76 fF) sit well above the nominal 8.8 fF that the paths' own conditions give. On the
+three-state nets the ranges bring the paths closer, because the upper end of Z's range also stands
+for the charge that a disabled uf_ebufn_2 takes before Z reaches its threshold (doc/method.rst).
+The bound is met on every late path, with 0.2 points to spare on inverter_chain.
+
+The paths through Z, in ps (OpenSTA against ngspice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - late
+     - error
+     - early
+     - error
+   * - shared_bus a rise to z rise
+     - 155.81 / 156.72
+     - -0.58 %
+     - 123.72 / 138.98
+     - -10.98 %
+   * - shared_bus a fall to z fall
+     - 154.35 / 157.60
+     - -2.06 %
+     - 142.86 / 148.29
+     - -3.66 %
+   * - shared_bus en rise to z rise
+     - 139.04 / 142.54
+     - -2.45 %
+     - 53.39 / 142.54
+     - -62.54 %
+   * - shared_bus en rise to z fall
+     - 120.23 / 123.58
+     - -2.71 %
+     - 21.96 / 123.58
+     - -82.23 %
+   * - shared_bus en fall to z rise
+     - 134.58 / 147.12
+     - -8.52 %
+     - 78.08 / 147.12
+     - -46.93 %
+   * - shared_bus en fall to z fall
+     - 118.70 / 123.83
+     - -4.14 %
+     - 78.61 / 123.83
+     - -36.52 %
+   * - enable_path a rise to y fall
+     - 212.74 / 208.99
+     - +1.80 %
+     - 154.15 / 208.99
+     - -26.24 %
+   * - enable_path a fall to y rise
+     - 194.37 / 184.54
+     - +5.32 %
+     - 160.67 / 184.54
+     - -12.94 %
+   * - enable_path te_b fall to y rise (z held high until the edge)
+     - 158.41 / 149.19
+     - +6.18 %
+     - 125.39 / 149.19
+     - -15.95 %
+   * - enable_path te_b fall to y fall (z held low until the edge)
+     - 190.90 / 186.62
+     - +2.29 %
+     - 133.67 / 186.62
+     - -28.38 %
+
+The b paths of shared_bus equal the a paths within 0.04 points. enable_path's te_b rise to y rise
+and y fall are listed beside the gate and not gated. OpenSTA times them only through the disable
+arc (96.1 and 56.0 ps late), and the edge that turns the driver off moves no voltage that ngspice
+could time.
+
+The worst late path, shared_bus en fall to z rise, is a hand-over in which the first driver turns
+on while the second, behind the inverter, is still on. Runs of that design's deck with its drivers
+changed split the 12.5 ps between OpenSTA and ngspice. With the second driver turned off 1 ns
+before the edge and z held at 0 V by a switch until it, the path takes 133.0 ps, close to
+OpenSTA's 134.6 ps. Letting z float for that 1 ns instead
+gives 139.4 ps, because the second driver's disabling edge kicks z to -0.077 V. The design's own
+overlap, both drivers on while en_n follows en, brings it to 147.1 ps. No arc of a single cell
+holds either effect.
+
+The early analysis is far from ngspice, and always on the fast side, which is the safe side for a
+min analysis. Three things make it fast. On shared_bus OpenSTA takes the disable arc of the driver
+that turns off, which ends when that driver lets go (22 to 78 ps) and not when z crosses its
+threshold. The disable arcs' transitions are the scalar 0 and OpenSTA keeps the smallest slew into
+a pin, so the cell after a Z is timed with a 0 ns input: on enable_path a rise to y fall, removing
+the disable arcs (set_disable_timing) moves the early delay from 154.2 to 175.8 ps. And the driving
+Z is loaded with the lower end of its range, 1.93 fF (rise) under the shift, and the receiver's
+input with the lower end of its own.
 
 Device tables
 -------------
