@@ -936,16 +936,10 @@ def disable_plan(slew_ns: float, load_ff: float, header: Header) -> dict:
     }
 
 
-def disable_deck(cell, corner, requests: list[tuple[Arc, tuple[float, float], str]], netlist: Path, header: Header,
-                 models: Path | None = None) -> str:
-    """One session over (arc, (slew, load), half) requests of three_state_disable arcs."""
-    vdd = corner.vdd
-    if not DISABLE_STOP_SHARE > DISABLE_SHARE + DISABLE_LEVEL_LIMIT:
-        raise TimingError(f"stop level {DISABLE_STOP_SHARE} does not lie past the move from every accepted driven level")
-    nodes = _cell_nodes(cell)
+def _disabling_sources(cell, requests: list[tuple], vdd: float) -> tuple[list, list, list]:
+    """Pin sources, their level vectors and alters for (arc, point, half) requests of disable runs:
+    the arc's pin moves from its enabling level to the other, the other pins hold their side state."""
     settings = [disable_side(cell, arc, half) for arc, _, half in requests]
-
-    # pin sources and their levels per run
     sources, vectors, alters = [], [], []
     for pin in cell.inputs:
         name = pin.lower()
@@ -961,6 +955,17 @@ def disable_deck(cell, corner, requests: list[tuple[Arc, tuple[float, float], st
         vectors += [f"compose low_{name} values {_vector(lows, 1.0)}", f"compose high_{name} values {_vector(highs, 1.0)}"]
         alters += [f"  let low = low_{name}[k]", f"  let high = high_{name}[k]",
                    f"  alter @vpin_{name}[pulse] = [ $&low $&high $&lead $&r $&r $&w 2 ]"]
+    return sources, vectors, alters
+
+
+def disable_deck(cell, corner, requests: list[tuple[Arc, tuple[float, float], str]], netlist: Path, header: Header,
+                 models: Path | None = None) -> str:
+    """One session over (arc, (slew, load), half) requests of three_state_disable arcs."""
+    vdd = corner.vdd
+    if not DISABLE_STOP_SHARE > DISABLE_SHARE + DISABLE_LEVEL_LIMIT:
+        raise TimingError(f"stop level {DISABLE_STOP_SHARE} does not lie past the move from every accepted driven level")
+    nodes = _cell_nodes(cell)
+    sources, vectors, alters = _disabling_sources(cell, requests, vdd)
 
     # the load and the resistor to the rail that the output leaves
     loads = []
@@ -1050,22 +1055,7 @@ def held_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Pat
     """One session over (arc, slew, half) requests of disable arcs by the held definition."""
     vdd = corner.vdd
     nodes = _cell_nodes(cell)
-    sources, vectors, alters = [], [], []
-    settings = [disable_side(cell, arc, half) for arc, _, half in requests]
-    for pin in cell.inputs:
-        name = pin.lower()
-        lows, highs = [], []
-        for (arc, _, _), (side, enabling) in zip(requests, settings):
-            if pin == arc.related_pin:
-                lows.append(vdd * enabling)
-                highs.append(vdd * (1 - enabling))
-            else:
-                lows.append(vdd * side[pin])
-                highs.append(vdd * side[pin])
-        sources.append(f"vpin_{name} {name} 0 pulse(0 0 1p 10p 10p 1n 2)")
-        vectors += [f"compose low_{name} values {_vector(lows, 1.0)}", f"compose high_{name} values {_vector(highs, 1.0)}"]
-        alters += [f"  let low = low_{name}[k]", f"  let high = high_{name}[k]",
-                   f"  alter @vpin_{name}[pulse] = [ $&low $&high $&lead $&r $&r $&w 2 ]"]
+    sources, vectors, alters = _disabling_sources(cell, requests, vdd)
     holds = [f"vheld_{output.lower()} {output.lower()} 0 dc {header.threshold * vdd:.6g}" for output in cell.outputs]
     vectors.append("compose output values " + _vector((cell.outputs.index(arc.output) for arc, _, _ in requests), 1.0))
     alters.append("  let o = output[k]")
