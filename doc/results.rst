@@ -800,6 +800,42 @@ on this machine grows with the load on it: one table took 17.5 s of CPU alone an
      - 419 s
      - 613 s
 
+With uf_ebufn_2 written (its disable arcs refined along 12 slews, the enable_path design and the
+sixth fault, which times every design again on a patched copy), CI ran on fresh clones of commit
+a264794 on all eight cores and of commit 755bce0 held to two cores with ``taskset``, one after the
+other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - a264794, eight cores: wall, CPU
+     - 755bce0, two cores: wall, CPU
+   * - tables
+     - 20 s, 102 s
+     - 53 s, 102 s
+   * - timing (six cells)
+     - 37 s, 68 s
+     - 59 s, 78 s
+   * - capacitance model
+     - 9 s, 7 s
+     - 13 s, 10 s
+   * - reference runs
+     - 11 s, 35 s
+     - 21 s, 38 s
+   * - pytest (428 tests)
+     - 58 s, 59 s
+     - 64 s, 65 s
+   * - gates and timed paths (84 paths)
+     - 31 s, 109 s
+     - 59 s, 98 s
+   * - signoff run with six faults
+     - 78 s, 416 s
+     - 159 s, 280 s
+   * - all, with the venv, cells, Liberty and cost step
+     - 287 s
+     - 468 s
+
 The tables cost 9 times less CPU than before, the timing 10 times, the capacitance model 12 times
 and the reference runs 6 times less. doc/method.rst gives where the time went in each, and the changes are listed
 in doc/plan_changes.rst under "Cost of the whole library".
