@@ -376,7 +376,8 @@ table's 1026.0 ps (-0.36 %) and 722.4 ps (-0.83 %), and transitions of 1173.7 an
 1174.2 and 397.1 ps.
 
 signoff's arcs check simulates Z points with index_2 as a capacitor outside the cell. With the
-index not moved (a run of this work with uf_ebufn_2 written) it passed 172 of 173 items. The TE_B
+index not moved (the build of commit fc32dcc with uf_ebufn_2's pending row taken out for that run)
+it passed 172 of 173 items. The TE_B
 enable rise_transition at a 1.117 ns slew and 1.803 fF missed, 152 ps against 161.3 ps, and our
 transient at that point gives 153.2 ps. signoff's deck solves its DC point with Z free (Z and
 n320_309 at 1.34 V), pulls Z to 0 V through about 6 kOhm from 0.46 to 1.93 ns and releases it about
