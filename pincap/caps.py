@@ -137,27 +137,34 @@ def driver_off(model, cell, vdd: float, base: dict) -> dict:
 
     Every state of the inputs that turns the driver off is marched at every base slew. The written
     value of an edge is the largest state at the nominal slew, and its range spans every state and
-    slew, because the charge that reaches the stack behind the driver grows with the slew.
+    slew, because the charge that reaches the stack behind the driver grows with the slew. The
+    range's upper end also covers the charge up to the output's threshold (delay_ff), which is
+    larger than between the slew thresholds while the stack node still follows, because an off
+    driver on a bus loads the driving one with that charge until the bus crosses its threshold.
     """
     slews = list(base["slew_ns"])
     nominal = conditions.NOMINAL_POSITION
     outputs = {}
     for output, values in conditions.driver_off_states(cell):
         for edge in ("rise", "fall"):
-            march = model.march(output, edge, values, vdd, slews, [0.0] * len(slews), output)
+            march = model.march(output, edge, values, vdd, slews, [0.0] * len(slews), output, to_threshold=True)
             found = {name: float(march[name][nominal]) for name in PARTS} | {
-                "side": values, "slew_ns": slews[nominal],
-                "by_slew": [{"slew_ns": slew, "total_ff": float(total)} for slew, total in zip(slews, march["total_ff"])]}
+                "side": values, "slew_ns": slews[nominal], "delay_ff": float(march["delay_ff"][nominal]),
+                "by_slew": [{"slew_ns": slew, "total_ff": float(total), "delay_ff": float(delay)}
+                            for slew, total, delay in zip(slews, march["total_ff"], march["delay_ff"])]}
             outputs.setdefault(output, {}).setdefault(edge, {"states": []})["states"].append(found)
     for edges in outputs.values():
         for edge, data in edges.items():
             largest = max(data["states"], key=lambda state: state["total_ff"])
             points = [(point["total_ff"], point["slew_ns"], state["side"])
                       for state in data["states"] for point in state["by_slew"]]
-            least, greatest = min(points, key=lambda point: point[0]), max(points, key=lambda point: point[0])
+            upper = [(point[window], point["slew_ns"], state["side"], window)
+                     for state in data["states"] for point in state["by_slew"] for window in ("total_ff", "delay_ff")]
+            least, greatest = min(points, key=lambda point: point[0]), max(upper, key=lambda point: point[0])
             data |= {name: largest[name] for name in PARTS} | {
                 "side": largest["side"], "slew_ns": slews[nominal], "range_ff": [least[0], greatest[0]],
-                "min_at": {"slew_ns": least[1], "side": least[2]}, "max_at": {"slew_ns": greatest[1], "side": greatest[2]}}
+                "min_at": {"slew_ns": least[1], "side": least[2]},
+                "max_at": {"slew_ns": greatest[1], "side": greatest[2], "measure": greatest[3]}}
     return outputs
 
 

@@ -171,8 +171,8 @@ HELD_AC_REASON = ("reported beside the gate, not gated: with the driver off the 
 
 def three_state_output(corner, caps: dict, reference: dict, written: dict | None = None) -> Gate:
     """The driver-off model of each three-state output against the driver-off ramp, state by state
-    at every slew, and the written value against the largest ramp at the nominal slew. The held AC
-    is reported beside the rows at the nominal slew."""
+    at every slew, between the slew thresholds and up to the output's threshold, and the written
+    values against the ramps. The held AC is reported beside the rows at the nominal slew."""
     gate = Gate("three_state_output", corner.name)
     cell = caps["cell"]
     outputs = caps.get("outputs") or {}
@@ -198,6 +198,11 @@ def three_state_output(corner, caps: dict, reference: dict, written: dict | None
             if entry.get("held_ac_ff") is not None:
                 row |= {"held_ac_ff": entry["held_ac_ff"], "held_ac": HELD_AC_REASON}
             gate.rows.append(row | compare_ff(at[0]["total_ff"], entry["total_ff"]))
+            if at[0].get("delay_ff") is None or entry.get("delay_ff") is None:
+                gate.problems.append(f"no charge up to the threshold in the model or the ramp of {output} "
+                                     f"{entry['edge']} {entry['side']} at {entry['slew_ns']} ns")
+                continue
+            gate.rows.append(row | {"value": "up to the threshold"} | compare_ff(at[0]["delay_ff"], entry["delay_ff"]))
         if written is None:
             continue
         values = (written.get(cell) or {}).get(output, {})
@@ -219,11 +224,14 @@ def three_state_output(corner, caps: dict, reference: dict, written: dict | None
         for edge in ("rise", "fall"):
             gate.problems += _ramps_missing(output, edge, model, measured)
             ramps = [entry["total_ff"] for entry in measured if entry["edge"] == edge and entry.get("total_ff") is not None]
+            # the upper end also covers the charge up to the threshold, which an off driver takes from a bus
+            upper = [entry[name] for entry in measured if entry["edge"] == edge
+                     for name in ("total_ff", "delay_ff") if entry.get(name) is not None]
             written_range = values.get(f"{edge}_capacitance_range")
             if written_range is None or not ramps:
                 gate.problems.append(f"{cell}/{output} has no {edge}_capacitance_range, or no {edge} ramp to hold it to")
                 continue
-            for end, truth, which in ((written_range[0], min(ramps), "least"), (written_range[1], max(ramps), "greatest")):
+            for end, truth, which in ((written_range[0], min(ramps), "least"), (written_range[1], max(upper), "greatest")):
                 gate.rows.append({"cell": cell, "pin": output,
                                   "value": f"{edge}_capacitance_range {'min' if which == 'least' else 'max'}, "
                                            f"against the {which} ramp"} | compare_ff(end, truth))

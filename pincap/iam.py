@@ -20,6 +20,7 @@ RAIL_HIGH = ("VPWR", "VPB")
 RAIL_LOW = ("VGND", "VNB")
 STEPS = 400
 WINDOW = (80, 320)  # steps of the 20 and 80 percent crossings of the ramp
+DELAY_WINDOW = (0, 200)  # from the ramp's start to its 50 percent crossing
 DC_ITERATIONS = 200
 DC_LIMIT_V = 0.2
 DC_TOLERANCE_V = 1e-9
@@ -339,8 +340,11 @@ class CellModel:
 
     # march
 
-    def march(self, pin, edge, side, vdd, slews_ns, loads_ff, output: str):
+    def march(self, pin, edge, side, vdd, slews_ns, loads_ff, output: str, to_threshold: bool = False):
         """Charge into pin along a straight ramp for each (slew, load). Returns arrays in fF.
+
+        With to_threshold, delay_ff is also given, the charge from the ramp's start to its 50 percent
+        crossing over that half swing.
 
         side gives the other inputs' levels as 0 or 1, and the starting level of any floating output.
         The pin, the edge, the side state and the supply are each one for every condition or one a
@@ -406,6 +410,7 @@ class CellModel:
         overlap = np.zeros(batch)
         miller = np.zeros(batch)
         conducted = np.zeros(batch)
+        to_half = np.zeros(batch)
         other_driven = fixed[fixed != p]
 
         # the slots of a row: currents into the free nodes and the pin, then G and C between the pin
@@ -444,16 +449,22 @@ class CellModel:
             coupling = sums[:, blocks["gfp"]] + sums[:, blocks["cfp"]] / dt[:, None]
             rhs = -current[:, :width] - coupling * dv_pin[:, None]
             dv_free = solve(a, rhs)
-            if step >= WINDOW[0]:
+            in_window = step >= WINDOW[0]
+            if in_window or (to_threshold and step < DELAY_WINDOW[1]):
                 to_free = sums[:, blocks["cpf"]]
-                gate += -sums[:, blocks["cpo"]] * dv_pin
-                overlap += -to_free.sum(axis=1) * dv_pin
-                miller += (to_free * dv_free).sum(axis=1)
+                parts = (-sums[:, blocks["cpo"]] * dv_pin, -to_free.sum(axis=1) * dv_pin,
+                         (to_free * dv_free).sum(axis=1))
                 # current that leaves the pin through channels and junctions at the end of the step;
                 # next to nothing at a gate, but an output with its driver off feeds the stack behind it
                 ending = (current[:, width] + (sums[:, blocks["gpf"]] * dv_free).sum(axis=1)
-                          + sums[:, blocks["gpp"]][:, 0] * dv_pin)
-                conducted += ending * dt
+                          + sums[:, blocks["gpp"]][:, 0] * dv_pin) * dt
+                if in_window:
+                    gate += parts[0]
+                    overlap += parts[1]
+                    miller += parts[2]
+                    conducted += ending
+                if to_threshold and step < DELAY_WINDOW[1]:
+                    to_half += parts[0] + parts[1] + parts[2] + ending
             volts[:, free] += dv_free
             volts[:, p] += dv_pin
         swing = (stop - start) * (WINDOW[1] - WINDOW[0]) / STEPS
@@ -464,6 +475,8 @@ class CellModel:
             "conducted_ff": conducted / swing * 1e15,
         }
         result["total_ff"] = result["gate_ff"] + result["overlap_ff"] + result["miller_ff"] + result["conducted_ff"]
+        if to_threshold:
+            result["delay_ff"] = to_half / ((stop - start) * (DELAY_WINDOW[1] - DELAY_WINDOW[0]) / STEPS) * 1e15
         with np.errstate(divide="ignore", invalid="ignore"):
             result["gain"] = np.abs(result["miller_ff"] / result["overlap_ff"])
         return result

@@ -362,6 +362,15 @@ class Ramp:
     def swing(self) -> float:
         return (1 if self.edge == "rise" else -1) * (1 - 2 * 0.2) * self.vdd
 
+    @property
+    def to_threshold(self) -> tuple[float, float]:
+        """From the ramp's start to its 50 percent crossing."""
+        return self.delay, self.delay + 0.5 * self.ramp
+
+    @property
+    def half_swing(self) -> float:
+        return (1 if self.edge == "rise" else -1) * 0.5 * self.vdd
+
     def held_times(self) -> list[float]:
         start, stop = self.window
         return [start + (k + 0.5) / HELD_POINTS * (stop - start) for k in range(HELD_POINTS)]
@@ -428,11 +437,11 @@ class Script:
         for output in self.bench.cell.outputs:
             self.lines.append(f"alter cd_{output.lower()} = {_number(load_ff * 1e-15)}")
 
-    def charge(self, key: str, copy: str, port: str, ramp: Ramp) -> None:
-        start, stop = ramp.window
+    def charge(self, key: str, copy: str, port: str, ramp: Ramp, name: str = "q", window=None) -> None:
+        start, stop = window or ramp.window
         source = self.bench.source(copy, port)
-        self.lines.append(f"meas tran q integ i({source}) from={_number(start)} to={_number(stop)}")
-        self.echo(f"{key}.q", "q")
+        self.lines.append(f"meas tran {name} integ i({source}) from={_number(start)} to={_number(stop)}")
+        self.echo(f"{key}.{name}", name)
 
     def node_voltages(self, key: str, copy: str, ramp: Ramp) -> None:
         """Every net's voltage at the held points of the transient just run."""
@@ -513,10 +522,12 @@ class Script:
         self.ramp("o", output, ramp)
         self.analysis(ramp.tran())
         self.charge(key, "o", output, ramp)
+        self.charge(key, "o", output, ramp, "q_threshold", ramp.to_threshold)
         if condition.held:
             self.node_voltages(key, "o", ramp)
         self.lines.append("destroy all")
-        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing, "port": output,
+        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing,
+                "half_swing": ramp.half_swing, "port": output,
                 "entry": {"pin": output, "edge": edge, "side": values, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns}}
 
@@ -566,6 +577,8 @@ def _assemble(record: dict, values: dict, bench: Bench) -> dict:
 
     total = -values[f"{key}.q"] / record["swing"]
     entry["total_ff"] = _ff(total)
+    if kind == "three_state":
+        entry["delay_ff"] = _ff(-values[f"{key}.q_threshold"] / record["half_swing"])
     if not record["held"]:
         return entry | {"held_ac_ff": None, "miller_ff": None, "held": []}
     port = bench.nets.index(record["port"])

@@ -96,14 +96,17 @@ def test_pin_that_drives_no_output_fails():
 class DriverOffModel:
     """Z totals by the level of A and the edge, with the driver off."""
 
-    def __init__(self, totals):
+    def __init__(self, totals, to_threshold=None):
         self.totals = totals
+        self.to_threshold = to_threshold or {}
 
-    def march(self, pin, edge, side, vdd, slews, loads, output):
-        assert (pin, output, side["TE_B"], set(loads)) == ("Z", "Z", 1, {0.0})
+    def march(self, pin, edge, side, vdd, slews, loads, output, to_threshold=False):
+        assert (pin, output, side["TE_B"], set(loads), to_threshold) == ("Z", "Z", 1, {0.0}, True)
         total = self.totals[(side["A"], edge)] + 0.1 * np.asarray(slews)
+        # the charge up to the threshold, as a share of the one between the slew thresholds
+        delay = self.to_threshold.get((side["A"], edge), 0.9) * total
         return {"total_ff": total, "gate_ff": 0.5 * total, "overlap_ff": 0.2 * total, "miller_ff": 0.0 * total,
-                "conducted_ff": 0.3 * total, "gain": 0.0 * total}
+                "conducted_ff": 0.3 * total, "gain": 0.0 * total, "delay_ff": delay}
 
 
 EBUFN = SimpleNamespace(name="uf_ebufn_2", inputs=["A", "TE_B"], outputs=["Z"], function={"Z": "A"},
@@ -121,12 +124,31 @@ def test_driver_off_writes_the_larger_state_in_both_orders(low, high):
     first, last = BASE["slew_ns"][0], BASE["slew_ns"][-1]
     assert found["rise"]["range_ff"] == pytest.approx([min(low, high) + 0.1 * first, max(low, high) + 0.1 * last])
     assert found["rise"]["min_at"] == {"slew_ns": first, "side": {"A": 1 if low > high else 0, "TE_B": 1}}
-    assert found["rise"]["max_at"] == {"slew_ns": last, "side": {"A": 0 if low > high else 1, "TE_B": 1}}
+    assert found["rise"]["max_at"] == {"slew_ns": last, "side": {"A": 0 if low > high else 1, "TE_B": 1},
+                                       "measure": "total_ff"}
     assert [state["side"]["A"] for state in found["rise"]["states"]] == [0, 1]
     assert found["fall"]["total_ff"] == pytest.approx(2.9 + 0.1 * nominal)
     # every base slew is kept for the gate
     slow = found["rise"]["states"][0]["by_slew"][-1]
-    assert slow == pytest.approx({"slew_ns": BASE["slew_ns"][-1], "total_ff": low + 0.1 * BASE["slew_ns"][-1]})
+    assert slow == pytest.approx({"slew_ns": BASE["slew_ns"][-1], "total_ff": low + 0.1 * BASE["slew_ns"][-1],
+                                  "delay_ff": 0.9 * (low + 0.1 * BASE["slew_ns"][-1])})
+
+
+@pytest.mark.parametrize("share", [1.05, 1.3])
+def test_driver_off_range_reaches_the_charge_up_to_the_threshold(share):
+    # the smaller state's charge up to the threshold tops the larger state's between the slew
+    # thresholds once share passes 2.75 / 2.45, at the slowest slew
+    model = DriverOffModel({(0, "rise"): 2.6, (1, "rise"): 2.3, (0, "fall"): 2.5, (1, "fall"): 2.9},
+                           {(1, "rise"): share})
+    found = caps.driver_off(model, EBUFN, 1.8, BASE)["Z"]["rise"]
+    last = BASE["slew_ns"][-1]
+    upper = max(2.6 + 0.1 * last, share * (2.3 + 0.1 * last))
+    assert found["range_ff"][1] == pytest.approx(upper)
+    assert found["max_at"] == ({"slew_ns": last, "side": {"A": 1, "TE_B": 1}, "measure": "delay_ff"} if share > 1.2
+                               else {"slew_ns": last, "side": {"A": 0, "TE_B": 1}, "measure": "total_ff"})
+    # the written value and the lower end stay those between the slew thresholds
+    assert found["total_ff"] == pytest.approx(2.6 + 0.1 * BASE["slew_ns"][conditions.NOMINAL_POSITION])
+    assert found["range_ff"][0] == pytest.approx(2.3 + 0.1 * BASE["slew_ns"][0])
 
 
 def test_enable_pin_drives_its_three_state_output():

@@ -197,10 +197,15 @@ def test_nothing_to_judge_is_no_pass():
 SLOW = 1.5
 
 
-def _driver_off(rise_a0, rise_a1, slow=3.2, fall=None):
+# the charge up to the threshold lies this far above the one between the slew thresholds
+TO_THRESHOLD = 0.3
+
+
+def _driver_off(rise_a0, rise_a1, slow=3.2, fall=None, offset=TO_THRESHOLD):
     def state(a, total, slow_total):
         return {"side": {"A": a, "TE_B": 1}, "total_ff": total, "slew_ns": 0.0856,
-                "by_slew": [{"slew_ns": 0.0856, "total_ff": total}, {"slew_ns": SLOW, "total_ff": slow_total}]}
+                "by_slew": [{"slew_ns": 0.0856, "total_ff": total, "delay_ff": total + offset},
+                            {"slew_ns": SLOW, "total_ff": slow_total, "delay_ff": slow_total + offset}]}
     outputs = {"rise": {"total_ff": max(rise_a0, rise_a1), "slew_ns": 0.0856,
                         "states": [state(0, rise_a0, slow), state(1, rise_a1, slow)]}}
     if fall:
@@ -221,16 +226,25 @@ def _ramps(fall=None):
         for slew in (0.0856, SLOW):
             ramps.append({"pin": "Z", "edge": "fall", "side": {"A": a, "TE_B": 1}, "slew_ns": slew, "total_ff": total,
                           "held_ac_ff": None})
+    for ramp in ramps:
+        ramp["delay_ff"] = ramp["total_ff"] + TO_THRESHOLD
     return {"three_state": ramps}
 
 
 def test_three_state_output_state_by_state():
     reference = _ramps()
     gate = gates.three_state_output(TT, _driver_off(2.6, 2.4), reference)
-    assert gate.passed and len(gate.rows) == 3
+    assert gate.passed and len(gate.rows) == 6
     # the held AC, 1.3 fF under the ramp, is reported and does not gate
     assert gate.rows[0]["held_ac_ff"] == 1.4 and gate.rows[0]["model_ff"] == 2.6
-    assert "held_ac_ff" not in gate.rows[2] and gate.rows[2]["model_ff"] == 3.2
+    assert gate.rows[1]["value"] == "up to the threshold" and gate.rows[1]["model_ff"] == pytest.approx(2.9)
+    assert "held_ac_ff" not in gate.rows[4] and gate.rows[4]["model_ff"] == 3.2
+    # the charge up to the threshold just past the bound, and missing, in model or ramp
+    assert not gates.three_state_output(TT, _driver_off(2.6, 2.4, offset=0.41), reference).passed
+    assert gates.three_state_output(TT, _driver_off(2.6, 2.4, offset=0.39), reference).passed
+    bare = _ramps()
+    bare["three_state"][1].pop("delay_ff")
+    assert not gates.three_state_output(TT, _driver_off(2.6, 2.4), bare).passed
     # each state against its own ramp, so swapping the two models misses both
     assert not gates.three_state_output(TT, _driver_off(2.4, 2.6), reference).passed
     # just past the 0.2 fF bound on either side, and at another slew
@@ -242,9 +256,9 @@ def test_three_state_output_state_by_state():
     assert not gates.three_state_output(TT, _driver_off(2.6, 2.4), reference).passed
 
 
-def _written(capacitance, rise, fall, rise_range=(2.3, 3.3), fall_range=None):
+def _written(capacitance, rise, fall, rise_range=(2.3, 3.6), fall_range=None):
     return {"uf_buf": {"Z": {"capacitance": capacitance, "rise_capacitance": rise, "fall_capacitance": fall,
-                             "rise_capacitance_range": rise_range, "fall_capacitance_range": fall_range or (2.5, 3.2)}}}
+                             "rise_capacitance_range": rise_range, "fall_capacitance_range": fall_range or (2.5, 3.5)}}}
 
 
 def test_three_state_output_written_value_and_missing_parts():
@@ -260,16 +274,18 @@ def test_three_state_output_written_value_and_missing_parts():
     assert not gates.three_state_output(TT, caps, reference, _written(3.2, 3.2, 2.7)).passed
     swapped = _ramps(fall=(2.1, 2.3))
     low = _driver_off(2.6, 2.4, fall=(2.1, 2.3))
-    assert gates.three_state_output(TT, low, swapped, _written(2.7, 2.7, 2.3, fall_range=(2.1, 2.3))).passed
-    assert not gates.three_state_output(TT, low, swapped, _written(2.7, 2.3, 2.7, fall_range=(2.1, 2.3))).passed
+    assert gates.three_state_output(TT, low, swapped, _written(2.7, 2.7, 2.3, fall_range=(2.1, 2.6))).passed
+    assert not gates.three_state_output(TT, low, swapped, _written(2.7, 2.3, 2.7, fall_range=(2.1, 2.6))).passed
     # just past the bound on the fall value alone
     assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.41)).passed
-    # range ends against the least and greatest ramp of their own edge, over every state and slew
-    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.09, 3.3))).passed
-    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.3, 3.51))).passed
-    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, fall_range=(3.2, 2.5))).passed
-    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.5, 3.2),
-                                                                      fall_range=(2.3, 3.3))).passed
+    # range ends against the least ramp and the greatest charge of their own edge, over every state
+    # and slew, the upper end up to the threshold
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.09, 3.6))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.3, 3.81))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.3, 3.3))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, fall_range=(3.5, 2.5))).passed
+    assert not gates.three_state_output(TT, caps, reference, _written(3.2, 2.7, 3.2, rise_range=(2.5, 3.5),
+                                                                      fall_range=(2.3, 3.6))).passed
     missing = _ramps(fall=(2.5, 3.2))
     missing["three_state"] = [r for r in missing["three_state"] if not (r["edge"] == "fall" and r["slew_ns"] == SLOW
                                                                         and r["side"]["A"] == 0)]

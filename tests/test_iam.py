@@ -234,6 +234,11 @@ def test_driver_off_output_charges_the_stack_behind_it(ebufn):
             result = model.march("Z", edge, {"A": a, "TE_B": 1}, 1.8, [0.0856], [0.0], "Z")
             assert 0.5 < result["conducted_ff"][0] < 0.6 * result["total_ff"][0]
             assert 2.0 < result["total_ff"][0] < 3.2
+            # the same march read up to the threshold too leaves every other figure as it was
+            both = model.march("Z", edge, {"A": a, "TE_B": 1}, 1.8, [0.0856], [0.0], "Z", to_threshold=True)
+            assert all(both[name][0] == result[name][0] for name in result)
+            assert 1.0 < both["delay_ff"][0] < 6.0
+    assert "delay_ff" not in result
 
 
 def test_floating_output_start_changes_the_enable_pin_charge(ebufn):

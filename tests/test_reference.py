@@ -316,6 +316,8 @@ def test_driver_off_output_of_a_linear_three_state_cell(tmp_path):
     for entry in result["three_state"]:
         assert entry["pin"] == "Z" and entry["side"]["TE_B"] == 1
         assert near(entry["total_ff"], 2.0, 0.005)
+        # a linear 2 fF takes the same charge a volt up to the threshold, over half the swing
+        assert near(entry["delay_ff"], 2.0, 0.005)
         assert near(entry["held_ac_ff"], 2.0, 0.005)
     assert result["sessions"] == 3
 
