@@ -410,3 +410,80 @@ table in their emulated loop; one edge a timing run, 15 to 20 ms an edge against
 the one-by-one model loading, whose sections for tt, ss and ff have the same structure; and
 ``alterparam`` with ``reset`` at one temperature. Not checked: our code, the 1 nV line and the march
 batching, which they judged by reasoning only, and the reference budget.
+
+Review of the three-state driver in the library
+-----------------------------------------------
+
+Issue 14 changed the plan in the places that the table "Three-state driver in the library" of
+doc/plan_changes.rst lists. One fresh reviewer read only the specification, the plan and that
+change, and worked buses of one to eight uf_ebufn_2 drivers, hand-overs and early analysis in
+ngspice and OpenSTA on the built tt library. The other corners were emulated, because only tt is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A bus of N drivers on 0.5 fF, A slew 0.01 ns, the others off with A high, with Z's range
+       between the slew thresholds only (upper ends 3.219 and 2.940 fF). At tt the late analysis
+       ran 12.4 percent fast for N = 8 falling, and at ss_n55C (emulated) 20.0 percent for N = 8
+       rising. An off driver drains its stack node into Z until the 50 percent point, so a ramp
+       from 0 to 50 percent takes up to 3.54 fF rising and 4.55 fF falling.
+     - high
+     - The march and the driver-off ramp also integrate from the ramp's start to its 50 percent
+       crossing, and the upper end of Z's range, and so the shift, takes the larger of the two
+       charges (3.539 and 4.543 fF at tt). The reviewer's emulation of that fix gave +2.8 to
+       +5.5 percent at tt and +2.6 to +4.8 percent at ss_n55C for N = 2, 4 and 8. shared_bus went
+       from -8.5 to -6.8 percent at its worst.
+     - the three-state output gate (model against ramp up to the threshold, the range's upper end
+       against the greatest charge), ``test_driver_off_range_reaches_the_charge_up_to_the_threshold``,
+       the linear 2 fF case of ``test_driver_off_output_of_a_linear_three_state_cell``; a bus of
+       more drivers is not yet a design of the timed-path gate (issue 15 widens the designs)
+   * - T2
+     - shared_bus, en falling with a = 1 and b = 0: the new driver turns on one inverter delay
+       before the old one turns off. At tt the late analysis runs 12.3 percent fast at 0.1 ns and
+       0 fF on z and 19.1 percent at 1.5 ns (with the range between the slew thresholds only), and
+       at the gate's 0.1 ns and 5 fF 10.4 to 13.0 percent fast at ss_025C, tt_n55C and ss_n55C
+       (emulated).
+     - high
+     - None in the library: no arc of one cell holds the contention of two, and the enable arc
+       rightly starts from a bus that the other driver has let go. The gate times shared_bus at
+       0.1 ns and 5 fF only, where it is -6.8 percent at tt. Hand-overs over more slews and loads,
+       a break-before-make design beside this one, and a check that each disable arrives before
+       the other driver's enable are open, and the closing note of issue 14 names them.
+     - shared_bus in the timed-path gate at tt; the other slews and loads are not covered yet
+   * - T3
+     - With 10 fF more on en_n, OpenSTA's late path for en falling to z rising runs through the
+       second driver's disable arc (107.0 ps against 128.3 ps in ngspice), and the reviewer expected
+       the gate to list it beside the gate instead of judging it.
+     - medium
+     - None needed. A path is listed beside the gate only when ngspice times no voltage for it, and
+       a hand-over moves z, so such a path is gated whichever arc OpenSTA takes, and its miss
+       (contention, T2) fails the gate.
+     - ``test_disable_arc_path_with_an_ngspice_partner_is_gated``
+   * - T4
+     - One driver at tt, 0.01 ns and 0.5 fF outside: the early analysis reads Z's tables at
+       1.79 fF, under the first index point (3.72 fF then), and gives 39.6 ps and a 3.2 ps slew
+       against 58.6 and 23.9 ps in ngspice; at 0 fF the slew extrapolates below 0.
+     - low
+     - Not done. The early analysis is on the fast side, which is the safe side for a min
+       analysis, and it is reported, not gated. The reviewer's fix, an early copy of each library
+       with Z's index moved by the lower end and read with ``read_liberty -min``, read 58.58 and
+       23.93 ps with no warning, and is left for when the early analysis is gated.
+     - the early figures of the timed-path gate
+
+The reviewer found sound: the shift itself (every Z table's index_2 less 0.5 fF is exactly the
+upper end of its edge's range, and a single driver's late readings are within 0.3 percent of
+ngspice at 18 points); the written Z values against their own driver-off ramps; the disable
+definition, whose let-go time left the old driver's rail current at or below 7 percent of its
+held-output current at tt, ss_n55C and ff_125C when the next driver was enabled then; and OpenSTA
+never taking the disable arcs' zero transitions in a late analysis. Not checked: written libraries
+at other corners, other floating-bus histories than the settled stack node, enable_path in
+ngspice, and Yosys. They noted that OpenSTA 3.1's report_checks kept an old arrival after set_load
+changed in one session, while report_dcalc updated, so each load of a test takes its own session.

@@ -274,9 +274,16 @@ Z charges the stack node behind it through the devices that conduct. At the nomi
 gives 2.31 to 2.89 fF, of which 0.86 to 1.23 fF is conducted, while the held AC forces that node
 and reads 1.3 to 1.5 fF. The three-state output gate holds the model to the ramp and reports the
 held AC beside it. Z is written with capacitance (the larger edge), rise_capacitance,
-fall_capacitance and a range for each edge, which spans every state of A at every base slew
-(1.29 to 3.22 fF rising and 1.31 to 2.94 fF falling at tt), as the input pins' ranges do. The gate
-holds each range end to the least and greatest driver-off ramp of its edge.
+fall_capacitance and a range for each edge, which spans every state of A at every base slew, as
+the input pins' ranges do. The range's upper end also covers the charge from the ramp's start to
+Z's 50 percent point over that half swing. While Z is near its starting rail the stack node
+still follows it, so an off driver takes more charge up to the threshold than between the slew
+thresholds (at tt and 1.5 ns, 3.54 against 3.22 fF rising with A low, and 4.54 against 2.94 fF
+falling with A high). That is the charge that an off driver on a bus takes from the one that
+drives, up to the moment that sets the delay. The range is 1.29 to 3.54 fF rising and 1.31 to
+4.54 fF falling at tt. The march and the ramp both measure the charge up to the threshold, and the
+gate holds the model to the ramp for it too, state by state at every slew, and each range end to
+the least ramp and the greatest charge of its edge.
 
 Z's tables and its own capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,25 +304,26 @@ same way (its Z timing index starts at 0.0032537 pF, its 0.0005 pF power index p
    * - tables
      - shift of index_2 (tt_025C_1v80)
    * - cell_rise, rise_transition (and the disable arc's cell_rise, 0 to Z)
-     - upper end of rise_capacitance_range, 3.219 fF
+     - upper end of rise_capacitance_range, 3.539 fF
    * - cell_fall, fall_transition (and the disable arc's cell_fall, 1 to Z)
-     - upper end of fall_capacitance_range, 2.940 fF
+     - upper end of fall_capacitance_range, 4.543 fF
 
 A late (max) analysis in OpenSTA loads every pin with the upper end of its range, so the driving Z
 adds exactly the shift and the table is read at the bench's own capacitor, for any number of
-drivers on the net. The other drivers on a bus are loaded with their upper ends too, which is the
-safe side for a late analysis. It is also closer to ngspice than the nominal value. A disabled
-uf_ebufn_2 with A low conducts from Z into n392_47 until Z nears VDD minus a threshold, so its
-charge to the 50 percent point is more than its 20 to 80 percent value says. On shared_bus the
-worst path (en falling to z rising) was -11.6 percent with Z written without a range and the tables
-moved by the nominal values, and it is -8.5 percent with the upper ends (doc/results.rst). An early (min) analysis loads the
-driving Z with the lower end of its range and so reads each table 1.93 fF (rise) or 1.63 fF (fall)
-below the bench's capacitor, which gives a shorter delay, the safe side for a min analysis. Near
-the lightest load the early analysis reads below the first index point, and OpenSTA extrapolates
-there. The timed-path gate reports both analyses on the paths through Z.
+drivers on the net. The other drivers on a bus are loaded with their upper ends too, and these
+cover the charge that each takes up to the threshold, so the late analysis stays on the safe side
+as drivers are added. On shared_bus the worst path (en falling to z rising) was -11.6 percent with
+Z written without a range and the tables moved by the nominal values, -8.5 percent with a range
+between the slew thresholds only, and it is -6.8 percent now (doc/results.rst). A bus of eight
+drivers on 0.5 fF had run 12.4 percent fast in the design review's runs with the range between the
+slew thresholds only. An early (min) analysis loads the driving Z with the lower end of its range
+and so reads each table 2.25 fF (rise) or 3.23 fF (fall) below the bench's capacitor, which gives a
+shorter delay, the safe side for a min analysis. Near the lightest load the early analysis reads
+below the first index point, and OpenSTA extrapolates there. The timed-path gate reports both
+analyses on the paths through Z.
 
 signoff's arcs check loads Z with index_2 as a capacitor outside the cell, so it simulates every Z
-point with the shift added and misses on 11 of its 16 Z items. Those items stand in one row of
+point with the shift added and misses on 14 of its 16 Z items. Those items stand in one row of
 signoff/pending whose reason starts with 'tool:'. Three checks of our own stand in for them: a
 test that every written Z table holds the bench's values with index_2 moved by exactly the upper
 end of its own edge's range (with unequal rise and fall in both orders), one bench run in the last

@@ -277,7 +277,7 @@ three-state output in timed paths above.
      - as built, and why
    * - Z's timing index
      - index_2 is the bench's capacitor plus the capacitance written for Z on that edge
-     - The shift is the upper end of Z's own range on that table's edge (3.219 fF rise, 2.940 fF
+     - The shift is the upper end of Z's own range on that table's edge (3.539 fF rise, 4.543 fF
        fall at tt), not the nominal value.
        OpenSTA loads a driver with every pin on its net, the driving Z's own included, and takes
        the upper end of each range in a late analysis, so the table is read at the bench's own
@@ -287,8 +287,11 @@ three-state output in timed paths above.
    * - Z's capacitance
      - capacitance with the driver off, the larger prediction
      - capacitance (the larger edge), rise_capacitance, fall_capacitance and a range for each edge
-       over every state of A and every base slew. The three-state output gate holds every written
-       value and both range ends to the driver-off ramps of the same edge.
+       over every state of A and every base slew. The upper end also covers the charge from the
+       ramp's start to Z's threshold, which an off driver takes from a bus up to the moment that
+       sets the delay (design review T1). The march and the driver-off ramp measure it too, and the
+       three-state output gate holds it, every written value and both range ends to the ramps of
+       the same edge.
    * - enable arc start
      - Z held at the other rail until the edge, as signoff simulates it
      - Held by a 1 ohm switch from the DC point, so the stack node behind the inner devices starts

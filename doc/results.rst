@@ -363,12 +363,15 @@ all 32 values, worst +0.018 fF. The written capacitance would be 2.889 fF (A hig
      - 1.484
 
 Z is written with rise_capacitance 2.646 fF, fall_capacitance 2.884 fF (capacitance, the larger,
-2.884 fF), rise_capacitance_range 1.293 to 3.219 fF and fall_capacitance_range 1.308 to 2.940 fF.
-The ranges span both states of A at every base slew. The gate holds all seven values to the
-driver-off ramps, worst +0.016 fF at the lower end of the rise range (1.293 against 1.277 fF).
+2.884 fF), rise_capacitance_range 1.293 to 3.539 fF and fall_capacitance_range 1.308 to 4.543 fF.
+The ranges span both states of A at every base slew, and their upper ends are the charge up to
+Z's threshold at 1.5 ns (A low rising, A high falling), which tops the charge between the slew
+thresholds there (3.228 and 2.949 fF in the ramps). The gate holds the model to the ramps up to the
+threshold as well, 32 values, worst +0.040 fF (+1.52 %, Z falling with A high at 0.01 ns), and all
+seven written values, worst +0.016 fF at the lower end of the rise range (1.293 against 1.277 fF).
 
 Every table of Z is indexed by the net capacitance, the bench's capacitor plus the upper end of
-Z's range on the table's edge (3.219 fF on cell_rise and rise_transition, 2.940 fF on cell_fall and
+Z's range on the table's edge (3.539 fF on cell_rise and rise_transition, 4.543 fF on cell_fall and
 fall_transition), as doc/method.rst explains. The shift test holds every written Z table to the
 bench's values with exactly that shift. One bench run in the last interval of both axes of A to Z
 (1.040 ns, 107.46 fF outside the cell) gives cell_rise 1029.7 ps and cell_fall 728.5 ps against the
@@ -387,7 +390,7 @@ point gives 154.8 ps, and releasing its pull at the edge instead of 1 ns before 
 0.1 ps. So the difference is the stack node's start, and we keep the settled one (doc/method.rst).
 That item stands in its own 'tool:' row of signoff/pending.
 
-With the index moved, 162 of 173 items pass. The 11 that miss all end at Z, and signoff ran each
+With the index moved, 159 of 173 items pass. The 14 that miss all end at Z, and signoff ran each
 with the shift added to its capacitor:
 
 .. list-table::
@@ -397,54 +400,66 @@ with the shift added to its capacitor:
      - table
      - signoff
      - error
+   * - delay/A-Z/fall
+     - 253.5 ps
+     - 269.7 ps
+     - -6.0 %
    * - slew/A-Z/fall
      - 40.04 ps
-     - 49.33 ps
-     - -18.8 %
+     - 54.39 ps
+     - -26.4 %
+   * - delay/A-Z/fall/between
+     - 460.3 ps
+     - 485.6 ps
+     - -5.2 %
    * - slew/A-Z/fall/between
      - 69.61 ps
-     - 78.6 ps
-     - -11.4 %
+     - 83.03 ps
+     - -16.2 %
+   * - slew/A-Z/rise
+     - 683.1 ps
+     - 722.4 ps
+     - -5.4 %
    * - delay/A-Z/rise/between
      - 154.1 ps
-     - 182.6 ps
-     - -15.6 %
+     - 185.2 ps
+     - -16.8 %
    * - slew/A-Z/rise/between
      - 63.59 ps
-     - 97.83 ps
-     - -35.0 %
+     - 101.2 ps
+     - -37.2 %
    * - delay/TE_B-Z~neg/fall
      - 119.5 ps
-     - 130.7 ps
-     - -8.6 %
+     - 136.7 ps
+     - -12.5 %
    * - slew/TE_B-Z~neg/fall
      - 13.46 ps
-     - 25.62 ps
-     - -47.5 %
+     - 31.52 ps
+     - -57.3 %
    * - slew/TE_B-Z~neg/fall/between
      - 175.9 ps
-     - 185.6 ps
-     - -5.2 %
+     - 191.1 ps
+     - -7.9 %
    * - delay/TE_B-Z~neg/rise
      - 249.9 ps
-     - 273.9 ps
-     - -8.8 %
+     - 276.4 ps
+     - -9.6 %
    * - slew/TE_B-Z~neg/rise
      - 316.9 ps
-     - 352 ps
-     - -10.0 %
+     - 355.4 ps
+     - -10.8 %
    * - delay/TE_B-Z~neg/rise/between
      - 249.5 ps
-     - 335.6 ps
-     - -25.7 %
+     - 342.6 ps
+     - -27.2 %
    * - slew/TE_B-Z~neg/rise/between
      - 152 ps
-     - 202 ps
-     - -24.8 %
+     - 205.6 ps
+     - -26.1 %
 
-The other five Z items (the A to Z rise delay and slew at 64.4 fF, both A to Z fall delays and
-the TE_B enable fall delay between points) pass, because their loads are heavy enough that the
-shift stays inside the bound. All 11 stand in one 'tool:' row.
+The other two Z items (the A to Z rise delay at 65.3 fF and the TE_B enable fall delay between
+points at 49.3 fF) pass, because their loads are heavy enough that the shift stays inside the
+bound. All 14 stand in one 'tool:' row.
 
 The disable arcs are written from the run that holds Z at 0.9 V, at the moment the driver's
 current falls through a tenth of its value. At the timed-path gate's 0.1 ns and 5 fF, 0 to Z takes
@@ -486,11 +501,11 @@ Accuracy gates
    * - written values (143 values read back from the merged Liberty)
      - 5 % or 0.2 fF
      - worst +0.050 fF (+0.69 %), clkinv_4 A's fall range at its lower end
-   * - three-state output (32 driver-off values of ebufn_2 Z at 8 slews, and the 7 written values
-       of Z)
+   * - three-state output (32 driver-off values of ebufn_2 Z at 8 slews, 32 more up to Z's
+       threshold, and the 7 written values of Z)
      - 5 % or 0.2 fF
-     - worst +0.016 fF (+1.28 %), Z rising with A high at 0.01 ns; the held AC is reported beside
-       it, 1.3 to 1.5 fF under the ramp
+     - worst +0.040 fF (+1.52 %), Z falling with A high at 0.01 ns, up to the threshold; the held
+       AC is reported beside it, 1.3 to 1.5 fF under the ramp
    * - unseen points (80 values)
      - 5 % or 0.2 fF
      - worst +0.008 fF (+0.11 %, clkinv_4 A falling at 1.62 V)
@@ -513,7 +528,7 @@ Accuracy gates
        capacitor outside the cell; disable arcs are compared on their own
    * - timed paths (84 paths of six designs, late analysis)
      - worst 10 %
-     - worst +9.78 % (inverter_chain a fall to z rise); shared_bus -8.52 %, enable_path +6.18 %
+     - worst +9.78 % (inverter_chain a fall to z rise); shared_bus -6.81 %, enable_path +6.18 %
 
 The kit's capacitances are larger than ours because its netlists carry wiring that our plain twins
 lack. The kit capacitance histogram of the six cells, ours against the kit's rise_capacitance and
@@ -540,7 +555,7 @@ the state with the other data pin high and its falling values from the state wit
 64 points, and both states keep their own groups, up to 25.4 times the bound away from it. S has a
 group for each state, positive unate with A0 high and A1 low, and negative unate the other way.
 signoff's arcs check passed every group of the five cells without a three-state output, and
-162 of 173 items in all (see Three-state output for the 11 of uf_ebufn_2).
+159 of 173 items in all (see Three-state output for the 14 of uf_ebufn_2).
 
 Timed paths
 -----------
@@ -586,15 +601,15 @@ ranges.
    * - shared_bus (instantiated)
      - ebufn_2, clkinv_4
      - 8
-     - -8.52 % (en fall to z rise)
-     - -14.67 %
+     - -6.81 % (en fall to z rise)
+     - -16.38 %
      - -82.23 % (en rise to z fall, through a disable arc)
    * - enable_path (instantiated)
      - ebufn_2, clkinv_4
      - 4, and 2 listed
      - +6.18 % (te_b fall to y rise)
-     - -6.29 %
-     - -28.38 % (te_b fall to y fall)
+     - -7.85 %
+     - -29.73 % (te_b fall to y fall)
 
 Without the ranges the four designs without a three-state net lie within -3.1 to +2.9 % of
 ngspice. What is left above that is OpenSTA loading each net with the upper end of
@@ -615,66 +630,66 @@ The paths through Z, in ps (OpenSTA against ngspice):
      - early
      - error
    * - shared_bus a rise to z rise
-     - 155.81 / 156.72
-     - -0.58 %
-     - 123.72 / 138.98
-     - -10.98 %
+     - 158.44 / 156.72
+     - +1.10 %
+     - 120.99 / 138.98
+     - -12.95 %
    * - shared_bus a fall to z fall
-     - 154.35 / 157.60
-     - -2.06 %
-     - 142.86 / 148.29
-     - -3.66 %
+     - 159.61 / 157.60
+     - +1.28 %
+     - 136.22 / 148.29
+     - -8.14 %
    * - shared_bus en rise to z rise
-     - 139.04 / 142.54
-     - -2.45 %
+     - 141.55 / 142.54
+     - -0.69 %
      - 53.39 / 142.54
      - -62.54 %
    * - shared_bus en rise to z fall
-     - 120.23 / 123.58
-     - -2.71 %
+     - 125.20 / 123.58
+     - +1.31 %
      - 21.96 / 123.58
      - -82.23 %
    * - shared_bus en fall to z rise
-     - 134.58 / 147.12
-     - -8.52 %
+     - 137.10 / 147.12
+     - -6.81 %
      - 78.08 / 147.12
      - -46.93 %
    * - shared_bus en fall to z fall
-     - 118.70 / 123.83
-     - -4.14 %
+     - 123.69 / 123.83
+     - -0.11 %
      - 78.61 / 123.83
      - -36.52 %
    * - enable_path a rise to y fall
      - 212.74 / 208.99
      - +1.80 %
-     - 154.15 / 208.99
-     - -26.24 %
+     - 151.52 / 208.99
+     - -27.50 %
    * - enable_path a fall to y rise
      - 194.37 / 184.54
      - +5.32 %
-     - 160.67 / 184.54
-     - -12.94 %
+     - 154.18 / 184.54
+     - -16.45 %
    * - enable_path te_b fall to y rise (z held high until the edge)
      - 158.41 / 149.19
      - +6.18 %
-     - 125.39 / 149.19
-     - -15.95 %
+     - 119.67 / 149.19
+     - -19.79 %
    * - enable_path te_b fall to y fall (z held low until the edge)
      - 190.90 / 186.62
      - +2.29 %
-     - 133.67 / 186.62
-     - -28.38 %
+     - 131.15 / 186.62
+     - -29.73 %
 
-The b paths of shared_bus equal the a paths within 0.04 points. enable_path's te_b rise to y rise
+The b paths of shared_bus equal the a paths within 0.03 points. enable_path's te_b rise to y rise
 and y fall are listed beside the gate and not gated. OpenSTA times them only through the disable
 arc (96.1 and 56.0 ps late), and the edge that turns the driver off moves no voltage that ngspice
 could time.
 
 The worst late path, shared_bus en fall to z rise, is a hand-over in which the first driver turns
 on while the second, behind the inverter, is still on. Runs of that design's deck with its drivers
-changed split the 12.5 ps between OpenSTA and ngspice. With the second driver turned off 1 ns
-before the edge and z held at 0 V by a switch until it, the path takes 133.0 ps, close to
-OpenSTA's 134.6 ps. Letting z float for that 1 ns instead
+changed split the 10.0 ps between OpenSTA and ngspice. With the second driver turned off 1 ns
+before the edge and z held at 0 V by a switch until it, the path takes 133.0 ps, 4.1 ps under
+OpenSTA's 137.1 ps. Letting z float for that 1 ns instead
 gives 139.4 ps, because the second driver's disabling edge kicks z to -0.077 V. The design's own
 overlap, both drivers on while en_n follows en, brings it to 147.1 ps. No arc of a single cell
 holds either effect.
@@ -684,9 +699,10 @@ min analysis. Three things make it fast. On shared_bus OpenSTA takes the disable
 that turns off, which ends when that driver lets go (22 to 78 ps) and not when z crosses its
 threshold. The disable arcs' transitions are the scalar 0 and OpenSTA keeps the smallest slew into
 a pin, so the cell after a Z is timed with a 0 ns input: on enable_path a rise to y fall, removing
-the disable arcs (set_disable_timing) moves the early delay from 154.2 to 175.8 ps. And the driving
-Z is loaded with the lower end of its range, 1.93 fF (rise) under the shift, and the receiver's
-input with the lower end of its own.
+the disable arcs (set_disable_timing) moved the early delay from 154.2 to 175.8 ps in a run with
+the range between the slew thresholds only. And the driving Z is loaded with the lower end of its
+range, 2.25 fF (rise) and 3.23 fF (fall) under the shift, and the receiver's input with the lower
+end of its own.
 
 Device tables
 -------------

@@ -468,6 +468,21 @@ def test_disable_only_path_is_listed_with_its_reason():
         paths.path_rows("enable_path", sta, measured, twins)
 
 
+def test_disable_arc_path_with_an_ngspice_partner_is_gated():
+    # a path that ngspice times is gated whichever arc OpenSTA takes (a hand-over whose late path
+    # runs through the disable arc of the driver that turns off, design review T3)
+    netlist, twins = enable_path()
+    sta = paths.parse_sta_report(ENABLE_REPORT.read_text())
+    keys = paths.logic_paths(paths.stimuli(netlist, twins))
+    measured = states({key: 0.2 for key in keys} | {("te_b", "rise", "y", "rise"): 0.2, ("te_b", "rise", "y", "fall"): 0.2})
+    assert paths.disable_only(sta, measured, twins) == {}
+    rows = {(r["input"], r["input_edge"], r["output_edge"]): r for r in paths.path_rows("enable_path", sta, measured, twins)}
+    assert len(rows) == 6
+    for edge in ("rise", "fall"):
+        assert rows[("te_b", "rise", edge)]["late_disable_arc"] == "driver TE_B rise to Z"
+        assert not rows[("te_b", "rise", edge)]["ok"]
+
+
 def test_slowest_and_fastest_side_states():
     key = ("a", "rise", "y", "fall")
     slow = (key, 0.30, {"b": 1}, {"z": 0})
