@@ -1520,13 +1520,17 @@ def kit_output_shift_ff(cell_group, output: str, load_scale: float, where) -> fl
     return float(value) * load_scale
 
 
-def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
-    """(table, slew ns, load fF, ours, kit, error %) at our index points inside the kit's index range."""
+def _kit_cell(timing_json, kit_liberty_path, kit_cell: str) -> tuple:
+    """Our timing result, the kit cell's group and the kit's ns and fF a unit."""
     timing = timing_json if isinstance(timing_json, dict) else json.loads(Path(timing_json).read_text())
     library = liberty_group(kit_liberty_path, kit_cell)
-    time_scale = time_scale_ns(library, kit_liberty_path)
-    load_scale = load_scale_ff(library, kit_liberty_path)
-    cell_group = library.get_groups("cell")[0]
+    return (timing, library.get_groups("cell")[0], time_scale_ns(library, kit_liberty_path),
+            load_scale_ff(library, kit_liberty_path))
+
+
+def kit_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[tuple]:
+    """(table, slew ns, load fF, ours, kit, error %) at our index points inside the kit's index range."""
+    timing, cell_group, time_scale, load_scale = _kit_cell(timing_json, kit_liberty_path, kit_cell)
 
     rows = []
     for arc in timing["arcs"]:
@@ -1583,11 +1587,7 @@ def disable_comparison(timing_json, kit_liberty_path, kit_cell: str) -> list[dic
     """Every definition of each disable arc beside the kit's, at our index points inside its index,
     the kit's index less its output's own capacitance (kit_output_shift_ff). A definition run at
     fewer points than the table gives None elsewhere."""
-    timing = timing_json if isinstance(timing_json, dict) else json.loads(Path(timing_json).read_text())
-    library = liberty_group(kit_liberty_path, kit_cell)
-    time_scale = time_scale_ns(library, kit_liberty_path)
-    load_scale = load_scale_ff(library, kit_liberty_path)
-    cell_group = library.get_groups("cell")[0]
+    timing, cell_group, time_scale, load_scale = _kit_cell(timing_json, kit_liberty_path, kit_cell)
 
     rows = []
     for arc in timing["arcs"]:
