@@ -2,12 +2,12 @@ Results
 =======
 
 The figures below come from the flow on the six twins at tt_025C_1v80 (process tt, 1.80 V,
-25 C). The gates, timed paths, three-state figures and signoff items are from ``make test`` on the
-build of commit 30f6443, and the run times from the CI runs named under Run time. The per-pin
+25 C). The gates, timed paths, three-state figures and signoff items are from the CI run of commit
+c4fb229 on a fresh clone, and the run times from the CI runs named under Run time. The per-pin
 tables of the next two sections are from commit cd241b9. The new tables, the geometric drain
 current and the new timing index moved every nominal value by at most 0.004 fF and every range end
 by at most 0.006 fF since then (clkinv_4 A rising, 8.767 to 8.763 fF and 8.004 to 7.998 fF).
-All six twins are written, uf_ebufn_2 since commit 30f6443.
+All six twins are written, uf_ebufn_2 since this issue's commit 30f6443.
 
 Pin capacitance
 ---------------
@@ -819,39 +819,41 @@ on this machine grows with the load on it: one table took 17.5 s of CPU alone an
 
 With uf_ebufn_2 written (its disable arcs refined along 12 slews, the enable_path design and the
 sixth fault, which times every design again on a patched copy), CI ran on fresh clones of commit
-a264794 on all eight cores and of commit 755bce0 held to two cores with ``taskset``, one after the
-other:
+c4fb229 on all eight cores and of commit 1d3ae9e (the same code with two readers merged) held to
+two cores with ``taskset``, one after the other. Earlier runs of this issue's work took 287 s
+(a264794, eight cores) and 468 s (755bce0, two cores), so the wall time varies by a fifth from run
+to run.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - a264794, eight cores: wall, CPU
-     - 755bce0, two cores: wall, CPU
+     - c4fb229, eight cores: wall, CPU
+     - 1d3ae9e, two cores: wall, CPU
    * - tables
-     - 20 s, 102 s
-     - 53 s, 102 s
+     - 25 s, 123 s
+     - 37 s, 70 s
    * - timing (six cells)
-     - 37 s, 68 s
-     - 59 s, 78 s
+     - 56 s, 106 s
+     - 39 s, 53 s
    * - capacitance model
-     - 9 s, 7 s
-     - 13 s, 10 s
+     - 15 s, 14 s
+     - 8 s, 6 s
    * - reference runs
-     - 11 s, 35 s
-     - 21 s, 38 s
-   * - pytest (428 tests)
-     - 58 s, 59 s
+     - 13 s, 40 s
+     - 15 s, 29 s
+   * - pytest (431 tests)
      - 64 s, 65 s
+     - 56 s, 57 s
    * - gates and timed paths (84 paths)
-     - 31 s, 109 s
-     - 59 s, 98 s
+     - 25 s, 91 s
+     - 51 s, 86 s
    * - signoff run with six faults
-     - 78 s, 416 s
-     - 159 s, 280 s
+     - 64 s, 357 s
+     - 149 s, 263 s
    * - all, with the venv, cells, Liberty and cost step
-     - 287 s
-     - 468 s
+     - 306 s
+     - 392 s
 
 The tables cost 9 times less CPU than before, the timing 10 times, the capacitance model 12 times
 and the reference runs 6 times less. doc/method.rst gives where the time went in each, and the changes are listed
