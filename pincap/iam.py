@@ -450,7 +450,8 @@ class CellModel:
             rhs = -current[:, :width] - coupling * dv_pin[:, None]
             dv_free = solve(a, rhs)
             in_window = step >= WINDOW[0]
-            if in_window or (to_threshold and step < DELAY_WINDOW[1]):
+            in_delay = to_threshold and DELAY_WINDOW[0] <= step < DELAY_WINDOW[1]
+            if in_window or in_delay:
                 to_free = sums[:, blocks["cpf"]]
                 parts = (-sums[:, blocks["cpo"]] * dv_pin, -to_free.sum(axis=1) * dv_pin,
                          (to_free * dv_free).sum(axis=1))
@@ -463,7 +464,7 @@ class CellModel:
                     overlap += parts[1]
                     miller += parts[2]
                     conducted += ending
-                if to_threshold and step < DELAY_WINDOW[1]:
+                if in_delay:
                     to_half += parts[0] + parts[1] + parts[2] + ending
             volts[:, free] += dv_free
             volts[:, p] += dv_pin
