@@ -147,7 +147,8 @@ def driver_off(model, cell, vdd: float, base: dict) -> dict:
     outputs = {}
     for output, values in conditions.driver_off_states(cell):
         for edge in ("rise", "fall"):
-            march = model.march(output, edge, values, vdd, slews, [0.0] * len(slews), output, to_threshold=True)
+            march = model.march(output, edge, values, vdd, slews, [0.0] * len(slews), output, to_threshold=True,
+                                window=iam.SLEW_WINDOW)
             found = {name: float(march[name][nominal]) for name in PARTS} | {
                 "side": values, "slew_ns": slews[nominal], "delay_ff": float(march["delay_ff"][nominal]),
                 "by_slew": [{"slew_ns": slew, "total_ff": float(total), "delay_ff": float(delay)}

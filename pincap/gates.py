@@ -116,13 +116,14 @@ def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
         measured = {}
         for edge in ("rise", "fall"):
             nominal = model[edge]
-            point = {"vdd": corner.vdd, "slew_ns": nominal["slew_ns"], "load_ff": nominal["load_ff"]}
-            measured[edge] = find_transient(reference, pin, edge, nominal["side"], point)["total_ff"]
             low_at, high_at = nominal["min_at"], nominal["max_at"]
             low = find_transient(reference, pin, edge, low_at["side"], {"vdd": corner.vdd} | low_at)["total_ff"]
             high = find_transient(reference, pin, edge, high_at["side"], {"vdd": corner.vdd} | high_at)["total_ff"]
+            # the written value is the range's upper end, so it meets the transient at that end's condition
+            measured[edge] = high
             written_range = values[f"{edge}_capacitance_range"]
-            checks = [(f"{edge}_capacitance", values[f"{edge}_capacitance"], measured[edge]),
+            checks = [(f"{edge}_capacitance, against the transient at the range's upper end", values[f"{edge}_capacitance"],
+                       measured[edge]),
                       (f"{edge}_capacitance_range min", written_range[0], low),
                       (f"{edge}_capacitance_range max", written_range[1], high)]
             # the range must also reach the transients' own extremes, wherever those lie

@@ -19,7 +19,8 @@ from .interp import Bank, Follower, GridError, Table
 RAIL_HIGH = ("VPWR", "VPB")
 RAIL_LOW = ("VGND", "VNB")
 STEPS = 400
-WINDOW = (80, 320)  # steps of the 20 and 80 percent crossings of the ramp
+WINDOW = (0, 200)  # an input pin's capacitance: from the ramp's start to its 50 percent crossing
+SLEW_WINDOW = (80, 320)  # steps of the 20 and 80 percent crossings of the ramp
 DELAY_WINDOW = (0, 200)  # from the ramp's start to its 50 percent crossing
 DC_ITERATIONS = 200
 DC_LIMIT_V = 0.2
@@ -340,8 +341,9 @@ class CellModel:
 
     # march
 
-    def march(self, pin, edge, side, vdd, slews_ns, loads_ff, output: str, to_threshold: bool = False):
-        """Charge into pin along a straight ramp for each (slew, load). Returns arrays in fF.
+    def march(self, pin, edge, side, vdd, slews_ns, loads_ff, output: str, to_threshold: bool = False,
+              window: tuple[int, int] = WINDOW):
+        """Charge into pin along a straight ramp for each (slew, load), over the steps of window. Returns arrays in fF.
 
         With to_threshold, delay_ff is also given, the charge from the ramp's start to its 50 percent
         crossing over that half swing.
@@ -436,8 +438,10 @@ class CellModel:
         points = (batch, len(self.which))
         follower = Follower(self.bank, np.broadcast_to(self.which, points), fields,
                             np.broadcast_to(self.count, points) if self.fingers else None)
+        if not 0 <= window[0] < window[1] <= STEPS:
+            raise ModelError(f"window {window} is not within the {STEPS} steps of the ramp")
         # nothing after the window's end reaches a result, so the march stops there
-        for step in range(WINDOW[1]):
+        for step in range(max(window[1], DELAY_WINDOW[1] if to_threshold else 0)):
             swap, bias = self._oriented(volts, frame)
             values = self._look_up(bias, follower=follower)
             current, sums = self._sum_into_nodes(swap, self._terminal_currents(values), values, payload, frame,
@@ -449,7 +453,7 @@ class CellModel:
             coupling = sums[:, blocks["gfp"]] + sums[:, blocks["cfp"]] / dt[:, None]
             rhs = -current[:, :width] - coupling * dv_pin[:, None]
             dv_free = solve(a, rhs)
-            in_window = step >= WINDOW[0]
+            in_window = window[0] <= step < window[1]
             in_delay = to_threshold and DELAY_WINDOW[0] <= step < DELAY_WINDOW[1]
             if in_window or in_delay:
                 to_free = sums[:, blocks["cpf"]]
@@ -468,7 +472,7 @@ class CellModel:
                     to_half += parts[0] + parts[1] + parts[2] + ending
             volts[:, free] += dv_free
             volts[:, p] += dv_pin
-        swing = (stop - start) * (WINDOW[1] - WINDOW[0]) / STEPS
+        swing = (stop - start) * (window[1] - window[0]) / STEPS
         result = {
             "gate_ff": gate / swing * 1e15,
             "overlap_ff": overlap / swing * 1e15,

@@ -351,9 +351,10 @@ def arc_name(twin: str, corner_name: str, arc: dict) -> str:
 def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: str) -> tuple[list[dict], list[str]]:
     """Arcs to write and names of the missed ones.
 
-    Side states of one pin, type and sense share a group. The slowest fills the group without
-    `when`, and each other state that the timing step gave its own group keeps its `when`. A lone
-    state is written as it is, with the `when` of a pin whose states differ in sense.
+    Every side state is written as its own group with its `when`, and a group of several states
+    loses its envelope (the slowest state at each point), so that case analysis and ties leave
+    OpenSTA only the arcs of the states that can occur. With no constants OpenSTA takes the worst
+    of the states, which is the envelope. An arc with no side input has no `when`.
     """
     arcs = _field(timing, "arcs", where)
     if not isinstance(arcs, list) or not arcs:
@@ -373,23 +374,33 @@ def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: s
             raise LibertyError(f"{at}: unknown timing_type {timing_type!r}")
         if _field(arc, "timing_sense", at) not in TIMING_SENSES:
             raise LibertyError(f"{at}: unknown timing_sense {arc['timing_sense']!r}")
-        for flag in ("missed", "slowest", "own_group"):
+        for flag in ("missed", "slowest"):
             if not isinstance(_field(arc, flag, at), bool):
                 raise LibertyError(f"{at}: {flag} is not true or false")
+        if not isinstance(_field(arc, "side", at), dict):
+            raise LibertyError(f"{at}: side is not a mapping of input levels")
         key = (output, related, timing_type, arc["timing_sense"])
         groups.setdefault(key, []).append(arc)
 
     chosen = []
     for members in groups.values():
-        if len(members) == 1:
-            chosen.append(members[0])
-            continue
-        slowest = [arc for arc in members if arc["slowest"]]
-        if len(slowest) != 1:
-            raise LibertyError(
-                f"{where}: {len(slowest)} arcs flagged slowest for {arc_name(twin, corner_name, members[0])}")
-        chosen.append(slowest[0] | {"when": ""})
-        chosen += [arc for arc in members if arc["own_group"] and arc is not slowest[0]]
+        if len(members) > 1:
+            envelopes = [arc for arc in members if arc["slowest"]]
+            if len(envelopes) != 1:
+                raise LibertyError(
+                    f"{where}: {len(envelopes)} arcs flagged slowest for {arc_name(twin, corner_name, members[0])}")
+            members = [arc for arc in members if not arc["slowest"]]
+        for arc in members:
+            state = arc["side"]
+            if arc["timing_type"] == "combinational" and state:
+                stray = sorted(set(state) - set(entry["inputs"]))
+                if stray or arc["related_pin"] in state:
+                    raise LibertyError(f"{where}: side state {state} of {arc_name(twin, corner_name, arc)}")
+                arc = arc | {"when": "&".join(pin if state[pin] else f"!{pin}" for pin in entry["inputs"]
+                                               if pin in state)}
+            elif len(members) > 1:
+                raise LibertyError(f"{where}: {arc_name(twin, corner_name, arc)} shares its group but has no side state")
+            chosen.append(arc)
 
     written = set()
     for arc in chosen:
@@ -398,7 +409,7 @@ def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: s
             raise LibertyError(f"{where}: two groups for {arc_name(twin, corner_name, arc)}")
         written.add(key)
 
-    missed = [arc_name(twin, corner_name, arc) for arc in arcs if arc["missed"]]
+    missed = [arc_name(twin, corner_name, arc) for arc in chosen if arc["missed"]]
     return [arc for arc in chosen if not arc["missed"]], missed
 
 
@@ -477,14 +488,16 @@ def _pg_pin_lines(supply: str) -> list[str]:
 
 
 def _input_lines(pin: str, caps_pin: dict, max_slew_ns: float, header: Header, where: str) -> list[str]:
-    rise, rise_low, rise_high = _edge(caps_pin, "rise", where)
-    fall, fall_low, fall_high = _edge(caps_pin, "fall", where)
+    """An input pin. Its rise and fall values are the upper ends of their ranges, so that a reader
+    without ranges loads a net as OpenSTA's late analysis does."""
+    _, rise_low, rise_high = _edge(caps_pin, "rise", where)
+    _, fall_low, fall_high = _edge(caps_pin, "fall", where)
     return [
         f"pin ({quoted(pin)}) {{",
         "  direction : input;",
-        f"  capacitance : {header.capacitance(0.5 * (rise + fall))};",
-        f"  rise_capacitance : {header.capacitance(rise)};",
-        f"  fall_capacitance : {header.capacitance(fall)};",
+        f"  capacitance : {header.capacitance(0.5 * (rise_high + fall_high))};",
+        f"  rise_capacitance : {header.capacitance(rise_high)};",
+        f"  fall_capacitance : {header.capacitance(fall_high)};",
         f"  rise_capacitance_range ({header.capacitance(rise_low)}, {header.capacitance(rise_high)});",
         f"  fall_capacitance_range ({header.capacitance(fall_low)}, {header.capacitance(fall_high)});",
         '  related_power_pin : "VPWR";',

@@ -356,10 +356,19 @@ class Ramp:
 
     @property
     def window(self) -> tuple[float, float]:
-        return self.delay + 0.2 * self.ramp, self.delay + 0.8 * self.ramp
+        """An input pin's capacitance window, from the ramp's start to its 50 percent crossing."""
+        return self.to_threshold
 
     @property
     def swing(self) -> float:
+        return self.half_swing
+
+    @property
+    def slew_window(self) -> tuple[float, float]:
+        return self.delay + 0.2 * self.ramp, self.delay + 0.8 * self.ramp
+
+    @property
+    def slew_swing(self) -> float:
         return (1 if self.edge == "rise" else -1) * (1 - 2 * 0.2) * self.vdd
 
     @property
@@ -371,8 +380,8 @@ class Ramp:
     def half_swing(self) -> float:
         return (1 if self.edge == "rise" else -1) * 0.5 * self.vdd
 
-    def held_times(self) -> list[float]:
-        start, stop = self.window
+    def held_times(self, window=None) -> list[float]:
+        start, stop = window or self.window
         return [start + (k + 0.5) / HELD_POINTS * (stop - start) for k in range(HELD_POINTS)]
 
     def tran(self) -> str:
@@ -443,10 +452,10 @@ class Script:
         self.lines.append(f"meas tran {name} integ i({source}) from={_number(start)} to={_number(stop)}")
         self.echo(f"{key}.{name}", name)
 
-    def node_voltages(self, key: str, copy: str, ramp: Ramp) -> None:
+    def node_voltages(self, key: str, copy: str, ramp: Ramp, window=None) -> None:
         """Every net's voltage at the held points of the transient just run."""
         bench = self.bench
-        for k, moment in enumerate(ramp.held_times()):
+        for k, moment in enumerate(ramp.held_times(window)):
             for j, net in enumerate(bench.nets):
                 name = f"p{k}n{j}"
                 self.lines.append(f"meas tran {name} find v({bench.node(copy, net)}) at={_number(moment)}")
@@ -521,12 +530,12 @@ class Script:
         self.drive("o", condition.vdd, values, ac=output)
         self.ramp("o", output, ramp)
         self.analysis(ramp.tran())
-        self.charge(key, "o", output, ramp)
+        self.charge(key, "o", output, ramp, window=ramp.slew_window)
         self.charge(key, "o", output, ramp, "q_threshold", ramp.to_threshold)
         if condition.held:
-            self.node_voltages(key, "o", ramp)
+            self.node_voltages(key, "o", ramp, ramp.slew_window)
         self.lines.append("destroy all")
-        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.swing,
+        return {"kind": "three_state", "key": key, "held": condition.held, "swing": ramp.slew_swing,
                 "half_swing": ramp.half_swing, "port": output,
                 "entry": {"pin": output, "edge": edge, "side": values, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns}}
