@@ -90,7 +90,7 @@ def _gates(args) -> int:
 def _paths(args) -> int:
     from .paths import main_paths
 
-    return main_paths(args.corners)
+    return main_paths(args.corners, args.designs)
 
 
 STEPS = {
@@ -106,6 +106,7 @@ def main(argv=None) -> int:
     parser.add_argument("--corners", nargs="+", default=kit.DEFAULT_CORNERS)
     parser.add_argument("--cells", nargs="+", default=["uf_clkinv_4"])
     parser.add_argument("--into", help="folder for the cells step (default build/cells)")
+    parser.add_argument("--designs", nargs="+", help="designs of the paths step (default every one in designs/)")
     args = parser.parse_args(argv)
     for name in args.corners:
         kit.corner(name)

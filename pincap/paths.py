@@ -32,6 +32,8 @@ INSTANTIATED = {"shared_bus": "Yosys warns on a net with two drivers, and ABC ma
 
 GATE_NAME = "timed_paths"
 BOUND_PCT = 10.0
+HELD_KINDS = ("ties", "case analysis", "none")
+MIN_HELD_PATHS = 100
 INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_FF = 5.0
 EDGES = ("rise", "fall")
@@ -39,7 +41,7 @@ ANALYSES = ("max", "min")
 
 # the input rests this long before its first edge, and every edge gets SETTLE_NS to ripple through
 LEAD_NS = 0.1
-SETTLE_NS = 2.0
+SETTLE_NS = 4.0
 RAMP_STEPS = 200
 HOLD_RELEASE_NS = 0.001
 SETTLED_FRACTION = 0.01
@@ -315,7 +317,8 @@ class Stimulus:
 
     With edge None the input rises and then falls, and moves gives each output's edge on the rise.
     With edge set, only that edge of the input is driven, every net in held is held at its level
-    until the edge, and moves gives each output's edge on it.
+    until the edge, and moves gives each output's edge on it. together names, for each output, the
+    instances in its fan-in where two or more inputs switch on the edge.
     """
 
     input: str
@@ -323,6 +326,7 @@ class Stimulus:
     moves: dict
     edge: str | None = None
     held: dict = field(default_factory=dict)
+    together: dict = field(default_factory=dict)
 
     def paths(self) -> list[tuple]:
         if self.edge is None:
@@ -437,19 +441,71 @@ def held_start(netlist: Netlist, twins: dict, before: dict, after: dict) -> dict
         held |= new
 
 
-def stimuli(netlist: Netlist, twins: dict) -> list[Stimulus]:
+def fan_in(netlist: Netlist, twins: dict) -> dict:
+    """Instances in the fan-in cone of each output port, by port."""
+    driver_of: dict = {}
+    for instance in netlist.instances:
+        for output in twins[instance.cell].outputs:
+            if output in instance.pins:
+                driver_of.setdefault(netlist.node(instance.pins[output]), []).append(instance)
+    cones = {}
+    for port in netlist.outputs:
+        seen: dict = {}
+        stack = list(driver_of.get(netlist.node(port), []))
+        while stack:
+            instance = stack.pop()
+            if instance.name in seen:
+                continue
+            seen[instance.name] = instance
+            for pin in twins[instance.cell].inputs:
+                stack += driver_of.get(netlist.node(instance.pins[pin]), [])
+        cones[port] = seen
+    return cones
+
+
+def switching_together(netlist: Netlist, twins: dict, cones: dict, before: dict, after: dict) -> dict:
+    """For each output port, the instances of its cone where two or more inputs change between two states."""
+    found = {}
+    for port, cone in cones.items():
+        names = []
+        for name, instance in sorted(cone.items()):
+            moved = [pin for pin in twins[instance.cell].inputs
+                     if before.get(netlist.node(instance.pins[pin])) != after.get(netlist.node(instance.pins[pin]))]
+            if len(moved) > 1:
+                names.append(f"{name} ({', '.join(moved)})")
+        if names:
+            found[port] = names
+    return found
+
+
+def stimuli(netlist: Netlist, twins: dict, fixed: dict | None = None) -> list[Stimulus]:
     """Every input and side state under which some output follows that input.
 
+    Inputs in fixed keep their level (case analysis) and neither switch nor take other states.
     An edge that switches a three-state driver on is also taken alone, with the nets that float
     before it held at a level, so that the outputs downstream start from a known level.
     """
+    fixed = dict(fixed or {})
+    stray = sorted(set(fixed) - set(netlist.inputs))
+    if stray:
+        raise PathError(f"{netlist.top}: {', '.join(stray)} held by case analysis but not inputs")
+    cones = fan_in(netlist, twins)
+    feeds = {port: {name for name in netlist.inputs
+                    if any(netlist.node(name) == netlist.node(instance.pins[pin])
+                           for instance in cone.values() for pin in twins[instance.cell].inputs)}
+             for port, cone in cones.items()}
     found = []
     for pin in netlist.inputs:
-        sides = [name for name in netlist.inputs if name != pin]
+        if pin in fixed:
+            continue
+        # only inputs that share an output cone with pin take both levels; the others rest low
+        near = set().union(*(feeds[port] for port in netlist.outputs if pin in feeds[port]))
+        sides = [name for name in netlist.inputs if name != pin and name not in fixed and name in near]
+        resting = {name: 0 for name in netlist.inputs if name != pin and name not in fixed and name not in near}
         if 2 ** len(sides) > MAX_SIDE_STATES:
             raise PathError(f"{netlist.top}: {len(sides)} side inputs are too many to try every state")
         for bits in itertools.product((0, 1), repeat=len(sides)):
-            side = dict(zip(sides, bits))
+            side = fixed | resting | dict(zip(sides, bits))
             low = evaluate(netlist, twins, side | {pin: 0})
             high = evaluate(netlist, twins, side | {pin: 1})
             moves = {}
@@ -458,7 +514,9 @@ def stimuli(netlist: Netlist, twins: dict) -> list[Stimulus]:
                 if before is not None and after is not None and before != after:
                     moves[output] = "rise" if after else "fall"
             if moves:
-                found.append(Stimulus(pin, side, moves))
+                together = switching_together(netlist, twins, cones, low, high)
+                found.append(Stimulus(pin, side, moves,
+                                      together={port: names for port, names in together.items() if port in moves}))
 
             # enabling edges
             for edge, start, end in (("rise", low, high), ("fall", high, low)):
@@ -475,7 +533,9 @@ def stimuli(netlist: Netlist, twins: dict) -> list[Stimulus]:
                     if before[node] != end[node]:
                         moves[output] = "rise" if end[node] else "fall"
                 if moves:
-                    found.append(Stimulus(pin, side, moves, edge, {node: int(level) for node, level in held.items()}))
+                    together = switching_together(netlist, twins, cones, before, end)
+                    found.append(Stimulus(pin, side, moves, edge, {node: int(level) for node, level in held.items()},
+                                          {port: names for port, names in together.items() if port in moves}))
     return found
 
 
@@ -550,10 +610,23 @@ def instance_lines(netlist: Netlist, twins: dict, nodes: dict) -> list[str]:
     return lines
 
 
+def _port_value(value, port: str, what: str) -> float:
+    """One figure for every port, or a port's own from a mapping."""
+    if isinstance(value, dict):
+        if port not in value:
+            raise PathError(f"no {what} for {port}")
+        value = value[port]
+    value = float(value)
+    if not math.isfinite(value) or value < 0 or (what == "input slew" and value == 0):
+        raise PathError(f"{what} of {port} is {value}")
+    return value
+
+
 def path_bench(netlist: Netlist, twins: dict, stimulus: Stimulus, corner, thresholds: Thresholds,
                slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, cells_dir=CELLS) -> Bench:
     vdd = corner.vdd
     nodes = spice_nodes(netlist)
+    slew_ns = _port_value(slew_ns, stimulus.input, "input slew")
     rise_ns = thresholds.ramp_ns(slew_ns, "rise")
     fall_ns = thresholds.ramp_ns(slew_ns, "fall")
     if stimulus.edge is None:
@@ -584,7 +657,8 @@ def path_bench(netlist: Netlist, twins: dict, stimulus: Stimulus, corner, thresh
     if holds:
         holds.append(".model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15")
 
-    loads = [f"cload{position} {nodes[output]} 0 {load_ff:g}f" for position, output in enumerate(netlist.outputs)]
+    loads = [f"cload{position} {nodes[output]} 0 {_port_value(load_ff, output, 'load'):g}f"
+             for position, output in enumerate(netlist.outputs)]
 
     measures, keys, checks, delays = [], [], [], []
     stop = _seconds(stop_ns)
@@ -723,25 +797,134 @@ def check_mapped(netlist: Netlist, library: Library) -> None:
             raise PathError(f"{netlist.top}: {instance.name} connects {stray}, which {instance.cell} does not have")
 
 
+# setups: the design's own SDC lines
+
+DEFAULT_SETUP = "default"
+_SDC_LINE = re.compile(
+    r"(set_input_transition|set_load|set_case_analysis)\s+(\S+)\s+"
+    r"\[\s*(?:(all_inputs|all_outputs)|get_ports\s+(?:\{([^{}]*)\}|([^\s\[\]{}]+)))\s*\]")
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Input slews (ns), output loads (fF) and case-analysis levels of one timing run of a design."""
+
+    name: str
+    sdc: Path | None
+    slews: dict
+    loads: dict
+    case: dict
+
+
+def read_setup(text: str, name: str, inputs: list[str], outputs: list[str], sdc: Path | None = None) -> Setup:
+    """The few SDC commands that a setup may hold; a later line wins, as in Tcl."""
+    where = str(sdc) if sdc else name
+    slews = {port: INPUT_SLEW_NS for port in inputs}
+    loads = {port: OUTPUT_LOAD_FF for port in outputs}
+    case = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = _SDC_LINE.fullmatch(line)
+        if not match:
+            raise PathError(f"{where}:{number}: cannot read {line!r}")
+        command, value, every, listed, single = match.groups()
+        if every:
+            ports = inputs if every == "all_inputs" else outputs
+        else:
+            ports = (listed or single).split()
+        if not ports:
+            raise PathError(f"{where}:{number}: no ports in {line!r}")
+        allowed = outputs if command == "set_load" else inputs
+        stray = [port for port in ports if port not in allowed]
+        if stray:
+            kind = "outputs" if command == "set_load" else "inputs"
+            raise PathError(f"{where}:{number}: {', '.join(stray)} are not {kind} of the design")
+        if command == "set_case_analysis":
+            if value not in ("0", "1"):
+                raise PathError(f"{where}:{number}: case value {value!r} is not 0 or 1")
+            case |= {port: int(value) for port in ports}
+            continue
+        try:
+            figure = float(value)
+        except ValueError:
+            raise PathError(f"{where}:{number}: {value!r} is not a number") from None
+        if not math.isfinite(figure) or figure < 0:
+            raise PathError(f"{where}:{number}: {command} {value} is out of range")
+        target = loads if command == "set_load" else slews
+        target |= {port: figure for port in ports}
+    if case and set(case) >= set(inputs):
+        raise PathError(f"{where}: case analysis holds every input, so nothing switches")
+    still = sorted(port for port in inputs if port not in case and slews[port] == 0)
+    if still:
+        raise PathError(f"{where}: {', '.join(still)} switch with a transition of 0")
+    return Setup(name, sdc, slews, loads, case)
+
+
+def moving_held(setup: Setup, folder: Path) -> Setup:
+    """The setup with every held input at the free inputs' largest transition, as a user's
+    set_input_transition on all inputs leaves them; OpenSTA 3.1 still times a held pin's arcs."""
+    free = [slew for port, slew in setup.slews.items() if port not in setup.case]
+    figure = max(free)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{setup.name}_held_moving.sdc"
+    held = " ".join(sorted(setup.case))
+    path.write_text(setup.sdc.read_text() + f"set_input_transition {figure:g} [get_ports {{{held}}}]\n")
+    return Setup(setup.name, path, setup.slews | {port: figure for port in setup.case}, setup.loads, setup.case)
+
+
+def design_setups(design: Path, netlist: Netlist) -> list[Setup]:
+    """Each designs/NAME.SETUP.sdc, or one setup of the default slew and load where there is none."""
+    files = sorted(design.parent.glob(f"{design.stem}.*.sdc"))
+    if not files:
+        return [read_setup("", DEFAULT_SETUP, netlist.inputs, netlist.outputs)]
+    setups = []
+    for path in files:
+        name = path.name[len(design.stem) + 1:-len(".sdc")]
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise PathError(f"{path}: setup name {name!r} is not a plain word")
+        setups.append(read_setup(path.read_text(), name, netlist.inputs, netlist.outputs, path))
+    return setups
+
+
+def held_by(netlist: Netlist, setup: Setup) -> str:
+    """How a setup holds side inputs: by case analysis, by ties in the netlist, or not at all."""
+    if setup.case:
+        return "case analysis"
+    constants = {netlist.node(CONSTANT_LOW), netlist.node(CONSTANT_HIGH)}
+    if any(netlist.node(net) in constants for instance in netlist.instances for net in instance.pins.values()):
+        return "ties"
+    return "none"
+
+
 # OpenSTA
 
 @dataclass(frozen=True)
 class TimedPath:
-    """One path as OpenSTA reports it: the delay and every cell pin it passes, as (instance, pin, cell, edge)."""
+    """One path as OpenSTA reports it: the delay and every cell pin it passes, as (instance, pin, cell, edge).
+
+    figures holds each of those pins' report columns in order: (slew, delay, time) at an input pin and
+    (capacitance, slew, delay, time) at an output pin, in ns and fF.
+    """
 
     delay_ns: float
     points: tuple = ()
+    figures: tuple = ()
 
 
 def run_sta(library: Library, mapped: Path, netlist: Netlist, folder: Path,
-            slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF) -> dict:
+            slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, setup: Setup | None = None) -> dict:
+    """Late and early paths from every free input to every output; the setup's SDC follows the defaults."""
+    free = [name for name in netlist.inputs if setup is None or name not in setup.case]
     output = run_tool(["sta", "-no_init", "-exit", str(STA_SCRIPT)],
                       {"PINCAP_LIBERTY": library.path.resolve(), "PINCAP_NETLIST": mapped.resolve(),
                        "PINCAP_TOP": netlist.top, "PINCAP_SLEW_NS": f"{slew_ns:g}", "PINCAP_LOAD_FF": f"{load_ff:g}",
-                       "PINCAP_INPUTS": " ".join(netlist.inputs), "PINCAP_OUTPUTS": " ".join(netlist.outputs)},
+                       "PINCAP_SDC": setup.sdc.resolve() if setup and setup.sdc else "",
+                       "PINCAP_INPUTS": " ".join(free), "PINCAP_OUTPUTS": " ".join(netlist.outputs)},
                       folder, "sta.log")
     found = parse_sta_report(output)
-    expected = {(i, a, o, b) for i in netlist.inputs for o in netlist.outputs for a in EDGES for b in EDGES}
+    expected = {(i, a, o, b) for i in free for o in netlist.outputs for a in EDGES for b in EDGES}
     for analysis in ANALYSES:
         if set(found[analysis]) != expected:
             raise PathError(f"OpenSTA answered {len(found[analysis])} of the {len(expected)} {analysis} path queries")
@@ -762,7 +945,7 @@ def _timed_path(lines: list[str], key: tuple, analysis: str) -> TimedPath | None
     if types != [f"Path Type: {analysis}"]:
         raise PathError(f"{where}: path type {types}, not {analysis}")
     points = {}
-    cells = []
+    cells, figures = [], []
     arrivals = []
     for line in text:
         match = _POINT.match(line)
@@ -772,6 +955,7 @@ def _timed_path(lines: list[str], key: tuple, analysis: str) -> TimedPath | None
             pin = _CELL_PIN.match(match.group(3))
             if pin:
                 cells.append(pin.groups() + ({"^": "rise", "v": "fall"}[match.group(2)],))
+                figures.append(tuple(float(word) for word in match.group(1).split()))
         match = _ARRIVAL.match(line)
         if match:
             arrivals.append(float(match.group(1)))
@@ -783,7 +967,7 @@ def _timed_path(lines: list[str], key: tuple, analysis: str) -> TimedPath | None
         raise PathError(f"{where}: the report's edges {start[0][0]} and {end[0][0]} are not the ones asked for")
     if abs(arrivals[0] - end[0][1]) > 1e-9:
         raise PathError(f"{where}: arrival {arrivals[0]} differs from the output point's time {end[0][1]}")
-    return TimedPath(end[0][1] - start[0][1], tuple(cells))
+    return TimedPath(end[0][1] - start[0][1], tuple(cells), tuple(figures))
 
 
 def parse_sta_report(text: str) -> dict:
@@ -895,7 +1079,10 @@ def worst_path(rows: list, error: str = "error_pct") -> dict | None:
 
 
 def path_name(row: dict) -> str:
-    return f"{row['design']} {row['input']} {row['input_edge']} to {row['output']} {row['output_edge']}"
+    design = row["design"]
+    if row.get("setup", DEFAULT_SETUP) != DEFAULT_SETUP:
+        design += f"[{row['setup']}]"
+    return f"{design} {row['input']} {row['input_edge']} to {row['output']} {row['output_edge']}"
 
 
 def judge(rows: list, bound_pct: float = BOUND_PCT) -> tuple[bool, str]:
@@ -949,19 +1136,25 @@ def _timed(paths: dict) -> set:
     return {key for key, path in paths.items() if path is not None}
 
 
-def path_rows(design: str, sta: dict, measured: dict, twins: dict, without_ranges: dict | None = None) -> list[dict]:
+def path_rows(design: str, sta: dict, measured: dict, twins: dict, without_ranges: dict | None = None,
+              together: dict | None = None) -> list[dict]:
     """One row a path that both OpenSTA and the logic of the netlist find, late and early.
 
     Late compares OpenSTA's max analysis with the slowest side state, early its min analysis with
     the fastest. A path that OpenSTA times only through a disable arc has no row (disable_only).
     With without_ranges, the max analysis on the library stripped of its capacitance ranges, each
-    row also gives that error and the share of the late error that the ranges make.
+    row also gives that error and the share of the late error that the ranges make. A path in
+    together (every state that moves it switches two inputs of a cell at once) has no row either.
     """
+    together = together or {}
     timed = _timed(sta["max"])
     if _timed(sta["min"]) != timed:
         raise PathError(f"{design}: OpenSTA's max and min analyses time different paths")
-    listed = disable_only(sta, measured, twins)
-    gated = timed - set(listed)
+    listed = disable_only(sta, set(measured) | set(together), twins)
+    missing = sorted(set(together) - timed)
+    if missing:
+        raise PathError(f"{design}: OpenSTA does not time {missing}, which ngspice moves")
+    gated = timed - set(listed) - set(together)
     if gated != set(measured):
         raise PathError(f"{design}: OpenSTA times {sorted(gated - set(measured))} that no input state moves, "
                         f"and misses {sorted(set(measured) - gated)}")
@@ -986,6 +1179,21 @@ def path_rows(design: str, sta: dict, measured: dict, twins: dict, without_range
             row |= {"sta_without_ranges_ns": round(without_ranges[key].delay_ns, 6),
                     "error_without_ranges_pct": round(bare, 4), "range_share_pct": round(error - bare, 4)}
         rows.append(row)
+    return rows
+
+
+def together_rows(design: str, sta: dict, together: dict) -> list[dict]:
+    """Paths whose every state switches two inputs of one cell at once, beside the gate with OpenSTA's error."""
+    rows = []
+    for key, state in sorted(together.items()):
+        source, from_edge, sink, to_edge = key
+        late = sta["max"][key].delay_ns
+        rows.append({"design": design, "input": source, "input_edge": from_edge, "output": sink,
+                     "output_edge": to_edge, "sta_ns": round(late, 6), "sta_min_ns": round(sta["min"][key].delay_ns, 6),
+                     "ngspice_ns": round(state["ns"], 6), "error_pct": round(path_error_pct(late, state["ns"]), 4),
+                     "side": state["side"], "instances": state["instances"],
+                     "reason": f"two or more inputs of {'; '.join(state['instances'])} switch at once on this edge, "
+                               "which no single-input arc of a library describes"})
     return rows
 
 
@@ -1019,28 +1227,37 @@ def without_ranges(library: Library, folder: Path) -> tuple[Library, int]:
 
 
 def simulate_paths(netlist: Netlist, twins: dict, corner, thresholds: Thresholds, folder: Path,
-                   slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, cells_dir=CELLS) -> dict:
-    """The slowest and the fastest ngspice delay of each path, over the side states that sensitize it."""
-    found = stimuli(netlist, twins)
+                   slew_ns=INPUT_SLEW_NS, load_ff=OUTPUT_LOAD_FF, cells_dir=CELLS,
+                   fixed: dict | None = None) -> tuple[dict, dict]:
+    """The slowest and the fastest ngspice delay of each path over the side states that sensitize it
+    with one input of each cell switching, and the paths that only move with two inputs of a cell at
+    once, each with its slowest such state."""
+    found = stimuli(netlist, twins, fixed)
     if not found:
         raise PathError(f"{netlist.top}: no input moves an output")
     benches = [path_bench(netlist, twins, s, corner, thresholds, slew_ns, load_ff, cells_dir) for s in found]
     jobs = [(bench.deck, folder / f"stimulus{position}") for position, bench in enumerate(benches)]
     outputs = ngspice.run_all(_simulate, jobs, label="paths")
-    measurements = []
+    single, joint = [], {}
     for stimulus, bench, output in zip(found, benches, outputs):
         delays = read_bench(bench, output)
         for key in stimulus.paths():
             _, from_edge, sink, _ = key
-            measurements.append((key, delays[sink][from_edge], stimulus.side, stimulus.held))
-    measured = side_states(measurements)
-    if set(measured) != logic_paths(found):
+            value = delays[sink][from_edge]
+            if sink not in stimulus.together:
+                single.append((key, value, stimulus.side, stimulus.held))
+            elif key not in joint or value > joint[key]["ns"]:
+                joint[key] = {"ns": value, "side": dict(stimulus.side), "held": dict(stimulus.held),
+                              "instances": stimulus.together[sink]}
+    measured = side_states(single)
+    together = {key: state for key, state in joint.items() if key not in measured}
+    if set(measured) | set(together) != logic_paths(found):
         raise PathError(f"{netlist.top}: measured paths differ from the paths that the logic moves")
-    return measured
+    return measured, together
 
 
-def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: Path,
-                slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, cells_dir=CELLS) -> dict:
+def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: Path, cells_dir=CELLS) -> dict:
+    """Every setup of a design: OpenSTA with and without the ranges, and ngspice on the twins."""
     top = design_top(design)
     folder = run_dir / top
     mapped = out_dir / f"{top}.v"
@@ -1059,38 +1276,67 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
         pins = library.cells[name]
         if sorted(pins) != sorted(twin.inputs + twin.outputs):
             raise PathError(f"{name}: library pins {sorted(pins)} against the twin's {twin.inputs + twin.outputs}")
-    sta = run_sta(library, mapped, netlist, folder, slew_ns, load_ff)
     bare, ranges = without_ranges(library, folder / "without_ranges")
-    sta_bare = run_sta(bare, mapped, netlist, folder / "without_ranges", slew_ns, load_ff)
-    measured = simulate_paths(netlist, twins, corner, library.thresholds, folder, slew_ns, load_ff, cells_dir)
-    rows = path_rows(top, sta, measured, twins, sta_bare["max"])
-    listed = listed_rows(top, sta, disable_only(sta, measured, twins))
+
+    rows, listed, together, setups = [], [], [], {}
+    for setup in design_setups(design, netlist):
+        where = folder / setup.name
+        sta = run_sta(library, mapped, netlist, where, setup=setup)
+        sta_bare = run_sta(bare, mapped, netlist, where / "without_ranges", setup=setup)
+        measured, joint = simulate_paths(netlist, twins, corner, library.thresholds, where, setup.slews, setup.loads,
+                                         cells_dir, setup.case)
+        kind = held_by(netlist, setup)
+        moving = None
+        if setup.case:
+            moving = run_sta(library, mapped, netlist, where / "held_moving",
+                             setup=moving_held(setup, where / "held_moving"))["max"]
+        extra = {"setup": setup.name, "held_by": kind}
+        for row in path_rows(top, sta, measured, twins, sta_bare["max"], joint):
+            key = (row["input"], row["input_edge"], row["output"], row["output_edge"])
+            row |= extra | {"input_slew_ns": setup.slews[row["input"]], "output_load_ff": setup.loads[row["output"]]}
+            if moving is not None:
+                if moving.get(key) is None:
+                    raise PathError(f"{top}[{setup.name}]: OpenSTA loses {key} once the held inputs move")
+                shifted = path_error_pct(moving[key].delay_ns, row["ngspice_ns"])
+                row |= {"error_held_moving_pct": round(shifted, 4), "case_share_pct": round(shifted - row["error_pct"], 4)}
+            rows.append(row)
+        listed += [row | extra for row in listed_rows(top, sta, disable_only(sta, set(measured) | set(joint), twins))]
+        together += [row | extra for row in together_rows(top, sta, joint)]
+        setups[setup.name] = {"sdc": str(setup.sdc) if setup.sdc else None, "held_by": kind, "input_slew_ns": setup.slews,
+                              "output_load_ff": setup.loads, "case_analysis": setup.case}
     passed, figure = judge(rows)
     worst = worst_path(rows)
-    result = {"design": top, "corner": corner.name, "library": str(library.path), "input_slew_ns": slew_ns,
-              "output_load_ff": load_ff, "cells": netlist.cells(), "instances": len(netlist.instances),
+    result = {"design": top, "corner": corner.name, "library": str(library.path), "setups": setups,
+              "cells": netlist.cells(), "instances": len(netlist.instances),
               "bound_pct": BOUND_PCT, "worst_error_pct": worst["error_pct"], "passed": passed, "figure": figure,
               "range_lines_taken_out": ranges, "worst_error_without_ranges_pct": worst_path(
                   [{"error_pct": row["error_without_ranges_pct"]} for row in rows])["error_pct"],
               "early_worst_error_pct": worst_path(rows, "early_error_pct")["early_error_pct"],
-              "early_figure": early_figure(rows), "paths": rows, "disable_only": listed}
+              "early_figure": early_figure(rows), "paths": rows, "disable_only": listed, "together": together}
     report.write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 
-def timed_paths_gate(corner_name: str, designs_dir=DESIGNS) -> dict:
+def timed_paths_gate(corner_name: str, designs_dir=DESIGNS, names: list[str] | None = None) -> dict:
     """OpenSTA against ngspice over every design whose cells the corner's merged library holds.
 
-    The late figure gates. The early figure and the disable-only paths are reported beside it.
+    The late figure gates. The early figure and the disable-only paths are reported beside it. A
+    run over some designs only (names) is timed and printed, but never passes.
     """
     gate = {"name": GATE_NAME, "corner": corner_name, "passed": False, "figure": "", "early_figure": "",
-            "rows": [], "disable_only": [], "problems": [], "skipped": []}
+            "rows": [], "disable_only": [], "together": [], "problems": [], "skipped": []}
     try:
         corner = kit.corner(corner_name)
         library = read_library(library_path(corner_name))
         designs = sorted(Path(designs_dir).glob("*.v"))
         if not designs:
             raise PathError(f"no designs in {designs_dir}")
+        if names:
+            unknown = sorted(set(names) - {design.stem for design in designs})
+            if unknown:
+                raise PathError(f"no design {', '.join(unknown)} in {designs_dir}")
+            designs = [design for design in designs if design.stem in names]
+            gate["problems"].append(f"only {', '.join(names)} of the designs were timed, so the gate cannot pass")
     except (PathError, kit.KitError) as error:
         gate["problems"].append(str(error))
         gate["figure"] = "cannot run"
@@ -1113,9 +1359,15 @@ def timed_paths_gate(corner_name: str, designs_dir=DESIGNS) -> dict:
             continue
         gate["rows"] += result["paths"]
         gate["disable_only"] += result["disable_only"]
+        gate["together"] += result["together"]
 
     passed, figure = judge(gate["rows"])
-    gate["figure"] = figure
+    counts = {kind: sum(row["held_by"] == kind for row in gate["rows"]) for kind in HELD_KINDS}
+    gate["figure"] = figure + "; side inputs " + ", ".join(f"{kind}: {count}" for kind, count in counts.items())
+    short = [kind for kind in HELD_KINDS[:2] if counts[kind] < MIN_HELD_PATHS]
+    if short:
+        gate["problems"].append(f"fewer than {MIN_HELD_PATHS} gated paths with side inputs held by "
+                                + " or ".join(short))
     gate["early_figure"] = early_figure(gate["rows"])
     gate["problems"] += [f"missed: {path_name(row)}, {row['error_pct']:+.2f} %"
                          for row in gate["rows"] if not row["ok"]]
@@ -1127,13 +1379,12 @@ def _held_text(held: dict) -> str:
     return ", ".join(f"{node} held {'high' if level else 'low'}" for node, level in sorted(held.items()))
 
 
-def main_paths(corners: list[str]) -> int:
+def main_paths(corners: list[str], names: list[str] | None = None) -> int:
     failed = False
     for corner_name in corners:
-        gate = timed_paths_gate(corner_name)
+        gate = timed_paths_gate(corner_name, names=names)
         for row in gate["rows"]:
-            line = (f"paths {corner_name} {row['design']} {row['input']} {row['input_edge']} -> {row['output']} "
-                    f"{row['output_edge']}: late OpenSTA {row['sta_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_ns'] * 1e3:.2f} ps, "
+            line = (f"paths {corner_name} {path_name(row)}: late OpenSTA {row['sta_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_ns'] * 1e3:.2f} ps, "
                     f"{row['error_pct']:+.2f} % ({row['error_without_ranges_pct']:+.2f} % without the capacitance ranges); "
                     f"early OpenSTA {row['sta_min_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_fastest_ns'] * 1e3:.2f} ps, "
                     f"{row['early_error_pct']:+.2f} %")
@@ -1147,9 +1398,11 @@ def main_paths(corners: list[str]) -> int:
                              f"fastest with {_held_text(row['fastest_held']) or 'nothing held'}")
             print(line + (f" ({'; '.join(notes)})" if notes else ""))
         for row in gate["disable_only"]:
-            print(f"paths {corner_name} listed, not gated: {row['design']} {row['input']} {row['input_edge']} -> "
-                  f"{row['output']} {row['output_edge']}: OpenSTA {row['sta_ns'] * 1e3:.2f} ps late, "
+            print(f"paths {corner_name} listed, not gated: {path_name(row)}: OpenSTA {row['sta_ns'] * 1e3:.2f} ps late, "
                   f"{row['sta_min_ns'] * 1e3:.2f} ps early; {row['reason']}")
+        for row in gate["together"]:
+            print(f"paths {corner_name} listed, not gated: {path_name(row)}: late OpenSTA {row['sta_ns'] * 1e3:.2f} ps, "
+                  f"ngspice {row['ngspice_ns'] * 1e3:.2f} ps, {row['error_pct']:+.2f} %; {row['reason']}")
         for note in gate["skipped"]:
             print(f"paths {corner_name} skipped {note}")
         print(f"paths {corner_name}: {'pass' if gate['passed'] else 'FAIL'}, late {gate['figure']}")

@@ -6,6 +6,9 @@ link_design $::env(PINCAP_TOP)
 
 set_input_transition $::env(PINCAP_SLEW_NS) [all_inputs]
 set_load $::env(PINCAP_LOAD_FF) [all_outputs]
+if {$::env(PINCAP_SDC) ne ""} {
+  source $::env(PINCAP_SDC)
+}
 
 puts "pincap_units"
 report_units

@@ -314,7 +314,7 @@ def test_design_the_library_cannot_hold_is_skipped(tmp_path, monkeypatch):
     shutil.copy(CASES / "paths_needs_nor3.v", designs)
     gate = paths.timed_paths_gate("tt_025C_1v80", designs)
     assert gate["skipped"] == ["paths_needs_nor3: the library holds no uf_nor3_1"]
-    assert not gate["passed"] and gate["figure"] == "no timed paths"
+    assert not gate["passed"] and gate["figure"].startswith("no timed paths")
 
 
 # ngspice against a plain deck
@@ -508,3 +508,132 @@ def test_early_worst_either_order_and_sign():
     for rows in ([row(1.0, early_pct=7.0), row(1.0, "z", -4.0)], [row(1.0, "z", -4.0), row(1.0, early_pct=7.0)]):
         assert paths.worst_path(rows, "early_error_pct")["early_error_pct"] == 7.0
     assert "not gated" in paths.early_figure([row(1.0, early_pct=7.0)])
+
+
+# setups
+
+def test_setup_lines_later_wins_and_case_holds():
+    text = ("# fast edges\n"
+            "set_input_transition 0.4 [all_inputs]\n"
+            "set_input_transition 0.05 [get_ports a]\n"
+            "set_load 100 [get_ports {y z}]\n"
+            "set_load 1 [get_ports z]\n"
+            "set_case_analysis 1 [get_ports s]\n"
+            "set_input_transition 0 [get_ports s]\n")
+    setup = paths.read_setup(text, "fast", ["a", "b", "s"], ["y", "z"])
+    assert setup.slews == {"a": 0.05, "b": 0.4, "s": 0.0}
+    assert setup.loads == {"y": 100.0, "z": 1.0}
+    assert setup.case == {"s": 1}
+
+
+@pytest.mark.parametrize("line, match", [
+    ("set_input_transition 0.1 [get_ports y]", "not inputs"),
+    ("set_load 5 [get_ports a]", "not outputs"),
+    ("set_case_analysis 2 [get_ports a]", "not 0 or 1"),
+    ("set_load -1 [all_outputs]", "out of range"),
+    ("set_load x [all_outputs]", "not a number"),
+    ("set_input_transition 0.1 [get_pins u1/A]", "cannot read"),
+    ("set_input_transition -rise 0.1 [all_inputs]", "cannot read"),
+    ("set_input_transition 0 [get_ports a]", "transition of 0"),
+    ("set_case_analysis 0 [all_inputs]", "every input"),
+])
+def test_garbled_or_unsupported_setup_fails(line, match):
+    with pytest.raises(PathError, match=match):
+        paths.read_setup(line + "\n", "bad", ["a", "b"], ["y"])
+
+
+def test_setups_come_from_the_design_sdc_files(tmp_path):
+    netlist = paths.read_mapped((CASES / "paths_mapped_pair.v").read_text())
+    design = tmp_path / "paths_mapped_pair.v"
+    shutil.copy(CASES / "paths_mapped_pair.v", design)
+    (default,) = paths.design_setups(design, netlist)
+    assert (default.name, default.sdc, default.slews, default.loads) == (
+        "default", None, {"a": paths.INPUT_SLEW_NS}, {"y": paths.OUTPUT_LOAD_FF, "z": paths.OUTPUT_LOAD_FF})
+
+    (tmp_path / "paths_mapped_pair.slow.sdc").write_text("set_input_transition 0.8 [all_inputs]\n")
+    (tmp_path / "paths_mapped_pair.heavy.sdc").write_text("set_load 500 [all_outputs]\n")
+    found = {setup.name: setup for setup in paths.design_setups(design, netlist)}
+    assert sorted(found) == ["heavy", "slow"]
+    assert found["slow"].slews == {"a": 0.8} and found["heavy"].loads == {"y": 500.0, "z": 500.0}
+
+    (tmp_path / "paths_mapped_pair.not-a-word.sdc").write_text("")
+    with pytest.raises(PathError, match="plain word"):
+        paths.design_setups(design, netlist)
+
+
+def test_held_by_names_case_ties_or_none():
+    chain = paths.read_mapped((kit.ROOT / "designs" / "chain_tied.v").read_text())
+    pair = paths.read_mapped((CASES / "paths_mapped_pair.v").read_text())
+    plain = paths.read_setup("", "default", pair.inputs, pair.outputs)
+    held = paths.read_setup("set_case_analysis 0 [get_ports a]\n", "held", ["a", "b"], pair.outputs)
+    assert paths.held_by(chain, paths.read_setup("", "default", chain.inputs, chain.outputs)) == "ties"
+    assert paths.held_by(pair, plain) == "none"
+    assert paths.held_by(pair, held) == "case analysis"
+
+
+@pytest.mark.parametrize("free", [(0.4, 0.8), (0.8, 0.4)])
+def test_moving_held_takes_the_largest_free_transition(tmp_path, free):
+    sdc = tmp_path / "d.case.sdc"
+    sdc.write_text("set_input_transition 0 [get_ports s]\n")
+    setup = paths.Setup("case", sdc, {"a": free[0], "b": free[1], "s": 0.0}, {"y": 1.0}, {"s": 0})
+    moving = paths.moving_held(setup, tmp_path / "moving")
+    assert moving.slews["s"] == 0.8 and moving.case == {"s": 0}
+    assert moving.sdc.read_text().splitlines()[-1] == "set_input_transition 0.8 [get_ports {s}]"
+
+
+def test_port_values_by_name_and_bad_ones():
+    assert paths._port_value({"a": 0.4}, "a", "input slew") == 0.4
+    assert paths._port_value(5.0, "y", "load") == 5.0
+    with pytest.raises(PathError, match="no load for z"):
+        paths._port_value({"y": 1.0}, "z", "load")
+    with pytest.raises(PathError, match="input slew of a"):
+        paths._port_value(0.0, "a", "input slew")
+
+
+# case analysis and side states
+
+def test_case_analysis_fixes_inputs_and_drops_unrelated_sides():
+    netlist = paths.read_mapped((kit.ROOT / "designs" / "chain_case.v").read_text())
+    twins = paths.twins_of(netlist, CELLS)
+    found = paths.stimuli(netlist, twins, {"hold_low": 0, "hold_high": 1})
+    assert {s.input for s in found} == {"a0", "a1", "s"}
+    for stimulus in found:
+        assert stimulus.side["hold_low"] == 0 and stimulus.side["hold_high"] == 1
+    # a0 shares y0's cone with spare only, so a1 and s rest low and spare takes both levels
+    a0 = [s for s in found if s.input == "a0"]
+    assert sorted(s.side["spare"] for s in a0) == [0, 1]
+    assert all(s.side["a1"] == 0 and s.side["s"] == 0 for s in a0)
+    assert all(s.moves == {"y0": "rise"} for s in a0)
+
+    with pytest.raises(PathError, match="not inputs"):
+        paths.stimuli(netlist, twins, {"nokit": 0})
+
+
+def test_reconverging_select_switches_two_inputs_at_once():
+    netlist = paths.read_mapped((kit.ROOT / "designs" / "select_tied.v").read_text())
+    twins = paths.twins_of(netlist, CELLS)
+    found = {s.input: s for s in paths.stimuli(netlist, twins)}
+    assert found["r"].together == {"y3": ["rejoin (A0, S)"]}
+    assert found["d0"].together == {} and found["s"].together == {}
+
+
+def test_path_of_two_inputs_at_once_is_listed_not_gated():
+    key = ("r", "rise", "y3", "rise")
+    single = ("d", "rise", "y", "fall")
+    sta = both({key: 0.12, single: 0.20})
+    together = {key: {"ns": 0.10, "side": {}, "held": {}, "instances": ["rejoin (A0, S)"]}}
+    rows = paths.path_rows("d", sta, states({single: 0.19}), {}, together=together)
+    assert [(r["input"], r["output"]) for r in rows] == [("d", "y")]
+    (listed,) = paths.together_rows("d", sta, together)
+    assert listed["error_pct"] == pytest.approx(20.0) and "rejoin (A0, S)" in listed["reason"]
+
+    with pytest.raises(PathError, match="does not time"):
+        paths.path_rows("d", both({single: 0.20, key: None}), states({single: 0.19}), {}, together=together)
+
+
+def test_report_figures_by_pin():
+    report = paths.parse_sta_report(ENABLE_REPORT.read_text())
+    timed = next(path for path in report["max"].values() if path is not None and path.points)
+    assert len(timed.figures) == len(timed.points)
+    for (instance, pin, cell, edge), figures in zip(timed.points, timed.figures):
+        assert len(figures) in (3, 4)

@@ -1,0 +1,2 @@
+set_input_transition 1.2 [all_inputs]
+set_load 500 [get_ports {y0 y1 y2}]

@@ -1,0 +1,4 @@
+set_input_transition 0.4 [all_inputs]
+set_load 100 [get_ports {y0 y1}]
+set_load 1 [get_ports y2]
+set_load 500 [get_ports y3]

@@ -1,0 +1,3 @@
+set_input_transition 0.4 [all_inputs]
+set_load 100 [get_ports {y0 y1 y2}]
+set_load 20 [get_ports y3]
