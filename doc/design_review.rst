@@ -487,3 +487,76 @@ never taking the disable arcs' zero transitions in a late analysis. Not checked:
 at other corners, other floating-bus histories than the settled stack node, enable_path in
 ngspice, and Yosys. They noted that OpenSTA 3.1's report_checks kept an old arrival after set_load
 changed in one session, while report_dcalc updated, so each load of a test takes its own session.
+
+Review of timed paths beyond our own designs
+--------------------------------------------
+
+Issue 15 changed the plan in the places that the table "Timed paths beyond our own designs" of
+doc/plan_changes.rst lists. One fresh reviewer read only the specification, the plan and that
+change, and worked fan-outs, chains, held inputs, two inputs at once and SDF in ngspice and
+OpenSTA on the built tt library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15-1
+     - uf_a21oi_1 A1 rising at 0.1 ns into six uf_clkinv_4 with 2 fF each. The driver's delay is
+       right (268.9 against 267.9 ps), but up to its threshold the receivers take less charge than
+       over the whole edge, so OpenSTA's net slew is 299 against 439 ps, the receivers 71.2 against
+       92.3 ps, and the path -5.6 percent. Five other fan-outs of 4 to 16 gave -4.0 to -5.4 percent.
+       The 20 to 80 percent window put the same driver +18 percent.
+     - medium
+     - None in this issue. Every such path is within the bound, and no single window serves both
+       the driver's delay and its net's slew. A fan-out of six or more on a falling net is a case
+       still to be added to designs/.
+     - not covered yet; named in the issue's closing note
+   * - R15-2
+     - Early analysis loads every net with the lower ends of the ranges and is not gated.
+       uf_a21oi_1 into six uf_clkinv_4 on a rising net ran -24.3 percent, uf_clkinv_4 into sixteen
+       -17.9 percent.
+     - high
+     - None in this issue, as for T4. The early figure is printed by the gate (chain_case -25.4
+       percent).
+     - not covered yet; the paths step prints the early worst of every design
+   * - R15-3
+     - uf_ebufn_2 A to Z with TE_B held low, 1 fF outside, 0.1 ns. Late analysis is right (94.3
+       against 95.0 ps), early analysis reads Z's tables 2.25 fF under their zero and runs -23.3
+       percent.
+     - high
+     - None in this issue. It is T4's early-analysis fault, unchanged by this issue.
+     - not covered yet
+   * - R15-4
+     - uf_a21oi_1 with A1 and A2 on one input, B1 low, 5 fF. Y rising is 174.0 against 123.7 ps
+       late (+41 percent).
+     - medium
+     - None. The issue asks for such paths to be reported beside the gate with their reason, and
+       the gate lists each with the cell, its pins and OpenSTA's error.
+     - the together rows of the paths step (24 paths on select_tied and select_case)
+   * - R15-5
+     - A setup may load an output above its max_capacitance (uf_nor3_1 at 500 fF, +76 percent
+       falling), and OpenSTA reports the violation but the gate does not read it.
+     - medium
+     - None in this issue. Every load of our setups lies under the driving cell's max_capacitance
+       (buf_8 up to 500 fF against 1138 fF, clkinv_4 100 fF against 855 fF, mux2i_1 20 fF
+       against 69.7 fF, nor3_1 5 fF against 46.6 fF). A check of report_check_types in the gate
+       is still to be written.
+     - not covered yet; named in the issue's closing note
+   * - R15-6
+     - uf_a21oi_1 with A2 and B1 held by case analysis at 0 ns: the Y slew still comes from arcs
+       whose `when` is false (0.3037 against 0.2893 ns without them, +0.7 ps on the next stage).
+     - low
+     - The plan's text now says that OpenSTA drops such arcs from its paths, while its slew merge
+       still takes them.
+     - doc/plan_changes.rst, doc/method.rst
+   * - R15-7
+     - With no group without `when`, an SDF that uses CONDELSE for the default arc draws OpenSTA
+       warning 191 on read_sdf. OpenSTA's own write_sdf and read_sdf round trip is clean.
+     - low
+     - None. The project writes no SDF yet, and an SDF written from this library has no CONDELSE.
+     - not covered yet

@@ -161,7 +161,7 @@ The march
 Every pin, edge and sensitizing state of a cell marches in one batch, over every slew and load of
 the cell's timing index, the nominal point and the unseen points. Only rows that hold a floating
 output in their DC solve march apart. We start from a Newton DC solve with the table currents, then
-cut the input ramp into 400 steps and march up to the 80 percent crossing (step 320), because
+cut the input ramp into 400 steps and march up to the 50 percent crossing (step 200), because
 nothing after it reaches a result. At each step
 
 1. every device is oriented by its node voltages, looked up, and stamped into the cell's G and C,
@@ -173,11 +173,21 @@ nothing after it reaches a result. At each step
    The current that leaves the pin through channels and junctions at the end of the step, times
    dt, is a fourth, conducted part. At a gate it is under 1e-10 fF.
 
-The charge between the input's 20 and 80 percent crossings, over 0.6 VDD, is the capacitance. The
-effective gain is the Miller part over the overlap part. The nominal value is at the fourth slew
-and fourth load of the base 8 by 8 index, and rise_capacitance_range and fall_capacitance_range
-span every slew, load and sensitizing state of the final index. Where several side states sensitize
-a pin, the written value is the largest.
+The charge from the start of the input's ramp to its 50 percent crossing, over 0.5 VDD, is the
+capacitance. That is the charge that the driving stage must deliver up to its own delay threshold,
+the window of a CCS receiver's first capacitance. The effective gain is the Miller part over the
+overlap part. The nominal value is at the fourth slew and fourth load of the base 8 by 8 index, and
+rise_capacitance_range and fall_capacitance_range span every slew, load and sensitizing state of
+the final index, so every slew up to the pin's max_transition and every load up to the output's
+max_capacitance. The written rise_capacitance and fall_capacitance are the upper ends of those
+ranges (see Timed paths below).
+
+We used to take the charge between the 20 and 80 percent crossings. A falling input gets most of
+its Miller charge after its 50 percent point, once the output rises past the receiver's own
+threshold, so that window made falling inputs look heavier than the charge their driver gives
+them up to its delay threshold (uf_clkinv_4 A falling 7.94 fF at the nominal point, against
+6.51 fF up to the threshold). OpenSTA then ran late on every falling net, up to 21.7 percent on
+designs/fanout_tied.v.
 
 The DC solve adds no conductance to ground. ngspice's gmin sits across each device's junctions, so
 the table currents already carry it, and a node between two off devices settles where ngspice puts
@@ -237,24 +247,25 @@ Take uf_nor3_1 with C falling and A = B = 0. Before the edge X2 and X5 hold n193
 VDD and Y sits at 0 V. As C falls, X4 (the pfet between n109_297 and Y) turns on, and n109_297 first
 shares its charge with Y and falls along with C. A node that moves with the pin gives back charge
 through the gate's overlap, so the Miller part is negative. At the nominal point the model gives
-1.614 fF, of which the Miller part is -0.121 fF, and the transient gives 1.614 fF, with -0.122 fF
-between it and the held AC. With C rising the stack node is already low, Y falls against C, and the
-Miller part is +0.206 fF.
+1.605 fF, of which the Miller part is -0.029 fF, and the transient gives 1.604 fF, with -0.030 fF
+between it and the held AC. With C rising the stack node is already low, and up to C's 50 percent
+point Y has hardly begun to fall, so the Miller part is -0.127 fF there too (over the 20 to 80
+percent window, where Y falls against C, it was +0.206 fF).
 
 uf_buf_8 is two stages in one netlist. Its pin A drives only the first stage (X13 to X16, X18 and
 X19), whose output n27_47 is a free node loaded by the gates of the second stage, and X is a free
 node loaded by the condition's load. A has no device terminal on X, so its Miller part comes from
-n27_47 alone (0.611 fF of 5.960 fF rising at the nominal point), while the second stage sets how
+n27_47 alone (-0.101 fF of 5.710 fF rising at the nominal point), while the second stage sets how
 fast n27_47 can follow.
 
 Where several side states sensitize a pin (uf_a21oi_1 B1 has three), each state marches on its
-own. The written capacitance is the largest nominal value over the states, and the ranges span
-every slew, load and state.
+own. The nominal value is the largest over the states, and the ranges span every slew, load and
+state.
 
 uf_mux2i_1's S drives an inner inverter (X0, X6) and both stacks. With A0 high and A1 low S is
 positive unate, and with A0 low and A1 high negative unate, so S has one state of each sense and
-both are marched. The written value is the larger, 4.167 fF rising and 3.649 fF falling at the
-nominal point.
+both are marched. The nominal value is the larger, 3.816 fF rising and 3.243 fF falling, and the
+written values are the ranges' upper ends, 4.349 and 3.320 fF.
 
 The same stamps give the small-signal two-port of Eq. (1) and (2) of the IAM paper. The input
 admittance is 1/Z1 with the free nodes reduced, and A_v1 is the output's response per volt on the
@@ -414,7 +425,7 @@ References and timing
 ---------------------
 
 The reference runs are our own ngspice sessions on the same netlists: the transient charge into
-the pin between the slew thresholds, held AC along that transient (every node forced to its
+the pin from the ramp's start to its 50 percent crossing, held AC along that window (every node forced to its
 transient voltage, 1 V AC at 1 MHz on the pin) for the Miller split, small-signal AC at five DC
 input levels with the output free, and the DC transfer for the switching threshold.
 
@@ -454,17 +465,25 @@ about 8 s.
 Each sensitizing side state of an arc gets its own tables and midpoint runs. Where several states
 of one sense sensitize an arc, their slowest values are refined as a table of their own: at each
 point every state is run once, and each output edge takes its delay and its transition from the
-state with the larger delay there. That table fills the Liberty group without `when`. Every state
-is compared with it at each index point that both ran, in all four tables, and a state that differs
-by more than 5 percent or 2 ps gets a group of its own with its `when` and `sdf_cond`. States of
-opposite sense (uf_mux2i_1 S) are never compared, and each keeps its own `when` group.
+state with the larger delay there. Every state is compared with it at each index point that both ran, in all four tables, and a state that differs
+by more than 5 percent or 2 ps is flagged own_group in the timing step's output. States of
+opposite sense (uf_mux2i_1 S) are never compared.
+
+The library writes every state as its own group with its `when` and `sdf_cond`, and leaves the
+slowest table out. OpenSTA drops a conditional arc whose `when` is false under the constants of
+ties and case analysis from its paths (its slew merge still takes it), but it drops a group
+without `when` only where a sibling's `when` is true.
+With uf_a21oi_1 A1 held low by case analysis and A2 free, no sibling is true, and the group without
+`when` (the slowest state, with A1 high) timed B1, 13.7 percent late on designs/fanout_case.v.
+With no constants OpenSTA takes the worst of the states, which is the slowest table at every point.
+An arc of a pin with one side state gets its `when` too (uf_nor3_1 A has "!B&!C").
 
 At tt uf_a21oi_1's B1 is slowest with A1 = 1 and A2 = 0 at all 80 points of its table, and both
-states with A1 = 0 get their own groups. With A1 high the nfet X5 joins n199_47 to Y, which a
+states with A1 = 0 differ from it by more than the bound. With A1 high the nfet X5 joins n199_47 to Y, which a
 rising Y must charge as well, so at 0.01 ns into 0.5 fF the rise takes 53 ps against 33 ps with A1
 low (7.4 times the bound), and with both A pfets on the rise transition is half as long. OpenSTA
-takes every group of an arc, so a max-delay analysis sees the slowest state and a min-delay
-analysis the fastest.
+takes every group of an arc whose `when` can hold, so a max-delay analysis sees the slowest state
+that can occur and a min-delay analysis the fastest.
 
 Reference conditions
 --------------------
@@ -524,15 +543,69 @@ Liberty
 
 One file is written per cell and corner, and ``python -m pincap merge`` makes one library of a
 corner. Units, thresholds and slew derate are read from the kit's tt_025C_1v80 header with
-liberty-parser. capacitance is the mean of rise and fall, as in the kit's own files. A cell or
+liberty-parser. An input pin's rise_capacitance and fall_capacitance are the upper ends of its
+ranges, the load that OpenSTA's late analysis takes, so that a reader without ranges loads a net
+the same way. capacitance is the mean of rise and fall, as in the kit's own files. A cell or
 corner listed in signoff/pending as not present is not written.
 
 Timed paths
 -----------
 
 The timed-path gate maps each design in designs/ onto the merged library with Yosys, times every
-input-to-output path with OpenSTA (0.1 ns input slew, 5 fF on every output) and runs the same
-mapped netlist of twins in ngspice. ABC's Liberty mapper cannot use our library, because its
+input-to-output path with OpenSTA and runs the same mapped netlist of twins in ngspice. A design
+is timed once for each of its setups, designs/NAME.SETUP.sdc, which OpenSTA sources after its
+defaults (0.1 ns input slew, 5 fF on every output) and which the ngspice benches read too. A setup
+may hold only these lines, and any other line fails the gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - in ngspice
+   * - ``set_input_transition NS [all_inputs]`` or ``[get_ports {a b}]``
+     - the switching input's straight ramp, NS from 20 to 80 percent
+   * - ``set_load FF [all_outputs]`` or ``[get_ports y]``
+     - a capacitor on the output
+   * - ``set_case_analysis 0|1 [get_ports s]``
+     - a DC source, and s takes no other state and never switches
+
+A design without setups is timed at the defaults. Side inputs are held in two ways, as users
+constrain them. The NAME_tied designs tie them to 1'b0 and 1'b1 in the netlist, and the NAME_case
+designs make the same nets ports and hold them by case analysis, with the unused data input of a
+held select left free (spare). Their setups run input slews of 0.05, 0.4, 0.8 and 1.2 ns into
+loads of 1 to 500 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - what it covers
+   * - fanout_tied, fanout_case
+     - uf_a21oi_1 B1 into two uf_clkinv_4 and a uf_nor3_1, then uf_buf_8 into 100 or 500 fF
+   * - chain_tied, chain_case
+     - three six-stage chains through every twin, one for each uf_mux2i_1 input
+   * - select_tied, select_case
+     - inputs straight into each uf_mux2i_1 pin, and a select that reconverges at a uf_mux2i_1
+
+The gate needs at least 100 gated paths held by ties and 100 held by case analysis. A side input
+that shares no output's fan-in cone with the switching input rests low in ngspice, because it
+cannot move that input's paths, and only the others take both levels.
+
+A setup gives every input that it holds by case analysis a transition of 0, since the pin never
+moves. OpenSTA 3.1 still runs the delay calculation through a held port's arcs (its
+``DcalcPred::searchFrom`` stops at power and disabled constraints but not at constants, fixed
+upstream in The-OpenROAD-Project/OpenSTA pull request 401) and merges their output slew into the
+pin's, as it does for every arc into a pin. With the held ports at the free inputs' 0.8 ns,
+chain_case ran 17.7 percent late, through uf_a21oi_1 A2, uf_mux2i_1 S and uf_ebufn_2 TE_B. No
+`when` stops it, because the delay calculation of that version reads none. The gate times each
+case-analysis setup a third time with the held ports at the free inputs' largest transition and
+reports the difference as the path's case-analysis share, beside the gate.
+
+A select that reconverges switches two inputs of one cell on the same edge (r moves both S and,
+through an inverter, A0 of rejoin in select_tied). No single-input arc describes that, so a path
+whose every sensitizing state does so is listed beside the gate with the cell, its pins and
+OpenSTA's error against ngspice, and is not gated. A path that some single-input state also moves
+is gated against the slowest such state. ABC's Liberty mapper cannot use our library, because its
 genlib reader needs a two-input gate and none of the six twins is one. Yosys therefore maps generic
 logic with `abc -g` onto its own NOR and AOI3 gates, which techmap replaces by uf_nor3_1 (with C
 held low), uf_a21oi_1 and uf_clkinv_4 (pincap/yosys_gates.v), and a select onto its NMUX gate,
@@ -547,9 +620,63 @@ compared with the slowest side state of the path in ngspice, and the early one (
 min``) with the fastest. Only the late error is gated, and it must stay within 10 percent. The
 early error is printed and written to each design's JSON with its worst path, but it is not gated
 yet. Note that OpenSTA takes the upper end of each rise_capacitance_range and
-fall_capacitance_range in the late analysis and the lower end in the early one. The gate
-therefore also times each design on a scratch copy of the library without the ranges and reports
-what the ranges add to each late path. The gate judges the library as written. OpenSTA also loads
+fall_capacitance_range in the late analysis and the lower end in the early one. The written
+rise_capacitance and fall_capacitance are those upper ends, so a copy of the library without the
+ranges times every late path the same. The gate still times that copy and reports the difference
+as the ranges' share of each late path, which is zero while the written values are the upper ends.
+The gate judges the library as written.
+
+What a net's receivers weigh in OpenSTA decided what the library writes. We timed every path of
+the designs above (308 late paths, 152 held by ties and 112 by case analysis) on candidate
+libraries built from the same marches and compared each with the same ngspice runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input pins' capacitance in OpenSTA's late analysis
+     - ties, worst
+     - ties beyond 10 %
+     - case analysis beyond 10 %
+   * - 20 to 80 percent window, range over the index (the library before issue 15)
+     - +21.69 %
+     - 21
+     - 41
+   * - 20 to 80 percent window, nominal value without ranges
+     - -11.35 %
+     - 1
+     - 8
+   * - 20 to 80 percent window, range over slews to 0.36 ns and loads from the fourth point
+     - +18.59 %
+     - 20
+     - 39
+   * - ramp start to 50 percent, nominal value without ranges
+     - -9.64 %
+     - 0
+     - 5
+   * - ramp start to 50 percent, range over the index
+     - +9.82 %
+     - 0
+     - 10
+   * - the same and `when` on every arc
+     - +9.82 %
+     - 0
+     - 6
+   * - the same and the held ports at 0 ns (as built)
+     - +9.82 %
+     - 0
+     - 0
+
+Every row but the last gave the held ports the free inputs' transition.
+
+A single value cannot serve every edge rate, because a receiver's charge up to its threshold
+grows with its own input slew while its load is light (uf_clkinv_4 A rising 9.16 fF at 0.086 ns
+and 8.2 fF, 10.71 fF at 1.5 ns and 0.5 fF). The range over the whole index is the one set of
+conditions that the library's own rules bound (max_transition on the pin, max_capacitance on the
+output), so the range means what it says for any design that meets them. Narrower conditions would
+need a rule that our own designs break (the 1.2 ns setups and the 1 fF loads), and did not help in
+the 20 to 80 percent window either. The worst path as built is fanout_tied fast_heavy, a falling to
+y2 falling (+9.82 percent). There the two uf_clkinv_4 on the a21oi_1's output drive 100 fF each and
+take about 9.45 fF up to their threshold, against the 10.71 fF upper end. OpenSTA also loads
 a net with the driving pin's own capacitance, so every uf_ebufn_2 Z on a net adds its written
 capacitance to the load of the one that drives.
 

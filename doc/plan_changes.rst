@@ -313,3 +313,61 @@ three-state output in timed paths above.
      - One low module (pincap/built.py) holds the paths of built files, and the choice of pin
        states lives in conditions.py, so no module of the package imports another in a circle. A
        test reads the package's imports and fails on any cycle.
+
+Timed paths beyond our own designs
+----------------------------------
+
+Issue 15 widened the timed-path gate to designs that a user would bring, and changed what the
+library writes for input pins. These rows replace the rows above on the capacitance window and on
+side states without `when`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - plan
+     - as built, and why
+   * - capacitance of an input pin
+     - the charge between the input's 20 and 80 percent crossings, over 0.6 VDD
+     - The charge from the start of the input's ramp to its 50 percent crossing, over 0.5 VDD, in
+       the march and in the transient alike. This is the charge that the driving stage delivers up
+       to its own delay threshold, the window of a CCS receiver's first capacitance. A falling input
+       gets most of its Miller charge after that point, so the 20 to 80 percent window made falling
+       inputs look 15 to 25 percent heavier than the driver sees (uf_clkinv_4 A fall 7.94 fF against
+       6.50 fF). Three-state outputs keep the slew window and the range over both windows.
+   * - capacitance ranges
+     - least and greatest over every slew, load and sensitizing state of the index
+     - Unchanged in their conditions (every slew up to the pin's max_transition, every load of the
+       index up to the output's max_capacitance, every sensitizing state), now of the new window.
+       Ranges over fewer slews or loads were tried and rejected, because they would need design
+       rules (max_transition, min_capacitance) that our own 1.2 ns and 1 fF setups break. The
+       written rise_capacitance and fall_capacitance are the ranges' upper ends, the load of
+       OpenSTA's late analysis.
+   * - side states in the library
+     - the slowest state fills each pin's group without `when`, other states keep their own
+     - Every side state is its own timing group with `when` and `sdf_cond`, and no group goes
+       without. OpenSTA drops a conditional arc whose `when` is false under the constants from its
+       paths (its slew merge still takes it), and a default arc only when a sibling's `when` is true, so with a side input held by case analysis
+       and another free the default arc (an impossible state) set the delay. With no constants
+       OpenSTA takes the worst of the states, which the envelope was.
+   * - designs and setups
+     - designs/*.v at one input slew (0.1 ns) and one load (5 fF)
+     - Each design may have setups, designs/NAME.SETUP.sdc, holding set_input_transition, set_load
+       and set_case_analysis lines that OpenSTA sources and the ngspice benches read. Side inputs
+       are held by ties in the netlist (NAME_tied) or by case analysis on ports (NAME_case), with
+       input slews of 0.05 to 1.2 ns and loads of 1 to 500 fF. The gate needs at least 100 paths of
+       each kind.
+   * - held inputs
+     - -
+     - A setup gives every input that case analysis holds a transition of 0, because the pin never
+       moves. OpenSTA 3.1 still runs the delay calculation through a held pin's arcs and merges
+       their output slew into the pin's (DcalcPred::searchFrom lacks the constant check, fixed
+       upstream by OpenSTA pull request 401), so a held port at the free inputs' 0.8 ns made
+       chain_case 17.7 percent slow. The gate reports what that transition would add to each
+       path as the case-analysis share.
+   * - two inputs at once
+     - -
+     - A path whose every sensitizing state switches two inputs of one cell on the same edge (a
+       select that reconverges at a mux2i_1) is listed beside the gate with the cell and the
+       error, because no single-input arc describes it.

@@ -12,316 +12,34 @@ All six twins are written, uf_ebufn_2 since this issue's commit 30f6443.
 Pin capacitance
 ---------------
 
-Each value is at the cell's own nominal condition, the fourth slew and fourth load of its base
-index (0.0856 ns, and 3.49 fF for nor3_1, 4.17 fF for a21oi_1, 4.15 fF for mux2i_1, 5.56 fF for
-ebufn_2, 13.73 fF for buf_8 and 12.15 fF for clkinv_4). Where several side states sensitize a pin, the written value is the largest, and
-the state it came from is given. The range spans every slew, load and state of the final index.
-The last two columns are the worst errors of the model at the unseen points (1.62 and 1.71 V,
-off-index slew and load) against transient charge, and of its Miller part against the transient
-minus the held AC there.
+Each input pin's capacitance is the charge from the start of its ramp to its 50 percent crossing,
+over 0.5 VDD. The nominal value is at the cell's own nominal condition, the fourth slew and fourth
+load of its base index (0.0856 ns, and 3.49 fF for nor3_1, 4.17 fF for a21oi_1, 4.15 fF for
+mux2i_1, 5.56 fF for ebufn_2, 13.73 fF for buf_8 and 12.15 fF for clkinv_4). Where several side
+states sensitize a pin, the nominal value is the largest, and the state it came from is given. The
+range spans every slew, load and state of the final index, and its upper end is the written
+rise_capacitance or fall_capacitance. Every upper end lies at the slowest slew (1.5 ns), all but
+mux2i_1 S falling (69.7 fF) at the lightest load. The last two columns are the worst errors of the
+model at the unseen points (1.62 and 1.71 V, off-index slew and load) against transient charge, and
+of its Miller part against the transient minus the held AC there. The table is from the build of
+commit 41bdeec (issue 15) on this machine.
 
-.. list-table::
-   :header-rows: 1
+.. include:: pin_table.rst
 
-   * - pin
-     - edge
-     - side state
-     - total (fF)
-     - gate
-     - overlap
-     - Miller
-     - range (fF)
-     - unseen points
-     - Miller share
-   * - clkinv_4 A
-     - rise
-     - none
-     - 8.767
-     - 5.336
-     - 2.795
-     - +0.637
-     - 8.004 to 9.950
-     - +0.010 fF (+0.12 %)
-     - +0.010 fF
-   * - clkinv_4 A
-     - fall
-     - none
-     - 7.939
-     - 6.319
-     - 1.294
-     - +0.326
-     - 7.379 to 9.763
-     - +0.011 fF (+0.14 %)
-     - +0.014 fF
-   * - nor3_1 A
-     - rise
-     - B=0 C=0
-     - 1.906
-     - 1.217
-     - 0.586
-     - +0.103
-     - 1.813 to 2.209
-     - +0.002 fF (+0.10 %)
-     - -0.004 fF
-   * - nor3_1 A
-     - fall
-     - B=0 C=0
-     - 1.806
-     - 1.337
-     - 0.426
-     - +0.042
-     - 1.707 to 2.233
-     - +0.001 fF (+0.07 %)
-     - +0.002 fF
-   * - nor3_1 B
-     - rise
-     - A=0 C=0
-     - 1.963
-     - 0.826
-     - 0.988
-     - +0.149
-     - 1.824 to 2.245
-     - +0.002 fF (+0.11 %)
-     - -0.003 fF
-   * - nor3_1 B
-     - fall
-     - A=0 C=0
-     - 1.683
-     - 0.755
-     - 0.992
-     - -0.065
-     - 1.571 to 2.228
-     - -0.000 fF (-0.00 %)
-     - +0.001 fF
-   * - nor3_1 C
-     - rise
-     - A=0 B=0
-     - 2.031
-     - 0.824
-     - 1.001
-     - +0.206
-     - 1.810 to 2.353
-     - +0.003 fF (+0.13 %)
-     - +0.002 fF
-   * - nor3_1 C
-     - fall
-     - A=0 B=0
-     - 1.614
-     - 0.764
-     - 0.971
-     - -0.121
-     - 1.559 to 2.252
-     - +0.000 fF (+0.01 %)
-     - +0.001 fF
-   * - a21oi_1 A1
-     - rise
-     - A2=1 B1=0
-     - 1.786
-     - 0.775
-     - 1.016
-     - -0.005
-     - 1.689 to 2.214
-     - -0.002 fF (-0.13 %)
-     - -0.004 fF
-   * - a21oi_1 A1
-     - fall
-     - A2=1 B1=0
-     - 1.806
-     - 0.959
-     - 0.810
-     - +0.037
-     - 1.722 to 2.238
-     - +0.002 fF (+0.09 %)
-     - +0.001 fF
-   * - a21oi_1 A2
-     - rise
-     - A1=1 B1=0
-     - 1.991
-     - 1.214
-     - 0.597
-     - +0.180
-     - 1.866 to 2.176
-     - +0.002 fF (+0.11 %)
-     - +0.003 fF
-   * - a21oi_1 A2
-     - fall
-     - A1=1 B1=0
-     - 1.799
-     - 1.340
-     - 0.423
-     - +0.037
-     - 1.725 to 2.129
-     - +0.001 fF (+0.05 %)
-     - +0.001 fF
-   * - a21oi_1 B1
-     - rise
-     - A1=0 A2=1
-     - 2.007
-     - 0.828
-     - 0.977
-     - +0.202
-     - 1.812 to 2.354
-     - +0.002 fF (+0.11 %)
-     - +0.002 fF
-   * - a21oi_1 B1
-     - fall
-     - A1=0 A2=0
-     - 1.705
-     - 0.762
-     - 0.985
-     - -0.042
-     - 1.569 to 2.262
-     - +0.001 fF (+0.03 %)
-     - +0.001 fF
-   * - mux2i_1 A0
-     - rise
-     - A1=1 S=0
-     - 1.848
-     - 0.374
-     - 1.428
-     - +0.045
-     - 1.678 to 2.299
-     - +0.002 fF (+0.10 %)
-     - +0.002 fF
-   * - mux2i_1 A0
-     - fall
-     - A1=0 S=0
-     - 1.659
-     - 0.379
-     - 1.367
-     - -0.087
-     - 1.573 to 2.258
-     - +0.001 fF (+0.03 %)
-     - +0.001 fF
-   * - mux2i_1 A1
-     - rise
-     - A0=1 S=1
-     - 1.847
-     - 0.374
-     - 1.428
-     - +0.044
-     - 1.681 to 2.299
-     - +0.002 fF (+0.10 %)
-     - +0.002 fF
-   * - mux2i_1 A1
-     - fall
-     - A0=0 S=1
-     - 1.660
-     - 0.379
-     - 1.367
-     - -0.087
-     - 1.570 to 2.258
-     - +0.001 fF (+0.03 %)
-     - +0.001 fF
-   * - mux2i_1 S
-     - rise
-     - A0=0 A1=1
-     - 4.167
-     - 2.471
-     - 1.119
-     - +0.577
-     - 3.550 to 4.453
-     - +0.002 fF (+0.04 %)
-     - +0.002 fF
-   * - mux2i_1 S
-     - fall
-     - A0=0 A1=1
-     - 3.649
-     - 2.689
-     - 0.826
-     - +0.134
-     - 3.398 to 4.395
-     - +0.004 fF (+0.12 %)
-     - +0.006 fF
-   * - ebufn_2 A
-     - rise
-     - TE_B=0
-     - 1.279
-     - 0.813
-     - 0.346
-     - +0.120
-     - 1.171 to 1.480
-     - +0.001 fF (+0.10 %)
-     - +0.001 fF
-   * - ebufn_2 A
-     - fall
-     - TE_B=0
-     - 1.162
-     - 0.871
-     - 0.267
-     - +0.023
-     - 1.128 to 1.464
-     - +0.001 fF (+0.06 %)
-     - +0.001 fF
-   * - ebufn_2 TE_B
-     - rise
-     - A=1
-     - 3.287
-     - 1.920
-     - 1.241
-     - +0.126
-     - 2.965 to 3.433
-     - -0.003 fF (-0.10 %)
-     - -0.005 fF
-   * - ebufn_2 TE_B
-     - fall
-     - A=1 Z=1
-     - 3.081
-     - 2.015
-     - 1.031
-     - +0.034
-     - 2.775 to 3.586
-     - +0.005 fF (+0.17 %)
-     - +0.009 fF
-   * - buf_8 A
-     - rise
-     - none
-     - 5.960
-     - 3.762
-     - 1.586
-     - +0.611
-     - 5.404 to 6.832
-     - +0.002 fF (+0.04 %)
-     - +0.003 fF
-   * - buf_8 A
-     - fall
-     - none
-     - 5.381
-     - 4.042
-     - 1.221
-     - +0.117
-     - 5.214 to 6.778
-     - +0.003 fF (+0.06 %)
-     - +0.005 fF
+Up to the 50 percent point a falling input has taken little of its Miller charge, because the
+output starts to rise only once the input has passed the cell's own threshold, so every falling
+range is narrow (clkinv_4 A 6.122 to 6.656 fF). A rising input with a light load and a slow slew
+takes its output all the way down before its own 50 percent point, and its range is wide
+(clkinv_4 A 7.384 to 10.714 fF). Between the 20 and 80 percent crossings, the window of earlier
+issues, clkinv_4 A was 7.939 fF falling and 8.767 fF rising at the nominal point. nor3_1 C falling
+measures 1.604 fF in the transient, of which -0.030 fF lies between the transient and the held AC,
+against the model's 1.605 and -0.029 fF. The conducted part of every input pin is under 1e-10 fF
+and is left out of the table.
 
-The Miller part is negative where a stack node falls with the pin (nor3_1 B and C falling, see
-doc/method.rst), and the transients agree in sign and size: nor3_1 C falling measures 1.614 fF,
-of which -0.122 fF lies between the transient and the held AC. The largest values of every range
-come with the lightest load, where the output follows the input closely. The conducted part of
-every input pin is under 1e-10 fF and is left out of the table.
-
-mux2i_1's S is written from the state with A0 low and A1 high, where S is negative unate, on both
-edges. With A0 high and A1 low, where S is positive unate, the model gives 4.015 fF rising and
-3.640 fF falling at the nominal point, and the transients 4.016 and 3.637 fF.
-
-ebufn_2's TE_B falls with Z floating, so each state is taken from either starting rail of Z, and
-the larger is written. At the nominal point:
-
-.. list-table::
-   :header-rows: 1
-
-   * - TE_B falling
-     - Z starts at 0 V
-     - Z starts at 1.8 V
-   * - A low: model, transient
-     - 3.057, 3.053 fF
-     - 3.060, 3.057 fF
-   * - A high: model, transient
-     - 3.020, 3.017 fF
-     - 3.081, 3.079 fF
-
-TE_B rising starts with Z driven and gives 3.192 fF (A low) and 3.287 fF (A high), with the
-transients at 3.192 and 3.286 fF.
+Against the kit's tables the written values (the upper ends) run 22.6 percent under the kit's
+median (26 values, bound 25 percent). The kit's cells are extracted from layout and ours are plain
+netlists. The nominal values would be 25.7 percent under, and the 20 to 80 percent window's
+nominal values were 20.9 percent under.
 
 Three-state output
 ------------------
@@ -560,125 +278,206 @@ signoff's arcs check passed every group of the five cells without a three-state 
 Timed paths
 -----------
 
-The gate drives every input with a 0.1 ns ramp and loads every output with 5 fF. Every path is
-timed late (against the slowest side state in ngspice) and early (against the fastest), and the
-late one is gated. Each path is also timed late on a copy of the library without the capacitance
-ranges.
+Every path is timed late (against the slowest side state in ngspice) and early (against the
+fastest), and the late one is gated. The figures are from the paths step on the build of commit
+d637b02 (issue 15), 308 gated paths in 276 s on six workers. Designs without setups run a 0.1 ns
+ramp into 5 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - design
-     - cells
-     - paths
+     - held by
+     - setups
+     - gated paths
      - late worst
-     - late without ranges
      - early worst (not gated)
-   * - inverter_chain
-     - clkinv_4
+   * - chain_case
+     - case analysis
      - 6
-     - +9.78 % (a fall to z rise)
-     - -3.10 %
-     - -7.67 % (a rise to y fall)
-   * - stack_paths (instantiated)
-     - a21oi_1, nor3_1, buf_8, clkinv_4
-     - 26
-     - +7.84 % (e rise to y rise)
-     - +2.92 %
-     - -8.09 % (b fall to y rise)
-   * - mapped_logic (mapped by Yosys)
-     - a21oi_1, nor3_1 (C held low), buf_8, clkinv_4
-     - 22
-     - +7.42 % (d rise to y rise)
-     - +2.70 %
-     - -7.86 % (a fall to y rise)
-   * - select_paths (mapped by Yosys)
-     - mux2i_1, nor3_1 (C held low)
-     - 18
-     - +3.27 % (s rise to y fall)
-     - -1.91 %
-     - -2.88 % (a rise to q rise)
-   * - shared_bus (instantiated)
-     - ebufn_2, clkinv_4
-     - 8
-     - -6.81 % (en fall to z rise)
-     - -16.38 %
-     - -82.23 % (en rise to z fall, through a disable arc)
-   * - enable_path (instantiated)
-     - ebufn_2, clkinv_4
+     - 36
+     - +7.51 % ([slower_light] a1 rise to y1 rise)
+     - -25.44 %
+   * - chain_tied
+     - ties
+     - 6
+     - 36
+     - +2.55 % ([slower_light] a1 fall to y1 fall)
+     - -16.73 %
+   * - enable_path
+     - none
+     - 1
      - 4, and 2 listed
-     - +6.18 % (te_b fall to y rise)
-     - -7.85 %
-     - -29.73 % (te_b fall to y fall)
+     - +6.03 % (te_b fall to y fall)
+     - -32.39 %
+   * - fanout_case
+     - case analysis
+     - 5
+     - 40
+     - +9.82 % ([fast_heavy] a fall to y2 fall)
+     - -21.01 %
+   * - fanout_tied
+     - ties
+     - 5
+     - 40
+     - +9.82 % ([fast_heavy] a fall to y2 fall)
+     - -24.52 %
+   * - inverter_chain
+     - none
+     - 1
+     - 6
+     - -3.82 % (a fall to y rise)
+     - -13.63 %
+   * - mapped_logic
+     - ties
+     - 1
+     - 22
+     - +2.84 % (c rise to q rise)
+     - -8.87 %
+   * - select_case
+     - case analysis
+     - 6
+     - 36, and 12 listed
+     - +7.55 % ([fast_heavy] s fall to y2 fall)
+     - -27.68 %
+   * - select_paths
+     - ties
+     - 1
+     - 18
+     - +1.92 % (s fall to y rise)
+     - -3.26 %
+   * - select_tied
+     - ties
+     - 6
+     - 36, and 12 listed
+     - -9.10 % ([fast_heavy] d0 rise to y0 rise)
+     - -19.34 %
+   * - shared_bus
+     - none
+     - 1
+     - 8
+     - -6.84 % (en fall to z rise)
+     - -82.23 %
+   * - stack_paths
+     - none
+     - 1
+     - 26
+     - +2.84 % (c rise to q rise)
+     - -9.09 %
 
-Without the ranges the four designs without a three-state net lie within -3.1 to +2.9 % of
-ngspice. What is left above that is OpenSTA loading each net with the upper end of
-rise_capacitance_range and fall_capacitance_range in a late analysis. On inverter_chain those ends
-(9.95 and 9.76 fF) sit well above the nominal 8.8 fF that the paths' own conditions give. On the
-three-state nets the ranges bring the paths closer, because the upper end of Z's range also stands
-for the charge that a disabled uf_ebufn_2 takes before Z reaches its threshold (doc/method.rst).
-The bound is met on every late path, with 0.2 points to spare on inverter_chain.
-
-The paths through Z, in ps (OpenSTA against ngspice):
+The tied and case-analysis designs against the library before this issue (the build of 9d95bea,
+the same ngspice runs):
 
 .. list-table::
    :header-rows: 1
 
-   * - path
-     - late
-     - error
-     - early
-     - error
-   * - shared_bus a rise to z rise
-     - 158.44 / 156.72
-     - +1.10 %
-     - 120.99 / 138.98
-     - -12.95 %
-   * - shared_bus a fall to z fall
-     - 159.61 / 157.60
-     - +1.28 %
-     - 136.22 / 148.29
-     - -8.14 %
-   * - shared_bus en rise to z rise
-     - 141.55 / 142.54
-     - -0.69 %
-     - 53.39 / 142.54
-     - -62.54 %
-   * - shared_bus en rise to z fall
-     - 125.20 / 123.58
-     - +1.31 %
-     - 21.96 / 123.58
-     - -82.23 %
-   * - shared_bus en fall to z rise
-     - 137.10 / 147.12
-     - -6.81 %
-     - 78.08 / 147.12
-     - -46.93 %
-   * - shared_bus en fall to z fall
-     - 123.69 / 123.83
-     - -0.11 %
-     - 78.61 / 123.83
-     - -36.52 %
-   * - enable_path a rise to y fall
-     - 212.74 / 208.99
-     - +1.80 %
-     - 151.52 / 208.99
-     - -27.50 %
-   * - enable_path a fall to y rise
-     - 194.37 / 184.54
-     - +5.32 %
-     - 154.18 / 184.54
-     - -16.45 %
-   * - enable_path te_b fall to y rise (z held high until the edge)
-     - 158.41 / 149.19
-     - +6.18 %
-     - 119.67 / 149.19
-     - -19.79 %
-   * - enable_path te_b fall to y fall (z held low until the edge)
-     - 190.90 / 186.62
-     - +2.29 %
-     - 131.15 / 186.62
-     - -29.73 %
+   * - how OpenSTA was set up
+     - paths
+     - before: mean, beyond 10 %, worst
+     - after: mean, beyond 10 %, worst
+   * - side inputs tied in the netlist
+     - 152
+     - 5.39 %, 21, +21.69 % (fanout_tied[fast_light] a rise to y0 rise)
+     - 2.74 %, 0, +9.82 % (fanout_tied[fast_heavy] a fall to y2 fall)
+   * - side inputs held by set_case_analysis
+     - 112
+     - 9.66 %, 41, +32.57 % (fanout_case[fast_light] a rise to y0 rise)
+     - 3.47 %, 0, +9.82 % (fanout_case[fast_heavy] a fall to y2 fall)
+   * - ties, and the library without its capacitance ranges
+     - 152
+     - 2.52 %, 1, -11.35 % (fanout_tied[fast_light] a fall to y2 fall)
+     - 2.74 %, 0, +9.82 % (the same as with them)
+
+The ties count includes the older designs that Yosys maps with nor3_1's C tied low. Before this
+issue the case-analysis setups held their ports at the free inputs' transition, and the library
+had a group without `when` for each pin with several states. After it, the written values are the
+ranges' upper ends, so taking the ranges out changes no late path.
+
+Each pin's range, before (20 to 80 percent window) and after (ramp start to 50 percent), in fF,
+with its width over its lower end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - rise before
+     - rise after
+     - fall before
+     - fall after
+   * - clkinv_4 A
+     - 7.998 to 9.949 (24 %)
+     - 7.384 to 10.714 (45 %)
+     - 7.377 to 9.763 (32 %)
+     - 6.122 to 6.656 (9 %)
+   * - nor3_1 A
+     - 1.813 to 2.209 (22 %)
+     - 1.789 to 2.110 (18 %)
+     - 1.707 to 2.232 (31 %)
+     - 1.569 to 1.663 (6 %)
+   * - nor3_1 B
+     - 1.821 to 2.244 (23 %)
+     - 1.638 to 2.171 (33 %)
+     - 1.571 to 2.227 (42 %)
+     - 1.524 to 1.654 (9 %)
+   * - nor3_1 C
+     - 1.809 to 2.353 (30 %)
+     - 1.516 to 2.328 (54 %)
+     - 1.559 to 2.252 (44 %)
+     - 1.515 to 1.636 (8 %)
+   * - a21oi_1 A1
+     - 1.688 to 2.213 (31 %)
+     - 1.743 to 2.106 (21 %)
+     - 1.722 to 2.237 (30 %)
+     - 1.493 to 1.657 (11 %)
+   * - a21oi_1 A2
+     - 1.865 to 2.176 (17 %)
+     - 1.748 to 2.118 (21 %)
+     - 1.725 to 2.128 (23 %)
+     - 1.585 to 1.658 (5 %)
+   * - a21oi_1 B1
+     - 1.812 to 2.353 (30 %)
+     - 1.504 to 2.350 (56 %)
+     - 1.569 to 2.262 (44 %)
+     - 1.514 to 1.650 (9 %)
+   * - mux2i_1 A0
+     - 1.676 to 2.299 (37 %)
+     - 1.500 to 2.213 (48 %)
+     - 1.572 to 2.258 (44 %)
+     - 1.428 to 1.646 (15 %)
+   * - mux2i_1 A1
+     - 1.679 to 2.299 (37 %)
+     - 1.497 to 2.213 (48 %)
+     - 1.570 to 2.258 (44 %)
+     - 1.427 to 1.646 (15 %)
+   * - mux2i_1 S
+     - 3.549 to 4.452 (25 %)
+     - 3.333 to 4.349 (30 %)
+     - 3.398 to 4.394 (29 %)
+     - 3.127 to 3.320 (6 %)
+   * - ebufn_2 A
+     - 1.171 to 1.480 (26 %)
+     - 1.177 to 1.352 (15 %)
+     - 1.128 to 1.464 (30 %)
+     - 1.040 to 1.076 (3 %)
+   * - ebufn_2 TE_B
+     - 2.964 to 3.432 (16 %)
+     - 3.104 to 3.815 (23 %)
+     - 2.775 to 3.585 (29 %)
+     - 2.252 to 2.413 (7 %)
+   * - buf_8 A
+     - 5.404 to 6.832 (26 %)
+     - 5.471 to 6.358 (16 %)
+     - 5.214 to 6.778 (30 %)
+     - 4.805 to 4.960 (3 %)
+
+The case-analysis share (each path's late error with the held ports at the free inputs' largest
+transition, less its error as gated) reaches +13.2 points on chain_case. That is OpenSTA 3.1
+merging the held pins' arc slews into their outputs, which the gate's setups avoid by giving the
+held ports a transition of 0 (doc/method.rst).
+
+The 24 paths from r to y3 in select_tied and select_case are listed beside the gate, because r
+switches S and A0 of rejoin on the same edge. OpenSTA's late error on them runs from +0.08 to
++23.4 percent (r rise to y3 rise at 0.05 ns into 1 fF).
 
 The b paths of shared_bus equal the a paths within 0.03 points. enable_path's te_b rise to y rise
 and y fall are listed beside the gate and not gated. OpenSTA times them only through the disable
