@@ -100,8 +100,10 @@ class DriverOffModel:
         self.totals = totals
         self.to_threshold = to_threshold or {}
 
-    def march(self, pin, edge, side, vdd, slews, loads, output, to_threshold=False):
+    def march(self, pin, edge, side, vdd, slews, loads, output, to_threshold=False, window=None):
         assert (pin, output, side["TE_B"], set(loads), to_threshold) == ("Z", "Z", 1, {0.0}, True)
+        # the output with its driver off keeps the 20 to 80 percent window
+        assert window == iam.SLEW_WINDOW
         total = self.totals[(side["A"], edge)] + 0.1 * np.asarray(slews)
         # the charge up to the threshold, as a share of the one between the slew thresholds
         delay = self.to_threshold.get((side["A"], edge), 0.9) * total
@@ -158,10 +160,10 @@ def test_enable_pin_drives_its_three_state_output():
 
 
 # The caps step's values at tt from the march before it was batched and before the drain current took
-# its log rule, on today's tables (written by tests/cases/caps_bilinear_case.py): the nominal parts,
-# both ends of each range, the unseen points, the thresholds and the driver-off values of every pin
-# of the six twins. With the linear current the march must keep
-# each within 0.1 percent; a part under 1e-9 fF (the conducted part at a gate) within that.
+# its log rule, on today's tables and input-pin window (written by tests/cases/caps_bilinear_case.py):
+# the nominal parts, both ends of each range, the unseen points, the thresholds and the driver-off
+# values of every pin of the six twins. With the linear current the march must keep each within
+# 0.1 percent; a part under 1e-9 fF (the conducted part at a gate) within that.
 BEFORE = json.loads((CASES / "caps_bilinear_tt_025C_1v80.json").read_text())
 
 

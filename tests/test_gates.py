@@ -68,8 +68,9 @@ def reference_sample(rise=8.0, fall=7.0):
 
 
 def written_sample(rise=8.0, fall=7.0, scale=1.0):
-    return {"uf_inv": {"A": {"capacitance": scale * (rise + fall) / 2, "rise_capacitance": scale * rise,
-                              "fall_capacitance": scale * fall,
+    # rise and fall values are the upper ends of their ranges, capacitance their mean
+    return {"uf_inv": {"A": {"capacitance": scale * (rise + fall + 2) / 2, "rise_capacitance": scale * (rise + 1),
+                              "fall_capacitance": scale * (fall + 1),
                               "rise_capacitance_range": [scale * (rise - 1), scale * (rise + 1)],
                               "fall_capacitance_range": [scale * (fall - 1), scale * (fall + 1)]}}}
 
@@ -77,6 +78,37 @@ def written_sample(rise=8.0, fall=7.0, scale=1.0):
 def test_written_values_pass_when_they_match():
     gate = gates.written_values(TT, caps_sample(), reference_sample(), written_sample())
     assert gate.passed and len(gate.rows) == 11
+    rows = {row["value"]: row for row in gate.rows}
+    assert rows["rise_capacitance, against the transient at the range's upper end"]["reference_ff"] == 9.0
+    assert rows["fall_capacitance, against the transient at the range's upper end"]["reference_ff"] == 8.0
+    assert rows["capacitance"]["reference_ff"] == 8.5
+
+
+def test_written_values_fail_at_the_nominal_condition():
+    # values from the nominal transient, as written before, are 1 fF under the upper ends
+    written = written_sample()
+    pin = written["uf_inv"]["A"]
+    pin |= {"rise_capacitance": 8.0, "fall_capacitance": 7.0, "capacitance": 7.5}
+    gate = gates.written_values(TT, caps_sample(), reference_sample(), written)
+    assert not gate.passed
+    assert [row["value"] for row in gate.rows if not row["ok"]] == [
+        "rise_capacitance, against the transient at the range's upper end",
+        "fall_capacitance, against the transient at the range's upper end", "capacitance"]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("shift, passed", [(0.38, True), (0.42, False)])
+def test_capacitance_is_the_mean_of_the_upper_end_transients(edge, shift, passed):
+    # one upper-end transient and its written values move, the written mean stays: half the shift
+    # against the 0.2 fF floor
+    reference = reference_sample(rise=3.0, fall=2.0)
+    upper = next(t for t in reference["transient"] if t["edge"] == edge and (t["slew_ns"], t["load_ff"]) == (1.5, 800.0))
+    upper["total_ff"] += shift
+    written = written_sample(rise=3.0, fall=2.0)
+    written["uf_inv"]["A"][f"{edge}_capacitance"] += shift
+    written["uf_inv"]["A"][f"{edge}_capacitance_range"][1] += shift
+    gate = gates.written_values(TT, caps_sample(rise=3.0, fall=2.0), reference, written)
+    assert [row["value"] for row in gate.rows if not row["ok"]] == ([] if passed else ["capacitance"])
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -95,7 +127,8 @@ def test_written_range_must_reach_the_transients_extremes(first):
 
 def test_written_range_rows_name_the_transients_extremes():
     gate = gates.written_values(TT, caps_sample(), reference_sample(), written_sample())
-    least, greatest = [row for row in gate.rows if "transient" in row["value"] and row["value"].startswith("rise")]
+    least, greatest = [row for row in gate.rows if row["value"].startswith("rise_capacitance_range")
+                       and "transient" in row["value"]]
     assert least["at"] == {"side": {}, "slew_ns": 0.01, "load_ff": 0.5}
     assert greatest["at"] == {"side": {}, "slew_ns": 1.5, "load_ff": 800.0}
 
@@ -137,8 +170,10 @@ def test_written_values_catch_pf_written_as_ff():
 def test_written_values_fail_on_a_missing_cell_or_transient():
     gate = gates.written_values(TT, caps_sample(), reference_sample(), {})
     assert not gate.passed
+    # the transient at the rise range's upper end, which the written rise value meets
     reference = reference_sample()
-    reference["transient"] = reference["transient"][1:]
+    reference["transient"] = [t for t in reference["transient"]
+                              if not (t["edge"] == "rise" and (t["slew_ns"], t["load_ff"]) == (1.5, 800.0))]
     with pytest.raises(gates.GateError, match="no transient"):
         gates.written_values(TT, caps_sample(), reference, written_sample())
 

@@ -87,16 +87,35 @@ def test_select_overshoot_is_ngspice_own_and_on_the_grid(vdd, tmp_path):
 
 
 def test_parts_add_up_and_miller_is_the_gain(model):
-    result = model.march("A", "rise", {}, 1.8, [0.0856], [8.8], "Y")
+    result = model.march("A", "rise", {}, 1.8, [1.5, 0.0856], [8.8, 8.8], "Y")
     total = result["gate_ff"] + result["overlap_ff"] + result["miller_ff"]
     assert result["total_ff"] == pytest.approx(total)
-    assert result["gain"] == pytest.approx(result["miller_ff"] / result["overlap_ff"])
-    assert 0 < result["miller_ff"][0] < result["overlap_ff"][0] < result["gate_ff"][0]
+    assert result["gain"] == pytest.approx(np.abs(result["miller_ff"] / result["overlap_ff"]))
+    miller, overlap, gate = result["miller_ff"], result["overlap_ff"], result["gate_ff"]
+    assert 0 < miller[0] < overlap[0] < gate[0]
+    # Up to the 50 percent crossing a fast ramp has only kicked the output the pin's way through
+    # Cgd, so its Miller part is negative and the gain is its size.
+    assert miller[1] < 0 < overlap[1] < gate[1]
 
 
-def test_heavier_load_means_more_miller(model):
-    light, heavy = model.march("A", "fall", {}, 1.8, [0.0856, 0.0856], [0.5, 200.0], "Y")["miller_ff"]
-    assert heavy < light
+@pytest.mark.parametrize("slew", [0.0856, 1.5])
+def test_heavier_load_means_less_miller(model, slew):
+    # a heavy load holds the output still, whichever way it first moves
+    light, heavy = model.march("A", "fall", {}, 1.8, [slew, slew], [0.5, 200.0], "Y")["miller_ff"]
+    assert abs(heavy) < abs(light)
+
+
+@pytest.mark.parametrize("window", [(0, 401), (-1, 200), (200, 200), (320, 80)])
+def test_march_refuses_a_window_outside_the_ramp(model, window):
+    with pytest.raises(iam.ModelError, match="window"):
+        model.march("A", "rise", {}, 1.8, [0.0856], [8.8], "Y", window=window)
+
+
+def test_window_is_chosen_by_the_caller(model):
+    pin = model.march("A", "rise", {}, 1.8, [0.0856], [8.8], "Y")
+    assert pin["total_ff"] == model.march("A", "rise", {}, 1.8, [0.0856], [8.8], "Y", window=iam.WINDOW)["total_ff"]
+    slew = model.march("A", "rise", {}, 1.8, [0.0856], [8.8], "Y", window=iam.SLEW_WINDOW)
+    assert abs(slew["total_ff"][0] - pin["total_ff"][0]) > 0.1
 
 
 def test_av1_and_z1_against_the_inverter_formulas(model, clkinv, tt):
@@ -231,11 +250,12 @@ def test_driver_off_output_charges_the_stack_behind_it(ebufn):
     cell, model = ebufn
     for a in (0, 1):
         for edge in ("rise", "fall"):
-            result = model.march("Z", edge, {"A": a, "TE_B": 1}, 1.8, [0.0856], [0.0], "Z")
+            result = model.march("Z", edge, {"A": a, "TE_B": 1}, 1.8, [0.0856], [0.0], "Z", window=iam.SLEW_WINDOW)
             assert 0.5 < result["conducted_ff"][0] < 0.6 * result["total_ff"][0]
             assert 2.0 < result["total_ff"][0] < 3.2
             # the same march read up to the threshold too leaves every other figure as it was
-            both = model.march("Z", edge, {"A": a, "TE_B": 1}, 1.8, [0.0856], [0.0], "Z", to_threshold=True)
+            both = model.march("Z", edge, {"A": a, "TE_B": 1}, 1.8, [0.0856], [0.0], "Z", to_threshold=True,
+                               window=iam.SLEW_WINDOW)
             assert all(both[name][0] == result[name][0] for name in result)
             assert 1.0 < both["delay_ff"][0] < 6.0
     assert "delay_ff" not in result

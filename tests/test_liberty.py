@@ -87,21 +87,21 @@ def test_units_by_hand():
 def test_pf_unit_written_and_read_back(build):
     path = liberty.write_cell("clkinv_4", CORNER)
     text = path.read_text()
-    assert "rise_capacitance : 0.0089;" in text
+    assert "rise_capacitance : 0.0097;" in text
     assert 'capacitive_load_unit (1, "pf");' in text
-    assert liberty.read_back(path)["uf_clkinv_4"]["A"]["rise_capacitance"] == pytest.approx(8.9, rel=1e-12)
+    assert liberty.read_back(path)["uf_clkinv_4"]["A"]["rise_capacitance"] == pytest.approx(9.7, rel=1e-12)
 
 
 def test_ff_unit_written_and_read_back(build, monkeypatch):
     use_header(monkeypatch, "header_ff.lib")
     path = liberty.write_cell("clkinv_4", CORNER)
     text = path.read_text()
-    assert "rise_capacitance : 8.9;" in text
+    assert "rise_capacitance : 9.7;" in text
     assert 'time_unit : "1ps";' in text
     assert "default_max_transition : 1500;" in text
     assert 'index_1 ("10, 120, 1500");' in text
     assert 'index_2 ("0.5, 5, 50");' in text
-    assert liberty.read_back(path)["uf_clkinv_4"]["A"]["rise_capacitance"] == pytest.approx(8.9, rel=1e-12)
+    assert liberty.read_back(path)["uf_clkinv_4"]["A"]["rise_capacitance"] == pytest.approx(9.7, rel=1e-12)
 
 
 def test_header_tables_and_cells_not_copied(build):
@@ -131,23 +131,35 @@ def test_header_without_unit_fails(tmp_path):
 
 # capacitance values
 
-def test_capacitance_is_mean_of_edges(build):
+def test_capacitance_is_mean_of_upper_ends(build):
+    # the nominal values (8.9 and 8.3 fF) are not written
     pins = liberty.read_back(liberty.write_cell("clkinv_4", CORNER))["uf_clkinv_4"]
-    assert pins["A"]["capacitance"] == pytest.approx((8.9 + 8.3) / 2, rel=1e-12)
+    assert pins["A"]["capacitance"] == pytest.approx((9.7 + 9.2) / 2, rel=1e-12)
 
 
 def test_ranges_from_own_edge_rise_above_fall(build):
     pin = liberty.read_back(liberty.write_cell("clkinv_4", CORNER))["uf_clkinv_4"]["A"]
-    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == pytest.approx((8.9, 8.3))
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == pytest.approx((9.7, 9.2))
     assert pin["rise_capacitance_range"] == pytest.approx((8.1, 9.7))
     assert pin["fall_capacitance_range"] == pytest.approx((7.6, 9.2))
 
 
 def test_ranges_from_own_edge_fall_above_rise(build):
     pin = liberty.read_back(liberty.write_cell("ebufn_2", CORNER))["uf_ebufn_2"]["A"]
-    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == pytest.approx((1.7, 2.0))
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == pytest.approx((1.9, 2.3))
     assert pin["rise_capacitance_range"] == pytest.approx((1.5, 1.9))
     assert pin["fall_capacitance_range"] == pytest.approx((1.8, 2.3))
+    assert pin["capacitance"] == pytest.approx((1.9 + 2.3) / 2)
+
+
+def test_written_input_values_follow_the_upper_ends(build):
+    # the nominal moves and the written values stay; the upper end moves and they follow
+    edit(build, "caps", "clkinv_4", lambda data: data["pins"]["A"]["rise"].update(total_ff=8.2))
+    pin = liberty.read_back(liberty.write_cell("clkinv_4", CORNER))["uf_clkinv_4"]["A"]
+    assert (pin["rise_capacitance"], pin["capacitance"]) == pytest.approx((9.7, 9.45))
+    edit(build, "caps", "clkinv_4", lambda data: data["pins"]["A"]["rise"].update(range_ff=[8.1, 9.9]))
+    pin = liberty.read_back(liberty.write_cell("clkinv_4", CORNER))["uf_clkinv_4"]["A"]
+    assert (pin["rise_capacitance"], pin["capacitance"]) == pytest.approx((9.9, 9.55))
 
 
 def test_three_state_output_takes_larger_edge(build):
@@ -166,14 +178,16 @@ def test_three_state_output_takes_larger_edge(build):
 RISE_TABLES = ("cell_rise", "rise_transition")
 
 
-def _bench_arc(timing_json: dict, group) -> dict:
+def side_when(arc: dict, inputs: list[str]) -> str:
+    return "&".join(pin if arc["side"][pin] else f"!{pin}" for pin in inputs if pin in arc["side"])
+
+
+def _bench_arc(timing_json: dict, group, inputs: list[str]) -> dict:
     kind = plain(group["timing_type"]) if group["timing_type"] is not None else "combinational"
     sense = plain(group["timing_sense"])
-    found = [arc for arc in timing_json["arcs"] if arc["related_pin"] == related(group)
-             and arc["timing_type"] == kind and arc["timing_sense"] == sense]
     when = plain(group["when"]) if group["when"] is not None else ""
-    (arc,) = [arc for arc in found if arc["when"] == when] if when else (
-        found if len(found) == 1 else [arc for arc in found if arc["slowest"]])
+    (arc,) = [arc for arc in timing_json["arcs"] if arc["related_pin"] == related(group)
+              and arc["timing_type"] == kind and arc["timing_sense"] == sense and side_when(arc, inputs) == when]
     return arc
 
 
@@ -194,7 +208,7 @@ def test_output_tables_indexed_by_net_capacitance(build, rise, fall):
 
     checked = set()
     for group in timing_groups(path, "uf_ebufn_2", "Z"):
-        arc = _bench_arc(bench, group)
+        arc = _bench_arc(bench, group, ["A", "TE_B"])
         for kind in liberty.TABLES:
             (table,) = group.get_groups(kind)
             if plain(table.args[0]).strip('"') == "scalar":
@@ -207,6 +221,8 @@ def test_output_tables_indexed_by_net_capacitance(build, rise, fall):
             assert [v for row in values for v in row] == pytest.approx([v for row in arc[kind] for v in row], rel=1e-9)
             checked.add((related(group), plain(group["timing_type"] or "combinational"), kind))
     assert ("A", "combinational", "cell_rise") in checked
+    (data,) = [group for group in timing_groups(path, "uf_ebufn_2", "Z") if related(group) == "A"]
+    assert plain(data["when"]) == "!TE_B"
     assert ("TE_B", "three_state_enable", "fall_transition") in checked
     assert ("TE_B", "three_state_disable", "cell_fall") in checked
 
@@ -285,9 +301,20 @@ def test_missed_arc_not_written(build):
     edit(build, "timing", "a21oi_1", miss)
     with pytest.raises(liberty.MissedArcs) as caught:
         liberty.write_cell("a21oi_1", CORNER)
-    assert caught.value.arcs == ["uf_a21oi_1/tt_025C_1v80/A2->Y"]
+    assert caught.value.arcs == ["uf_a21oi_1/tt_025C_1v80/A2->Y when A1&!B1"]
     assert sorted(related(group) for group in timing_groups(caught.value.path, "uf_a21oi_1", "Y")) == [
-        "A1", "B1", "B1"]
+        "A1", "B1", "B1", "B1"]
+
+
+def test_missed_envelope_is_not_reported(build):
+    # the envelope is not written, so its miss costs the library nothing
+    def miss(data):
+        (envelope,) = [arc for arc in data["arcs"] if arc["related_pin"] == "B1" and arc["slowest"]]
+        envelope["missed"] = True
+
+    edit(build, "timing", "a21oi_1", miss)
+    path = liberty.write_cell("a21oi_1", CORNER)
+    assert sorted(b1_groups(path)) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
 
 
 def test_main_lib_reports_missed_arcs_and_merges(build, capsys):
@@ -310,44 +337,73 @@ def b1_states(build):
     return {arc["when"]: arc for arc in arcs if arc["related_pin"] == "B1"}
 
 
-def test_slowest_state_fills_the_group_without_when(build):
-    # !A1&A2 is the slowest, !A1&!A2 has its own group and A1&!A2 lies within the bound and has none
+def test_every_state_has_its_own_group_and_the_envelope_none(build):
     path = liberty.write_cell("a21oi_1", CORNER)
     groups, states = b1_groups(path), b1_states(build)
-    assert sorted(groups) == ["", "!A1&!A2"]
-    for when, state in (("", "!A1&A2"), ("!A1&!A2", "!A1&!A2")):
+    assert len(timing_groups(path, "uf_a21oi_1", "Y")) == 5
+    assert sorted(groups) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    for when in groups:
         written = groups[when].get_group("cell_rise").get_array("values")
-        assert written.ravel().tolist() == pytest.approx(sum(states[state]["cell_rise"], []))
+        assert written.ravel().tolist() == pytest.approx(sum(states[when]["cell_rise"], []))
     assert plain(groups["!A1&!A2"]["sdf_cond"]) == "A1 == 1'b0 && A2 == 1'b0"
+    assert plain(groups["A1&!A2"]["sdf_cond"]) == "A1 == 1'b1 && A2 == 1'b0"
 
 
-def test_own_groups_follow_the_timing_step_in_both_orders(build):
-    def swap(data):
-        for arc in data["arcs"]:
-            if arc["related_pin"] == "B1" and not arc["slowest"]:
-                arc["own_group"] = not arc["own_group"]
+def test_lone_state_gets_when_in_input_order(build):
+    # A1 and A2 each have one state, written with their side in the cell's input order
+    def reorder(data):
+        data["arcs"][0]["side"] = {"B1": 0, "A2": 1}
 
-    edit(build, "timing", "a21oi_1", swap)
-    assert sorted(b1_groups(liberty.write_cell("a21oi_1", CORNER))) == ["", "A1&!A2"]
-
-
-def test_own_group_flag_must_be_there(build):
-    def drop(data):
-        del data["arcs"][2]["own_group"]
-
-    edit(build, "timing", "a21oi_1", drop)
-    with pytest.raises(liberty.LibertyError, match="own_group"):
-        liberty.write_cell("a21oi_1", CORNER)
+    edit(build, "timing", "a21oi_1", reorder)
+    groups = {related(group): group for group in timing_groups(liberty.write_cell("a21oi_1", CORNER), "uf_a21oi_1", "Y")}
+    assert (plain(groups["A1"]["when"]), plain(groups["A1"]["sdf_cond"])) == ("A2&!B1", "A2 == 1'b1 && B1 == 1'b0")
+    assert plain(groups["A2"]["when"]) == "A1&!B1"
 
 
-@pytest.mark.parametrize("flags", [(True, True, False), (False, False, False)])
+def test_arcs_without_side_have_no_when(build):
+    (inverter,) = timing_groups(liberty.write_cell("clkinv_4", CORNER), "uf_clkinv_4", "Y")
+    three_state = [group for group in timing_groups(liberty.write_cell("ebufn_2", CORNER), "uf_ebufn_2", "Z")
+                   if plain(group["timing_type"] or "combinational") != "combinational"]
+    assert sorted(plain(group["timing_type"]) for group in three_state) == ["three_state_disable", "three_state_enable"]
+    for group in [inverter] + three_state:
+        assert group["when"] is None and group["sdf_cond"] is None
+
+
+@pytest.mark.parametrize("own_groups", [(True, False, False), (False, True, True)])
+def test_own_group_flag_is_not_read(build, own_groups):
+    def flags(data):
+        for arc, value in zip([arc for arc in data["arcs"] if arc["related_pin"] == "B1"], own_groups):
+            arc["own_group"] = value
+        del data["arcs"][0]["own_group"]
+
+    edit(build, "timing", "a21oi_1", flags)
+    assert sorted(b1_groups(liberty.write_cell("a21oi_1", CORNER))) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+
+
+@pytest.mark.parametrize("flags", [(True, True, False, True), (False, False, False, False)])
 def test_ambiguous_slowest_fails(build, flags):
     def flag(data):
-        for arc, value in zip([arc for arc in data["arcs"] if arc["related_pin"] == "B1"], flags):
+        for arc, value in zip([arc for arc in data["arcs"] if arc["related_pin"] == "B1"], flags, strict=True):
             arc["slowest"] = value
 
     edit(build, "timing", "a21oi_1", flag)
     with pytest.raises(liberty.LibertyError, match="slowest"):
+        liberty.write_cell("a21oi_1", CORNER)
+
+
+@pytest.mark.parametrize("side, why", [(None, "side"), ([0, 0], "side"), ({"A1": 0, "C": 1}, "side state"),
+                                       ({"A1": 0, "B1": 1}, "side state"), ({}, "no side state")])
+def test_garbled_side_state_fails(build, side, why):
+    # B1's first state: missing, not a mapping, naming no input, naming its own pin, or empty in a group
+    def garble(data):
+        state = next(arc for arc in data["arcs"] if arc["related_pin"] == "B1")
+        if side is None:
+            del state["side"]
+        else:
+            state["side"] = side
+
+    edit(build, "timing", "a21oi_1", garble)
+    with pytest.raises(liberty.LibertyError, match=why):
         liberty.write_cell("a21oi_1", CORNER)
 
 
@@ -364,12 +420,12 @@ def test_arc_index_gets_own_template(build):
 
 
 def test_when_carries_sdf_condition(build):
+    # A's one state on Z has a side, so it carries when and sdf_cond; the enable arc has none
     path = liberty.write_cell("ebufn_2", CORNER)
-    enables = [group for group in timing_groups(path, "uf_ebufn_2", "Z")
-               if plain(group["timing_type"]) == "three_state_enable"]
-    conditions = {plain(group["when"]): plain(group["sdf_cond"]) for group in enables if group["when"] is not None}
-    assert conditions == {"!A": "A == 1'b0"}
-    assert len(enables) == 2
+    groups = timing_groups(path, "uf_ebufn_2", "Z")
+    conditions = {related(group): plain(group["sdf_cond"]) for group in groups if group["when"] is not None}
+    assert conditions == {"A": "TE_B == 1'b0"}
+    assert len([group for group in groups if plain(group["timing_type"]) == "three_state_enable"]) == 1
 
 
 def test_sdf_condition():

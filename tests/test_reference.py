@@ -134,6 +134,29 @@ def test_ramp_starts_ten_steps_in_and_stops_past_the_window():
         assert step == pytest.approx(ramp.ramp / 200, rel=1e-8)
         assert ramp.window[1] < stop < ramp.delay + ramp.ramp
         assert ramp.window[0] < ramp.held_times()[0] and ramp.held_times()[-1] < ramp.window[1]
+        assert ramp.slew_window[1] < stop
+        slew_held = ramp.held_times(ramp.slew_window)
+        assert ramp.slew_window[0] < slew_held[0] and slew_held[-1] < ramp.slew_window[1]
+
+
+@pytest.mark.parametrize("edge, sign", [("rise", 1), ("fall", -1)])
+def test_input_window_runs_to_the_threshold_and_driver_off_keeps_the_slew_window(edge, sign):
+    ramp = Ramp(edge, 1.8, 0.0856)
+    assert ramp.window == pytest.approx((ramp.delay, ramp.delay + 0.5 * ramp.ramp))
+    assert ramp.swing == pytest.approx(sign * 0.9)
+    assert ramp.slew_window == pytest.approx((ramp.delay + 0.2 * ramp.ramp, ramp.delay + 0.8 * ramp.ramp))
+    assert ramp.slew_swing == pytest.approx(sign * 1.08)
+
+    path = CASES / "linear_tristate.spice"
+    cell = toy(path, ["A", "TE_B"], ["Z"], {"Z": "A"}, {"Z": "TE_B"})
+    script = Script(Bench(cell, read_subckt(path.read_text())))
+    state = [s for s in pin_states(cell) if s.pin == "A"][0]
+    pin = script.transient(state, edge, Condition(1.8, 0.0856, 5.0))
+    output = script.driver_off("Z", {"A": 0, "TE_B": 1}, edge, Condition(1.8, 0.0856, 0.0))
+    assert (pin["swing"], output["swing"], output["half_swing"]) == pytest.approx((sign * 0.9, sign * 1.08, sign * 0.9))
+    # the pin's charge, then the output's between the slew thresholds and up to the threshold
+    spans = [[float(field.split("=")[1]) for field in line.split()[-2:]] for line in script.lines if " integ " in line]
+    assert spans == [pytest.approx(list(span), rel=1e-6) for span in (ramp.window, ramp.slew_window, ramp.to_threshold)]
 
 
 def test_unseen_points_are_off_the_index():
@@ -280,10 +303,10 @@ def test_plain_capacitor_reads_back(tmp_path):
         assert len(entry["held"]) == 16
         assert all(near(c, 5.0, 0.005) for _, c in entry["held"])
         assert abs(entry["miller_ff"]) < 0.025
-    # held points sit at the midpoints of 16 slices of the 20 to 80 percent swing
+    # held points sit at the midpoints of 16 slices of the swing up to the 50 percent threshold
     rising = [v for v, _ in result["transient"][0]["held"]]
-    assert rising[0] == pytest.approx(1.8 * (0.2 + 0.6 / 32), abs=2e-4)
-    assert rising[-1] == pytest.approx(1.8 * (0.8 - 0.6 / 32), abs=2e-4)
+    assert rising[0] == pytest.approx(1.8 * 0.5 / 32, abs=2e-4)
+    assert rising[-1] == pytest.approx(1.8 * (0.5 - 0.5 / 32), abs=2e-4)
     assert [s["vin"] for s in result["small_signal"]] == pytest.approx([0.18, 0.54, 0.9, 1.26, 1.62])
     assert all(near(s["ac_ff"], 5.0, 0.005) for s in result["small_signal"])
     assert result["sessions"] == 2
@@ -362,8 +385,10 @@ def clkinv_4(tmp_path_factory):
 def test_clkinv_4_nominal_shares(clkinv_4):
     rise, fall = clkinv_4["transient"]
     assert (rise["edge"], fall["edge"]) == ("rise", "fall")
+    # Up to the threshold the nominal ramp has only kicked the output the same way as the pin
+    # through Cgd, so the Miller share is negative on both edges.
     for entry in (rise, fall):
-        assert 5.0 < entry["held_ac_ff"] < entry["total_ff"] < 12.0
+        assert 5.0 < entry["total_ff"] < entry["held_ac_ff"] < 12.0
         assert entry["miller_ff"] == pytest.approx(entry["total_ff"] - entry["held_ac_ff"], abs=2e-5)
     # far apart, so the hand check below would see a swapped edge
     assert rise["total_ff"] - fall["total_ff"] > 0.5
@@ -378,12 +403,12 @@ def test_clkinv_4_against_a_deck_by_hand(clkinv_4, tmp_path):
     start = 20e-12
     deck = Template((CASES / "clkinv_4_by_hand.sp").read_text()).substitute(
         models=kit.models_text("tt"), netlist=CASES / "uf_clkinv_4_reference.spice",
-        start=start, stop=start + ramp, step=ramp / 400, t20=start + 0.2 * ramp, t80=start + 0.8 * ramp,
+        start=start, stop=start + ramp, step=ramp / 400, t50=start + 0.5 * ramp,
         load=f"{rise['load_ff']}f", vm=clkinv_4["dc_threshold"][0]["vm"],
     )
     output = ngspice.run(deck, tmp_path)
     hand = {line.split()[1]: float(line.split()[2]) for line in output.splitlines() if line.startswith("hand ")}
-    assert near(rise["total_ff"], -hand["q"] / (0.6 * 1.8) * 1e15, 0.003)
+    assert near(rise["total_ff"], -hand["q"] / (0.5 * 1.8) * 1e15, 0.003)
     (middle,) = [s for s in clkinv_4["small_signal"] if s["vin"] == pytest.approx(0.9)]
     assert near(middle["ac_ff"], hand["c"] * 1e15, 0.003)
     # at the switching threshold the output sits on the input, within the gain times 1 mV
@@ -418,6 +443,18 @@ def test_main_reference_writes_json(monkeypatch, tmp_path):
 
 # the transients' own extremes
 
+def lagging_by_hand(slew_ns: float, load_ff: float) -> float:
+    """Pin charge of lagging_miller_pin.spice up to the threshold, over half the swing, in fF.
+
+    With Y = VPWR - A + u, the coupling gives u' = -u / tau + s (2 C2 + CL) / (C2 + CL) along a ramp
+    of slope s, with tau = R (C2 + CL) and u(0) = 0."""
+    t50 = 0.5 * conditions.ramp_time(slew_ns) * 1e-9
+    coupling, load, resistance = 1e-15, load_ff * 1e-15, 10e3
+    tau = resistance * (coupling + load)
+    kick = (2 * coupling + load) / (coupling + load)
+    return 4.0 + 2.0 - tau * kick * (1 - math.exp(-t50 / tau)) / t50
+
+
 @pytest.fixture(scope="module")
 def lagging(tmp_path_factory):
     # The model puts both range ends at the nominal point, while the output lags the pin least at the
@@ -441,10 +478,13 @@ def test_transients_extremes_away_from_the_models_are_found(lagging):
         least = min(runs, key=lambda t: t["total_ff"])
         for found in (greatest, least):
             assert (found["slew_ns"], found["load_ff"]) in border(index)
-        assert greatest["slew_ns"] > 0.3 and greatest["load_ff"] == index["load_ff"][0]
-        assert least["slew_ns"] == index["slew_ns"][0]
-        # 4 fF plus the 1 fF coupling, once with the output still and twice with it following the pin
-        assert near(greatest["total_ff"], 6.0, 0.005) and near(least["total_ff"], 5.0, 0.005)
+        assert (greatest["slew_ns"], greatest["load_ff"]) == (index["slew_ns"][-1], index["load_ff"][0])
+        assert (least["slew_ns"], least["load_ff"]) == (index["slew_ns"][0], index["load_ff"][0])
+        # 4 fF plus the 1 fF coupling, twice with the output following the pin (slow) and less than
+        # once with the output kicked the pin's way through the coupling (fast, light)
+        assert near(greatest["total_ff"], lagging_by_hand(greatest["slew_ns"], greatest["load_ff"]), 0.005)
+        assert near(least["total_ff"], lagging_by_hand(least["slew_ns"], least["load_ff"]), 0.005)
+        assert greatest["total_ff"] > 5.9 and least["total_ff"] < 4.9
         assert least["total_ff"] + 0.4 < at_nominal[0] < greatest["total_ff"] - 0.4
 
 
@@ -454,9 +494,10 @@ def _written_and_caps(result, nominal, caps, low, high):
     caps = json.loads(json.dumps(caps))
     for edge in ("rise", "fall"):
         caps["pins"]["A"][edge] |= nominal | {"side": {}, "total_ff": at_nominal[edge]}
-    written = {"uf_toy": {"A": {"capacitance": (at_nominal["rise"] + at_nominal["fall"]) / 2}}}
+    # rise and fall values are the upper ends of their ranges, capacitance their mean
+    written = {"uf_toy": {"A": {"capacitance": (high("rise") + high("fall")) / 2}}}
     for edge in ("rise", "fall"):
-        written["uf_toy"]["A"] |= {f"{edge}_capacitance": at_nominal[edge],
+        written["uf_toy"]["A"] |= {f"{edge}_capacitance": high(edge),
                                    f"{edge}_capacitance_range": [low(edge), high(edge)]}
     return caps, written
 
@@ -481,7 +522,7 @@ def test_gate_catches_a_range_that_misses_the_transients_extremes(lagging):
     # a range that reaches the transients' own extremes passes
     model_caps, written = _written_and_caps(result, nominal, caps, lambda e: min(transients(e)), lambda e: max(transients(e)))
     for edge in ("rise", "fall"):
-        model_caps["pins"]["A"][edge]["min_at"] = {"slew_ns": index["slew_ns"][0], "load_ff": index["load_ff"][-1], "side": {}}
+        model_caps["pins"]["A"][edge]["min_at"] = {"slew_ns": index["slew_ns"][0], "load_ff": index["load_ff"][0], "side": {}}
         model_caps["pins"]["A"][edge]["max_at"] = {"slew_ns": index["slew_ns"][-1], "load_ff": index["load_ff"][0], "side": {}}
     gate = gates.written_values(TT, model_caps, result, written)
     assert gate.passed, gate.problems

@@ -1,4 +1,4 @@
-* clkinv_4 rising-edge charge, small-signal AC and DC check, written without the reference code
+* clkinv_4 rising-edge charge up to the threshold, small-signal AC and DC check, written without the reference code
 ${models}
 .include "${netlist}"
 .temp 25
@@ -14,7 +14,7 @@ cys ys 0 ${load}
 
 .control
 tran ${step} ${stop} 0 ${step}
-meas tran q integ i(va) from=${t20} to=${t80}
+meas tran q integ i(va) from=${start} to=${t50}
 echo "hand q $$&q"
 ac lin 1 1meg 1meg
 let c = -imag(i(vs)) / (2 * pi * 1e6)
