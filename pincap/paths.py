@@ -978,16 +978,24 @@ def parse_sta_report(text: str) -> dict:
         raise PathError("OpenSTA complained: " + "; ".join(complaints[:4]))
     try:
         units = lines.index("pincap_units")
+        checks = lines.index("pincap_checks")
         end = lines.index("pincap_end")
     except ValueError:
-        raise PathError("the OpenSTA report lacks its units or its end marker") from None
+        raise PathError("the OpenSTA report lacks its units, its design-rule checks or its end marker") from None
+    if not units < checks < end:
+        raise PathError("the OpenSTA report's markers are out of order")
+    violations = [line.strip() for line in lines[checks + 1:end] if line.strip()]
+    if violations:
+        shown = [line for line in violations if "VIOLATED" in line] or violations[:1]
+        raise PathError("the setup breaks the library's design rules (max_transition, max_capacitance): "
+                        + "; ".join(shown[:6]))
     unit_lines = {line.strip() for line in lines[units + 1:units + 9]}
     if not {"time 1ns", "capacitance 1fF"} <= unit_lines:
         raise PathError(f"OpenSTA reports in units {sorted(unit_lines)}, not ns and fF")
 
     sections: dict = {}
     analysis = key = None
-    for line in lines[units + 1:end]:
+    for line in lines[units + 1:checks]:
         if line.startswith(_ANALYSIS_MARK + " "):
             words = line.split()
             if len(words) != 2 or words[1] not in ANALYSES or words[1] in sections:

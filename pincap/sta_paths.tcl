@@ -28,4 +28,7 @@ foreach analysis {max min} {
     }
   }
 }
+# the library's design rules, which a setup must meet for its paths to mean anything
+puts "pincap_checks"
+report_check_types -max_slew -max_capacitance -violators
 puts "pincap_end"

@@ -142,7 +142,11 @@ def test_missing_or_garbled_min_section_fails():
     max_part, min_part = text.split("pincap_analysis min\n")
     first_min = min_part.index("pincap_path a rise y fall")
     for broken, reason in (
-            (max_part + "pincap_end\n", "no min section"),
+            (max_part + "pincap_checks\npincap_end\n", "no min section"),
+            (max_part + "pincap_end\n", "design-rule checks"),
+            (text.replace("pincap_checks\n", "pincap_checks\nmax slew\n\nrejoin/Y   1.50   4.21   -2.71 (VIOLATED)\n"),
+             "design rules.*rejoin/Y"),
+            (text.replace("pincap_checks\n", "").replace("pincap_end\n", "pincap_end\npincap_checks\n"), "out of order"),
             # a report captured before the early analysis
             ((CASES / "paths_sta_report.txt").read_text(), "before any analysis marker"),
             (max_part + "pincap_analysis min\n" + min_part.replace("Path Type: min", "Path Type: max", 1), "path type"),
