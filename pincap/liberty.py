@@ -385,11 +385,14 @@ def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: s
     chosen = []
     for members in groups.values():
         if len(members) > 1:
-            envelopes = [arc for arc in members if arc["slowest"]]
-            if len(envelopes) != 1:
+            # the envelope is the one arc flagged slowest with no side state of its own
+            envelopes = [arc for arc in members if arc["slowest"] and not arc["side"]]
+            flagged = [arc for arc in members if arc["slowest"]]
+            if len(envelopes) != 1 or len(flagged) != 1:
                 raise LibertyError(
-                    f"{where}: {len(envelopes)} arcs flagged slowest for {arc_name(twin, corner_name, members[0])}")
-            members = [arc for arc in members if not arc["slowest"]]
+                    f"{where}: {len(flagged)} arcs flagged slowest, {len(envelopes)} of them without a side state, "
+                    f"for {arc_name(twin, corner_name, members[0])}")
+            members = [arc for arc in members if arc is not envelopes[0]]
         for arc in members:
             state = arc["side"]
             if arc["timing_type"] == "combinational" and state:

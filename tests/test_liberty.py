@@ -575,3 +575,16 @@ def test_yosys_reads_library(merged):
         assert done.returncode == 0, output
         assert tool_complaints(output) == []
         assert "Imported 3 cell types" in output
+
+
+def test_state_flagged_slowest_is_not_taken_for_the_envelope(build):
+    # a state with its own side that carries the slowest flag must not vanish as if it were the envelope
+    def flag(data):
+        state = next(arc for arc in data["arcs"] if arc["related_pin"] == "B1" and arc["side"])
+        state["slowest"] = True
+        envelope = next(arc for arc in data["arcs"] if arc["related_pin"] == "B1" and not arc["side"])
+        envelope["slowest"] = False
+
+    edit(build, "timing", "a21oi_1", flag)
+    with pytest.raises(liberty.LibertyError, match="0 of them without a side state"):
+        liberty.write_cell("a21oi_1", CORNER)
