@@ -1234,6 +1234,100 @@ def without_ranges(library: Library, folder: Path) -> tuple[Library, int]:
     return read_library(path), count
 
 
+def path_stages(path: TimedPath) -> list[dict]:
+    """Each cell that a timed path passes, with OpenSTA's input slew, net load and delay there."""
+    stages = []
+    for (instance, pin, cell, edge), figures, (next_instance, output, _, output_edge), next_figures in zip(
+            path.points, path.figures, path.points[1:], path.figures[1:]):
+        if instance != next_instance:
+            continue
+        if len(figures) != 3 or len(next_figures) != 4:
+            raise PathError(f"cannot read OpenSTA's slew, load and delay at {instance} {pin} to {output}")
+        stages.append({"instance": instance, "cell": cell, "pin": pin, "input_edge": edge, "output": output,
+                       "edge": output_edge, "slew_ns": figures[0], "load_ff": next_figures[0],
+                       "delay_ns": next_figures[2]})
+    return stages
+
+
+def stage_arc(twin, stage: dict, levels: dict):
+    """The timing step's arc of one stage under the side levels around it, or None for a disable arc."""
+    from . import timing
+
+    measured, listed = timing.cell_arcs(twin)
+    pin, output = stage["pin"], stage["output"]
+    if twin.three_state.get(output) and pin in _support(twin.three_state[output]):
+        if _turns_off(twin, output, pin, stage["input_edge"]):
+            return None
+        found = [arc for arc in listed if (arc.related_pin, arc.output, arc.timing_type) == (pin, output, "three_state_enable")]
+    else:
+        found = [arc for arc in measured if arc.related_pin == pin and arc.output == output
+                 and all(levels.get(name) == level for name, level in arc.side)]
+    if len(found) != 1:
+        raise PathError(f"{stage['instance']} ({twin.name}) {pin} to {output}: {len(found)} arcs fit the levels {levels}")
+    return found[0]
+
+
+def table_shares(netlist: Netlist, twins: dict, corner, library: Library, rows: list[dict], late: dict,
+                 folder: Path, cells_dir=CELLS) -> None:
+    """Each row's share of the tables between points: every stage of its late path is run alone in
+    ngspice at OpenSTA's own input slew and load. What is left of the late error once the ranges'
+    share and the tables' are taken out is the written values' share, the receivers' real charge
+    and waveforms against a capacitor.
+
+    A path through a disable arc gets no split.
+    """
+    from . import timing
+    from .liberty import read_back
+
+    written = read_back(library.path)
+    wanted: dict = {}
+    plans = []
+    for row in rows:
+        key = (row["input"], row["input_edge"], row["output"], row["output_edge"])
+        start = 0 if row["input_edge"] == "rise" else 1
+        levels = evaluate(netlist, twins, row["side"] | {row["input"]: start}, row["held"])
+        plan = []
+        for stage in path_stages(late[key]):
+            twin = twins[stage["cell"]]
+            instance = next(item for item in netlist.instances if item.name == stage["instance"])
+            side = {pin: int(levels[netlist.node(instance.pins[pin])]) for pin in twin.inputs
+                    if pin != stage["pin"] and levels.get(netlist.node(instance.pins[pin])) is not None}
+            arc = stage_arc(twin, stage, side)
+            if arc is None:
+                plan = None
+                break
+            load = stage["load_ff"]
+            if twin.three_state.get(stage["output"]):
+                load -= written[twin.name][stage["output"]][f"{stage['edge']}_capacitance_range"][1]
+            if load < 0:
+                raise PathError(f"{stage['instance']}: OpenSTA's load {stage['load_ff']} fF is under the pin's own")
+            point = (round(stage["slew_ns"], 6), round(load, 6))
+            wanted.setdefault(twin.name, {}).setdefault(arc, set()).add(point)
+            plan.append((stage, twin.name, arc, point))
+        plans.append(plan)
+
+    found: dict = {}
+    for name, arcs in sorted(wanted.items()):
+        twin = load_cell(name, cells_dir)
+        sessions = timing.Sessions(twin, corner, timing.header_of(), Path(cells_dir) / f"{name}.spice",
+                                   folder / name, None)
+        found[name] = sessions.measure({arc: arc for arc in arcs}, {arc: sorted(points) for arc, points in arcs.items()})
+
+    for row, plan in zip(rows, plans):
+        if plan is None:
+            row |= {"tables_share_pct": None, "written_share_pct": None, "stages": []}
+            continue
+        stages, difference = [], 0.0
+        for stage, name, arc, point in plan:
+            alone = found[name][arc][point][f"cell_{stage['edge']}"]
+            difference += stage["delay_ns"] - alone
+            stages.append({"instance": stage["instance"], "arc": f"{arc.name}", "slew_ns": point[0], "load_ff": point[1],
+                           "sta_ns": stage["delay_ns"], "ngspice_ns": round(alone, 6)})
+        tables = 100 * difference / row["ngspice_ns"]
+        row |= {"tables_share_pct": round(tables, 4),
+                "written_share_pct": round(row["error_pct"] - row["range_share_pct"] - tables, 4), "stages": stages}
+
+
 def simulate_paths(netlist: Netlist, twins: dict, corner, thresholds: Thresholds, folder: Path,
                    slew_ns=INPUT_SLEW_NS, load_ff=OUTPUT_LOAD_FF, cells_dir=CELLS,
                    fixed: dict | None = None) -> tuple[dict, dict]:
@@ -1299,7 +1393,9 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
             moving = run_sta(library, mapped, netlist, where / "held_moving",
                              setup=moving_held(setup, where / "held_moving"))["max"]
         extra = {"setup": setup.name, "held_by": kind}
-        for row in path_rows(top, sta, measured, twins, sta_bare["max"], joint):
+        found = path_rows(top, sta, measured, twins, sta_bare["max"], joint)
+        table_shares(netlist, twins, corner, library, found, sta["max"], where / "stages", cells_dir)
+        for row in found:
             key = (row["input"], row["input_edge"], row["output"], row["output_edge"])
             row |= extra | {"input_slew_ns": setup.slews[row["input"]], "output_load_ff": setup.loads[row["output"]]}
             if moving is not None:
@@ -1384,6 +1480,18 @@ def timed_paths_gate(corner_name: str, designs_dir=DESIGNS, names: list[str] | N
     return gate
 
 
+def share_figure(rows: list) -> str:
+    """The largest share of each kind over the rows, by magnitude, with its path."""
+    parts = []
+    for name, label in (("range_share_pct", "ranges"), ("tables_share_pct", "tables between points"),
+                        ("written_share_pct", "written values"), ("case_share_pct", "held ports moving")):
+        found = [row for row in rows if row.get(name) is not None]
+        if found:
+            worst = max(found, key=lambda row: abs(row[name]))
+            parts.append(f"{label} {worst[name]:+.2f} points ({path_name(worst)})")
+    return "; ".join(parts) or "none"
+
+
 def _held_text(held: dict) -> str:
     return ", ".join(f"{node} held {'high' if level else 'low'}" for node, level in sorted(held.items()))
 
@@ -1397,6 +1505,11 @@ def main_paths(corners: list[str], names: list[str] | None = None) -> int:
                     f"{row['error_pct']:+.2f} % ({row['error_without_ranges_pct']:+.2f} % without the capacitance ranges); "
                     f"early OpenSTA {row['sta_min_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_fastest_ns'] * 1e3:.2f} ps, "
                     f"{row['early_error_pct']:+.2f} %")
+            if row.get("tables_share_pct") is not None:
+                line += (f"; shares of the late error: ranges {row['range_share_pct']:+.2f}, tables between points "
+                         f"{row['tables_share_pct']:+.2f}, written values {row['written_share_pct']:+.2f}")
+            if row.get("case_share_pct") is not None:
+                line += f", held ports moving would add {row['case_share_pct']:+.2f}"
             notes = [f"max through the disable arc {row['late_disable_arc']}"] if row["late_disable_arc"] else []
             if row["early_disable_arc"]:
                 notes.append(f"min through the disable arc {row['early_disable_arc']}")
@@ -1416,6 +1529,7 @@ def main_paths(corners: list[str], names: list[str] | None = None) -> int:
             print(f"paths {corner_name} skipped {note}")
         print(f"paths {corner_name}: {'pass' if gate['passed'] else 'FAIL'}, late {gate['figure']}")
         print(f"paths {corner_name}: early, not gated yet, {gate['early_figure']}")
+        print(f"paths {corner_name}: shares of the late error, not gated: {share_figure(gate['rows'])}")
         for problem in gate["problems"]:
             print(f"  {problem}")
         failed = failed or not gate["passed"]

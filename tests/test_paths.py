@@ -635,9 +635,58 @@ def test_path_of_two_inputs_at_once_is_listed_not_gated():
         paths.path_rows("d", both({single: 0.20, key: None}), states({single: 0.19}), {}, together=together)
 
 
-def test_report_figures_by_pin():
+def test_stages_read_from_the_report_by_hand():
     report = paths.parse_sta_report(ENABLE_REPORT.read_text())
-    timed = next(path for path in report["max"].values() if path is not None and path.points)
-    assert len(timed.figures) == len(timed.points)
-    for (instance, pin, cell, edge), figures in zip(timed.points, timed.figures):
-        assert len(figures) in (3, 4)
+    stages = paths.path_stages(report["max"][("a", "rise", "y", "fall")])
+    assert [(s["instance"], s["pin"], s["output"], s["edge"]) for s in stages] == [
+        ("driver", "A", "Z", "rise"), ("receiver", "A", "Y", "fall")]
+    assert [(s["slew_ns"], s["load_ff"], s["delay_ns"]) for s in stages] == [
+        (0.1, 12.83356, 0.19371), (0.15763, 5.0, 0.04619)]
+
+    timed = report["max"][("a", "rise", "y", "fall")]
+    garbled = paths.TimedPath(timed.delay_ns, timed.points, (timed.figures[0], timed.figures[1][:3]) + timed.figures[2:])
+    with pytest.raises(PathError, match="cannot read"):
+        paths.path_stages(garbled)
+
+
+def test_stage_arc_follows_the_side_levels():
+    twins = {name: paths.load_cell(name, CELLS) for name in ("uf_a21oi_1", "uf_ebufn_2")}
+    stage = {"instance": "u", "pin": "B1", "output": "Y", "input_edge": "rise"}
+    assert paths.stage_arc(twins["uf_a21oi_1"], stage, {"A1": 0, "A2": 1}).when == "!A1&A2"
+    assert paths.stage_arc(twins["uf_a21oi_1"], stage, {"A1": 1, "A2": 0}).when == "A1&!A2"
+    with pytest.raises(PathError, match="0 arcs"):
+        paths.stage_arc(twins["uf_a21oi_1"], stage, {"A1": 1, "A2": 1})
+
+    enable = {"instance": "u", "pin": "TE_B", "output": "Z", "input_edge": "fall"}
+    assert paths.stage_arc(twins["uf_ebufn_2"], enable, {"A": 1}).timing_type == "three_state_enable"
+    assert paths.stage_arc(twins["uf_ebufn_2"], enable | {"input_edge": "rise"}, {"A": 1}) is None
+
+
+def test_stage_run_alone_meets_the_table_at_a_grid_point(tmp_path, tt):
+    # a second simulation: the stage run at a grid point of uf_clkinv_4's index gives the table's own entry
+    from pincap import timing
+    from pincap.built import timing_path
+    import json
+
+    data = json.loads(timing_path("uf_clkinv_4", tt.name).read_text())
+    (arc_data,) = data["arcs"]
+    slew, load = arc_data["slew_ns"][3], arc_data["load_ff"][2]
+    twin = paths.load_cell("uf_clkinv_4", CELLS)
+    (arc,), _ = timing.cell_arcs(twin)
+    sessions = timing.Sessions(twin, tt, timing.header_of(), CELLS / "uf_clkinv_4.spice", tmp_path, 1)
+    found = sessions.measure({arc: arc}, {arc: [(slew, load)]})[arc][(slew, load)]
+    for table in ("cell_rise", "cell_fall"):
+        assert found[table] == pytest.approx(arc_data[table][3][2], rel=0.01)
+
+
+@pytest.mark.parametrize("order", [(1, -3), (-3, 1)])
+def test_share_figure_takes_the_largest_magnitude(order):
+    rows = [row(5.0) | {"input": name, "range_share_pct": 0.0, "tables_share_pct": share, "written_share_pct": 5.0 - share}
+            for name, share in zip(("a", "b"), order)]
+    figure = paths.share_figure(rows)
+    assert "tables between points -3.00 points (d b rise to y fall)" in figure or \
+        "tables between points -3.00 points (d a rise to y fall)" in figure
+    worst = next(r for r in rows if r["tables_share_pct"] == -3)
+    assert f"({paths.path_name(worst)})" in figure.split("; ")[1]
+    assert "written values +8.00 points" in figure and "held ports" not in figure
+    assert paths.share_figure([]) == "none"
