@@ -13,6 +13,9 @@ SLEW_RANGE_NS = (0.01, 1.5)
 LOAD_MIN_FF = 0.5
 INDEX_POINTS = 8
 NOMINAL_POSITION = 3
+# the timed paths' input slew and output load where a design's setup gives none
+PATH_SLEW_NS = 0.1
+PATH_LOAD_FF = 5.0
 
 # the slew thresholds of the kit's header; the ramp runs 0 to 100 percent in slew / SLEW_SPAN
 SLEW_SPAN = 0.6

@@ -34,8 +34,8 @@ GATE_NAME = "timed_paths"
 BOUND_PCT = 10.0
 HELD_KINDS = ("ties", "case analysis", "none")
 MIN_HELD_PATHS = 100
-INPUT_SLEW_NS = 0.1
-OUTPUT_LOAD_FF = 5.0
+INPUT_SLEW_NS = conditions.PATH_SLEW_NS
+OUTPUT_LOAD_FF = conditions.PATH_LOAD_FF
 EDGES = ("rise", "fall")
 ANALYSES = ("max", "min")
 

@@ -1644,7 +1644,7 @@ def disable_at(arc: dict, slew_ns: float, load_ff: float) -> dict:
 
 def _print_disable(result: dict, corner_name: str) -> None:
     """Every definition at the timed-path gate's slew and load, and their medians against the kit."""
-    from .paths import INPUT_SLEW_NS, OUTPUT_LOAD_FF
+    INPUT_SLEW_NS, OUTPUT_LOAD_FF = conditions.PATH_SLEW_NS, conditions.PATH_LOAD_FF
 
     def ps(value):
         return "outside its points" if value is None else f"{1000 * value:.1f} ps"
