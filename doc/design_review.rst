@@ -512,10 +512,10 @@ OpenSTA on the built tt library.
        92.3 ps, and the path -5.6 percent. Five other fan-outs of 4 to 16 gave -4.0 to -5.4 percent.
        The 20 to 80 percent window put the same driver +18 percent.
      - medium
-     - None in this issue. Every such path is within the bound, and no single window serves both
-       the driver's delay and its net's slew. A fan-out of six or more on a falling net is a case
-       still to be added to designs/.
-     - not covered yet; named in the issue's closing note
+     - None in the library. Every such path is within the bound, and no single window serves both
+       the driver's delay and its net's slew. designs/wide_tied.v holds the reviewer's three nets
+       (six, four and sixteen receivers) at 0.1 and 0.4 ns into 2 fF.
+     - designs/wide_tied.v in the timed-path gate
    * - R15-2
      - Early analysis loads every net with the lower ends of the ranges and is not gated.
        uf_a21oi_1 into six uf_clkinv_4 on a rising net ran -24.3 percent, uf_clkinv_4 into sixteen
@@ -542,11 +542,11 @@ OpenSTA on the built tt library.
      - A setup may load an output above its max_capacitance (uf_nor3_1 at 500 fF, +76 percent
        falling), and OpenSTA reports the violation but the gate does not read it.
      - medium
-     - None in this issue. Every load of our setups lies under the driving cell's max_capacitance
-       (buf_8 up to 500 fF against 1138 fF, clkinv_4 100 fF against 855 fF, mux2i_1 20 fF
-       against 69.7 fF, nor3_1 5 fF against 46.6 fF). A check of report_check_types in the gate
-       is still to be written.
-     - not covered yet; named in the issue's closing note
+     - The gate runs ``report_check_types -max_slew -max_capacitance -violators`` after every
+       setup's paths and fails a setup that breaks a rule. Every load of our setups lies under the
+       driving cell's max_capacitance (buf_8 up to 500 fF against 1138 fF, clkinv_4 100 fF against
+       855 fF, mux2i_1 20 fF against 69.7 fF, nor3_1 5 fF against 46.6 fF).
+     - the design-rule section of the OpenSTA report, and its tests in tests/test_paths.py
    * - R15-6
      - uf_a21oi_1 with A2 and B1 held by case analysis at 0 ns: the Y slew still comes from arcs
        whose `when` is false (0.3037 against 0.2893 ns without them, +0.7 ps on the next stage).

@@ -587,7 +587,12 @@ loads of 1 to 500 fF:
    * - select_tied, select_case
      - inputs straight into each uf_mux2i_1 pin, and a select that reconverges at a uf_mux2i_1
 
-The gate needs at least 100 gated paths held by ties and 100 held by case analysis. A side input
+The gate needs at least 100 gated paths held by ties and 100 held by case analysis. designs/wide_tied.v
+adds three wide nets (uf_a21oi_1 into six uf_clkinv_4, uf_nor3_1 into four, uf_clkinv_4 into
+sixteen), where up to its threshold each receiver takes less charge than over the whole edge and
+OpenSTA's net slew runs fast. After each setup's paths OpenSTA runs ``report_check_types -max_slew
+-max_capacitance -violators``, and a setup that breaks the library's max_transition or
+max_capacitance fails the gate, because the tables say nothing past them. A side input
 that shares no output's fan-in cone with the switching input rests low in ngspice, because it
 cannot move that input's paths, and only the others take both levels.
 
@@ -600,6 +605,14 @@ chain_case ran 17.7 percent late, through uf_a21oi_1 A2, uf_mux2i_1 S and uf_ebu
 `when` stops it, because the delay calculation of that version reads none. The gate times each
 case-analysis setup a third time with the held ports at the free inputs' largest transition and
 reports the difference as the path's case-analysis share, beside the gate.
+
+Each late path's error is split into shares, reported beside the gate. The ranges' share is the
+late error less that of the copy without ranges. The share of the tables between points comes
+from running every stage of the path alone in ngspice, with a straight ramp at OpenSTA's own input
+slew and a capacitor of OpenSTA's net load (less the driving Z's own pin, as the Z tables are
+shifted), and adding up OpenSTA's stage delays less those runs. What is left is the written
+values' share, the receivers' real charge and the real waveforms against a capacitor and a ramp.
+The case-analysis share is described above. A path through a disable arc gets no split.
 
 A select that reconverges switches two inputs of one cell on the same edge (r moves both S and,
 through an inverter, A0 of rejoin in select_tied). No single-input arc describes that, so a path

@@ -371,3 +371,11 @@ side states without `when`.
      - A path whose every sensitizing state switches two inputs of one cell on the same edge (a
        select that reconverges at a mux2i_1) is listed beside the gate with the cell and the
        error, because no single-input arc describes it.
+   * - design rules
+     - -
+     - OpenSTA's report_check_types runs after each setup's paths, and a setup whose slews or loads
+       pass the library's max_transition or max_capacitance fails the gate (design review R15-5).
+   * - error of a path
+     - one late error a path, and the ranges' share
+     - Also the share of the tables between points (each stage run alone in ngspice at OpenSTA's
+       slew and load) and the written values' share (what is left), printed beside the gate.

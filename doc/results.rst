@@ -280,8 +280,8 @@ Timed paths
 
 Every path is timed late (against the slowest side state in ngspice) and early (against the
 fastest), and the late one is gated. The figures are from the paths step on the build of commit
-d637b02 (issue 15), 308 gated paths in 276 s on six workers. Designs without setups run a 0.1 ns
-ramp into 5 fF.
+bf0767d (issue 15), 412 gated paths in 381 s on eight workers, stage runs included. Designs
+without setups run a 0.1 ns ramp into 5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +364,12 @@ ramp into 5 fF.
      - 26
      - +2.84 % (c rise to q rise)
      - -9.09 %
+   * - wide_tied
+     - ties
+     - 2
+     - 104
+     - -5.54 % ([fast] a rise to y[0] rise)
+     - -24.18 %
 
 The tied and case-analysis designs against the library before this issue (the build of 9d95bea,
 the same ngspice runs):
@@ -388,7 +394,9 @@ the same ngspice runs):
      - 2.52 %, 1, -11.35 % (fanout_tied[fast_light] a fall to y2 fall)
      - 2.74 %, 0, +9.82 % (the same as with them)
 
-The ties count includes the older designs that Yosys maps with nor3_1's C tied low. Before this
+The 152 tied paths are those of the before column. wide_tied (104 more tied paths, added after the
+design review) runs -5.54 percent at worst, where uf_a21oi_1 A1 rising drives six uf_clkinv_4 at
+0.1 ns. The ties count includes the older designs that Yosys maps with nor3_1's C tied low. Before this
 issue the case-analysis setups held their ports at the free inputs' transition, and the library
 had a group without `when` for each pin with several states. After it, the written values are the
 ranges' upper ends, so taking the ranges out changes no late path.
@@ -469,6 +477,15 @@ with its width over its lower end:
      - 5.471 to 6.358 (16 %)
      - 5.214 to 6.778 (30 %)
      - 4.805 to 4.960 (3 %)
+
+Split by share (doc/method.rst), the tables between points take -2.42 to +0.01 points of any path
+(mapped_logic c rise to p fall at the low end), so OpenSTA reads our tables where our own stage runs
+put them. The input pins' written values carry the rest, from -9.06 to +10.69 points on the
+tied and case-analysis paths (fanout_tied fast_heavy a fall to y2 fall at the top, where two uf_clkinv_4
+drive 100 fF each and take about 9.45 fF up to their threshold against the 10.71 fF written). On
+the three-state nets the ranges of Z add up to +9.84 points (shared_bus en rise to z rise) and the
+written values' share reaches -16.32 points on the hand-over of design review T2 (shared_bus en
+fall to z rise), where the paths still meet the bound.
 
 The case-analysis share (each path's late error with the held ports at the free inputs' largest
 transition, less its error as gated) reaches +13.2 points on chain_case. That is OpenSTA 3.1
