@@ -765,3 +765,39 @@ The batched march was 36 ms a condition before, against about 50 ms for the tran
 reference transients got cheaper in the same work (one copy of the cell a deck, a shorter stop), so
 the ratio stays under the 10 asked for, and signoff/pending lists it.
 
+
+With the widened timed paths of issue 15 (412 paths, each stage of each run alone again in ngspice,
+and two more faults), CI ran on fresh clones of commit ed83fa8, first on all eight cores and then
+held to two cores with ``taskset``, one after the other. Both ended green with SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - ed83fa8, eight cores: wall, CPU
+     - ed83fa8, two cores: wall, CPU
+   * - tables
+     - 25 s, 128 s
+     - 53 s, 101 s
+   * - reference runs
+     - 14 s, 44 s
+     - 17 s, 32 s
+   * - pytest
+     - 74 s, 75 s
+     - 69 s, 70 s
+   * - gates
+     - 12 s, 12 s
+     - 12 s, 12 s
+   * - timed paths
+     - 353 s, 1042 s
+     - 736 s, 1189 s
+   * - signoff run with eight faults
+     - 81 s, 350 s
+     - 196 s, 344 s
+   * - all, with the venv, cells and Liberty
+     - 663 s
+     - 1185 s
+
+The timed paths now take half of CI's wall time on eight cores and 62 percent on two. Nine corners
+of the other steps and timed paths at three corners (issue 9) would need the paths step to be
+cheaper first.

@@ -39,6 +39,6 @@ The sky130A kit is read from `$PDK_ROOT`. The Python packages (numpy, scipy, lmf
 | cells/ | the generated uf_ netlists, CDL and cells.toml (written by `python -m pincap cells --into cells`) |
 | lib/ | a small committed Liberty sample |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| designs/ | the small designs that Yosys maps for the timed-path gate |
+| designs/ | the small designs of the timed-path gate, and their setups (NAME.SETUP.sdc: input slews, loads and case analysis) |
 | tests/ | pytest files, tests/cases/ (our inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted bugs) |
 | doc/ | the method, the results and the design review |
