@@ -333,9 +333,11 @@ side states without `when`.
      - The charge from the start of the input's ramp to its 50 percent crossing, over 0.5 VDD, in
        the march and in the transient alike. This is the charge that the driving stage delivers up
        to its own delay threshold, the window of a CCS receiver's first capacitance. A falling input
-       gets most of its Miller charge after that point, so the 20 to 80 percent window made falling
-       inputs look 15 to 25 percent heavier than the driver sees (uf_clkinv_4 A fall 7.94 fF against
-       6.50 fF). Three-state outputs keep the slew window and the range over both windows.
+       gets most of its Miller charge after that point, so in the 20 to 80 percent window the
+       falling ranges' upper ends, which OpenSTA's late analysis loads, were 28 to 49 percent above
+       the charge up to the threshold (uf_clkinv_4 A fall 9.76 against 6.66 fF, and 7.94 against
+       6.51 fF at the nominal point). Three-state outputs keep the slew window and the range over
+       both windows.
    * - capacitance ranges
      - least and greatest over every slew, load and sensitizing state of the index
      - Unchanged in their conditions (every slew up to the pin's max_transition, every load of the
