@@ -146,6 +146,11 @@ def sensitizing_states(function: str, inputs: list[str], pin: str) -> list[dict[
     return states
 
 
+def when_text(state: dict[str, int], inputs: list[str]) -> str:
+    """A side state as a Liberty `when`, in the cell's input order (A1&!A2)."""
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in inputs if pin in state)
+
+
 def sense(function: str, inputs: list[str], pin: str, state: dict[str, int]) -> str:
     low = evaluate(function, {**state, pin: False})
     high = evaluate(function, {**state, pin: True})

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import kit
+from . import conditions, kit
 from .built import cell_path, merged_path
 
 CELLS_TOML = kit.ROOT / "cells" / "cells.toml"
@@ -399,8 +399,7 @@ def select_arcs(timing: dict, twin: str, corner_name: str, entry: dict, where: s
                 stray = sorted(set(state) - set(entry["inputs"]))
                 if stray or arc["related_pin"] in state:
                     raise LibertyError(f"{where}: side state {state} of {arc_name(twin, corner_name, arc)}")
-                arc = arc | {"when": "&".join(pin if state[pin] else f"!{pin}" for pin in entry["inputs"]
-                                               if pin in state)}
+                arc = arc | {"when": conditions.when_text(state, entry["inputs"])}
             elif len(members) > 1:
                 raise LibertyError(f"{where}: {arc_name(twin, corner_name, arc)} shares its group but has no side state")
             chosen.append(arc)

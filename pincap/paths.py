@@ -1249,11 +1249,13 @@ def path_stages(path: TimedPath) -> list[dict]:
     return stages
 
 
-def stage_arc(twin, stage: dict, levels: dict):
-    """The timing step's arc of one stage under the side levels around it, or None for a disable arc."""
+def stage_arc(twin, stage: dict, levels: dict, arcs: tuple | None = None):
+    """The timing step's arc of one stage under the side levels around it, or None for a disable arc.
+
+    arcs is the twin's timing.cell_arcs, where the caller already has them."""
     from . import timing
 
-    measured, listed = timing.cell_arcs(twin)
+    measured, listed = arcs or timing.cell_arcs(twin)
     pin, output = stage["pin"], stage["output"]
     if twin.three_state.get(output) and pin in _support(twin.three_state[output]):
         if _turns_off(twin, output, pin, stage["input_edge"]):
@@ -1280,6 +1282,8 @@ def table_shares(netlist: Netlist, twins: dict, corner, library: Library, rows: 
     from .liberty import read_back
 
     written = read_back(library.path)
+    instances = {instance.name: instance for instance in netlist.instances}
+    arcs_of = {name: timing.cell_arcs(twin) for name, twin in twins.items()}
     wanted: dict = {}
     plans = []
     for row in rows:
@@ -1289,10 +1293,10 @@ def table_shares(netlist: Netlist, twins: dict, corner, library: Library, rows: 
         plan = []
         for stage in path_stages(late[key]):
             twin = twins[stage["cell"]]
-            instance = next(item for item in netlist.instances if item.name == stage["instance"])
+            instance = instances[stage["instance"]]
             side = {pin: int(levels[netlist.node(instance.pins[pin])]) for pin in twin.inputs
                     if pin != stage["pin"] and levels.get(netlist.node(instance.pins[pin])) is not None}
-            arc = stage_arc(twin, stage, side)
+            arc = stage_arc(twin, stage, side, arcs_of[twin.name])
             if arc is None:
                 plan = None
                 break

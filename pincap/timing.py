@@ -467,10 +467,6 @@ class Arc:
         return text + (f" when {self.when}" if self.when else "")
 
 
-def when_text(state: dict[str, int], inputs: list[str]) -> str:
-    return "&".join(pin if state[pin] else f"!{pin}" for pin in inputs if pin in state)
-
-
 def cell_arcs(cell) -> tuple[list[Arc], list[Arc]]:
     """Combinational arcs, and the three-state enable and disable arcs of each enable pin."""
     measured, listed = [], []
@@ -485,7 +481,7 @@ def cell_arcs(cell) -> tuple[list[Arc], list[Arc]]:
             for state in states:
                 measured.append(Arc(
                     output, pin, tuple(state.items()), conditions.sense(function, cell.inputs, pin, state),
-                    when_text(state, cell.inputs) if len(states) > 1 else ""))
+                    conditions.when_text(state, cell.inputs) if len(states) > 1 else ""))
         if disable:
             for pin in cell.inputs:
                 if pin not in re.findall(r"[A-Za-z_][A-Za-z_0-9]*", disable):
