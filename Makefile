@@ -1,6 +1,10 @@
 # ufet-pincap flow: each target is one step of `python -m pincap`
 
 PYTHON ?= build/venv/bin/python
+# the specification's nine corners; make lib builds the default one, make test all of them
+ALL_CORNERS = tt_025C_1v80 ss_025C_1v80 ff_025C_1v80 tt_n55C_1v80 ss_n55C_1v80 ff_n55C_1v80 tt_125C_1v80 ss_125C_1v80 ff_125C_1v80
+# the corners whose timed paths are run: the default, the slowest and the fastest
+PATH_CORNERS = tt_025C_1v80 ss_125C_1v80 ff_n55C_1v80
 CORNERS ?= tt_025C_1v80
 CELLS ?= uf_clkinv_4 uf_nor3_1 uf_a21oi_1 uf_mux2i_1 uf_ebufn_2 uf_buf_8
 # every twin's devices get tables, so a test can solve any twin at a built corner
@@ -57,22 +61,26 @@ timing: $(TIMING)
 caps: $(CAPS)
 reference: $(REFERENCE)
 
-$(TIMING): build/timing/%.json: $(COMMON) pincap/timing.py decks/arc_delay.sp | venv
+$(TIMING): build/timing/%.json: $(COMMON) pincap/timing.py $(wildcard decks/arc_*.sp) | venv
 	$(TIMED) $(PINCAP) timing --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
 $(CAPS): build/caps/%.json: build/timing/%.json $(TABLES) $(COMMON) pincap/caps.py pincap/iam.py pincap/interp.py | venv
 	$(TIMED) $(PINCAP) caps --corners $(call corner_of,$@) --cells $(call cell_of,$@)
 
+# a corner's own cells, for the rules of one corner
+.SECONDEXPANSION:
+corner_files = $(foreach cell,$(CELLS),build/$(1)/$(2)/$(cell).json)
+
 # one call a corner, so the cells' sessions share the workers
-$(REFERENCE): build/reference/%.built: $(TIMING) $(CAPS) $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
+$(REFERENCE): build/reference/%.built: $$(call corner_files,timing,$$*) $$(call corner_files,caps,$$*) $(COMMON) pincap/reference.py decks/pin_charge.sp | venv
 	$(TIMED) $(PINCAP) reference --corners $* --cells $(CELLS)
 	@mkdir -p $(@D) && touch $@
 
 lib: $(LIBS)
 
-$(LIBS): $(CAPS) $(TIMING) pincap/liberty.py signoff/pending
-	$(PINCAP) lib --corners $(CORNERS) --cells $(CELLS)
-	$(PINCAP) merge --corners $(CORNERS)
+$(LIBS): build/lib/pincap_%.lib: $$(call corner_files,timing,$$*) $$(call corner_files,caps,$$*) pincap/liberty.py signoff/pending
+	$(PINCAP) lib --corners $* --cells $(CELLS)
+	$(PINCAP) merge --corners $*
 
 gates: lib reference
 	$(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
@@ -87,11 +95,15 @@ pending:
 	@echo "signoff/pending, the list of unmet figures and open items:"
 	@cat signoff/pending
 
-test: cells tables lib reference
+# make test builds every corner, a few steps at a time, each with its own ngspice workers
+BUILD_JOBS ?= 4
+
+test: venv
+	$(TIMED) $(MAKE) --no-print-directory -j$(BUILD_JOBS) cells tables lib reference CORNERS="$(ALL_CORNERS)"
 	$(TIMED) $(PYTHON) -m pytest -q
-	$(TIMED) $(PINCAP) gates --corners $(CORNERS) --cells $(CELLS)
-	$(TIMED) $(PINCAP) paths --corners $(CORNERS)
-	$(TIMED) $(PINCAP) cost --corners $(CORNERS)
+	$(TIMED) $(PINCAP) gates --corners $(ALL_CORNERS) --cells $(CELLS)
+	$(TIMED) $(PINCAP) paths --corners $(PATH_CORNERS)
+	$(TIMED) $(PINCAP) cost --corners tt_025C_1v80
 	$(TIMED) signoff run signoff/pincap.toml
 	@$(MAKE) --no-print-directory pending
 

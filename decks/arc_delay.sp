@@ -35,15 +35,16 @@ ${alters}
     set edge = fall
     set start = ${high}
     set end = ${low}
-    stop when v($$node) < ${settled_low}
+    stop when v($$node) < ${settled_low} when v(reference) > ${half}
   else
     set edge = rise
     set start = ${low}
     set end = ${high}
-    stop when v($$node) > ${settled_high}
+    stop when v($$node) > ${settled_high} when v(reference) > ${half}
   end
 
-  * one output edge from the DC operating point, until the output is near its rail or the stop time
+  * one output edge from the DC operating point, until the output is near its rail and the related pin
+  * past its threshold (a fast cell on a slow ramp can settle first), or the stop time
   tran $$&m $$&s 0 $$&m
 
   * the related pin follows the reference ramp exactly, so the trigger is taken from it

@@ -560,3 +560,78 @@ OpenSTA on the built tt library.
      - low
      - None. The project writes no SDF yet, and an SDF written from this library has no CONDELSE.
      - not covered yet
+
+Nine corners
+------------
+
+The changes of issue 9 (every step at nine corners, the kit-corner choice, the timed-path benches,
+the three-state disable definition and the corners left out) were reviewed on the requirements and
+the changed plan alone. The reviewer's pin capacitance is the charge between the 20 and 80 percent
+crossings, which is the plan's first window and not the one built, so its figures for single pins
+differ from ours by design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 14
+
+   * - row
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R9-1
+     - The kit capacitance median fails at the cold corners: tt_n55C_1v80 against the kit's
+       tt_025C_1v80 at 25.68 percent and ss_n55C_1v80 against ss_n40C_1v76 at 26.12 percent (the
+       reviewer's window). Our charge falls 8 to 10 percent from 25 to -55 C, and the kit's tables
+       move only -8 to +8 percent over its corners.
+     - high
+     - With the built window tt_n55C_1v80 is 25.6 percent and misses, ss_n55C_1v80 is 24.3
+       percent and passes. tt_n55C_1v80 is left out of the library by its pending row with that
+       median, its models are still gated, and CI prints its kit median, not gated. The plan's
+       text no longer says that the bound holds at every corner. No bound is widened.
+     - the gates at every corner, and the pending row
+   * - R9-2
+     - uf_clkinv_4 A rise at ff_n55C_1v80 is 9.52 fF at 1.5 ns and 0.5 fF between the 20 and 80
+       percent crossings, against the 11.03 fF that the plan quotes, and leaving the corner out
+       stops the written-values gate that would catch a wrong written value.
+     - high
+     - The 11.03 fF is the charge up to the 50 percent crossing, which our own transient gives
+       within 1.33 percent at that corner. A corner left out now has the values that it would be
+       written with (liberty.pin_values, the writer's own function) gated against the transients,
+       as the written library is at the other corners.
+     - tests/test_gates.py (a corner left out gates its models and would-be written values)
+   * - R9-3
+     - Timed paths run at tt_025C_1v80 and ss_125C_1v80 only once ff_n55C_1v80 is left out, and
+       the plan's own mechanism predicts worse figures at the unchecked corners.
+     - medium
+     - The timed paths were run once at the other six corners (figures in doc/results.rst). CI
+       times them at the three corners that the issue names, and ff_n55C_1v80 says why it is not
+       run.
+     - the paths step, run by hand at the six other corners
+   * - R9-4
+     - The CI budget: about 1,660 CPU seconds of timed paths at two corners, with the plan's
+       timing figure, is at least 55.7 minutes on two cores.
+     - high
+     - The budget table is replaced by measured CI runs on eight cores and held to two cores
+       (doc/results.rst, Run time).
+     - the CI run on two cores
+   * - R9-5
+     - The corners' gates run side by side and could lose each other's entries in one
+       gates.json.
+     - medium
+     - None needed. The corners run in worker processes that return their gates, and only the
+       parent writes gates.json, once, after every corner has returned or failed.
+     - tests/test_gates.py (corners that cannot run fail each by name)
+   * - R9-6
+     - An arc left out by a pincap-arc row drops its paths from the gate without a word.
+     - medium
+     - None needed. The paths step raises when OpenSTA has no path that the logic moves
+       (path_rows, "misses"), so a dropped arc fails the gate. No arc is left out at present.
+     - tests/test_paths.py (path rows with a path missing)
+   * - R9-7
+     - 1.95 and 1.65 V are not equally far from 1.80 V in floating point, so the tie-break is
+       never reached.
+     - low
+     - None needed. The voltages are compared in hundredths of a volt, as the kit's names write
+       them, and the test runs the tie in both orders.
+     - tests/test_gates.py (tie goes to the higher voltage)

@@ -361,27 +361,35 @@ follows the length of its pull. That item stands in its own 'tool:' row.
 
 signoff does not simulate disable arcs, so that measurement is ours. Z is held at the 50 percent
 threshold by a source, as by the driver that takes the bus over, and the delay runs from TE_B's
-50 percent crossing until the driver's current into that source falls for the last time through
-10 percent of its value before the edge. Past that point the driver has let go, and what is left
-is the stack node behind X4 and X8 (or X1 and X11) draining into Z. cell_rise is 0 to Z (A low),
-cell_fall is 1 to Z (A high), and the transitions are the scalar 0, because Z floats once the
-driver is off. Nothing loads a held output, so a table is constant along its load axis, and it is
-refined along the slews like any other table. The crossing runs onto the stack node's shoulder
-between 0.032 and 0.034 ns (1 to Z moves from 35.4 to 30.8 ps), and the midpoint runs add four
-slews there. A run steps a two-hundredth of its ramp (0.5 ps to 2.5 ps) and goes on 0.5 ns past
+50 percent crossing until the channel current of the four devices on Z (X1, X11, X4 and X8, their
+BSIM4 drain currents summed) falls through 10 percent of its value before the edge. Past that
+point the driver has let go, and what is left is the stack node behind X4 and X8 (or X1 and X11)
+draining into Z. ngspice gives each device's [id] unsigned, in its own conducting direction, so
+the kit's swapped pairs add rather than cancel, and before the edge the sum equals the current
+into the holding source. We read the channel current and not the current into the source,
+because the source also carries TE_B's coupling, which stops when the ramp ends. Where the ramp's
+end fell near the crossing, the source current's delay jumped by 4 to 8 ps between slews 0.5 ps
+apart (1 to Z at seven of the nine corners, 35.4 to 31.1 ps at tt between 0.0325 and 0.0330 ns),
+and no table point can follow a step. The channel current moves by at most 0.39 ps between such
+slews at every corner, over 2,981 slews from 0.01 to 1.5 ns, and crosses its 10 percent level
+once. cell_rise is 0 to Z (A low), cell_fall is 1 to Z (A high), and the transitions are the
+scalar 0, because Z floats once the driver is off. Nothing loads a held output, so a table is
+constant along its load axis, and it is refined along the slews like any other table. At tt the
+eight base slews meet the arc bound at every midpoint (worst 1.52 ps against 2 ps, 1 to Z at
+0.031 ns). A run steps a two-hundredth of its ramp (0.5 ps to 2.5 ps) and goes on 0.5 ns past
 it. Against a tenth of that step the delays stay within 0.013 of the arc bound. A run whose
 driver carries under 1 uA before the edge, or still carries more than 10 percent of it at the
 end, raises.
 
-The delay is negative at slow slews for 1 to Z (-108.5 ps at 1.5 ns). X6 and X10 are pfets whose
+The delay is negative at slow slews for 1 to Z (-113.5 ps at 1.5 ns at tt). X6 and X10 are pfets whose
 gate is TE_B itself, so their current falls all along the ramp and is down to a tenth before TE_B
 reaches 0.9 V. That is when the driver really lets go, so a hand-over that relies on it is free of
 contention from this driver. The kit's own 1 to Z tables go negative in the same way.
 
 Two other definitions run beside it, and the timing result keeps both. Our earlier one is the
 same run read at half the current (``held_half``). It marks a driver that still carries half its
-current, so it is early by construction, 10 to 53 ps before the written one for 0 to Z and 23 to
-423 ps before it for 1 to Z over the base slews. The usual characteriser's one (``resistor``) loads Z with a
+current, so it is early by construction, 9 to 52 ps before the written one for 0 to Z and 15 to
+418 ps before it for 1 to Z over the base slews. The usual characteriser's one (``resistor``) loads Z with a
 resistor to the other rail beside the load and times a move of 10 percent of VDD from the driven
 level. The driver holds Z low through about 1.4 kohm and high through about 4.5 kohm, so a
 resistor that keeps the driven level within 1 percent of its rail at every corner is 1 Mohm
@@ -395,7 +403,8 @@ path on designs/shared_bus.v.
 
 The kit does not say how it measured its disable tables, and they are nearly flat along the load
 axis. We read them at our outside load plus Z's own 2.754 fF, as for every Z table. At 0.5 fF
-outside the cell (``pincap timing`` at tt, the build of the commit that doc/results.rst names):
+outside the cell (``pincap timing`` at tt of issue 9's build, the written and held_half columns;
+the kit and resistor columns are from the build of the commit that doc/results.rst names):
 
 .. list-table::
    :header-rows: 1
@@ -404,20 +413,20 @@ outside the cell (``pincap timing`` at tt, the build of the commit that doc/resu
      - 0 to Z: kit, written, held_half, resistor
      - 1 to Z: kit, written, held_half, resistor
    * - 0.01 ns
-     - 46.7, 29.6, 19.6, 798 ps
-     - 37.4, 34.5, 11.5, 1163 ps
+     - 46.7, 28.8, 19.6, 798 ps
+     - 37.4, 26.3, 11.5, 1163 ps
    * - 0.0856 ns
-     - 72.8, 51.8, 37.6, 830 ps
-     - 31.8, 23.8, -17.5, 970 ps
+     - 72.8, 50.6, 37.6, 830 ps
+     - 31.8, 18.3, -17.5, 970 ps
    * - 0.358 ns
-     - 114.3, 72.5, 50.0, 798 ps
-     - 4.6, -5.1, -116.4, 842 ps
+     - 114.3, 72.0, 50.0, 798 ps
+     - 4.6, -10.3, -116.4, 842 ps
    * - 1.5 ns
-     - 157.1, 56.1, 3.1, 743 ps
-     - -103.7, -108.5, -531.1, 766 ps
+     - 157.1, 55.5, 3.1, 743 ps
+     - -103.7, -113.5, -531.1, 766 ps
 
-The written definition follows the kit's 1 to Z within 10 ps at every slew. Its 0 to Z lies 17 to
-101 ps under the kit's, most at slow slews, where the kit's grows and ours falls back. The kit
+The written definition follows the kit's 1 to Z within 15 ps at every slew. Its 0 to Z lies 18 to
+102 ps under the kit's, most at slow slews, where the kit's grows and ours falls back. The kit
 timing median leaves the disable arcs out, and ``pincap timing`` prints the three definitions at
 0.1 ns and 5 fF and their medians against the kit.
 

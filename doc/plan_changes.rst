@@ -143,8 +143,8 @@ uf_mux2i_1 and uf_ebufn_2 at tt_025C_1v80 changed the plan in these rows.
      - listed in Liberty, no measurement named
      - signoff does not simulate disable arcs, so the measurement is ours. The output is held at
        the threshold by a source, and the delay runs from the input's 50 percent crossing until the
-       driver's current into that source falls for the last time through 10 percent of its value
-       before the edge. cell_rise is 0 to Z (the output driven low before), cell_fall is 1 to Z,
+       driver's current into that source first falls through 10 percent of its value before the
+       edge (the last such crossing at first, which jumped between two slews at ff and -55 C). cell_rise is 0 to Z (the output driven low before), cell_fall is 1 to Z,
        and the transitions are the scalar 0 because the output floats. The same run read at half
        the current (our earlier definition) and a 1 Mohm resistor to the other rail timed to a
        10 percent move are kept in the timing result as reported figures. The kit timing median
@@ -381,3 +381,79 @@ side states without `when`.
      - one late error a path, and the ranges' share
      - Also the share of the tables between points (each stage run alone in ngspice at OpenSTA's
        slew and load) and the written values' share (what is left), printed beside the gate.
+
+Nine corners
+------------
+
+Issue 9 built the other eight corners. These rows change the plan's gates, timed paths and job
+control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - plan
+     - as built, and why
+   * - kit capacitance at every corner
+     - the kit's table of the same cell, at each corner where the kit ships one
+     - Every corner is compared with the kit's table of the same process that is nearest in
+       temperature, then in voltage, and the report names it (ss_025C_1v80 against
+       ss_n40C_1v76, ff_125C_1v80 against ff_100C_1v95, tt_n55C_1v80 against tt_025C_1v80). A tie
+       in voltage goes to the higher one, as at ff_125C_1v80, where 1.95 and 1.65 V lie equally
+       far from 1.80 V. The 25 percent median is gated at every corner, because capacitance
+       moves little with temperature and supply, and it misses at tt_n55C_1v80 (25.6 percent),
+       which is left out. The kit timing median is gated only at tt_025C_1v80, the one corner
+       that the kit ships as ours.
+   * - end of a timing run
+     - the run stops once the output is near its rail
+     - The run stops once the output is near its rail and the related pin is past its threshold.
+       At ff and -55 C, uf_clkinv_4 on the slowest ramp into the lightest load pulls Y to its rail
+       before A reaches 0.9 V, so the delay is negative (-84 ps) and the old stop ended the run
+       before the trigger.
+   * - timed-path benches
+     - one run a stimulus, the input rising and then falling, 4 ns apart
+     - Each edge is its own run from the DC operating point, as in the timing tables. After the
+       edge the run waits for OpenSTA's latest late arrival from that input plus three times the
+       slowest slew at a path's end, at least 0.5 ns, and a run whose outputs did not settle goes
+       again with three times the wait, at most twice. The second edge of the old runs inherited
+       the slow nodes of the first (stack nodes and side branches), which made 108 fall paths at
+       tt up to 1.65 percent faster than from DC. The step's CPU time at tt fell from about
+       1180 s to 830 s.
+   * - job control of the timed paths
+     - a process pool a step
+     - The designs and corners of the step run side by side in threads, and every ngspice job
+       of theirs goes to one process pool, whose workers are spawned. The paths step at tt went
+       from 504 s to 144 s on six workers.
+   * - build of the nine corners
+     - make, one step after another
+     - make test builds the corners with four make jobs, each with its own ngspice workers, and
+       the gates of the corners run side by side.
+   * - a corner or arc that misses
+     - a pending row NAME:liberty:CELL/CORNER/present leaves a cell out
+     - NAME:liberty:CORNER/present leaves a whole corner out, and the corner has no [[corner]] in
+       signoff/pincap.toml. Its models and the values that it would be written with are still
+       gated, its kit capacitance median is printed and not gated, and the timed paths say that
+       they did not run and why. A missed arc is left out of its cell by a row
+       pincap-arc:CELL/CORNER/ARC, which the lib step requires for every arc that misses and
+       rejects for one that does not.
+   * - three-state disable delay
+     - the current into the source that holds Z falls for the last time through 10 percent
+     - The summed channel current of the devices on Z falls through 10 percent of its value before
+       the edge. The current into the source also carries TE_B's coupling, which stops when the
+       ramp ends. Where that fell near the crossing, the delay jumped by 4 to 8 ps between slews
+       0.5 ps apart (1 to Z at seven of the nine corners), which no table point can follow, and
+       the arc missed its bound at tt_n55C_1v80 and ff_n55C_1v80 (first crossing: at four corners).
+       The channel current moves by at most 0.39 ps between such slews at every corner, over
+       2,981 slews from 0.01 to 1.5 ns.
+   * - corners written
+     - all nine
+     - Seven. tt_n55C_1v80 misses the kit capacitance median (25.6 percent) and ff_n55C_1v80 the
+       timed paths (+13.43 percent, fanout_case[fast_heavy] a fall to y0 fall), so both stand in
+       signoff/pending with those figures. At ff_n55C_1v80 OpenSTA's late analysis loads each
+       receiver with the upper end of its range (uf_clkinv_4 A rise 11.03 fF at 1.5 ns and
+       0.5 fF), where that path's receivers draw 9.50 fF (0.525 ns, 100 fF). Narrower spans were
+       tried with OpenSTA alone against the same ngspice runs. Loads from the second index point
+       still gave +12.53 percent, and slews up to 0.358 ns passed only by taking select_tied's
+       falling path to -9.97 percent at ss_125C_1v80 while no longer bounding the pin, so the
+       ranges keep their full span.

@@ -179,11 +179,12 @@ The other two Z items (the A to Z rise delay at 65.3 fF and the TE_B enable fall
 points at 49.3 fF) pass, because their loads are heavy enough that the shift stays inside the
 bound. All 14 stand in one 'tool:' row.
 
-The disable arcs are written from the run that holds Z at 0.9 V, at the moment the driver's
-current falls through a tenth of its value. At the timed-path gate's 0.1 ns and 5 fF, 0 to Z takes
-53.4 ps and 1 to Z 22.0 ps. The same run read at half the current gives 38.9 and -22.7 ps, and a
-1 Mohm resistor to the other rail gives 1369.3 and 1500.1 ps. Over the points of our index inside
-the kit's, the medians are:
+The disable arcs are written from the run that holds Z at 0.9 V, at the moment the channel current
+of the devices on Z falls through a tenth of its value (issue 9's build; the current into the
+holding source jumped between nearby slews where TE_B's ramp ended, doc/method.rst). At the
+timed-path gate's 0.1 ns and 5 fF, 0 to Z takes 52.2 ps and 1 to Z 16.5 ps. The current into the
+source read at half its value gives 38.9 and -22.7 ps, and a 1 Mohm resistor to the other rail
+gives 1369.3 and 1500.1 ps. Over the points of our index inside the kit's, the medians are:
 
 .. list-table::
    :header-rows: 1
@@ -192,20 +193,20 @@ the kit's, the medians are:
      - 0 to Z (cell_rise)
      - 1 to Z (cell_fall)
    * - kit
-     - 58.2 ps
-     - 37.0 ps
-   * - written, a tenth of the current
-     - 40.1 ps
-     - 30.0 ps
-   * - half the current
-     - 28.2 ps
-     - -0.4 ps
+     - 82.3 ps
+     - 31.1 ps
+   * - written, a tenth of the channel current
+     - 53.0 ps
+     - 12.7 ps
+   * - half the current into the source
+     - 33.8 ps
+     - -33.7 ps
    * - 1 Mohm resistor, 10 percent move (lightest and nominal load only)
-     - 943.7 ps
-     - 1137.9 ps
+     - 943.1 ps
+     - 1124.4 ps
 
 doc/method.rst gives the values slew by slew. The written tables follow the kit's 1 to Z within
-10 ps at every slew and lie 17 to 101 ps under its 0 to Z.
+15 ps at every base slew and lie 18 to 102 ps under its 0 to Z.
 
 Accuracy gates
 --------------

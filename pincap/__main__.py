@@ -74,9 +74,13 @@ def _lib(args) -> int:
 
 
 def _merge(args) -> int:
-    from .liberty import merge
+    from .liberty import corner_key, left_out, merge
 
+    keys = left_out()
     for name in args.corners:
+        if corner_key(name) in keys:
+            print(f"{name}: left out by signoff/pending, so nothing is merged")
+            continue
         print(merge(name))
     return 0
 

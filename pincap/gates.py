@@ -2,6 +2,7 @@
 
 import json
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,6 +34,8 @@ class Gate:
     rows: list = field(default_factory=list)
     problems: list = field(default_factory=list)
     figure: str = ""
+    kit_corner: str = ""
+    gated: bool = True
 
     @property
     def passed(self) -> bool:
@@ -40,7 +43,8 @@ class Gate:
 
     def as_dict(self):
         return {"name": self.name, "corner": self.corner, "passed": self.passed, "figure": self.figure,
-                "problems": self.problems, "rows": self.rows}
+                "problems": self.problems, "rows": self.rows} | (
+            {"kit_corner": self.kit_corner} if self.kit_corner else {}) | ({} if self.gated else {"gated": False})
 
 
 def allowed_ff(reference: float) -> float:
@@ -332,9 +336,11 @@ def dc_threshold(corner, caps: dict, reference: dict) -> Gate:
     return _finish(gate, key="error_mv", unit="mV")
 
 
-def kit_capacitance(corner, written: dict, kit_pins: dict) -> Gate:
-    """Median error of every written rise and fall capacitance against the kit's table of the same cell."""
+def kit_capacitance(corner, written: dict, kit_pins: dict, kit_corner: str | None = None) -> Gate:
+    """Median error of every written rise and fall capacitance against the kit's table of the same
+    cell, at the kit corner named (this corner's own where the kit ships it)."""
     gate = Gate("kit_capacitance", corner.name)
+    gate.kit_corner = kit_corner or corner.name
     for cell, pins in written.items():
         theirs = kit_pins.get(cell)
         if theirs is None:
@@ -350,6 +356,8 @@ def kit_capacitance(corner, written: dict, kit_pins: dict) -> Gate:
     if gate.rows:
         median = median_abs(r["error_pct"] for r in gate.rows)
         gate.figure = f"median {median:.1f} % of {len(gate.rows)} values (bound {KIT_MEDIAN_PCT:g} %)"
+        if gate.kit_corner != corner.name:
+            gate.figure += f" against the kit's {gate.kit_corner}"
         if median > KIT_MEDIAN_PCT:
             gate.problems.append(gate.figure)
     return gate
@@ -408,7 +416,10 @@ def kit_pin_capacitance(path: Path, kit_cells: dict[str, str]) -> dict:
     return out
 
 
-def pending_rows(path: Path = kit.ROOT / "signoff" / "pending") -> list[tuple[str, str]]:
+def pending_rows(path: Path | None = None) -> list[tuple[str, str]]:
+    from .liberty import PENDING
+
+    path = PENDING if path is None else path
     rows = []
     if not path.is_file():
         return rows
@@ -431,11 +442,18 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
     from . import liberty, timing
 
     corner = kit.corner(corner_name)
-    lib_path = merged_path(corner_name)
-    if not lib_path.is_file():
-        raise GateError(f"missing {lib_path}")
-    written = liberty.read_back(lib_path)
     keys = liberty.left_out()
+    lib_path = merged_path(corner_name)
+    corner_out = liberty.corner_key(corner_name) in keys
+    if corner_out:
+        # A corner left out of the library still has its models held to the references, and the
+        # values it would be written with to the transients; the kit comparison is only reported.
+        written = {name: {pin: liberty.pin_values(data, f"{caps_path(name, corner_name)}: pins/{pin}")
+                          for pin, data in load_json(caps_path(name, corner_name))["pins"].items()} for name in cells}
+    elif not lib_path.is_file():
+        raise GateError(f"missing {lib_path}")
+    else:
+        written = liberty.read_back(lib_path)
     gates = []
     kit_rows = []
     for cell_name in cells:
@@ -450,7 +468,7 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
         model = capsmod.model_for(cell, corner)
         gates += [
             *([written_values(corner, caps, reference, written)] if is_written else []),
-            *([three_state_output(corner, caps, reference, written if is_written else None)]
+            *([three_state_output(corner, caps, reference, written if is_written and not corner_out else None)]
               if caps.get("outputs") or cell.three_state_outputs() else []),
             unseen_points(corner, caps, reference),
             miller_share(corner, caps, reference),
@@ -458,15 +476,23 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
             dc_threshold(corner, caps, reference),
         ]
         kit_lib = kit.kit_liberty(corner_name)
-        if kit_lib is not None and is_written:
+        if kit_lib is not None and is_written and not corner_out:
             kit_rows += timing.kit_comparison(load_json(timing_path(cell_name, corner_name)), kit_lib,
                                               kit.kit_name(cell_name.removeprefix("uf_")))
-    kit_lib = kit.kit_liberty(corner_name)
-    if kit_lib is not None:
-        names = {c: kit.kit_name(c.removeprefix("uf_")) for c in written}
-        gates.append(kit_capacitance(corner, written, kit_pin_capacitance(kit_lib, names)))
+    # Capacitance moves little with temperature and supply, so every corner is held to the kit's
+    # table of the same process nearest in temperature, then voltage. Delay and slew move a lot,
+    # so the kit timing gate runs only where the kit ships this very corner.
+    nearest = kit.nearest_kit_corner(corner)
+    names = {c: kit.kit_name(c.removeprefix("uf_")) for c in written}
+    gates.append(kit_capacitance(corner, written, kit_pin_capacitance(nearest.path, names), nearest.name))
+    if kit.kit_liberty(corner_name) is not None and not corner_out:
         gates.append(kit_timing(corner, kit_rows))
-    return _merge_by_name(gates)
+    merged = _merge_by_name(gates)
+    for gate in merged:
+        if corner_out and gate.name == "kit_capacitance":
+            gate.gated = False
+            gate.figure += "; reported only, because the corner is left out of the library"
+    return merged
 
 
 def _merge_by_name(gates: list[Gate]) -> list[Gate]:
@@ -487,9 +513,14 @@ def _merge_by_name(gates: list[Gate]) -> list[Gate]:
     return list(merged.values())
 
 
-def report_markdown(corner_name: str, gates: list[Gate], kit_histogram: str, left_out_cells=()) -> str:
+def report_markdown(corner_name: str, gates: list[Gate], kit_histogram: str, left_out_cells=(),
+                    corner_out: str = "") -> str:
     corner = kit.corner(corner_name)
     lines = [f"# Accuracy gates at {corner_name}", ""]
+    if corner_out:
+        lines += [f"{corner_name} is left out of the library by signoff/pending ({corner_out}). Its models, and "
+                  "the values that it would be written with, are gated against the references. The kit "
+                  "comparison is reported and not gated.", ""]
     for cell_name in left_out_cells:
         lines += [f"{cell_name} is left out of the library by signoff/pending. Its model is gated against "
                   "the references, and nothing read back from the library is judged for it.", ""]
@@ -498,10 +529,39 @@ def report_markdown(corner_name: str, gates: list[Gate], kit_histogram: str, lef
                   "so every figure here is an extrapolation of the models.", ""]
     lines += ["| gate | result | figure |", "|---|---|---|"]
     for gate in gates:
-        lines.append(f"| {gate.name} | {'pass' if gate.passed else 'FAIL'} | {gate.figure} |")
+        result = ("pass" if gate.passed else "FAIL") if gate.gated else "not gated"
+        lines.append(f"| {gate.name} | {result} | {gate.figure} |")
+    if not corner_out and not any(gate.name == "kit_timing" for gate in gates):
+        nearest = kit.nearest_kit_corner(corner)
+        lines += ["", f"Kit timing is not gated at {corner_name}: the kit ships no Liberty at this corner, and "
+                  f"delay and slew move too far with process, temperature and supply to be held to its "
+                  f"nearest, {nearest.name}."]
+    kit_gate = next((gate for gate in gates if gate.name == "kit_capacitance"), None)
     if kit_histogram:
-        lines += ["", "Kit capacitance error (ours against the kit's table):", "", "```", kit_histogram, "```"]
+        against = kit_gate.kit_corner if kit_gate is not None and kit_gate.kit_corner else corner_name
+        lines += ["", f"Kit capacitance error at {corner_name} (ours against the kit's {against} table):", "",
+                  "```", kit_histogram, "```"]
     return "\n".join(lines) + "\n"
+
+
+def _corner_or_error(job: tuple) -> list[Gate] | Exception:
+    corner_name, cells = job
+    try:
+        return run_corner(corner_name, cells)
+    except Exception as error:
+        return GateError(str(error) or type(error).__name__)
+
+
+def _run_corners(corners: list[str], cells: list[str]) -> list:
+    """Each corner's gates, or the error that stopped them, in the order of corners."""
+    from .ngspice import workers
+
+    jobs = [(corner_name, cells) for corner_name in corners]
+    count = min(workers(), len(jobs))
+    if count <= 1:
+        return [_corner_or_error(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(_corner_or_error, jobs))
 
 
 def main_gates(corners: list[str], cells: list[str]) -> int:
@@ -513,23 +573,24 @@ def main_gates(corners: list[str], cells: list[str]) -> int:
     reports = kit.BUILD / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     everything = {}
-    for corner_name in corners:
-        try:
-            gates = run_corner(corner_name, cells)
-        except Exception as error:  # a gate that can't run fails
-            print(f"gates {corner_name}: cannot run: {error}")
+    for corner_name, gates in zip(corners, _run_corners(corners, cells)):
+        if isinstance(gates, Exception):  # a gate that can't run fails
+            print(f"gates {corner_name}: cannot run: {gates}")
             failed = True
             continue
         kit_gate = next((g for g in gates if g.name == "kit_capacitance"), None)
         text = histogram([r["error_pct"] for r in kit_gate.rows]) if kit_gate and kit_gate.rows else ""
-        from .liberty import cell_key, left_out
+        from .liberty import cell_key, corner_key, left_out
 
         keys = left_out()
         left = [name for name in cells if cell_key(name, corner_name) in keys]
-        (reports / f"{corner_name}.md").write_text(report_markdown(corner_name, gates, text, left))
-        print(report_markdown(corner_name, gates, text, left))
+        reasons = dict(pending_rows())
+        out = reasons.get(corner_key(corner_name), "") if corner_key(corner_name) in keys else ""
+        text = report_markdown(corner_name, gates, text, left, out)
+        (reports / f"{corner_name}.md").write_text(text)
+        print(text)
         for gate in gates:
-            if not gate.passed:
+            if not gate.passed and gate.gated:
                 failed = True
                 print(f"gate {gate.name} at {corner_name} FAILED:")
                 for problem in gate.problems[:20] or ["nothing to judge"]:

@@ -1,6 +1,7 @@
 """Where the sky130 kit keeps what we read, and the corners we characterise."""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -89,6 +90,51 @@ def cell_lef() -> Path:
 def kit_liberty(corner_name: str) -> Path | None:
     path = pdk_root() / "libs.ref" / KIT_LIBRARY / "lib" / f"{KIT_LIBRARY}__{corner_name}.lib"
     return path if path.is_file() else None
+
+
+_KIT_CORNER = re.compile(r"(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)")
+
+
+@dataclass(frozen=True)
+class KitCorner:
+    """One corner that the kit ships a Liberty for, read from the file's name."""
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    path: Path
+
+
+def kit_corners(folder: Path | None = None) -> list[KitCorner]:
+    """Every corner of the kit's Liberty folder, by file name; the _ccsnoise copies are left out."""
+    folder = Path(folder) if folder is not None else pdk_root() / "libs.ref" / KIT_LIBRARY / "lib"
+    if not folder.is_dir():
+        raise KitError(f"no kit Liberty folder at {folder}")
+    found = []
+    for path in sorted(folder.glob(f"{KIT_LIBRARY}__*.lib")):
+        name = path.name.removeprefix(f"{KIT_LIBRARY}__").removesuffix(".lib")
+        match = _KIT_CORNER.fullmatch(name)
+        if match is None:
+            continue
+        process, minus, degrees, volts, hundredths = match.groups()
+        temp = -float(degrees) if minus else float(degrees)
+        found.append(KitCorner(name, process, temp, int(volts) + int(hundredths) / 100, path))
+    return found
+
+
+def nearest_kit_corner(ours: "Corner", shipped: list[KitCorner] | None = None) -> KitCorner:
+    """The kit's corner of the same process that is nearest in temperature, then in voltage.
+
+    A tie in both is settled towards the higher voltage and then the higher temperature, so the
+    choice never hangs on the order of the files. Voltages are compared in hundredths of a volt,
+    as the names write them, so 1.95 and 1.65 V are equally far from 1.80 V.
+    """
+    shipped = kit_corners() if shipped is None else shipped
+    same = [c for c in shipped if c.process == ours.process]
+    if not same:
+        raise KitError(f"the kit ships no {ours.process} Liberty")
+    return min(same, key=lambda c: (abs(c.temp - ours.temp), abs(round(100 * c.vdd) - round(100 * ours.vdd)),
+                                    -c.vdd, -c.temp))
 
 
 def header_liberty() -> Path:

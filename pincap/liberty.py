@@ -221,6 +221,11 @@ def _corner_key(corner_name: str) -> str:
     return f"{SIGNOFF_NAME}:liberty:{corner_name}/present"
 
 
+def corner_key(corner_name: str) -> str:
+    """The pending key that leaves a whole corner out."""
+    return _corner_key(corner_name)
+
+
 def _check_left_out(keys: set[str], corner_name: str, twin: str | None = None):
     if _corner_key(corner_name) in keys:
         raise LeftOut(f"{corner_name} is left out by {_corner_key(corner_name)}")
@@ -489,15 +494,23 @@ def _pg_pin_lines(supply: str) -> list[str]:
     return lines + ["}"]
 
 
-def _input_lines(pin: str, caps_pin: dict, max_slew_ns: float, header: Header, where: str) -> list[str]:
-    """An input pin. Its rise and fall values are the upper ends of their ranges, so that a reader
-    without ranges loads a net as OpenSTA's late analysis does."""
+def pin_values(caps_pin: dict, where: str) -> dict:
+    """What an input pin is written with, in fF. Its rise and fall values are the upper ends of their
+    ranges, so that a reader without ranges loads a net as OpenSTA's late analysis does."""
     _, rise_low, rise_high = _edge(caps_pin, "rise", where)
     _, fall_low, fall_high = _edge(caps_pin, "fall", where)
+    return {"capacitance": 0.5 * (rise_high + fall_high), "rise_capacitance": rise_high, "fall_capacitance": fall_high,
+            "rise_capacitance_range": (rise_low, rise_high), "fall_capacitance_range": (fall_low, fall_high)}
+
+
+def _input_lines(pin: str, caps_pin: dict, max_slew_ns: float, header: Header, where: str) -> list[str]:
+    values = pin_values(caps_pin, where)
+    rise_low, rise_high = values["rise_capacitance_range"]
+    fall_low, fall_high = values["fall_capacitance_range"]
     return [
         f"pin ({quoted(pin)}) {{",
         "  direction : input;",
-        f"  capacitance : {header.capacitance(0.5 * (rise_high + fall_high))};",
+        f"  capacitance : {header.capacitance(values['capacitance'])};",
         f"  rise_capacitance : {header.capacitance(rise_high)};",
         f"  fall_capacitance : {header.capacitance(fall_high)};",
         f"  rise_capacitance_range ({header.capacitance(rise_low)}, {header.capacitance(rise_high)});",
@@ -782,9 +795,15 @@ def read_back(path: Path) -> dict:
 
 # command line
 
+def arc_key(name: str) -> str:
+    """The pending key that leaves one missed arc out of the library: its name with slashes for spaces."""
+    return f"{SIGNOFF_NAME}-arc:" + name.replace(" ", "/")
+
+
 def main_lib(corners: list[str], cells: list[str]) -> int:
     keys = left_out()
     missed = []
+    written = []
     for corner_name in corners:
         if _corner_key(corner_name) in keys:
             print(f"{corner_name}: left out by signoff/pending")
@@ -794,6 +813,7 @@ def main_lib(corners: list[str], cells: list[str]) -> int:
             if _cell_key(twin, corner_name) in keys:
                 print(f"{twin} at {corner_name}: left out by signoff/pending")
                 continue
+            written.append(f"{twin}/{corner_name}/")
             try:
                 print(f"wrote {write_cell(twin, corner_name)}")
             except MissedArcs as error:
@@ -801,6 +821,18 @@ def main_lib(corners: list[str], cells: list[str]) -> int:
                 missed += error.arcs
         print(f"merged {merge(corner_name)}")
 
+    # a missed arc is left out of the library; only a row of signoff/pending that names it lets the build pass
+    failed = False
     for name in missed:
-        print(f"missed arc, not written: {name}", file=sys.stderr)
-    return 1 if missed else 0
+        if arc_key(name) in keys:
+            print(f"missed arc, left out by signoff/pending: {name}")
+        else:
+            print(f"missed arc, not written: {name}", file=sys.stderr)
+            failed = True
+    listed = {arc_key(name) for name in missed}
+    prefix = f"{SIGNOFF_NAME}-arc:"
+    for key in sorted(keys):
+        if key.startswith(prefix) and key[len(prefix):].startswith(tuple(written)) and key not in listed:
+            print(f"signoff/pending leaves out {key}, but that arc meets its bound: remove the row", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0

@@ -1,7 +1,9 @@
 """Running ngspice in batch mode: one run folder a job, one thread a run."""
 
+import contextlib
 import functools
 import hashlib
+import multiprocessing
 import os
 import re
 import subprocess
@@ -122,10 +124,29 @@ def workers() -> int:
     return max(1, int(value)) if value else max(1, os.cpu_count() or 1)
 
 
+_shared = None
+
+
+@contextlib.contextmanager
+def shared_pool(count: int | None = None):
+    """One process pool for every run_all inside, so that steps running side by side in threads
+    share the workers. Its workers are spawned, not forked, because the threads are already running."""
+    global _shared
+    if _shared is not None:
+        raise NgspiceError("a shared pool is already open")
+    with ProcessPoolExecutor(max_workers=count or workers(), mp_context=multiprocessing.get_context("spawn")) as pool:
+        _shared = pool
+        try:
+            yield pool
+        finally:
+            _shared = None
+
+
 def run_all(function, jobs: list, count: int | None = None, label: str | None = None) -> list:
     """Map function over jobs in a process pool, in order. One ngspice process a worker.
 
-    A line goes to stderr as each job finishes, so a long step can be seen moving.
+    Inside shared_pool the jobs go to that pool, unless count is 1. A line goes to stderr as each
+    job finishes, so a long step can be seen moving.
     """
     label = label or function.__name__.strip("_")
     count = min(count or workers(), max(1, len(jobs)))
@@ -135,7 +156,8 @@ def run_all(function, jobs: list, count: int | None = None, label: str | None = 
             results[index] = function(job)
             _progress(label, index + 1, len(jobs))
         return results
-    with ProcessPoolExecutor(max_workers=count) as pool:
+    with contextlib.ExitStack() as stack:
+        pool = _shared or stack.enter_context(ProcessPoolExecutor(max_workers=count))
         futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
         for finished, future in enumerate(as_completed(futures), start=1):
             results[futures[future]] = future.result()

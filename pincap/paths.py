@@ -1,5 +1,6 @@
 """Timed paths: OpenSTA delays of a Yosys-mapped design against ngspice on its transistor netlist."""
 
+import dataclasses
 import itertools
 import json
 import math
@@ -7,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -14,6 +16,7 @@ from string import Template
 from . import conditions, kit, ngspice
 from .built import library_path
 from .cells import CellError, load_cell
+from .liberty import LibertyError
 from .reference import GROUND, POWER, MeasurementError, parse_results
 
 DESIGNS = kit.ROOT / "designs"
@@ -39,9 +42,18 @@ OUTPUT_LOAD_FF = conditions.PATH_LOAD_FF
 EDGES = ("rise", "fall")
 ANALYSES = ("max", "min")
 
-# the input rests this long before its first edge, and every edge gets SETTLE_NS to ripple through
+# The input rests this long before its first edge. After each edge the bench waits for OpenSTA's
+# latest late arrival from that input plus SETTLE_SLEWS of the slowest slew at a path's end (50 to
+# 1 percent of a single pole is 2.8 slews of 20 to 80 percent), and never less than SETTLE_LEAST_NS.
+# A bench whose outputs did not settle runs again with SETTLE_GROWTH times the wait, at most
+# SETTLE_RETRIES times. With a wait of 4 ns for every bench, the benches took 1037 of the step's
+# 1183 CPU seconds at tt, most of it in runs where the outputs had long settled.
 LEAD_NS = 0.1
 SETTLE_NS = 4.0
+SETTLE_SLEWS = 3.0
+SETTLE_LEAST_NS = 0.5
+SETTLE_GROWTH = 3.0
+SETTLE_RETRIES = 2
 RAMP_STEPS = 200
 HOLD_RELEASE_NS = 0.001
 SETTLED_FRACTION = 0.01
@@ -70,6 +82,10 @@ _OFF = object()
 
 
 class PathError(RuntimeError):
+    pass
+
+
+class Unsettled(PathError):
     pass
 
 
@@ -623,20 +639,21 @@ def _port_value(value, port: str, what: str) -> float:
 
 
 def path_bench(netlist: Netlist, twins: dict, stimulus: Stimulus, corner, thresholds: Thresholds,
-               slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, cells_dir=CELLS) -> Bench:
+               slew_ns: float = INPUT_SLEW_NS, load_ff: float = OUTPUT_LOAD_FF, cells_dir=CELLS,
+               settle_ns: float = SETTLE_NS) -> Bench:
     vdd = corner.vdd
     nodes = spice_nodes(netlist)
     slew_ns = _port_value(slew_ns, stimulus.input, "input slew")
     rise_ns = thresholds.ramp_ns(slew_ns, "rise")
     fall_ns = thresholds.ramp_ns(slew_ns, "fall")
     if stimulus.edge is None:
-        second_ns = LEAD_NS + rise_ns + SETTLE_NS
-        stop_ns = second_ns + fall_ns + SETTLE_NS
+        second_ns = LEAD_NS + rise_ns + settle_ns
+        stop_ns = second_ns + fall_ns + settle_ns
         wave = [(0.0, 0.0), (LEAD_NS, 0.0), (LEAD_NS + rise_ns, vdd), (second_ns, vdd), (second_ns + fall_ns, 0.0)]
     else:
         start, end = (0.0, vdd) if stimulus.edge == "rise" else (vdd, 0.0)
         ramp_ns = rise_ns if stimulus.edge == "rise" else fall_ns
-        stop_ns = LEAD_NS + ramp_ns + SETTLE_NS
+        stop_ns = LEAD_NS + ramp_ns + settle_ns
         wave = [(0.0, start), (LEAD_NS, start), (LEAD_NS + ramp_ns, end)]
     source = nodes[stimulus.input]
 
@@ -724,7 +741,7 @@ def read_bench(bench: Bench, output: str) -> dict:
         raise PathError(str(error)) from None
     for key, name, expected in bench.checks:
         if abs(values[key] - expected) > SETTLED_FRACTION * bench.vdd:
-            raise PathError(f"{name} sits at {values[key]:.4f} V, not {expected:g} V ({key}), so it never settled")
+            raise Unsettled(f"{name} sits at {values[key]:.4f} V, not {expected:g} V ({key}), so it never settled")
     delays: dict = {}
     for key, name, edge in bench.delays:
         delays.setdefault(name, {})[edge] = values[key] * 1e9
@@ -1310,12 +1327,15 @@ def table_shares(netlist: Netlist, twins: dict, corner, library: Library, rows: 
             plan.append((stage, twin.name, arc, point))
         plans.append(plan)
 
-    found: dict = {}
-    for name, arcs in sorted(wanted.items()):
+    def alone(item):
+        name, arcs = item
         twin = load_cell(name, cells_dir)
         sessions = timing.Sessions(twin, corner, timing.header_of(), Path(cells_dir) / f"{name}.spice",
                                    folder / name, None)
-        found[name] = sessions.measure({arc: arc for arc in arcs}, {arc: sorted(points) for arc, points in arcs.items()})
+        return name, sessions.measure({arc: arc for arc in arcs}, {arc: sorted(points) for arc, points in arcs.items()})
+
+    with ThreadPoolExecutor(max_workers=max(1, len(wanted))) as threads:
+        found = dict(threads.map(alone, sorted(wanted.items())))
 
     for row, plan in zip(rows, plans):
         if plan is None:
@@ -1332,21 +1352,64 @@ def table_shares(netlist: Netlist, twins: dict, corner, library: Library, rows: 
                 "written_share_pct": round(row["error_pct"] - row["range_share_pct"] - tables, 4), "stages": stages}
 
 
+def settle_time(late: dict, source: str) -> float:
+    """How long a bench waits after an edge of source, from OpenSTA's late paths that start there."""
+    ends = []
+    for key, path in late.items():
+        if key[0] != source or path is None:
+            continue
+        if not path.figures or len(path.figures[-1]) != 4:
+            raise PathError(f"cannot read OpenSTA's slew at the end of {key}")
+        ends.append(path.delay_ns + SETTLE_SLEWS * path.figures[-1][1])
+    if not ends:
+        raise PathError(f"OpenSTA times no path from {source}")
+    return max(SETTLE_LEAST_NS, max(ends))
+
+
 def simulate_paths(netlist: Netlist, twins: dict, corner, thresholds: Thresholds, folder: Path,
                    slew_ns=INPUT_SLEW_NS, load_ff=OUTPUT_LOAD_FF, cells_dir=CELLS,
-                   fixed: dict | None = None) -> tuple[dict, dict]:
+                   fixed: dict | None = None, late: dict | None = None) -> tuple[dict, dict]:
     """The slowest and the fastest ngspice delay of each path over the side states that sensitize it
     with one input of each cell switching, and the paths that only move with two inputs of a cell at
-    once, each with its slowest such state."""
+    once, each with its slowest such state. With OpenSTA's late paths each bench waits as long as
+    they need (settle_time), or else SETTLE_NS.
+
+    Each edge is its own run from the DC operating point, as in the timing tables' benches. A fall
+    run right after a rise carried the slow nodes of the rise with it (stack nodes, side branches),
+    which moved chain_case's a0 fall by 0.4 percent once the wait between them was cut to 0.7 ns.
+    """
     found = stimuli(netlist, twins, fixed)
     if not found:
         raise PathError(f"{netlist.top}: no input moves an output")
-    benches = [path_bench(netlist, twins, s, corner, thresholds, slew_ns, load_ff, cells_dir) for s in found]
-    jobs = [(bench.deck, folder / f"stimulus{position}") for position, bench in enumerate(benches)]
-    outputs = ngspice.run_all(_simulate, jobs, label="paths")
+    runs = []
+    for stimulus in found:
+        if stimulus.edge is None:
+            runs += [dataclasses.replace(stimulus, edge="rise"),
+                     dataclasses.replace(stimulus, edge="fall",
+                                         moves={output: opposite(edge) for output, edge in stimulus.moves.items()})]
+        else:
+            runs.append(stimulus)
+    waits = [SETTLE_NS if late is None else settle_time(late, stimulus.input) for stimulus in runs]
+    read = [None] * len(runs)
+    todo = list(range(len(runs)))
+    for attempt in range(SETTLE_RETRIES + 1):
+        benches = {position: path_bench(netlist, twins, runs[position], corner, thresholds, slew_ns, load_ff,
+                                        cells_dir, waits[position]) for position in todo}
+        jobs = [(benches[position].deck, folder / f"stimulus{position}") for position in todo]
+        again = []
+        for position, output in zip(todo, ngspice.run_all(_simulate, jobs, label="paths")):
+            try:
+                read[position] = read_bench(benches[position], output)
+            except Unsettled as error:
+                if attempt == SETTLE_RETRIES:
+                    raise Unsettled(f"{netlist.top} stimulus {position} after {waits[position]:.3g} ns: {error}") from None
+                waits[position] *= SETTLE_GROWTH
+                again.append(position)
+        todo = again
+        if not todo:
+            break
     single, joint = [], {}
-    for stimulus, bench, output in zip(found, benches, outputs):
-        delays = read_bench(bench, output)
+    for stimulus, delays in zip(runs, read):
         for key in stimulus.paths():
             _, from_edge, sink, _ = key
             value = delays[sink][from_edge]
@@ -1390,7 +1453,7 @@ def time_design(design: Path, library: Library, corner, out_dir: Path, run_dir: 
         sta = run_sta(library, mapped, netlist, where, setup=setup)
         sta_bare = run_sta(bare, mapped, netlist, where / "without_ranges", setup=setup)
         measured, joint = simulate_paths(netlist, twins, corner, library.thresholds, where, setup.slews, setup.loads,
-                                         cells_dir, setup.case)
+                                         cells_dir, setup.case, sta["max"])
         kind = held_by(netlist, setup)
         moving = None
         if setup.case:
@@ -1452,17 +1515,28 @@ def timed_paths_gate(corner_name: str, designs_dir=DESIGNS, names: list[str] | N
     out_dir = kit.BUILD / "paths" / corner_name
     out_dir.mkdir(parents=True, exist_ok=True)
     run_dir = kit.BUILD / "run" / "paths" / corner_name
+
+    def timed(design: Path):
+        try:
+            return time_design(design, library, corner, out_dir, run_dir)
+        except (PathError, CellError, LibertyError, ngspice.NgspiceError, kit.KitError) as error:
+            failure = {"design": design.stem, "corner": corner_name, "passed": False, "problem": str(error)}
+            (out_dir / f"{design.stem}.json").write_text(json.dumps(failure, indent=1) + "\n")
+            return error
+
+    held = []
     for design in designs:
         missing = sorted(design_cells(design) - set(library.cells))
         if missing:
             gate["skipped"].append(f"{design.stem}: the library holds no {', '.join(missing)}")
-            continue
-        try:
-            result = time_design(design, library, corner, out_dir, run_dir)
-        except (PathError, CellError, ngspice.NgspiceError, kit.KitError) as error:
-            gate["problems"].append(f"{design.stem}: {error}")
-            failure = {"design": design.stem, "corner": corner_name, "passed": False, "problem": str(error)}
-            (out_dir / f"{design.stem}.json").write_text(json.dumps(failure, indent=1) + "\n")
+        else:
+            held.append(design)
+    # the designs run side by side, and their ngspice jobs share the workers of one pool
+    with ThreadPoolExecutor(max_workers=max(1, len(held))) as threads:
+        results = list(threads.map(timed, held))
+    for design, result in zip(held, results):
+        if isinstance(result, Exception):
+            gate["problems"].append(f"{design.stem}: {result}")
             continue
         gate["rows"] += result["paths"]
         gate["disable_only"] += result["disable_only"]
@@ -1501,9 +1575,20 @@ def _held_text(held: dict) -> str:
 
 
 def main_paths(corners: list[str], names: list[str] | None = None) -> int:
+    from .gates import pending_rows
+    from .liberty import corner_key
+
     failed = False
-    for corner_name in corners:
-        gate = timed_paths_gate(corner_name, names=names)
+    reasons = dict(pending_rows())
+    out = {name: reasons[corner_key(name)] for name in corners if corner_key(name) in reasons}
+    for corner_name, reason in out.items():
+        print(f"paths {corner_name}: not run, because signoff/pending leaves the corner out of the library: {reason}")
+    corners = [name for name in corners if name not in out]
+    found = []
+    if corners:
+        with ngspice.shared_pool(), ThreadPoolExecutor(max_workers=len(corners)) as threads:
+            found = list(threads.map(lambda corner_name: timed_paths_gate(corner_name, names=names), corners))
+    for corner_name, gate in zip(corners, found):
         for row in gate["rows"]:
             line = (f"paths {corner_name} {path_name(row)}: late OpenSTA {row['sta_ns'] * 1e3:.2f} ps, ngspice {row['ngspice_ns'] * 1e3:.2f} ps, "
                     f"{row['error_pct']:+.2f} % ({row['error_without_ranges_pct']:+.2f} % without the capacitance ranges); "
@@ -1537,4 +1622,11 @@ def main_paths(corners: list[str], names: list[str] | None = None) -> int:
         for problem in gate["problems"]:
             print(f"  {problem}")
         failed = failed or not gate["passed"]
+    reports = kit.BUILD / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    summary = {corner_name: {key: gate[key] for key in ("passed", "figure", "early_figure", "problems", "skipped")}
+               | {"paths": len(gate["rows"]), "shares": share_figure(gate["rows"])}
+               for corner_name, gate in zip(corners, found)}
+    summary |= {corner_name: {"passed": None, "left_out": reason} for corner_name, reason in out.items()}
+    (reports / "paths.json").write_text(json.dumps(summary, indent=1) + "\n")
     return 1 if failed else 0

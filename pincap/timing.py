@@ -72,8 +72,12 @@ LEAD_NS = 0.001
 
 # three-state disable
 # The written delay holds the output at the threshold by a source, as a driver that takes the bus
-# over would, and runs until the driver's current into that source falls for the last time through
-# HELD_SHARE of its value before the edge, when the driver has let go. The crossing at
+# over would, and runs until the channel current of the devices on the output falls through
+# HELD_SHARE of its value before the edge, when the driver has let go. The current into the source
+# would not do: it also carries the edge's coupling, which stops when the ramp ends, and where that
+# falls near the crossing the delay jumped by 4 to 8 ps between slews 0.5 ps apart (1 to Z at seven
+# of the nine corners), which no table point can follow. The channel current moves by at most
+# 0.39 ps between such slews at every corner. The current into the source at
 # HELD_REPORTED_SHARE, our earlier definition, is kept beside it as a reported figure. The run
 # goes on this long past the ramp, in steps of a two-hundredth of the ramp or of 0.5 ns, whichever
 # is shorter, and never under 0.5 ps. At the eight base slews these steps stay within 0.013 of the
@@ -1060,6 +1064,12 @@ def held_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Pat
     ramps = [slew * header.slew_derate / conditions.SLEW_SPAN for _, slew, _ in requests]
     steps = [max(min(ramp, HELD_STEP_SPAN_NS) / HELD_STEPS, HELD_LEAST_STEP_NS) for ramp in ramps]
     stops = [ramp + HELD_TAIL_NS for ramp in ramps]
+    saves = ["v(reference)"] + [f"i(vheld_{output.lower()})" for output in cell.outputs]
+    channels = []
+    for position, output in enumerate(cell.outputs):
+        currents = output_channels(cell, output)
+        saves += currents
+        channels += [f"  if o = {position}", f"    let driven = {' + '.join(currents)}", "  end"]
     return Template(HELD_DECK.read_text()).substitute(
         cell=cell.name, corner=corner.name, point_count=len(requests), share=f"{HELD_SHARE:g}",
         reported_share=f"{HELD_REPORTED_SHARE:g}",
@@ -1067,7 +1077,21 @@ def held_deck(cell, corner, requests: list[tuple[Arc, float, str]], netlist: Pat
         pin_sources="\n".join(sources), cell_nodes=" ".join(nodes), output_holds="\n".join(holds),
         ramps=_vector(ramps, 1e-9), stops=_vector(stops, 1e-9), steps=_vector(steps, 1e-9),
         vectors="\n".join(vectors), alters="\n".join(alters), half=f"{header.threshold * vdd:.6g}",
+        saves=" ".join(saves), channels="\n".join(channels),
     )
+
+
+def output_channels(cell, output: str) -> list[str]:
+    """The drain currents of every device with its drain or source on output, as ngspice names them.
+
+    The kit wraps each model card in a subcircuit whose device is m followed by the model's name.
+    ngspice gives [id] unsigned, whichever way a device is written or conducts, so the currents add.
+    """
+    found = [f"@m.xcell.{device.name.lower()}.m{device.model}[id]" for device in cell.devices
+             if output in (device.drain, device.source)]
+    if not found:
+        raise TimingError(f"{cell.name}: no device has a drain or source on {output}")
+    return found
 
 
 def parse_held(output: str, count: int) -> list[dict]:
@@ -1341,9 +1365,10 @@ def _disable_outcome(sessions: Sessions, arc: Arc, slews, loads) -> tuple[Outcom
     return refine(evaluate, slews, loads), known
 
 
-def held_definition(share: float) -> str:
-    return ("output held at the threshold by a source; from the input's threshold crossing until the driver's "
-            f"current into it falls for the last time through {share:g} of its value before the edge")
+def held_definition(share: float, channel: bool = True) -> str:
+    current = "the channel current of the devices on the output" if channel else "the current into the source"
+    return ("output held at the threshold by a source; from the input's threshold crossing until "
+            f"{current} falls through {share:g} of its value before the edge")
 
 
 def reported_figures(sessions: Sessions, arc: Arc, slews, loads, held: dict) -> dict:
@@ -1353,7 +1378,7 @@ def reported_figures(sessions: Sessions, arc: Arc, slews, loads, held: dict) -> 
     found = sessions.disable(arc, points)
     return {
         "held_half": {
-            "definition": held_definition(HELD_REPORTED_SHARE), "share": HELD_REPORTED_SHARE, "slew_ns": list(slews),
+            "definition": held_definition(HELD_REPORTED_SHARE, channel=False), "share": HELD_REPORTED_SHARE, "slew_ns": list(slews),
             **{f"cell_{half}": [held[slew][f"reported_{half}"] for slew in slews] for half in HALVES}},
         "resistor": {
             "definition": (f"a {DISABLE_RESISTOR_OHM:g} ohm resistor to the other rail beside the load; from the "

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -225,6 +226,71 @@ def test_kit_capacitance_median_by_hand():
     assert not gates.kit_capacitance(TT, written, kit_pins).passed
 
 
+def _shipped(*names):
+    found = []
+    for name in names:
+        process, temp, volts = name.split("_")
+        degrees = -float(temp[1:-1]) if temp.startswith("n") else float(temp[:-1])
+        found.append(kit.KitCorner(name, process, degrees, float(volts.replace("v", ".")), Path(f"{name}.lib")))
+    return found
+
+
+def test_nearest_kit_corner_same_process_then_temperature_then_voltage():
+    shipped = _shipped("ss_n40C_1v76", "ss_100C_1v60", "ss_n40C_1v28", "ff_025C_1v80", "tt_100C_1v80")
+    # 25 C is 65 C from -40 and 75 C from 100: -40 wins, and of its voltages 1.76 V is nearest 1.80 V
+    assert kit.nearest_kit_corner(kit.corner("ss_025C_1v80"), shipped).name == "ss_n40C_1v76"
+    assert kit.nearest_kit_corner(kit.corner("ss_025C_1v80"), shipped[::-1]).name == "ss_n40C_1v76"
+    # temperature first: 100 C at 1.60 V beats -40 C at 1.76 V for 125 C
+    assert kit.nearest_kit_corner(kit.corner("ss_125C_1v80"), shipped).name == "ss_100C_1v60"
+    # never another process, however near: ff_025C_1v80 is not tt
+    assert kit.nearest_kit_corner(kit.corner("tt_025C_1v80"), shipped).name == "tt_100C_1v80"
+    with pytest.raises(kit.KitError):
+        kit.nearest_kit_corner(kit.corner("ff_125C_1v80"), _shipped("ss_100C_1v60"))
+
+
+def test_nearest_kit_corner_tie_goes_to_the_higher_voltage_in_both_orders():
+    # 1.95 and 1.65 V lie 0.15 V either side of 1.80 V
+    pair = _shipped("ff_100C_1v65", "ff_100C_1v95")
+    for order in (pair, pair[::-1]):
+        assert kit.nearest_kit_corner(kit.corner("ff_125C_1v80"), order).name == "ff_100C_1v95"
+    # one hundredth nearer wins, on either side
+    assert kit.nearest_kit_corner(kit.corner("ff_125C_1v80"), _shipped("ff_100C_1v66", "ff_100C_1v95")).name == "ff_100C_1v66"
+    assert kit.nearest_kit_corner(kit.corner("ff_125C_1v80"), _shipped("ff_100C_1v65", "ff_100C_1v94")).name == "ff_100C_1v94"
+
+
+def test_kit_corners_read_from_names_and_skip_other_files(tmp_path):
+    for name in ("tt_025C_1v80", "ff_n40C_1v95", "ff_n40C_1v95_ccsnoise"):
+        (tmp_path / f"sky130_fd_sc_hd__{name}.lib").write_text("library (x) { }\n")
+    (tmp_path / "notes.txt").write_text("")
+    found = {c.name: c for c in kit.kit_corners(tmp_path)}
+    assert sorted(found) == ["ff_n40C_1v95", "tt_025C_1v80"]
+    assert (found["ff_n40C_1v95"].temp, found["ff_n40C_1v95"].vdd) == (-40.0, 1.95)
+    with pytest.raises(kit.KitError):
+        kit.kit_corners(tmp_path / "missing")
+
+
+def test_every_corner_has_a_kit_table_of_its_own_process():
+    # the kit this machine holds: only tt_025C_1v80 is shipped as itself
+    for name, corner in kit.CORNERS.items():
+        nearest = kit.nearest_kit_corner(corner)
+        assert nearest.process == corner.process and nearest.path.is_file()
+        assert (nearest.name == name) == (name == "tt_025C_1v80")
+
+
+def test_report_names_the_kit_table_and_the_timing_left_ungated():
+    written = {"uf_inv": {"A": {"rise_capacitance": 8.0, "fall_capacitance": 12.4}}}
+    kit_pins = {"uf_inv": {"A": {"rise_capacitance": 10.0, "fall_capacitance": 10.0}}}
+    corner = kit.corner("ss_n55C_1v80")
+    gate = gates.kit_capacitance(corner, written, kit_pins, "ss_n40C_1v76")
+    assert "against the kit's ss_n40C_1v76" in gate.figure and gate.as_dict()["kit_corner"] == "ss_n40C_1v76"
+    text = gates.report_markdown(corner.name, [gate], gates.histogram([r["error_pct"] for r in gate.rows]))
+    assert "(ours against the kit's ss_n40C_1v76 table)" in text
+    assert "Kit timing is not gated at ss_n55C_1v80" in text
+    assert "-55 C lies outside the models' -40 to 125 C" in text
+    tt_text = gates.report_markdown(TT.name, [gates.kit_capacitance(TT, written, kit_pins), gates.kit_timing(TT, [])], "x")
+    assert "not gated" not in tt_text and "extrapolation" not in tt_text
+
+
 def test_nothing_to_judge_is_no_pass():
     assert not gates.Gate("unseen_points", TT.name).passed
 
@@ -358,3 +424,52 @@ def test_missing_or_garbled_json_fails(tmp_path):
 def test_histogram_counts_every_value():
     text = gates.histogram([-33.0, -21.7, 4.0, 60.0])
     assert sum(int(line.split()[-1]) for line in text.splitlines()) == 4
+
+
+def test_corners_that_cannot_run_fail_each_by_name(tmp_path, monkeypatch, capsys):
+    # the corners run side by side, and each one's failure is printed under its own name
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("PINCAP_JOBS", "2")
+    assert gates.main_gates(["tt_025C_1v80", "ss_125C_1v80"], ["uf_clkinv_4"]) == 1
+    out = capsys.readouterr().out
+    assert "gates tt_025C_1v80: cannot run: missing" in out and "gates ss_125C_1v80: cannot run: missing" in out
+    assert json.loads((tmp_path / "build" / "reports" / "gates.json").read_text()) == {}
+
+
+def test_report_of_a_corner_left_out_names_its_reason():
+    text = gates.report_markdown("ff_n55C_1v80", [], "", (), "timed paths +13.43 % against 10 %")
+    assert "ff_n55C_1v80 is left out of the library by signoff/pending (timed paths +13.43 % against 10 %)" in text
+    assert "Kit timing is not gated" not in text and "extrapolation" in text
+
+
+def test_merge_skips_a_corner_left_out(tmp_path, monkeypatch, capsys):
+    from pincap import __main__ as cli
+    from pincap import liberty
+
+    pending = tmp_path / "pending"
+    pending.write_text("pincap:liberty:ff_n55C_1v80/present  left out for a test\n")
+    monkeypatch.setattr(liberty, "PENDING", pending)
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    assert cli.main(["merge", "--corners", "ff_n55C_1v80"]) == 0
+    assert "ff_n55C_1v80: left out by signoff/pending, so nothing is merged" in capsys.readouterr().out
+    with pytest.raises(liberty.LibertyError, match="nothing to merge"):
+        cli.main(["merge", "--corners", "tt_025C_1v80"])
+
+
+def test_corner_left_out_gates_its_models_and_reports_the_kit(tmp_path, monkeypatch):
+    # the build's own tt_025C_1v80 results, read as if the corner stood on the pending list
+    from pincap import liberty
+
+    pending = tmp_path / "pending"
+    pending.write_text("pincap:liberty:tt_025C_1v80/present  left out for a test\n")
+    monkeypatch.setattr(liberty, "PENDING", pending)
+    found = {gate.name: gate for gate in gates.run_corner("tt_025C_1v80", ["uf_clkinv_4"])}
+    assert found["written_values"].passed and found["written_values"].gated
+    assert found["unseen_points"].gated and found["unseen_points"].passed
+    assert not found["kit_capacitance"].gated and "reported only" in found["kit_capacitance"].figure
+    assert "kit_timing" not in found
+    caps = json.loads((kit.BUILD / "caps" / "tt_025C_1v80" / "uf_clkinv_4.json").read_text())
+    written = liberty.read_back(kit.BUILD / "lib" / "pincap_tt_025C_1v80.lib")["uf_clkinv_4"]["A"]
+    unwritten = liberty.pin_values(caps["pins"]["A"], "A")
+    assert unwritten["rise_capacitance"] == pytest.approx(written["rise_capacitance"], rel=1e-6)
+    assert unwritten["fall_capacitance_range"] == pytest.approx(written["fall_capacitance_range"], rel=1e-6)

@@ -53,16 +53,19 @@ def test_stamps_sum_to_zero(model):
     assert abs(s.current[0].sum()) < 1e-5 * np.abs(s.current[0]).max()
 
 
+@pytest.mark.parametrize("corner_name", list(kit.CORNERS))
 @pytest.mark.parametrize("name", kit.TWINS)
-def test_fastest_slew_into_lightest_load_stays_on_the_grid(name, tt):
-    # the output overshoots both rails here, which swaps drain and source of its devices
+def test_fastest_slew_into_lightest_load_stays_on_the_grid(name, corner_name):
+    # the output overshoots both rails here, which swaps drain and source of its devices; at ss and
+    # -55 C clkinv_4's output went furthest in the design review (2.30 V and -0.49 V)
+    corner = kit.corner(corner_name)
     cell = cells.load_cell(name)
-    model = caps.model_for(cell, tt)
+    model = caps.model_for(cell, corner)
     slew, load = conditions.SLEW_RANGE_NS[0], conditions.LOAD_MIN_FF
     for pin in cell.inputs:
         for edge in ("rise", "fall"):
             for side in caps.pin_states(cell, pin, edge):
-                result = model.march(pin, edge, side, tt.vdd, [slew], [load], caps.output_of(cell, pin))
+                result = model.march(pin, edge, side, corner.vdd, [slew], [load], caps.output_of(cell, pin))
                 assert np.isfinite(result["total_ff"]).all()
 
 

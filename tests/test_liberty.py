@@ -327,6 +327,30 @@ def test_main_lib_reports_missed_arcs_and_merges(build, capsys):
     assert set(liberty.read_back(merged_path(CORNER))) == {"uf_clkinv_4", "uf_ebufn_2"}
 
 
+def test_missed_arc_on_the_pending_list_is_left_out_and_passes(build, capsys):
+    def miss(data):
+        data["arcs"][0]["missed"] = True
+
+    edit(build, "timing", "clkinv_4", miss)
+    with open(liberty.PENDING, "a") as stream:
+        stream.write("pincap-arc:uf_clkinv_4/tt_025C_1v80/A->Y  missed its bound in this test\n")
+    assert liberty.main_lib([CORNER], ["clkinv_4", "ebufn_2"]) == 0
+    assert "missed arc, left out by signoff/pending: uf_clkinv_4/tt_025C_1v80/A->Y" in capsys.readouterr().out
+    assert timing_groups(merged_path(CORNER), "uf_clkinv_4", "Y") == []
+
+
+def test_pending_row_of_an_arc_that_meets_its_bound_fails(build, capsys):
+    with open(liberty.PENDING, "a") as stream:
+        stream.write("pincap-arc:uf_ebufn_2/tt_025C_1v80/TE_B->Z/three_state_disable  no longer missed\n")
+    assert liberty.main_lib([CORNER], ["clkinv_4"]) == 0
+    assert liberty.main_lib([CORNER], ["clkinv_4", "ebufn_2"]) == 1
+    assert "that arc meets its bound: remove the row" in capsys.readouterr().err
+
+
+def test_arc_key_has_no_spaces():
+    assert liberty.arc_key("uf_a21oi_1/tt_025C_1v80/A2->Y when A1&!B1") == "pincap-arc:uf_a21oi_1/tt_025C_1v80/A2->Y/when/A1&!B1"
+
+
 def b1_groups(path):
     groups = [group for group in timing_groups(path, "uf_a21oi_1", "Y") if related(group) == "B1"]
     return {plain(group["when"]) if group["when"] is not None else "": group for group in groups}

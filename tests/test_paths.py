@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 from string import Template
@@ -690,3 +691,96 @@ def test_share_figure_takes_the_largest_magnitude(order):
     assert f"({paths.path_name(worst)})" in figure.split("; ")[1]
     assert "written values +8.00 points" in figure and "held ports" not in figure
     assert paths.share_figure([]) == "none"
+
+
+# how long a bench waits after an edge
+
+def _ending(delay_ns, slew_ns):
+    return paths.TimedPath(delay_ns, (("u1", "A", "uf_clkinv_4", "rise"), ("u1", "Y", "uf_clkinv_4", "fall")),
+                           ((0.1, 0.0, 0.0), (5.0, slew_ns, delay_ns, delay_ns)))
+
+
+def test_settle_time_takes_the_latest_end_from_the_input_in_both_orders():
+    # 0.4 + 3 * 0.5 = 1.9 ns against 1.2 + 3 * 0.1 = 1.5 ns: the slow edge wins, not the late one
+    slow, late = _ending(0.4, 0.5), _ending(1.2, 0.1)
+    for first, second in ((slow, late), (late, slow)):
+        found = {("a", "rise", "y", "fall"): first, ("a", "fall", "y", "rise"): second,
+                 ("b", "rise", "y", "fall"): _ending(9.0, 9.0), ("a", "rise", "y", "rise"): None}
+        assert paths.settle_time(found, "a") == pytest.approx(0.4 + paths.SETTLE_SLEWS * 0.5)
+    assert paths.settle_time({("a", "rise", "y", "fall"): _ending(0.01, 0.02)}, "a") == paths.SETTLE_LEAST_NS
+    with pytest.raises(PathError, match="no path from c"):
+        paths.settle_time({("a", "rise", "y", "fall"): slow}, "c")
+    garbled = paths.TimedPath(0.4, slow.points, (slow.figures[0], slow.figures[1][:3]))
+    with pytest.raises(PathError, match="slew at the end"):
+        paths.settle_time({("a", "rise", "y", "fall"): garbled}, "a")
+
+
+def _stop_ns(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("tran "))
+    return float(line.split()[2]) * 1e9
+
+
+def test_unsettled_bench_runs_again_with_a_longer_wait(tmp_path, monkeypatch, tt):
+    netlist = paths.read_mapped((CASES / "paths_one_inverter.v").read_text())
+    twins = paths.twins_of(netlist, CELLS)
+    late = {("a", "rise", "y", "fall"): _ending(0.05, 0.02), ("a", "fall", "y", "rise"): _ending(0.06, 0.03)}
+    # each edge is its own run: a rise of a from 0 V with y from 1.8 V, then a fall the other way
+    stops, unsettled = [], {"rise0": 4e-11, "fall0": 5e-11, "start0": 1.8, "end0": 0.5}
+
+    def runs(function, jobs, count=None, label=None):
+        stops.append(_stop_ns(jobs[0][0]))
+        assert len(jobs) == 2
+        settled = len(stops) == 2
+        return ["".join(f"result {k} {v}\n" for k, v in (unsettled | {"end0": 0.0 if settled else 0.5}).items()),
+                "".join(f"result {k} {v}\n" for k, v in (unsettled | {"start0": 0.0, "end0": 1.8 if settled else 1.0}).items())]
+
+    monkeypatch.setattr(paths.ngspice, "run_all", runs)
+    measured, _ = paths.simulate_paths(netlist, twins, tt, paths.read_library(LIBRARY).thresholds, tmp_path, late=late)
+    # the wait after the edge is the least one first, then three times that
+    wait = paths.SETTLE_LEAST_NS
+    assert len(stops) == 2 and stops[1] - stops[0] == pytest.approx(wait * (paths.SETTLE_GROWTH - 1), abs=1e-3)
+    assert measured[("a", "rise", "y", "fall")]["slowest"].ns == pytest.approx(0.04)
+    assert measured[("a", "fall", "y", "rise")]["slowest"].ns == pytest.approx(0.05)
+
+    stops.clear()
+    monkeypatch.setattr(paths.ngspice, "run_all", lambda function, jobs, count=None, label=None: (
+        stops.append(_stop_ns(jobs[0][0])), ["".join(f"result {k} {v}\n" for k, v in unsettled.items())] * len(jobs))[1])
+    with pytest.raises(paths.Unsettled, match="never settled"):
+        paths.simulate_paths(netlist, twins, tt, paths.read_library(LIBRARY).thresholds, tmp_path, late=late)
+    assert len(stops) == paths.SETTLE_RETRIES + 1
+
+
+def test_corner_left_out_is_not_run_and_says_why(tmp_path, monkeypatch, capsys):
+    from pincap import liberty
+
+    pending = tmp_path / "pending"
+    pending.write_text("pincap:liberty:ff_n55C_1v80/present  corner ff_n55C_1v80 is left out: nokit reason\n")
+    monkeypatch.setattr(liberty, "PENDING", pending)
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    assert paths.main_paths(["ff_n55C_1v80"]) == 0
+    assert "paths ff_n55C_1v80: not run, because signoff/pending leaves the corner out of the library: corner " \
+           "ff_n55C_1v80 is left out: nokit reason" in capsys.readouterr().out
+    summary = json.loads((tmp_path / "build" / "reports" / "paths.json").read_text())
+    assert summary == {"ff_n55C_1v80": {"passed": None, "left_out": "corner ff_n55C_1v80 is left out: nokit reason"}}
+    # a corner on the list does not excuse another one that cannot run
+    assert paths.main_paths(["ff_n55C_1v80", "tt_025C_1v80"]) == 1
+
+
+def test_library_that_cannot_be_read_back_fails_its_design(tmp_path, monkeypatch):
+    from pincap.liberty import LibertyError
+
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    (tmp_path / "build" / "lib").mkdir(parents=True)
+    shutil.copy(LIBRARY, library_path("tt_025C_1v80"))
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    shutil.copy(CASES / "paths_one_inverter.v", designs)
+
+    def unreadable(*args, **kwargs):
+        raise LibertyError("pincap_tt_025C_1v80.lib is missing")
+
+    monkeypatch.setattr(paths, "time_design", unreadable)
+    gate = paths.timed_paths_gate("tt_025C_1v80", designs)
+    assert not gate["passed"] and gate["problems"][0] == "paths_one_inverter: pincap_tt_025C_1v80.lib is missing"
+    report = tmp_path / "build" / "paths" / "tt_025C_1v80" / "paths_one_inverter.json"
+    assert json.loads(report.read_text())["problem"] == "pincap_tt_025C_1v80.lib is missing"

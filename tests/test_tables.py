@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -333,6 +335,28 @@ def test_run_all_keeps_order_and_counts_each_finished_job(count, capsys):
     assert ngspice.run_all(_square, [3, 1, 2], count, label="squares") == [9, 1, 4]
     lines = capsys.readouterr().err.splitlines()
     assert lines == [f"squares: {k} of 3 jobs done" for k in (1, 2, 3)]
+
+
+def _worker_pid(value):
+    return value, os.getpid()
+
+
+def test_shared_pool_serves_every_run_all_inside_it(monkeypatch):
+    # two steps side by side in threads send their jobs to the one pool, whose workers stay the same
+    from concurrent.futures import ThreadPoolExecutor
+
+    monkeypatch.setenv("PINCAP_JOBS", "2")
+    with ngspice.shared_pool():
+        with ThreadPoolExecutor(max_workers=2) as threads:
+            first, second = threads.map(lambda values: ngspice.run_all(_worker_pid, values), [[1, 2, 3], [4, 5]])
+        with pytest.raises(ngspice.NgspiceError, match="already open"):
+            with ngspice.shared_pool():
+                pass
+        # a count of one still runs in the calling process
+        assert ngspice.run_all(_worker_pid, [6], 1) == [(6, os.getpid())]
+    assert [value for value, _ in first + second] == [1, 2, 3, 4, 5]
+    assert len({pid for _, pid in first + second}) <= 2 and os.getpid() not in {pid for _, pid in first + second}
+    assert ngspice._shared is None
 
 
 def test_model_digest_follows_nested_includes(monkeypatch, tmp_path):

@@ -934,7 +934,7 @@ def test_slew_share_of_each_edge_from_the_slow_run(order):
 CHECK_DECK = """\
 * clkinv_4 single edge check
 {models}
-.temp 25
+.temp {temp}
 .include "{netlist}"
 vsupply vdd 0 1.8
 vin a 0 pwl(0 {start} 20p {start} {end_ramp} {end})
@@ -950,10 +950,11 @@ echo "check $&delay $&slew"
 """
 
 
-def single_edge(folder, rising_input, slew_ns, load_ff, step="0.2p", stop="3n"):
+def single_edge(folder, rising_input, slew_ns, load_ff, step="0.2p", stop="3n", corner=None):
     ramp_ps = slew_ns / 0.6 * 1000
+    corner = corner or kit.corner("tt_025C_1v80")
     deck = CHECK_DECK.format(
-        models=kit.models_text("tt"), netlist=NETLIST.resolve(), load=load_ff, step=step, stop=stop,
+        models=kit.models_text(corner.process), temp=f"{corner.temp:g}", netlist=NETLIST.resolve(), load=load_ff, step=step, stop=stop,
         start=0 if rising_input else 1.8, end=1.8 if rising_input else 0, end_ramp=f"{20 + ramp_ps}p",
         edge_in="rise" if rising_input else "fall", edge_out="fall" if rising_input else "rise",
         first=1.44 if rising_input else 0.36, second=0.36 if rising_input else 1.44)
@@ -961,6 +962,22 @@ def single_edge(folder, rising_input, slew_ns, load_ff, step="0.2p", stop="3n"):
     line = [text.split() for text in output.splitlines() if text.startswith("check ")]
     assert len(line) == 1 and len(line[0]) == 3, output[-2000:]
     return float(line[0][1]) * 1e9, float(line[0][2]) * 1e9
+
+
+def test_clkinv_4_negative_delay_at_ff_cold_against_a_plain_deck(tmp_path):
+    # At ff and -55 C the slowest ramp into the lightest load pulls Y to its rail before A reaches
+    # half VDD. The run must go on until A is past its threshold, and the delay is negative.
+    corner = kit.corner("ff_n55C_1v80")
+    slew, load = 1.5, 0.5
+    sessions = timing.Sessions(CLKINV_4, corner, timing.read_header(), NETLIST, tmp_path / "sweep", 1)
+    arc = timing.cell_arcs(CLKINV_4)[0][0]
+    found = sessions.measure({0: arc}, {0: [(slew, load)]})[0][(slew, load)]
+    fall_delay, fall_slew = single_edge(tmp_path / "fall", True, slew, load, "1p", "4n", corner)
+    rise_delay, _ = single_edge(tmp_path / "rise", False, slew, load, "1p", "4n", corner)
+    assert fall_delay < -0.05 < 0.05 < rise_delay
+    assert found["cell_fall"] == pytest.approx(fall_delay, rel=0.005, abs=2e-4)
+    assert found["cell_rise"] == pytest.approx(rise_delay, rel=0.005, abs=2e-4)
+    assert found["fall_transition"] == pytest.approx(fall_slew, rel=0.005)
 
 
 def test_clkinv_4_max_capacitance_against_a_plain_deck(tmp_path, tt, monkeypatch):
@@ -1055,12 +1072,13 @@ def test_held_delay_against_a_deck_by_hand(a, half, tt, tmp_path):
         stop=start + ramp, step=ramp / 1000, end=start + ramp + 0.5e-9, table=tmp_path / "hand.txt")
     ngspice.run(deck, tmp_path / "hand")
     data = np.loadtxt(tmp_path / "hand.txt")
-    time, current, pin = data[:, 0], data[:, 1], data[:, 3]
+    time, current, pin, channel = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     middle = np.interp(0.9, pin[time <= start + ramp], time[time <= start + ramp])
-    share = np.abs(current) / abs(current[0])
-    for name, fraction in ((f"cell_{half}", 0.1), (f"reported_{half}", 0.5)):
-        last = np.nonzero(share >= fraction)[0][-1]
-        crossing = np.interp(fraction, [share[last + 1], share[last]], [time[last + 1], time[last]])
+    # the written delay reads the channel current, the reported one the current into the held source
+    for name, wave, fraction in ((f"cell_{half}", channel, 0.1), (f"reported_{half}", current, 0.5)):
+        share = np.abs(wave) / abs(wave[0])
+        first = np.nonzero(share < fraction)[0][0]
+        crossing = np.interp(fraction, [share[first], share[first - 1]], [time[first], time[first - 1]])
         assert ours[name] == pytest.approx((crossing - middle) * 1e9, abs=3e-4), name
     assert (timing.HELD_SHARE, timing.HELD_REPORTED_SHARE) == (0.1, 0.5)
 
@@ -1069,13 +1087,40 @@ def test_held_steps_by_ramp(tt):
     # a two-hundredth of the ramp, of 0.5 ns at most and 0.5 ps at least
     header = timing.Header(1.5, 1.0, 0.2, 0.8, 0.5)
 
+    from pincap import cells
+
+    ebufn = cells.load_cell("uf_ebufn_2")
+
     def steps(slews):
-        deck = timing.held_deck(EBUFN, tt, [(DISABLE, slew, "rise") for slew in slews], NETLIST, header)
+        deck = timing.held_deck(ebufn, tt, [(DISABLE, slew, "rise") for slew in slews], NETLIST, header)
         return [float(v) for v in re.search(r"^compose step values (.*)$", deck, re.M).group(1).split()][:-1]
     assert steps([0.01, 0.1, 1.5]) == pytest.approx([5e-13, 0.1 / 0.6 / 200 * 1e-9, 2.5e-12])
     # just either side of each limit, in ramps of 0.1 and 0.5 ns
     assert steps([0.0599, 0.0601]) == pytest.approx([5e-13, 0.0601 / 0.6 / 200 * 1e-9])
     assert steps([0.2994, 0.3006]) == pytest.approx([0.2994 / 0.6 / 200 * 1e-9, 2.5e-12])
+
+
+def test_held_delay_reads_the_channels_of_every_device_on_the_output():
+    from pincap import cells
+
+    found = timing.output_channels(cells.load_cell("uf_ebufn_2"), "Z")
+    assert found == ["@m.xcell.x1.msky130_fd_pr__nfet_01v8[id]", "@m.xcell.x4.msky130_fd_pr__pfet_01v8_hvt[id]",
+                     "@m.xcell.x8.msky130_fd_pr__pfet_01v8_hvt[id]", "@m.xcell.x11.msky130_fd_pr__nfet_01v8[id]"]
+    with pytest.raises(timing.TimingError, match="no device"):
+        timing.output_channels(cells.load_cell("uf_ebufn_2"), "A")
+
+
+def test_held_delay_has_no_step_where_the_ramp_ends(tt, tmp_path):
+    # 1 to Z at tt jumped from 35.4 to 31.1 ps between 0.0325 and 0.0330 ns when the current into
+    # the held source was read, because the ramp's coupling stops just at its crossing
+    from pincap import cells
+
+    ebufn = cells.load_cell("uf_ebufn_2")
+    sessions = timing.Sessions(ebufn, tt, timing.header_of(), cells.CELLS / "uf_ebufn_2.spice", tmp_path, 1)
+    slews = [0.0320, 0.0325, 0.0330, 0.0335]
+    found = sessions.held(DISABLE, slews)
+    falls = [found[slew]["cell_fall"] for slew in slews]
+    assert max(abs(b - a) for a, b in zip(falls, falls[1:])) < 0.001
 
 
 def test_held_against_a_ten_times_finer_step(tt, tmp_path, monkeypatch):

@@ -1,5 +1,6 @@
-* ebufn_2 disable with Z held at half the rail, written without the timing code; the waveform is
-* written out and the delay is read from it in the test
+* ebufn_2 disable with Z held at half the rail, written without the timing code; the waveform and
+* the channel current of the four devices on Z are written out, and the delays are read from them
+* in the test
 ${models}
 .include "${netlist}"
 .temp 25
@@ -11,7 +12,9 @@ vz z 0 0.9
 x1 a te_b 0 0 vpwr vpwr z uf_ebufn_2
 
 .control
+save i(vz) v(te_b) @m.x1.x1.msky130_fd_pr__nfet_01v8[id] @m.x1.x11.msky130_fd_pr__nfet_01v8[id] @m.x1.x4.msky130_fd_pr__pfet_01v8_hvt[id] @m.x1.x8.msky130_fd_pr__pfet_01v8_hvt[id]
 tran ${step} ${end} 0 ${step}
-wrdata ${table} i(vz) v(te_b)
+let channel = @m.x1.x1.msky130_fd_pr__nfet_01v8[id] + @m.x1.x11.msky130_fd_pr__nfet_01v8[id] + @m.x1.x4.msky130_fd_pr__pfet_01v8_hvt[id] + @m.x1.x8.msky130_fd_pr__pfet_01v8_hvt[id]
+wrdata ${table} i(vz) v(te_b) channel
 .endc
 .end
