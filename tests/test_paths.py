@@ -310,13 +310,19 @@ def test_garbled_library_fails(tmp_path):
         paths.read_library(broken)
 
 
-def test_design_the_library_cannot_hold_is_skipped(tmp_path, monkeypatch):
+def gate_folders(tmp_path, monkeypatch, design: str) -> Path:
+    """A build holding only the test library at tt, and a designs folder holding only design."""
     monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
     (tmp_path / "build" / "lib").mkdir(parents=True)
     shutil.copy(LIBRARY, library_path("tt_025C_1v80"))
     designs = tmp_path / "designs"
     designs.mkdir()
-    shutil.copy(CASES / "paths_needs_nor3.v", designs)
+    shutil.copy(CASES / design, designs)
+    return designs
+
+
+def test_design_the_library_cannot_hold_is_skipped(tmp_path, monkeypatch):
+    designs = gate_folders(tmp_path, monkeypatch, "paths_needs_nor3.v")
     gate = paths.timed_paths_gate("tt_025C_1v80", designs)
     assert gate["skipped"] == ["paths_needs_nor3: the library holds no uf_nor3_1"]
     assert not gate["passed"] and gate["figure"].startswith("no timed paths")
@@ -361,12 +367,8 @@ def test_unsettled_output_fails(tt):
 
 def test_design_that_cannot_map_fails(tmp_path, monkeypatch):
     require_tool("yosys")
-    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
-    (tmp_path / "build" / "lib").mkdir(parents=True)
-    shutil.copy(LIBRARY, library_path("tt_025C_1v80"))
-    designs = tmp_path / "designs"
-    designs.mkdir()
-    text = (CASES / "paths_one_inverter.v").read_text()
+    designs = gate_folders(tmp_path, monkeypatch, "paths_one_inverter.v")
+    text = (designs / "paths_one_inverter.v").read_text()
     (designs / "paths_one_inverter.v").write_text(text.replace(".A(a)", ".B(a)"))
     gate = paths.timed_paths_gate("tt_025C_1v80", designs)
     assert not gate["passed"] and "yosys failed" in gate["problems"][0]
@@ -769,12 +771,7 @@ def test_corner_left_out_is_not_run_and_says_why(tmp_path, monkeypatch, capsys):
 def test_library_that_cannot_be_read_back_fails_its_design(tmp_path, monkeypatch):
     from pincap.liberty import LibertyError
 
-    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
-    (tmp_path / "build" / "lib").mkdir(parents=True)
-    shutil.copy(LIBRARY, library_path("tt_025C_1v80"))
-    designs = tmp_path / "designs"
-    designs.mkdir()
-    shutil.copy(CASES / "paths_one_inverter.v", designs)
+    designs = gate_folders(tmp_path, monkeypatch, "paths_one_inverter.v")
 
     def unreadable(*args, **kwargs):
         raise LibertyError("pincap_tt_025C_1v80.lib is missing")
