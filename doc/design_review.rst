@@ -604,9 +604,13 @@ differ from ours by design.
      - Timed paths run at tt_025C_1v80 and ss_125C_1v80 only once ff_n55C_1v80 is left out, and
        the plan's own mechanism predicts worse figures at the unchecked corners.
      - medium
-     - The timed paths were run once at the other six corners (figures in doc/results.rst). CI
-       times them at the three corners that the issue names, and ff_n55C_1v80 says why it is not
-       run.
+     - The timed paths were run once by hand at five of the other six corners (all but
+       tt_n55C_1v80, which is left out for its kit median). ss_025C_1v80 misses (-10.29 percent,
+       select_tied[fast_heavy] d0 rise to y0 rise) and is left out by its pending row. ff_025C_1v80
+       (+8.75 percent), tt_125C_1v80 (-7.20) and ff_125C_1v80 (-6.82) pass. At ss_n55C_1v80 the
+       other designs pass (-9.10 percent) and wide_tied's slow setup breaks max_transition, as at
+       ss_025C_1v80, so its paths were not judged there. CI times the three corners that the issue
+       names, and ff_n55C_1v80 says why it is not run.
      - the paths step, run by hand at the six other corners
    * - R9-4
      - The CI budget: about 1,660 CPU seconds of timed paths at two corners, with the plan's

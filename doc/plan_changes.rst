@@ -448,9 +448,10 @@ control.
        2,981 slews from 0.01 to 1.5 ns.
    * - corners written
      - all nine
-     - Seven. tt_n55C_1v80 misses the kit capacitance median (25.6 percent) and ff_n55C_1v80 the
-       timed paths (+13.43 percent, fanout_case[fast_heavy] a fall to y0 fall), so both stand in
-       signoff/pending with those figures. At ff_n55C_1v80 OpenSTA's late analysis loads each
+     - Six. tt_n55C_1v80 misses the kit capacitance median (25.6 percent), ff_n55C_1v80 the timed
+       paths (+13.43 percent, fanout_case[fast_heavy] a fall to y0 fall) and ss_025C_1v80 the
+       timed paths run once by hand there (-10.29 percent, select_tied[fast_heavy] d0 rise to y0
+       rise), so the three stand in signoff/pending with those figures. At ff_n55C_1v80 OpenSTA's late analysis loads each
        receiver with the upper end of its range (uf_clkinv_4 A rise 11.03 fF at 1.5 ns and
        0.5 fF), where that path's receivers draw 9.50 fF (0.525 ns, 100 fF). Narrower spans were
        tried with OpenSTA alone against the same ngspice runs. Loads from the second index point

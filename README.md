@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make lib     # sets up build/venv and builds the default corner's library (tt_025C_1v80)
     make test    # builds all nine corners, runs pytest, the accuracy gates, the timed paths, the cost step and signoff run
 
-`make lib` characterises all six twins (uf_clkinv_4, uf_nor3_1, uf_a21oi_1, uf_mux2i_1, uf_ebufn_2 and uf_buf_8) and leaves the merged library in build/lib/pincap_tt_025C_1v80.lib. `make test` builds the specification's nine corners (tt, ss and ff at 1.80 V and -55, 25 and 125 C), four steps at a time (`BUILD_JOBS`), writes each corner's library to build/lib/pincap_CORNER.lib, gates every corner and runs the timed paths at tt_025C_1v80, ss_125C_1v80 and ff_n55C_1v80. The -55 C corners lie outside the models' -40 to 125 C, so they are extrapolations, which their libraries and gate reports say. A cell or corner that signoff/pending leaves out is characterised and its models are gated, but it is not written. tt_n55C_1v80 and ff_n55C_1v80 are left out at present, with the figures they miss. Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80 --cells uf_nor3_1`. The long steps (tables, timing, reference) print a line as each ngspice job finishes, with the count done so far.
+`make lib` characterises all six twins (uf_clkinv_4, uf_nor3_1, uf_a21oi_1, uf_mux2i_1, uf_ebufn_2 and uf_buf_8) and leaves the merged library in build/lib/pincap_tt_025C_1v80.lib. `make test` builds the specification's nine corners (tt, ss and ff at 1.80 V and -55, 25 and 125 C), four steps at a time (`BUILD_JOBS`), writes each corner's library to build/lib/pincap_CORNER.lib, gates every corner and runs the timed paths at tt_025C_1v80, ss_125C_1v80 and ff_n55C_1v80. The -55 C corners lie outside the models' -40 to 125 C, so they are extrapolations, which their libraries and gate reports say. A cell or corner that signoff/pending leaves out is characterised and its models are gated, but it is not written. ss_025C_1v80, tt_n55C_1v80 and ff_n55C_1v80 are left out at present, with the figures they miss. Other corners and cells are chosen with `make lib CORNERS="ss_025C_1v80 ff_025C_1v80" CELLS="uf_clkinv_4"`. Every step is also a subcommand, for example `build/venv/bin/python -m pincap caps --corners tt_025C_1v80 --cells uf_nor3_1`. The long steps (tables, timing, reference) print a line as each ngspice job finishes, with the count done so far.
 
 `make geometry` builds the W by L tables of the three devices (W 0.42 and 2.0 um by L 0.15 and 0.5 um at tt and 25 C) and reports how far a table scaled by W misses a fresh one. CI does not run it.
 
