@@ -36,11 +36,15 @@ def corner_lines(name: str, gate_rows: list[dict], timed: dict | None) -> list[s
 
     reasons = {key: reason for key, reason in gates.pending_rows()}
     out = reasons.get(liberty.corner_key(name))
-    if out is not None:
-        lines += [f"The corner is left out of the library by signoff/pending: {out}", ""]
-        rows = [[gate["name"], result(gate), gate["figure"]] for gate in gate_rows]
-        return lines + table(["gate", "result", "worst figure"], rows)
-    written = liberty.read_back(ROOT / "build" / "lib" / f"pincap_{name}.lib")
+    if out is None:
+        written = liberty.read_back(ROOT / "build" / "lib" / f"pincap_{name}.lib")
+    else:
+        lines += [f"The corner is left out of the library by signoff/pending: {out}. The pin values below are "
+                  "the ones it would be written with.", ""]
+        written = {}
+        for cell in CELLS:
+            caps = json.loads((ROOT / "build" / "caps" / name / f"{cell}.json").read_text())
+            written[cell] = {pin: liberty.pin_values(data, pin) for pin, data in caps["pins"].items()}
     rows = []
     for cell in CELLS:
         for pin, values in written.get(cell, {}).items():

@@ -605,6 +605,17 @@ max_capacitance fails the gate, because the tables say nothing past them. A side
 that shares no output's fan-in cone with the switching input rests low in ngspice, because it
 cannot move that input's paths, and only the others take both levels.
 
+Each edge of a switching input is its own ngspice run from the DC operating point, as in the
+timing tables: the input ramps once and the run waits for OpenSTA's latest late arrival from that
+input plus three times the slowest slew at a path's end (50 to 1 percent of a single pole is 2.8
+slews of 20 to 80 percent), and at least 0.5 ns. A run whose outputs did not come within 1 percent
+of their rails goes again with three times the wait, at most twice, and fails after that. The
+runs used to rise and fall in one run 4 ns apart. The fall then started from nodes still moving
+after the rise (stack nodes, side branches). At tt it was up to 1.65 percent faster than from DC,
+and 108 of the 436 paths reported moved by more than 0.05 percent, and the 4 ns held most of the step's CPU time in runs that had long settled.
+The designs and corners of the step run side by side in threads, and all their ngspice jobs share
+one process pool.
+
 A setup gives every input that it holds by case analysis a transition of 0, since the pin never
 moves. OpenSTA 3.1 still runs the delay calculation through a held port's arcs (its
 ``DcalcPred::searchFrom`` stops at power and disabled constraints but not at constants, fixed

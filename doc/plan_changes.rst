@@ -417,14 +417,15 @@ control.
        edge the run waits for OpenSTA's latest late arrival from that input plus three times the
        slowest slew at a path's end, at least 0.5 ns, and a run whose outputs did not settle goes
        again with three times the wait, at most twice. The second edge of the old runs inherited
-       the slow nodes of the first (stack nodes and side branches), which made 108 fall paths at
-       tt up to 1.65 percent faster than from DC. The step's CPU time at tt fell from about
-       1180 s to 830 s.
+       the slow nodes of the first (stack nodes and side branches), which made fall paths at tt up
+       to 1.65 percent faster than from DC (108 of the 436 paths reported moved by more than 0.05
+       percent). The step's CPU time at tt fell from 1183 s (CI run of
+       d6f23dd) to 831 s.
    * - job control of the timed paths
      - a process pool a step
      - The designs and corners of the step run side by side in threads, and every ngspice job
-       of theirs goes to one process pool, whose workers are spawned. The paths step at tt went
-       from 504 s to 144 s on six workers.
+       of theirs goes to one process pool, whose workers are spawned. The paths step at tt took 144 s
+       on six workers with both changes, against 402 s on eight in the CI run of d6f23dd.
    * - build of the nine corners
      - make, one step after another
      - make test builds the corners with four make jobs, each with its own ngspice workers, and

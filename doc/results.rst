@@ -1,13 +1,111 @@
 Results
 =======
 
-The figures below come from the flow on the six twins at tt_025C_1v80 (process tt, 1.80 V,
-25 C). The gates, timed paths, three-state figures and signoff items are from the CI run of commit
-c4fb229 on a fresh clone, and the run times from the CI runs named under Run time. The per-pin
-tables of the next two sections are from commit cd241b9. The new tables, the geometric drain
-current and the new timing index moved every nominal value by at most 0.004 fF and every range end
-by at most 0.006 fF since then (clkinv_4 A rising, 8.767 to 8.763 fF and 8.004 to 7.998 fF).
-All six twins are written, uf_ebufn_2 since this issue's commit 30f6443.
+The library is built at the specification's nine corners (tt, ss and ff at 1.80 V and -55, 25 and
+125 C). Six are written, and three stand in signoff/pending with the figure each misses. The
+corner figures below are from the CI run of commit 5a419ab on a fresh clone. The sections after
+Corners give the figures at tt_025C_1v80 (process tt, 1.80 V, 25 C) from the earlier CI runs that
+each names. The gates, timed paths, three-state figures and signoff items there are from the CI
+run of commit c4fb229 on a fresh clone, and the run times from the CI runs named under Run time.
+The per-pin tables of the next two sections are from commit cd241b9. The new tables, the
+geometric drain current and the new timing index moved every nominal value by at most 0.004 fF
+and every range end by at most 0.006 fF since then (clkinv_4 A rising, 8.767 to 8.763 fF and
+8.004 to 7.998 fF). All six twins are written, uf_ebufn_2 since commit 30f6443.
+
+Corners
+-------
+
+Every step runs at every corner: device tables, timing, the capacitance model, the reference
+runs, Liberty and every gate. The models are qualified from -40 to 125 C, so every figure at the
+three -55 C corners is an extrapolation, which their gate reports and their libraries' comment
+say. The kit ships Liberty at 1.80 V for tt at 25 and 100 C only, so each corner's capacitances
+are compared with the kit's table of the same process nearest in temperature, then voltage, and
+the kit timing median is gated at tt_025C_1v80 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kit table compared
+     - kit capacitance median
+     - unseen points, worst
+     - timed paths, worst late
+     - written
+   * - tt_025C_1v80
+     - tt_025C_1v80
+     - 22.6 %
+     - +0.016 fF (+0.19 %)
+     - +9.82 % (CI)
+     - yes
+   * - ss_025C_1v80
+     - ss_n40C_1v76
+     - 22.4 %
+     - +0.016 fF (+0.20 %)
+     - -10.29 % (by hand)
+     - no, timed paths
+   * - ff_025C_1v80
+     - ff_n40C_1v76
+     - 16.7 %
+     - +0.036 fF (+0.54 %)
+     - +8.75 % (by hand)
+     - yes
+   * - tt_n55C_1v80
+     - tt_025C_1v80
+     - 25.6 %
+     - +0.015 fF (+0.19 %)
+     - not run
+     - no, kit median
+   * - ss_n55C_1v80
+     - ss_n40C_1v76
+     - 24.3 %
+     - +0.018 fF (+0.23 %)
+     - -9.10 % (by hand, wide_tied not judged)
+     - yes
+   * - ff_n55C_1v80
+     - ff_n40C_1v76
+     - 21.0 %
+     - +0.026 fF (+0.41 %)
+     - +13.43 % (by hand)
+     - no, timed paths
+   * - tt_125C_1v80
+     - tt_100C_1v80
+     - 19.3 %
+     - +0.022 fF (+0.24 %)
+     - -7.20 % (by hand)
+     - yes
+   * - ss_125C_1v80
+     - ss_100C_1v60
+     - 21.3 %
+     - +0.018 fF (+0.21 %)
+     - -9.19 % (CI)
+     - yes
+   * - ff_125C_1v80
+     - ff_100C_1v95
+     - 15.6 %
+     - +0.046 fF (+0.62 %)
+     - -6.82 % (by hand)
+     - yes
+
+CI gates the timed paths at tt_025C_1v80 and ss_125C_1v80, and would at ff_n55C_1v80 once it is
+written. The runs marked by hand are ``python -m pincap paths`` on the build of the working tree that
+became commit 05f0f9a, with the same libraries and benches as 5a419ab. ss_025C_1v80 and ss_n55C_1v80 could not judge wide_tied,
+whose slow setup drives its stack's output past max_transition there (1.57 and 1.62 ns against
+1.5 ns). The kit medians of the three corners left out are printed by CI and not gated.
+
+The two timed-path misses pull in opposite directions. At ff_n55C_1v80 OpenSTA's late analysis
+loads each receiver with the upper end of its range, and uf_clkinv_4 A rise tops out at 11.03 fF
+(1.5 ns slew, 0.5 fF load), where the receivers of fanout_case's weak a21oi_1 draw 9.50 fF
+(0.525 ns, 100 fF). At ss_025C_1v80 a falling uf_clkinv_4 input takes most of its Miller charge
+after its 50 percent crossing, which the written charge leaves out, so the mux2i_1 that drives it
+is slower in ngspice than in OpenSTA. Narrowing the ranges helps the first and hurts the second.
+With OpenSTA alone against the same ngspice runs, loads from the second index point gave
++12.53 percent at ff_n55C_1v80, and slews up to 0.358 ns passed there only by taking
+select_tied[fast_heavy] to -9.97 percent at ss_125C_1v80, while no longer bounding the pin. The
+ranges keep their full span, and the corners that miss are left out.
+
+Each corner's pins, written or as they would be written, and its gates:
+
+.. include:: corner_tables.rst
 
 Pin capacitance
 ---------------
@@ -764,7 +862,10 @@ models load. Over three runs (the two CI runs above and one on the build of comm
 
 The batched march was 36 ms a condition before, against about 50 ms for the transient. The
 reference transients got cheaper in the same work (one copy of the cell a deck, a shorter stop), so
-the ratio stays under the 10 asked for, and signoff/pending lists it.
+the ratio stayed under the 10 asked for, and signoff/pending listed it. The march has got cheaper
+since. The cost step of the CI run of d6f23dd gave 25.2 for uf_clkinv_4 A and 20.6 for uf_nor3_1 A
+(0.92 and 0.76 ms a condition batched), and that of 5a419ab 19.5 and 17.3 (0.67 and 0.65 ms against
+13.1 and 11.2 ms), so the row is gone from signoff/pending.
 
 
 With the widened timed paths of issue 15 (412 paths, each stage of each run alone again in ngspice,
@@ -802,3 +903,29 @@ held to two cores with ``taskset``, one after the other. Both ended green with S
 The timed paths now take half of CI's wall time on eight cores and 62 percent on two. Nine corners
 of the other steps and timed paths at three corners (issue 9) would need the paths step to be
 cheaper first.
+
+With the nine corners of issue 9 (every step at every corner, four make jobs building them, and
+the timed paths at tt_025C_1v80 and ss_125C_1v80 from DC with waits taken from OpenSTA), CI ran
+on a fresh clone of commit 5a419ab on all eight cores and ended green with SIGNOFF OPEN. The
+build's parts run side by side, so their CPU is summed from each step's own figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 5a419ab, eight cores: wall, CPU
+   * - tables (54, 50,760 points each), timing, capacitance model, reference runs and Liberty at
+       nine corners
+     - 336 s, 2374 s (tables 1130 s, timing 687 s and reference 302 s of ngspice CPU)
+   * - pytest (547 tests, the overshoot march at every corner among them)
+     - 112 s, 113 s
+   * - gates at nine corners
+     - 25 s, 112 s
+   * - timed paths at two corners (824 paths)
+     - 190 s, 1473 s
+   * - cost step
+     - 2 s, 2 s
+   * - signoff run with eight faults
+     - 92 s, 413 s
+   * - all, with the venv and cells
+     - 786 s

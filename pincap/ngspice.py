@@ -145,13 +145,14 @@ def shared_pool(count: int | None = None):
 def run_all(function, jobs: list, count: int | None = None, label: str | None = None) -> list:
     """Map function over jobs in a process pool, in order. One ngspice process a worker.
 
-    Inside shared_pool the jobs go to that pool, unless count is 1. A line goes to stderr as each
-    job finishes, so a long step can be seen moving.
+    Inside shared_pool every job goes to that pool, even a single one, so that the steps running
+    side by side in threads never start more ngspice processes than it has workers. A line goes to
+    stderr as each job finishes, so a long step can be seen moving.
     """
     label = label or function.__name__.strip("_")
     count = min(count or workers(), max(1, len(jobs)))
     results = [None] * len(jobs)
-    if count == 1:
+    if count == 1 and _shared is None:
         for index, job in enumerate(jobs):
             results[index] = function(job)
             _progress(label, index + 1, len(jobs))

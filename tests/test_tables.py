@@ -352,11 +352,14 @@ def test_shared_pool_serves_every_run_all_inside_it(monkeypatch):
         with pytest.raises(ngspice.NgspiceError, match="already open"):
             with ngspice.shared_pool():
                 pass
-        # a count of one still runs in the calling process
-        assert ngspice.run_all(_worker_pid, [6], 1) == [(6, os.getpid())]
-    assert [value for value, _ in first + second] == [1, 2, 3, 4, 5]
-    assert len({pid for _, pid in first + second}) <= 2 and os.getpid() not in {pid for _, pid in first + second}
+        # a single job goes to the pool too, so threads never run more ngspice than it has workers
+        (single,) = ngspice.run_all(_worker_pid, [6], 1)
+    pids = {pid for _, pid in first + second + [single]}
+    assert [value for value, _ in first + second + [single]] == [1, 2, 3, 4, 5, 6]
+    assert len(pids) <= 2 and os.getpid() not in pids
     assert ngspice._shared is None
+    # outside a shared pool a count of one runs in the calling process
+    assert ngspice.run_all(_worker_pid, [7], 1) == [(7, os.getpid())]
 
 
 def test_model_digest_follows_nested_includes(monkeypatch, tmp_path):
