@@ -424,7 +424,9 @@ control.
    * - job control of the timed paths
      - a process pool a step
      - The designs and corners of the step run side by side in threads, and every ngspice job
-       of theirs goes to one process pool, whose workers are spawned. The paths step at tt took 144 s
+       of theirs, a single one too, goes to one process pool, whose workers are spawned. A single
+       job once ran in its calling thread, so the stage runs of the 26 design threads (13 designs
+       at two corners) could start up to six ngspice processes each beside the pool's workers. The paths step at tt took 144 s
        on six workers with both changes, against 402 s on eight in the CI run of d6f23dd.
    * - build of the nine corners
      - make, one step after another

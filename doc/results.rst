@@ -906,26 +906,41 @@ cheaper first.
 
 With the nine corners of issue 9 (every step at every corner, four make jobs building them, and
 the timed paths at tt_025C_1v80 and ss_125C_1v80 from DC with waits taken from OpenSTA), CI ran
-on a fresh clone of commit 5a419ab on all eight cores and ended green with SIGNOFF OPEN. The
-build's parts run side by side, so their CPU is summed from each step's own figures.
+on fresh clones of commit 8744e8f, first on all eight cores and then held to two cores with
+``taskset``, one after the other. Both ended green with SIGNOFF OPEN. The build's parts run side
+by side, so their CPU is given from each step's own ngspice figures. The CI run of 5a419ab (the
+same steps, before single jobs went to the shared pool) took 786 s on eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - 5a419ab, eight cores: wall, CPU
+     - 8744e8f, eight cores: wall, CPU
+     - 8744e8f, two cores: wall, CPU
    * - tables (54, 50,760 points each), timing, capacitance model, reference runs and Liberty at
        nine corners
-     - 336 s, 2374 s (tables 1130 s, timing 687 s and reference 302 s of ngspice CPU)
+     - 335 s, 2275 s (ngspice: tables 797 s, timing 789 s, reference 394 s)
+     - 1090 s, 2177 s (ngspice: tables 913 s, timing 643 s, reference 331 s)
    * - pytest (547 tests, the overshoot march at every corner among them)
-     - 112 s, 113 s
+     - 108 s, 110 s
+     - 92 s, 93 s
    * - gates at nine corners
-     - 25 s, 112 s
+     - 17 s, 76 s
+     - 51 s, 89 s
    * - timed paths at two corners (824 paths)
-     - 190 s, 1473 s
+     - 184 s, 1435 s
+     - 713 s, 1421 s
    * - cost step
      - 2 s, 2 s
+     - 2 s, 2 s
    * - signoff run with eight faults
-     - 92 s, 413 s
+     - 172 s, 728 s
+     - 267 s, 471 s
    * - all, with the venv and cells
-     - 786 s
+     - 843 s
+     - 2243 s
+
+On two cores the whole run takes 37 minutes, under the specification's 60. The build of the nine
+corners is half of it and the timed paths a third. The 54 device tables took 797, 913 and 1130 s of
+CPU in the three runs (0.27 to 0.48 ms a point), against the plan's 15 CPU-minutes, so that row
+stays in signoff/pending.
