@@ -34,8 +34,7 @@ def corner_lines(name: str, gate_rows: list[dict], timed: dict | None) -> list[s
         lines += [f"{corner.temp:g} C lies outside the models' -40 to 125 C, so every figure at this corner is an "
                   "extrapolation of the models.", ""]
 
-    reasons = {key: reason for key, reason in gates.pending_rows()}
-    out = reasons.get(liberty.corner_key(name))
+    out = gates.corner_left_out(name)
     if out is None:
         written = liberty.read_back(ROOT / "build" / "lib" / f"pincap_{name}.lib")
     else:

@@ -432,6 +432,13 @@ def pending_rows(path: Path | None = None) -> list[tuple[str, str]]:
     return rows
 
 
+def corner_left_out(corner_name: str) -> str | None:
+    """The reason of the pending row that leaves a whole corner out, or None."""
+    from .liberty import corner_key
+
+    return dict(pending_rows()).get(corner_key(corner_name))
+
+
 def gates_on_pending_list(rows) -> list[str]:
     return [key for key, _ in rows if any(key.split(":")[-1].startswith(g) or f":{g}" in key for g in ACCURACY_GATES)]
 
@@ -444,12 +451,11 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
     corner = kit.corner(corner_name)
     keys = liberty.left_out()
     lib_path = merged_path(corner_name)
+    # A corner left out of the library still has its models held to the references, and the values
+    # it would be written with to the transients; the kit comparison is only reported.
     corner_out = liberty.corner_key(corner_name) in keys
     if corner_out:
-        # A corner left out of the library still has its models held to the references, and the
-        # values it would be written with to the transients; the kit comparison is only reported.
-        written = {name: {pin: liberty.pin_values(data, f"{caps_path(name, corner_name)}: pins/{pin}")
-                          for pin, data in load_json(caps_path(name, corner_name))["pins"].items()} for name in cells}
+        written = {}
     elif not lib_path.is_file():
         raise GateError(f"missing {lib_path}")
     else:
@@ -459,10 +465,13 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
     for cell_name in cells:
         # A cell that a pending row leaves out of the library still has its model held to the
         # references; only what is read back from the library is not judged.
-        is_written = cell_name in written
+        is_written = corner_out or cell_name in written
         if not is_written and liberty.cell_key(cell_name, corner_name) not in keys:
             raise GateError(f"{cell_name} is not in {lib_path}, and no row of signoff/pending leaves it out")
         caps = load_json(caps_path(cell_name, corner_name))
+        if corner_out:
+            written[cell_name] = {pin: liberty.pin_values(data, f"{caps_path(cell_name, corner_name)}: pins/{pin}")
+                                  for pin, data in caps["pins"].items()}
         reference = load_json(reference_path(cell_name, corner_name))
         cell = cellmod.load_cell(cell_name)
         model = capsmod.model_for(cell, corner)
@@ -484,15 +493,14 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
     # so the kit timing gate runs only where the kit ships this very corner.
     nearest = kit.nearest_kit_corner(corner)
     names = {c: kit.kit_name(c.removeprefix("uf_")) for c in written}
-    gates.append(kit_capacitance(corner, written, kit_pin_capacitance(nearest.path, names), nearest.name))
+    kit_gate = kit_capacitance(corner, written, kit_pin_capacitance(nearest.path, names), nearest.name)
+    if corner_out:
+        kit_gate.gated = False
+        kit_gate.figure += "; reported only, because the corner is left out of the library"
+    gates.append(kit_gate)
     if kit.kit_liberty(corner_name) is not None and not corner_out:
         gates.append(kit_timing(corner, kit_rows))
-    merged = _merge_by_name(gates)
-    for gate in merged:
-        if corner_out and gate.name == "kit_capacitance":
-            gate.gated = False
-            gate.figure += "; reported only, because the corner is left out of the library"
-    return merged
+    return _merge_by_name(gates)
 
 
 def _merge_by_name(gates: list[Gate]) -> list[Gate]:
@@ -580,13 +588,11 @@ def main_gates(corners: list[str], cells: list[str]) -> int:
             continue
         kit_gate = next((g for g in gates if g.name == "kit_capacitance"), None)
         text = histogram([r["error_pct"] for r in kit_gate.rows]) if kit_gate and kit_gate.rows else ""
-        from .liberty import cell_key, corner_key, left_out
+        from .liberty import cell_key, left_out
 
         keys = left_out()
         left = [name for name in cells if cell_key(name, corner_name) in keys]
-        reasons = dict(pending_rows())
-        out = reasons.get(corner_key(corner_name), "") if corner_key(corner_name) in keys else ""
-        text = report_markdown(corner_name, gates, text, left, out)
+        text = report_markdown(corner_name, gates, text, left, corner_left_out(corner_name) or "")
         (reports / f"{corner_name}.md").write_text(text)
         print(text)
         for gate in gates:

@@ -217,18 +217,14 @@ def cell_key(cell_name: str, corner_name: str) -> str:
     return _cell_key(_twin(cell_name), corner_name)
 
 
-def _corner_key(corner_name: str) -> str:
+def corner_key(corner_name: str) -> str:
+    """The pending key that leaves a whole corner out."""
     return f"{SIGNOFF_NAME}:liberty:{corner_name}/present"
 
 
-def corner_key(corner_name: str) -> str:
-    """The pending key that leaves a whole corner out."""
-    return _corner_key(corner_name)
-
-
 def _check_left_out(keys: set[str], corner_name: str, twin: str | None = None):
-    if _corner_key(corner_name) in keys:
-        raise LeftOut(f"{corner_name} is left out by {_corner_key(corner_name)}")
+    if corner_key(corner_name) in keys:
+        raise LeftOut(f"{corner_name} is left out by {corner_key(corner_name)}")
     if twin and _cell_key(twin, corner_name) in keys:
         raise LeftOut(f"{twin} at {corner_name} is left out by {_cell_key(twin, corner_name)}")
 
@@ -805,7 +801,7 @@ def main_lib(corners: list[str], cells: list[str]) -> int:
     missed = []
     written = []
     for corner_name in corners:
-        if _corner_key(corner_name) in keys:
+        if corner_key(corner_name) in keys:
             print(f"{corner_name}: left out by signoff/pending")
             continue
         for cell_name in cells:

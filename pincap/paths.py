@@ -1575,12 +1575,10 @@ def _held_text(held: dict) -> str:
 
 
 def main_paths(corners: list[str], names: list[str] | None = None) -> int:
-    from .gates import pending_rows
-    from .liberty import corner_key
+    from .gates import corner_left_out
 
     failed = False
-    reasons = dict(pending_rows())
-    out = {name: reasons[corner_key(name)] for name in corners if corner_key(name) in reasons}
+    out = {name: reason for name in corners if (reason := corner_left_out(name)) is not None}
     for corner_name, reason in out.items():
         print(f"paths {corner_name}: not run, because signoff/pending leaves the corner out of the library: {reason}")
     corners = [name for name in corners if name not in out]
