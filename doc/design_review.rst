@@ -639,3 +639,25 @@ differ from ours by design.
      - None needed. The voltages are compared in hundredths of a volt, as the kit's names write
        them, and the test runs the tie in both orders.
      - tests/test_gates.py (tie goes to the higher voltage)
+
+Slew-threshold charge
+---------------------
+
+The gate of issue 29 was reviewed by one fresh reviewer on the requirements, the plan and the
+change alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 14
+
+   * - row
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R29-1
+     - The listed gate keeps CI green against the accuracy-gate rule, and its one row could hide a
+       new miss.
+     - high
+     - Kept until the owners choose. The written-values gate still fails CI on any drift.
+     - tests/test_gates.py (listed miss)

@@ -111,7 +111,10 @@ Pin capacitance
 ---------------
 
 Each input pin's capacitance is the charge from the start of its ramp to its 50 percent crossing,
-over 0.5 VDD. The nominal value is at the cell's own nominal condition, the fourth slew and fourth
+over 0.5 VDD. This is not the specification's reference, the charge between the slew thresholds.
+The written values, mostly the falling ones, miss that by up to 34 percent, and written at it the
+late timed paths at tt_025C_1v80 miss their 10 percent bound (+32.34 percent), so no library meets
+both rows (see Accuracy gates). The nominal value is at the cell's own nominal condition, the fourth slew and fourth
 load of its base index (0.0856 ns, and 3.49 fF for nor3_1, 4.17 fF for a21oi_1, 4.15 fF for
 mux2i_1, 5.56 fF for ebufn_2, 13.73 fF for buf_8 and 12.15 fF for clkinv_4). Where several side
 states sensitize a pin, the nominal value is the largest, and the state it came from is given. The
@@ -309,24 +312,40 @@ doc/method.rst gives the values slew by slew. The written tables follow the kit'
 Accuracy gates
 --------------
 
+The capacitance gates hold the written values and the model to our own transients' charge up to
+the input's 50 percent crossing. The slew-threshold row holds the written values to the
+specification's reference, the same transients' charge between the 20 and 80 percent crossings. It
+fails at every corner and stands in signoff/pending as the one accuracy gate listed there, because
+no library meets it together with the timed paths. The figures are at tt_025C_1v80, from the gates
+step of issue 29's build, the slew-threshold row at every corner included.
+
 .. list-table::
    :header-rows: 1
 
    * - gate
      - bound
      - measured
-   * - written values (143 values read back from the merged Liberty)
+   * - written values (143 values read back from the merged Liberty), against the charge up to
+       the 50 percent crossing
      - 5 % or 0.2 fF
      - worst +0.050 fF (+0.69 %), clkinv_4 A's fall range at its lower end
+   * - slew-threshold charge (130 written values against the charge between the slew
+       thresholds), failing and listed in signoff/pending
+     - 5 % or 0.2 fF
+     - FAIL, 60 of 130 miss. The written clkinv_4 A fall_capacitance is 6.656 fF against
+       9.796 fF at its own 1.5 ns and 0.5 fF (-32.05 %) and 9.803 fF at 1.5 ns and 1.45 fF
+       (-32.10 %, the worst in fF). The worst in percent is ebufn_2 TE_B falling, 2.413 against
+       3.597 fF (-32.91 %). The other eight corners miss 37 to 74 values, at worst -34.20 %
+       (ebufn_2 TE_B falling at ff_n55C_1v80).
    * - three-state output (32 driver-off values of ebufn_2 Z at 8 slews, 32 more up to Z's
        threshold, and the 7 written values of Z)
      - 5 % or 0.2 fF
      - worst +0.040 fF (+1.52 %), Z falling with A high at 0.01 ns, up to the threshold; the held
        AC is reported beside it, 1.3 to 1.5 fF under the ramp
-   * - unseen points (80 values)
+   * - unseen points (80 values), against the charge up to the 50 percent crossing
      - 5 % or 0.2 fF
      - worst +0.008 fF (+0.11 %, clkinv_4 A falling at 1.62 V)
-   * - Miller share (80 values)
+   * - Miller share (80 values), against the charge up to the 50 percent crossing less the held AC
      - 5 % or 0.2 fF
      - worst -0.016 fF (clkinv_4 A rising at 1.62 V)
    * - small-signal IAM (285 values, five DC levels at three rails)
@@ -940,7 +959,9 @@ same steps, before single jobs went to the shared pool) took 786 s on eight core
      - 843 s
      - 2243 s
 
-On two cores the whole run takes 37 minutes, under the specification's 60. The build of the nine
-corners is half of it and the timed paths a third. The 54 device tables took 797, 913 and 1130 s of
-CPU in the three runs (0.27 to 0.48 ms a point), against the plan's 15 CPU-minutes, so that row
-stays in signoff/pending.
+In those runs the build of the nine corners took half of the two-core time and the timed paths a
+third. CI of commit 116981a, on fresh clones with an empty HOME, took 1465 s on eight cores and
+3999 and 4146 s (66.7 and 69.1 minutes) in two runs held to two cores, over the specification's
+60 minutes, so the two-core figure stands in signoff/pending beside the tables budget. The 54
+device tables took 797, 913 and 1130 s of CPU in the three runs above (0.27 to 0.48 ms a point),
+against the plan's 15 CPU-minutes, so that row stays in signoff/pending too.

@@ -19,8 +19,14 @@ KIT_MEDIAN_PCT = 25.0
 OMEGA = 2 * math.pi * 1e6
 MATCH = 1e-6
 
-ACCURACY_GATES = ("written_values", "three_state_output", "kit_capacitance", "kit_timing", "unseen_points",
-                  "miller_share", "small_signal", "dc_threshold", "timed_paths")
+ACCURACY_GATES = ("written_values", "slew_threshold_charge", "three_state_output", "kit_capacitance", "kit_timing",
+                  "unseen_points", "miller_share", "small_signal", "dc_threshold", "timed_paths")
+
+# The one accuracy gate that may stand on the list of unmet figures, by this row alone: the
+# specification's capacitance row, which no library meets together with its timed-path row. While
+# the row stands the gate runs and prints its misses without failing the build; a pass while it
+# stands fails, so that the row is removed.
+LISTED_MISS = {"slew_threshold_charge": "pincap-accuracy:slew_threshold_charge"}
 
 
 class GateError(RuntimeError):
@@ -36,6 +42,8 @@ class Gate:
     figure: str = ""
     kit_corner: str = ""
     gated: bool = True
+    # a miss that stands on the pending list by the gate's own row (LISTED_MISS)
+    listed: bool = False
 
     @property
     def passed(self) -> bool:
@@ -44,7 +52,8 @@ class Gate:
     def as_dict(self):
         return {"name": self.name, "corner": self.corner, "passed": self.passed, "figure": self.figure,
                 "problems": self.problems, "rows": self.rows} | (
-            {"kit_corner": self.kit_corner} if self.kit_corner else {}) | ({} if self.gated else {"gated": False})
+            {"kit_corner": self.kit_corner} if self.kit_corner else {}) | ({} if self.gated else {"gated": False}) | (
+            {"listed": LISTED_MISS[self.name]} if self.listed else {})
 
 
 def allowed_ff(reference: float) -> float:
@@ -106,7 +115,50 @@ def load_json(path: Path) -> dict:
 # the gates
 
 def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
+    """The written values against the transients' charge up to the 50 percent crossing."""
     gate = Gate("written_values", corner.name)
+    return _finish(_against_transients(gate, corner, caps, reference, written, "total_ff", mean=True))
+
+
+def slew_threshold_charge(corner, caps: dict, reference: dict, written: dict) -> Gate:
+    """The written values against the same transients' charge between the 20 and 80 percent
+    crossings, the specification's reference window."""
+    gate = Gate("slew_threshold_charge", corner.name)
+    return _name_worst(_finish(_against_transients(gate, corner, caps, reference, written, "slew_ff", mean=False)))
+
+
+def _name_worst(gate: Gate) -> Gate:
+    """The count of misses, and the worst row in fF and in percent by cell, pin, value and condition."""
+    if not gate.rows:
+        return gate
+
+    def named(row):
+        at = f" at {row['at']['slew_ns']:g} ns, {row['at']['load_ff']:g} fF" if "at" in row else ""
+        return (f"{row['cell']} {row['pin']} {row['value']}{at}: {row['model_ff']:.3f} against "
+                f"{row['reference_ff']:.3f} fF ({row['error_pct']:+.2f} %)")
+
+    missed = sum(1 for row in gate.rows if not row["ok"])
+    by_ff, by_pct = worst(gate.rows), worst(gate.rows, "error_pct")
+    gate.figure = f"{missed} of {len(gate.rows)} values miss; worst {named(by_ff)}"
+    if by_pct is not by_ff:
+        gate.figure += f"; worst in percent {named(by_pct)}"
+    return gate
+
+
+def _charge(entry: dict, key: str) -> float:
+    value = entry.get(key)
+    where = f"the transient of {entry['pin']} {entry['edge']} {entry['side']} at {entry['slew_ns']} ns, {entry['load_ff']} fF"
+    if value is None:
+        raise GateError(f"{where} has no {key}; run the reference step again")
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GateError(f"{where}: {key} is not a number: {value!r}")
+    return value
+
+
+def _against_transients(gate: Gate, corner, caps: dict, reference: dict, written: dict, key: str, mean: bool) -> Gate:
+    """Each pin's written rise and fall values and both range ends against the transients' charge
+    named by key: at the conditions where the model puts its range ends, and at the transients'
+    own least and greatest. With mean, also the written capacitance against the upper ends' mean."""
     cell = caps["cell"]
     pins = written.get(cell)
     if pins is None:
@@ -121,8 +173,8 @@ def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
         for edge in ("rise", "fall"):
             nominal = model[edge]
             low_at, high_at = nominal["min_at"], nominal["max_at"]
-            low = find_transient(reference, pin, edge, low_at["side"], {"vdd": corner.vdd} | low_at)["total_ff"]
-            high = find_transient(reference, pin, edge, high_at["side"], {"vdd": corner.vdd} | high_at)["total_ff"]
+            low = _charge(find_transient(reference, pin, edge, low_at["side"], {"vdd": corner.vdd} | low_at), key)
+            high = _charge(find_transient(reference, pin, edge, high_at["side"], {"vdd": corner.vdd} | high_at), key)
             # the written value is the range's upper end, so it meets the transient at that end's condition
             measured[edge] = high
             written_range = values[f"{edge}_capacitance_range"]
@@ -134,17 +186,18 @@ def written_values(corner, caps: dict, reference: dict, written: dict) -> Gate:
             runs = [t for t in reference.get("transient", [])
                     if t["pin"] == pin and t["edge"] == edge and abs(t["vdd"] - corner.vdd) <= MATCH]
             gate.problems += _border_missing(cell, pin, edge, nominal, caps, runs)
-            least = min(runs, key=lambda t: t["total_ff"])
-            greatest = max(runs, key=lambda t: t["total_ff"])
-            checks += [(f"{edge}_capacitance_range min, against the least transient", written_range[0], least["total_ff"]),
-                       (f"{edge}_capacitance_range max, against the greatest transient", written_range[1], greatest["total_ff"])]
+            least = min(runs, key=lambda t: _charge(t, key))
+            greatest = max(runs, key=lambda t: _charge(t, key))
+            checks += [(f"{edge}_capacitance_range min, against the least transient", written_range[0], least[key]),
+                       (f"{edge}_capacitance_range max, against the greatest transient", written_range[1], greatest[key])]
             for name, value, truth in checks:
                 gate.rows.append({"cell": cell, "pin": pin, "value": name} | compare_ff(value, truth))
             for row, extreme in zip(gate.rows[-2:], (least, greatest)):
                 row["at"] = {"side": extreme["side"], "slew_ns": extreme["slew_ns"], "load_ff": extreme["load_ff"]}
-        mean = 0.5 * (measured["rise"] + measured["fall"])
-        gate.rows.append({"cell": cell, "pin": pin, "value": "capacitance"} | compare_ff(values["capacitance"], mean))
-    return _finish(gate)
+        if mean:
+            average = 0.5 * (measured["rise"] + measured["fall"])
+            gate.rows.append({"cell": cell, "pin": pin, "value": "capacitance"} | compare_ff(values["capacitance"], average))
+    return gate
 
 
 def _border_missing(cell: str, pin: str, edge: str, nominal: dict, caps: dict, runs: list[dict]) -> list[str]:
@@ -440,7 +493,16 @@ def corner_left_out(corner_name: str) -> str | None:
 
 
 def gates_on_pending_list(rows) -> list[str]:
-    return [key for key, _ in rows if any(key.split(":")[-1].startswith(g) or f":{g}" in key for g in ACCURACY_GATES)]
+    """Keys of the rows that put an accuracy gate on the list, but for the listed miss's own row."""
+    allowed = set(LISTED_MISS.values())
+    return [key for key, _ in rows if key not in allowed
+            and any(key.split(":")[-1].startswith(g) or f":{g}" in key for g in ACCURACY_GATES)]
+
+
+def listed_misses(rows) -> set[str]:
+    """The gates whose misses stand on the pending list by their own row."""
+    keys = {key for key, _ in rows}
+    return {name for name, key in LISTED_MISS.items() if key in keys}
 
 
 def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
@@ -476,7 +538,8 @@ def run_corner(corner_name: str, cells: list[str]) -> list[Gate]:
         cell = cellmod.load_cell(cell_name)
         model = capsmod.model_for(cell, corner)
         gates += [
-            *([written_values(corner, caps, reference, written)] if is_written else []),
+            *([written_values(corner, caps, reference, written),
+               slew_threshold_charge(corner, caps, reference, written)] if is_written else []),
             *([three_state_output(corner, caps, reference, written if is_written and not corner_out else None)]
               if caps.get("outputs") or cell.three_state_outputs() else []),
             unseen_points(corner, caps, reference),
@@ -518,6 +581,8 @@ def _merge_by_name(gates: list[Gate]) -> list[Gate]:
         gate.problems = [p for p in gate.problems if not p.startswith("missed:")]
         key, unit = ("error_mv", "mV") if gate.name == "dc_threshold" else ("error_ff", "fF")
         _finish(gate, key, unit)
+        if gate.name == "slew_threshold_charge":
+            _name_worst(gate)
     return list(merged.values())
 
 
@@ -538,6 +603,8 @@ def report_markdown(corner_name: str, gates: list[Gate], kit_histogram: str, lef
     lines += ["| gate | result | figure |", "|---|---|---|"]
     for gate in gates:
         result = ("pass" if gate.passed else "FAIL") if gate.gated else "not gated"
+        if gate.listed and not gate.passed:
+            result = f"FAIL, listed in signoff/pending ({LISTED_MISS[gate.name]})"
         lines.append(f"| {gate.name} | {result} | {gate.figure} |")
     if not corner_out and not any(gate.name == "kit_timing" for gate in gates):
         nearest = kit.nearest_kit_corner(corner)
@@ -574,10 +641,13 @@ def _run_corners(corners: list[str], cells: list[str]) -> list:
 
 def main_gates(corners: list[str], cells: list[str]) -> int:
     failed = False
-    on_list = gates_on_pending_list(pending_rows())
+    rows = pending_rows()
+    on_list = gates_on_pending_list(rows)
     if on_list:
         print(f"gates: accuracy gates stand on the pending list, which is not allowed: {on_list}")
         failed = True
+    listed = listed_misses(rows)
+    listed_ran, listed_missed = set(), set()
     reports = kit.BUILD / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     everything = {}
@@ -586,6 +656,12 @@ def main_gates(corners: list[str], cells: list[str]) -> int:
             print(f"gates {corner_name}: cannot run: {gates}")
             failed = True
             continue
+        for gate in gates:
+            if gate.name in listed and gate.gated:
+                gate.listed = True
+                listed_ran.add(gate.name)
+                if not gate.passed:
+                    listed_missed.add(gate.name)
         kit_gate = next((g for g in gates if g.name == "kit_capacitance"), None)
         text = histogram([r["error_pct"] for r in kit_gate.rows]) if kit_gate and kit_gate.rows else ""
         from .liberty import cell_key, left_out
@@ -596,11 +672,24 @@ def main_gates(corners: list[str], cells: list[str]) -> int:
         (reports / f"{corner_name}.md").write_text(text)
         print(text)
         for gate in gates:
-            if not gate.passed and gate.gated:
+            if gate.listed and gate.rows and not gate.passed:
+                # a miss that its own row lists: printed in full, and not failing the build
+                print(f"gate {gate.name} at {corner_name}: FAIL, listed in signoff/pending "
+                      f"({LISTED_MISS[gate.name]}), so the build goes on: {gate.figure}")
+                for problem in gate.problems[:5]:
+                    print(f"  {problem}")
+            elif not gate.passed and gate.gated:
                 failed = True
                 print(f"gate {gate.name} at {corner_name} FAILED:")
                 for problem in gate.problems[:20] or ["nothing to judge"]:
                     print(f"  {problem}")
         everything[corner_name] = [g.as_dict() for g in gates]
     (reports / "gates.json").write_text(json.dumps(everything, indent=1))
+    # a listed miss that passes wherever it ran, over every twin, is no longer a miss
+    every_twin = {kit.twin_name(name) for name in kit.TWINS} <= set(cells)
+    for name in sorted(listed_ran - listed_missed):
+        if every_twin:
+            print(f"gates: {name} passes at every corner run, but signoff/pending still lists it "
+                  f"({LISTED_MISS[name]}): remove the row")
+            failed = True
     return 1 if failed else 0

@@ -483,10 +483,13 @@ class Script:
         self.loads(condition.load_ff)
         self.analysis(ramp.tran())
         self.charge(key, "d", state.pin, ramp)
+        # the same run's charge between the slew thresholds, the specification's reference window
+        self.charge(key, "d", state.pin, ramp, "q_slew", ramp.slew_window)
         if condition.held:
             self.node_voltages(key, "d", ramp)
         self.lines.append("destroy all")
-        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing, "port": state.pin,
+        return {"kind": "transient", "key": key, "held": condition.held, "swing": ramp.swing,
+                "slew_swing": ramp.slew_swing, "port": state.pin,
                 "entry": {"pin": state.pin, "edge": edge, "side": side, "vdd": condition.vdd,
                           "slew_ns": condition.slew_ns, "load_ff": condition.load_ff}}
 
@@ -588,6 +591,8 @@ def _assemble(record: dict, values: dict, bench: Bench) -> dict:
     entry["total_ff"] = _ff(total)
     if kind == "three_state":
         entry["delay_ff"] = _ff(-values[f"{key}.q_threshold"] / record["half_swing"])
+    if kind == "transient":
+        entry["slew_ff"] = _ff(-values[f"{key}.q_slew"] / record["slew_swing"])
     if not record["held"]:
         return entry | {"held_ac_ff": None, "miller_ff": None, "held": []}
     port = bench.nets.index(record["port"])

@@ -179,6 +179,93 @@ def test_written_values_fail_on_a_missing_cell_or_transient():
         gates.written_values(TT, caps_sample(), reference, written_sample())
 
 
+# the written values against the charge between the slew thresholds (listed miss:
+# pincap-accuracy:slew_threshold_charge at every corner of the build)
+
+def slew_sample(rise=8.0, fall=7.0, shift=0.0):
+    # the same transients with their charge between the 20 and 80 percent crossings, moved by shift
+    reference = reference_sample(rise, fall)
+    for entry in reference["transient"]:
+        entry["slew_ff"] = entry["total_ff"] + shift
+    return reference
+
+
+def test_slew_threshold_charge_passes_when_it_matches():
+    gate = gates.slew_threshold_charge(TT, caps_sample(), slew_sample(), written_sample())
+    assert gate.passed and len(gate.rows) == 10
+    rows = {row["value"]: row for row in gate.rows}
+    assert "capacitance" not in rows
+    assert rows["fall_capacitance, against the transient at the range's upper end"]["reference_ff"] == 8.0
+    assert gate.figure.startswith("0 of 10 values miss; worst uf_inv A")
+
+
+@pytest.mark.parametrize("shift, passed", [(0.47, True), (0.48, False), (-0.42, True), (-0.43, False)])
+def test_slew_threshold_charge_five_percent_either_way(shift, passed):
+    # the rise range's upper end is written as 9 fF, which meets a charge from 9 / 1.05 = 8.571 fF
+    # to 9 / 0.95 = 9.474 fF
+    reference = slew_sample()
+    upper = next(t for t in reference["transient"] if t["edge"] == "rise" and (t["slew_ns"], t["load_ff"]) == (1.5, 800.0))
+    upper["slew_ff"] = 9.0 + shift
+    gate = gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    assert gate.passed is passed
+    # the written values still meet the charge up to the 50 percent crossing
+    assert gates.written_values(TT, caps_sample(), reference, written_sample()).passed
+
+
+def test_slew_threshold_charge_catches_a_falling_input_under_its_miller_charge():
+    # the falling values are written from the charge up to the threshold, 30 percent under the window's
+    reference = slew_sample()
+    for entry in reference["transient"]:
+        if entry["edge"] == "fall":
+            entry["slew_ff"] = entry["total_ff"] / 0.7
+    gate = gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    assert not gate.passed
+    assert {row["value"].split(",")[0] for row in gate.rows if not row["ok"]} == {
+        "fall_capacitance", "fall_capacitance_range min", "fall_capacitance_range max"}
+    assert gate.figure.startswith("5 of 10 values miss; worst uf_inv A fall_capacitance")
+    assert "(-30.00 %)" in gate.figure
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_slew_threshold_charge_least_and_greatest_in_both_orders(first):
+    reference = slew_sample()
+    extra = dict(reference["transient"][0], slew_ns=0.7, load_ff=1.0, total_ff=8.0, slew_ff=10.0)
+    reference["transient"] = [extra] + reference["transient"] if first else reference["transient"] + [extra]
+    gate = gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    assert [row["at"] for row in gate.rows if not row["ok"]] == [{"side": {}, "slew_ns": 0.7, "load_ff": 1.0}]
+    extra["slew_ff"] = 6.0
+    gate = gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    assert [row["value"] for row in gate.rows if not row["ok"]] == [
+        "rise_capacitance_range min, against the least transient"]
+
+
+def test_slew_threshold_charge_names_the_worst_in_ff_and_in_percent_in_both_orders():
+    # 3.0 against 2.0 fF is +50 % and +1 fF; 11.5 against 10.0 fF is +15 % and +1.5 fF
+    for rows in ([{"value": "a", "error_ff": 1.0, "error_pct": 50.0, "model_ff": 3.0, "reference_ff": 2.0},
+                  {"value": "b", "error_ff": 1.5, "error_pct": 15.0, "model_ff": 11.5, "reference_ff": 10.0}],):
+        for ordered in (rows, rows[::-1]):
+            gate = gates.Gate("slew_threshold_charge", TT.name,
+                              rows=[r | {"cell": "uf_inv", "pin": "A", "ok": False} for r in ordered])
+            gates._name_worst(gate)
+            assert gate.figure == ("2 of 2 values miss; worst uf_inv A b: 11.500 against 10.000 fF (+15.00 %); "
+                                   "worst in percent uf_inv A a: 3.000 against 2.000 fF (+50.00 %)")
+
+
+def test_slew_threshold_charge_without_the_window_charge_fails():
+    # a reference written before the window was measured, or with a garbled value, cannot be judged
+    reference = reference_sample()
+    with pytest.raises(gates.GateError, match="no slew_ff; run the reference step again"):
+        gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    reference = slew_sample()
+    reference["transient"][3]["slew_ff"] = None
+    with pytest.raises(gates.GateError, match="no slew_ff"):
+        gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    reference["transient"][3]["slew_ff"] = float("nan")
+    with pytest.raises(gates.GateError, match="not a number"):
+        gates.slew_threshold_charge(TT, caps_sample(), reference, written_sample())
+    assert not gates.slew_threshold_charge(TT, caps_sample(), slew_sample(), {}).passed
+
+
 def test_unseen_and_miller():
     assert gates.unseen_points(TT, caps_sample(), reference_sample()).passed
     caps = caps_sample()
@@ -409,6 +496,61 @@ def test_accuracy_gate_on_the_pending_list_is_found():
             ("pincap-gates:unseen_points", "missed")]
     assert gates.gates_on_pending_list(rows) == ["pincap-gates:unseen_points"]
     assert gates.gates_on_pending_list(rows[:1]) == []
+
+
+def test_only_the_listed_miss_row_may_stand_on_the_list():
+    rows = [("pincap-accuracy:slew_threshold_charge", "unmet"), ("pincap-accuracy:written_values", "missed"),
+            ("pincap-gates:slew_threshold_charge_rise", "missed")]
+    assert gates.gates_on_pending_list(rows) == ["pincap-accuracy:written_values",
+                                                 "pincap-gates:slew_threshold_charge_rise"]
+    assert gates.listed_misses(rows) == {"slew_threshold_charge"}
+    assert gates.listed_misses(rows[1:]) == set()
+
+
+def _listed_run(monkeypatch, tmp_path, pending_text, slew_ok, cells=None):
+    from pincap import liberty
+
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    monkeypatch.setattr(liberty, "PENDING", pending)
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    row = {"cell": "uf_inv", "pin": "A", "value": "fall_capacitance", "model_ff": 6.656, "reference_ff": 9.796,
+           "error_ff": -3.14, "error_pct": -32.05, "allowed_ff": 0.49, "ok": slew_ok}
+
+    def run(corners, cells):
+        found = []
+        for corner in corners:
+            found.append([gates.Gate("written_values", corner, rows=[dict(row, ok=True)]),
+                          gates._name_worst(gates._finish(gates.Gate("slew_threshold_charge", corner, rows=[dict(row)])))])
+        return found
+    monkeypatch.setattr(gates, "_run_corners", run)
+    twins = [kit.twin_name(name) for name in kit.TWINS]
+    return gates.main_gates(["tt_025C_1v80", "ss_125C_1v80"], cells or twins)
+
+
+def test_listed_miss_prints_fail_and_does_not_fail_the_build(monkeypatch, tmp_path, capsys):
+    row = "pincap-accuracy:slew_threshold_charge  unmet, listed for a test\n"
+    assert _listed_run(monkeypatch, tmp_path, row, slew_ok=False) == 0
+    out = capsys.readouterr().out
+    assert ("gate slew_threshold_charge at ss_125C_1v80: FAIL, listed in signoff/pending "
+            "(pincap-accuracy:slew_threshold_charge), so the build goes on: 1 of 1 values miss; worst uf_inv A "
+            "fall_capacitance: 6.656 against 9.796 fF (-32.05 %)") in out
+    assert "| slew_threshold_charge | FAIL, listed in signoff/pending (pincap-accuracy:slew_threshold_charge) |" in out
+    saved = json.loads((tmp_path / "build" / "reports" / "gates.json").read_text())
+    assert saved["tt_025C_1v80"][1]["listed"] == "pincap-accuracy:slew_threshold_charge"
+
+
+def test_unlisted_miss_fails_the_build(monkeypatch, tmp_path, capsys):
+    assert _listed_run(monkeypatch, tmp_path, "pincap-later:other  not built yet\n", slew_ok=False) == 1
+    assert "gate slew_threshold_charge at tt_025C_1v80 FAILED:" in capsys.readouterr().out
+
+
+def test_listed_gate_that_passes_everywhere_fails_until_its_row_goes(monkeypatch, tmp_path, capsys):
+    row = "pincap-accuracy:slew_threshold_charge  unmet, listed for a test\n"
+    assert _listed_run(monkeypatch, tmp_path, row, slew_ok=True) == 1
+    assert "remove the row" in capsys.readouterr().out
+    # run over one cell, a pass says nothing of the others
+    assert _listed_run(monkeypatch, tmp_path, row, slew_ok=True, cells=["uf_nor3_1"]) == 0
 
 
 def test_missing_or_garbled_json_fails(tmp_path):

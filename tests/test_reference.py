@@ -153,10 +153,13 @@ def test_input_window_runs_to_the_threshold_and_driver_off_keeps_the_slew_window
     state = [s for s in pin_states(cell) if s.pin == "A"][0]
     pin = script.transient(state, edge, Condition(1.8, 0.0856, 5.0))
     output = script.driver_off("Z", {"A": 0, "TE_B": 1}, edge, Condition(1.8, 0.0856, 0.0))
-    assert (pin["swing"], output["swing"], output["half_swing"]) == pytest.approx((sign * 0.9, sign * 1.08, sign * 0.9))
-    # the pin's charge, then the output's between the slew thresholds and up to the threshold
+    assert (pin["swing"], pin["slew_swing"], output["swing"], output["half_swing"]) == pytest.approx(
+        (sign * 0.9, sign * 1.08, sign * 1.08, sign * 0.9))
+    # the pin's charge up to the threshold and between the slew thresholds, then the output's
+    # between the slew thresholds and up to the threshold
     spans = [[float(field.split("=")[1]) for field in line.split()[-2:]] for line in script.lines if " integ " in line]
-    assert spans == [pytest.approx(list(span), rel=1e-6) for span in (ramp.window, ramp.slew_window, ramp.to_threshold)]
+    assert spans == [pytest.approx(list(span), rel=1e-6)
+                     for span in (ramp.window, ramp.slew_window, ramp.slew_window, ramp.to_threshold)]
 
 
 def test_unseen_points_are_off_the_index():
@@ -299,6 +302,7 @@ def test_plain_capacitor_reads_back(tmp_path):
     assert [t["edge"] for t in result["transient"]] == ["rise", "fall"]
     for entry in result["transient"]:
         assert near(entry["total_ff"], 5.0, 0.005)
+        assert near(entry["slew_ff"], 5.0, 0.005)
         assert near(entry["held_ac_ff"], 5.0, 0.005)
         assert len(entry["held"]) == 16
         assert all(near(c, 5.0, 0.005) for _, c in entry["held"])
@@ -392,6 +396,10 @@ def test_clkinv_4_nominal_shares(clkinv_4):
         assert entry["miller_ff"] == pytest.approx(entry["total_ff"] - entry["held_ac_ff"], abs=2e-5)
     # far apart, so the hand check below would see a swapped edge
     assert rise["total_ff"] - fall["total_ff"] > 0.5
+    # between the slew thresholds the falling pin has taken more of its Miller charge, the rising more
+    # of its output's swing; still far apart on the two edges
+    assert abs(rise["slew_ff"] - fall["slew_ff"]) > 0.3
+    assert fall["slew_ff"] > fall["total_ff"] + 0.5
     (threshold,) = clkinv_4["dc_threshold"]
     assert threshold["output"] == "Y" and 0.7 < threshold["vm"] < 1.0
     assert clkinv_4["runs"] == 2 + 2 * 16 + 5 * 2 + 1
@@ -404,11 +412,17 @@ def test_clkinv_4_against_a_deck_by_hand(clkinv_4, tmp_path):
     deck = Template((CASES / "clkinv_4_by_hand.sp").read_text()).substitute(
         models=kit.models_text("tt"), netlist=CASES / "uf_clkinv_4_reference.spice",
         start=start, stop=start + ramp, step=ramp / 400, t50=start + 0.5 * ramp,
+        t20=start + 0.2 * ramp, t80=start + 0.8 * ramp,
         load=f"{rise['load_ff']}f", vm=clkinv_4["dc_threshold"][0]["vm"],
     )
     output = ngspice.run(deck, tmp_path)
     hand = {line.split()[1]: float(line.split()[2]) for line in output.splitlines() if line.startswith("hand ")}
     assert near(rise["total_ff"], -hand["q"] / (0.5 * 1.8) * 1e15, 0.003)
+    # between the slew thresholds, over 0.6 of the swing, on each edge
+    fall = clkinv_4["transient"][1]
+    assert fall["edge"] == "fall" and fall["slew_ns"] == rise["slew_ns"] and fall["load_ff"] == rise["load_ff"]
+    assert near(rise["slew_ff"], -hand["qr"] / (0.6 * 1.8) * 1e15, 0.003)
+    assert near(fall["slew_ff"], hand["qf"] / (0.6 * 1.8) * 1e15, 0.003)
     (middle,) = [s for s in clkinv_4["small_signal"] if s["vin"] == pytest.approx(0.9)]
     assert near(middle["ac_ff"], hand["c"] * 1e15, 0.003)
     # at the switching threshold the output sits on the input, within the gain times 1 mV
@@ -455,6 +469,17 @@ def lagging_by_hand(slew_ns: float, load_ff: float) -> float:
     return 4.0 + 2.0 - tau * kick * (1 - math.exp(-t50 / tau)) / t50
 
 
+def lagging_slew_by_hand(slew_ns: float, load_ff: float) -> float:
+    """The same pin's charge between the 20 and 80 percent crossings, over 0.6 of the swing, in fF:
+    u(t) = s tau kick (1 - exp(-t / tau)), taken between t20 and t80."""
+    ramp = conditions.ramp_time(slew_ns) * 1e-9
+    t20, t80 = 0.2 * ramp, 0.8 * ramp
+    coupling, load, resistance = 1e-15, load_ff * 1e-15, 10e3
+    tau = resistance * (coupling + load)
+    kick = (2 * coupling + load) / (coupling + load)
+    return 4.0 + 2.0 - tau * kick * (math.exp(-t20 / tau) - math.exp(-t80 / tau)) / (t80 - t20)
+
+
 @pytest.fixture(scope="module")
 def lagging(tmp_path_factory):
     # The model puts both range ends at the nominal point, while the output lags the pin least at the
@@ -486,6 +511,9 @@ def test_transients_extremes_away_from_the_models_are_found(lagging):
         assert near(least["total_ff"], lagging_by_hand(least["slew_ns"], least["load_ff"]), 0.005)
         assert greatest["total_ff"] > 5.9 and least["total_ff"] < 4.9
         assert least["total_ff"] + 0.4 < at_nominal[0] < greatest["total_ff"] - 0.4
+        # the window between the slew thresholds, at every transient, against the hand formula
+        for entry in runs:
+            assert near(entry["slew_ff"], lagging_slew_by_hand(entry["slew_ns"], entry["load_ff"]), 0.005)
 
 
 def _written_and_caps(result, nominal, caps, low, high):

@@ -1,6 +1,6 @@
 # ufet-pincap
 
-ufet-pincap characterises our own sky130 twins of six sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. We sweep the sky130_fd_pr transistors in ngspice into small-signal tables and predict each input pin's rise and fall capacitance from the indefinite admittance matrix (IAM) of the cell, split into gate, overlap and Miller parts. Our own ngspice transients and AC runs of the same netlists are the reference that the prediction must meet, and the kit's shipped tables are a second, looser one. doc/method.rst explains the method and doc/results.rst gives the measured figures.
+ufet-pincap characterises our own sky130 twins of six sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. We sweep the sky130_fd_pr transistors in ngspice into small-signal tables and predict each input pin's rise and fall capacitance from the indefinite admittance matrix (IAM) of the cell, split into gate, overlap and Miller parts. The prediction is held to our own ngspice transients and AC runs of the same netlists, with the pin charge taken up to the input's 50 percent crossing, and to the kit's shipped tables as a second, looser check. That charge is not the specification's reference, the charge between the slew thresholds, which the written values, mostly the falling ones, miss by up to 34 percent, and values written at that reference put the late timed paths 32 percent out, so that accuracy row is unmet and stands in signoff/pending. doc/method.rst explains the method and doc/results.rst gives the measured figures.
 
 ## Use
 
