@@ -177,12 +177,13 @@ The charge from the start of the input's ramp to its 50 percent crossing, over 0
 capacitance. That is the charge that the driving stage must deliver up to its own delay threshold,
 the window of a CCS receiver's first capacitance. It is not the specification's reference, which
 takes the charge between the slew thresholds. Against that the written values, mostly the falling
-ones, run up to 34 percent low (uf_ebufn_2 TE_B falling, -32.91 percent at tt_025C_1v80 and
--34.20 percent at ff_n55C_1v80), and values written at it put the late timed paths at tt_025C_1v80
-at +32.34 percent, past their 10 percent bound, so no library meets both rows. The slew-threshold gate prints that miss, which stands in signoff/pending. The effective gain is the Miller part over the
+ones, run up to 34 percent low (uf_ebufn_2 TE_B falling, -32.91 percent at tt_025C_1v80 and -34.20
+percent at ff_n55C_1v80), and values written at it put the late timed paths at tt_025C_1v80 at
++32.34 percent, past their 10 percent bound, so no library meets both rows. The slew-threshold gate
+prints that miss, which stands in signoff/pending. The effective gain is the Miller part over the
 overlap part. The nominal value is at the fourth slew and fourth load of the base 8 by 8 index, and
-rise_capacitance_range and fall_capacitance_range span every slew, load and sensitizing state of
-the final index, so every slew up to the pin's max_transition and every load up to the output's
+rise_capacitance_range and fall_capacitance_range span every slew, load and sensitizing state of the
+final index, so every slew up to the pin's max_transition and every load up to the output's
 max_capacitance. The written rise_capacitance and fall_capacitance are the upper ends of those
 ranges (see Timed paths below).
 

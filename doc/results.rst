@@ -111,12 +111,12 @@ Pin capacitance
 ---------------
 
 Each input pin's capacitance is the charge from the start of its ramp to its 50 percent crossing,
-over 0.5 VDD. This is not the specification's reference, the charge between the slew thresholds.
-The written values, mostly the falling ones, miss that by up to 34 percent, and written at it the
-late timed paths at tt_025C_1v80 miss their 10 percent bound (+32.34 percent), so no library meets
-both rows (see Accuracy gates). The nominal value is at the cell's own nominal condition, the fourth slew and fourth
-load of its base index (0.0856 ns, and 3.49 fF for nor3_1, 4.17 fF for a21oi_1, 4.15 fF for
-mux2i_1, 5.56 fF for ebufn_2, 13.73 fF for buf_8 and 12.15 fF for clkinv_4). Where several side
+over 0.5 VDD. This is not the specification's reference, the charge between the slew thresholds. The
+written values, mostly the falling ones, miss that by up to 34 percent, and written at it the late
+timed paths at tt_025C_1v80 miss their 10 percent bound (+32.34 percent), so no library meets both
+rows (see Accuracy gates). The nominal value is at the cell's own nominal condition, the fourth slew
+and fourth load of its base index (0.0856 ns, and 3.49 fF for nor3_1, 4.17 fF for a21oi_1, 4.15 fF
+for mux2i_1, 5.56 fF for ebufn_2, 13.73 fF for buf_8 and 12.15 fF for clkinv_4). Where several side
 states sensitize a pin, the nominal value is the largest, and the state it came from is given. The
 range spans every slew, load and state of the final index, and its upper end is the written
 rise_capacitance or fall_capacitance. Every upper end lies at the slowest slew (1.5 ns), all but
