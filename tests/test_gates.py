@@ -182,11 +182,11 @@ def test_written_values_fail_on_a_missing_cell_or_transient():
 # the written values against the charge between the slew thresholds (listed miss:
 # pincap-accuracy:slew_threshold_charge at every corner of the build)
 
-def slew_sample(rise=8.0, fall=7.0, shift=0.0):
-    # the same transients with their charge between the 20 and 80 percent crossings, moved by shift
-    reference = reference_sample(rise, fall)
+def slew_sample():
+    # the same transients, with the same charge between the 20 and 80 percent crossings
+    reference = reference_sample()
     for entry in reference["transient"]:
-        entry["slew_ff"] = entry["total_ff"] + shift
+        entry["slew_ff"] = entry["total_ff"]
     return reference
 
 
@@ -241,14 +241,14 @@ def test_slew_threshold_charge_least_and_greatest_in_both_orders(first):
 
 def test_slew_threshold_charge_names_the_worst_in_ff_and_in_percent_in_both_orders():
     # 3.0 against 2.0 fF is +50 % and +1 fF; 11.5 against 10.0 fF is +15 % and +1.5 fF
-    for rows in ([{"value": "a", "error_ff": 1.0, "error_pct": 50.0, "model_ff": 3.0, "reference_ff": 2.0},
-                  {"value": "b", "error_ff": 1.5, "error_pct": 15.0, "model_ff": 11.5, "reference_ff": 10.0}],):
-        for ordered in (rows, rows[::-1]):
-            gate = gates.Gate("slew_threshold_charge", TT.name,
-                              rows=[r | {"cell": "uf_inv", "pin": "A", "ok": False} for r in ordered])
-            gates._name_worst(gate)
-            assert gate.figure == ("2 of 2 values miss; worst uf_inv A b: 11.500 against 10.000 fF (+15.00 %); "
-                                   "worst in percent uf_inv A a: 3.000 against 2.000 fF (+50.00 %)")
+    rows = [{"value": "a", "error_ff": 1.0, "error_pct": 50.0, "model_ff": 3.0, "reference_ff": 2.0},
+            {"value": "b", "error_ff": 1.5, "error_pct": 15.0, "model_ff": 11.5, "reference_ff": 10.0}]
+    for ordered in (rows, rows[::-1]):
+        gate = gates.Gate("slew_threshold_charge", TT.name,
+                          rows=[r | {"cell": "uf_inv", "pin": "A", "ok": False} for r in ordered])
+        gates._name_worst(gate)
+        assert gate.figure == ("2 of 2 values miss; worst uf_inv A b: 11.500 against 10.000 fF (+15.00 %); "
+                               "worst in percent uf_inv A a: 3.000 against 2.000 fF (+50.00 %)")
 
 
 def test_slew_threshold_charge_without_the_window_charge_fails():

@@ -457,27 +457,18 @@ def test_main_reference_writes_json(monkeypatch, tmp_path):
 
 # the transients' own extremes
 
-def lagging_by_hand(slew_ns: float, load_ff: float) -> float:
-    """Pin charge of lagging_miller_pin.spice up to the threshold, over half the swing, in fF.
+def lagging_by_hand(slew_ns: float, load_ff: float, start: float = 0.0, stop: float = 0.5) -> float:
+    """Pin charge of lagging_miller_pin.spice between two shares of the ramp, over the swing between
+    them, in fF (by default from the ramp's start to the threshold).
 
     With Y = VPWR - A + u, the coupling gives u' = -u / tau + s (2 C2 + CL) / (C2 + CL) along a ramp
-    of slope s, with tau = R (C2 + CL) and u(0) = 0."""
-    t50 = 0.5 * conditions.ramp_time(slew_ns) * 1e-9
-    coupling, load, resistance = 1e-15, load_ff * 1e-15, 10e3
-    tau = resistance * (coupling + load)
-    kick = (2 * coupling + load) / (coupling + load)
-    return 4.0 + 2.0 - tau * kick * (1 - math.exp(-t50 / tau)) / t50
-
-
-def lagging_slew_by_hand(slew_ns: float, load_ff: float) -> float:
-    """The same pin's charge between the 20 and 80 percent crossings, over 0.6 of the swing, in fF:
-    u(t) = s tau kick (1 - exp(-t / tau)), taken between t20 and t80."""
+    of slope s, with tau = R (C2 + CL) and u(0) = 0, so u(t) = s tau kick (1 - exp(-t / tau))."""
     ramp = conditions.ramp_time(slew_ns) * 1e-9
-    t20, t80 = 0.2 * ramp, 0.8 * ramp
+    first, last = start * ramp, stop * ramp
     coupling, load, resistance = 1e-15, load_ff * 1e-15, 10e3
     tau = resistance * (coupling + load)
     kick = (2 * coupling + load) / (coupling + load)
-    return 4.0 + 2.0 - tau * kick * (math.exp(-t20 / tau) - math.exp(-t80 / tau)) / (t80 - t20)
+    return 4.0 + 2.0 - tau * kick * (math.exp(-first / tau) - math.exp(-last / tau)) / (last - first)
 
 
 @pytest.fixture(scope="module")
@@ -513,7 +504,7 @@ def test_transients_extremes_away_from_the_models_are_found(lagging):
         assert least["total_ff"] + 0.4 < at_nominal[0] < greatest["total_ff"] - 0.4
         # the window between the slew thresholds, at every transient, against the hand formula
         for entry in runs:
-            assert near(entry["slew_ff"], lagging_slew_by_hand(entry["slew_ns"], entry["load_ff"]), 0.005)
+            assert near(entry["slew_ff"], lagging_by_hand(entry["slew_ns"], entry["load_ff"], 0.2, 0.8), 0.005)
 
 
 def _written_and_caps(result, nominal, caps, low, high):
